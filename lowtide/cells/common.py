@@ -1,0 +1,23 @@
+# ------------------------------------------------------------------
+# common.py : rails, wells and supply pins shared by every cell
+# ------------------------------------------------------------------
+
+from lowtide import template as row
+from lowtide.layout import Layout
+
+def row_cell(name, sites, implants="logic", body_pins=True, cell_class="CORE"):
+    """A cell with rails, n-well, hvtp, boundary and supply pins."""
+    layout = Layout(name, sites, cell_class=cell_class)
+    width = layout.width
+    layout.place("rails", width=width)
+    layout.place("wells", width=width)
+    layout.place("boundary", width=width)
+    if implants:
+        layout.place("implants", width=width, tap=implants == "tap")
+    half = row.RAIL_HALF
+    layout.pin("VGND", "met1", (0, -half, width, half), "INOUT", "GROUND")
+    layout.pin("VPWR", "met1", (0, row.ROW_HEIGHT - half, width, row.ROW_HEIGHT + half), "INOUT", "POWER")
+    if body_pins:
+        layout.pin("VPB", "nwell", (0, row.NWELL_BOTTOM, width, row.NWELL_TOP), "INOUT", "POWER")
+        layout.pin("VNB", "pwell", (0, 0, width, row.NWELL_BOTTOM), "INOUT", "GROUND")
+    return layout

@@ -1,0 +1,3 @@
+from lowtide.cells.common import row_cell
+def generate(name):
+    return row_cell(name, 13)

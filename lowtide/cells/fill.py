@@ -1,0 +1,9 @@
+# ------------------------------------------------------------------
+# fill.py : lowtide__fill_1, rails and wells only
+# ------------------------------------------------------------------
+
+from lowtide.cells.common import row_cell
+
+
+def generate(name="lowtide__fill_1"):
+    return row_cell(name, 1, implants=None, cell_class="CORE SPACER")
