@@ -66,19 +66,25 @@ def diff_contacts(x, y0, y1, net, end=tech.LICON_DIFF_END):
     return shapes
 
 
-def poly_contact(x, y, net, pad_x=None):
-    """A poly landing with its licon1, npc and an li1 pad."""
+def poly_contact(x, y, net, poly="h", li="h", npc=True):
+    """A poly landing with its licon1 and li1 pad; poly and li name the long direction."""
     half = tech.CONTACT // 2
-    ex = tech.LICON_POLY_END if pad_x is None else pad_x
-    ey = tech.LICON_POLY_ENCLOSURE
+    long_end, short_end = tech.LICON_POLY_END, tech.LICON_POLY_ENCLOSURE
+    ex, ey = (long_end, short_end) if poly == "h" else (short_end, long_end)
+    lx, ly = (tech.LI_LICON_END, 0) if li == "h" else (0, tech.LI_LICON_END)
     shapes = [
         shape("poly", box(x - half - ex, y - half - ey, x + half + ex, y + half + ey), net),
         shape("licon1", square(x, y, tech.CONTACT)),
-        shape("npc", box(x - half - tech.NPC_ENCLOSURE, y - half - tech.NPC_ENCLOSURE,
-                          x + half + tech.NPC_ENCLOSURE, y + half + tech.NPC_ENCLOSURE)),
-        shape("li1", box(x - half - tech.LI_LICON_END, y - half, x + half + tech.LI_LICON_END, y + half), net),
+        shape("li1", box(x - half - lx, y - half - ly, x + half + lx, y + half + ly), net),
     ]
+    if npc:
+        shapes.append(shape("npc", npc_box(x, y)))
     return shapes
+
+
+def npc_box(x, y):
+    e = tech.CONTACT // 2 + tech.NPC_ENCLOSURE
+    return box(x - e, y - e, x + e, y + e)
 
 
 def mcon(x, y, net, horizontal=True):
@@ -97,22 +103,22 @@ def mcon(x, y, net, horizontal=True):
 # Transistor strips
 # ==================================================================
 
-def mos_strip(columns, nets, gates, y0, width, contacted=None):
+def mos_strip(columns, nets, gates, y0, width, contacts=None):
     """A diffusion strip with gates between its columns.
 
     columns: x of each source/drain column, left to right; nets: net of each column;
-    gates: (x, net) of each gate, one between each pair of columns.
+    gates: (x, net) of each gate, one between each pair of columns; contacts: an
+    optional (y0, y1) span per column for its cuts, the whole width by default.
     """
     if len(nets) != len(columns) or len(gates) != len(columns) - 1:
         raise ValueError("a strip needs one net per column and one gate between each pair")
-    contacted = contacted or [True] * len(columns)
     y1 = y0 + width
+    contacts = contacts or [(y0, y1)] * len(columns)
     left = columns[0] - tech.DIFF_END
     right = columns[-1] + tech.DIFF_END
     shapes = [shape("diff", box(left, y0, right, y1))]
-    for x, net, has in zip(columns, nets, contacted):
-        if has:
-            shapes += diff_contacts(x, y0, y1, net)
+    for x, net, (c0, c1) in zip(columns, nets, contacts):
+        shapes += diff_contacts(x, c0, c1, net)
     for x, net in gates:
         half = tech.GATE_LENGTH // 2
         shapes.append(shape("poly", box(x - half, y0 - tech.POLY_ENDCAP, x + half, y1 + tech.POLY_ENDCAP), net))

@@ -1,0 +1,268 @@
+=====================
+lowtide design review
+=====================
+
+1 Findings on the plan
+======================
+
+lowtide places the two-phase CPAL buffer on a 7-track SKY130 row, with the
+static cells that a CPAL block needs around it. Ten findings, R1 to R10, were
+raised against the lowtide plan, and each of them changed it. A finding is
+closed only when the test or run named against it exists and passes at the
+corners it names. The figures in the failing cases come from schematic-level
+ngspice runs on the kit's models with estimated wiring.
+
+The row template and the tap, fill and inverter layouts pass signoff's drc,
+abutment, lvs, pex, lef and original checks. The CPAL buffer layout is being
+drawn. The template check (lowtide/check_template.py, tested by
+tests/test_check_template.py) compares each layout's pin bars and met1 with the
+row template. There is no characteriser, no Liberty file, no chain bench and no
+routed block yet, and most of the covering tests below are not built. Each missing part is listed in signoff/pending under the
+key given in the last column.
+
+The findings are listed below with their failing case, severity, fix, covering
+test and present state.
+
+.. list-table:: Findings R1 to R10
+   :header-rows: 1
+   :widths: 5 30 7 26 16 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - R1
+     - At power-up phi1 pulses before any valid input, while X and Y are both
+       low. P1, P2, N7 and N8 then form a latch on the phase, and the output
+       that wins is left near the PMOS threshold (0.80 V at ss) when the phase
+       falls. A later 1 loses to a stranded OUTb. With two start-up periods the
+       chain gave 1 error at tt and 3 at ss, and the planted fault could not be
+       told from a sound circuit.
+     - high
+     - The chain bench starts from power-up with no initial conditions and
+       plays a 12-period alternating flush before the 32-bit pattern. A new
+       binding row, chain_recovery, allows at most 12 periods. The logic
+       check's ``start`` sets X, Y and both outputs low. A bench case with a
+       planted stranded OUTb reports how many periods recovery takes. A
+       schematic-level rerun with a 4-period flush gave no errors at tt or ss.
+     - Rows chain_errors and chain_recovery of the chain bench at tt and ss.
+     - Not built. Listed in signoff/pending as lowtide:release:bench:chain,
+       lowtide:spec:chain_errors and lowtide:spec:chain_recovery. The
+       stranded-OUTb case is listed as lowtide:release:bench:chain_stranded.
+   * - R2
+     - The ideal source has its 50% point on its phase, but a CPAL output
+       trails its phase by 230 to 420 ps. The first judged stage lagged its
+       input by 189 to 196 degrees against the 190 degree limit, while stages
+       2 to 4 lay between 179.5 and 180.2 degrees.
+     - high
+     - An unjudged buf_1 driver stage is placed between the source and the
+       four judged stages. The delay of an output behind its phase is
+       reported as chain.phase_delay_ps.
+     - Rows chain_lag_min and chain_lag_max at tt and ss.
+     - Not built. Listed as lowtide:release:bench:chain,
+       lowtide:spec:chain_lag_min and lowtide:spec:chain_lag_max.
+   * - R3
+     - While IN and INb rest at 0 V, the bootstrapped X sits across N1 and N2.
+       X reached 2.27 V in buf_4 at tt, which gives 2.12 V (buf_2) and 2.41 V
+       (buf_4) from gate to drain. The oxide row looked only at N5 and N6,
+       which stay at or below 1.69 V.
+     - high
+     - chain.oxide_max_v takes the largest Vgs, Vgd and Vds of N1 to N6 in
+       each judged stage, and the judged stages include all CPAL drives.
+       N1 to N4 grow with N5 and N6 (0.84 um in buf_2, 1.68 um in buf_4) to
+       keep the bootstrap ratio of buf_1.
+     - Row chain_oxide at tt and ss, with buf_2 judged and buf_4 added once it
+       is drawn. Cases 1 and 2 of section 2 widen this row.
+     - Not built. Listed as lowtide:release:bench:chain,
+       lowtide:spec:chain_oxide, lowtide:release:cell:lowtide__cpal_buf_2 and
+       lowtide:release:cell:lowtide__cpal_buf_4.
+   * - R4
+     - The PHI arc was indexed by the full 0 to VDD ramp, while Liberty's
+       thresholds are 20% and 80%. At index 1.25 ns and 5 fF the planned table
+       gave an OUT slew of 0.854 ns where signoff's re-simulation gave
+       1.319 ns (54% off), and a delay of 0.473 ns against 0.645 ns.
+     - high
+     - The PHI index is its 20% to 80% transition, as for the other indices.
+       The characteriser drives a straight full ramp of index / 0.6, so the
+       reference's 1.25 ns ramp is the index point 0.75 ns.
+     - signoff arcs on each CPAL cell, and a unit test of the ramp
+       conversion.
+     - Not built. There is no characteriser and no Liberty file. Listed as
+       lowtide:release:characteriser, lowtide:liberty and lowtide:arcs. The
+       unit test comes with the characteriser.
+   * - R5
+     - Liberty and Verilog gave OUT = IQ, and OUT stayed at 1 after its phase
+       fell. The next stage's enable then stayed high and a gate-level chain
+       became transparent, with no latency where T/2 a stage is expected. A
+       positive-unate PHI arc also cannot belong to a function without PHI.
+     - medium
+     - OUT = IQ & PHI and OUTb = IQN & PHI, in Liberty and Verilog alike. The
+       Verilog model of lowtide__cpal_buf_1 already has these functions.
+     - signoff logic and liberty, and a gate-level simulation of the shift
+       register that checks T/2 of latency per CPAL stage.
+     - Not built. Listed as lowtide:liberty and lowtide:logic. The gate-level
+       simulation comes with the block, listed as
+       lowtide:release:block:lowtide_shift.
+   * - R6
+     - lowtide__buf_1 at 4 sites is 4.379 um2, above the locked goal of
+       3.7536 um2.
+     - medium
+     - The target is 3 sites (1.38 um, 3.2844 um2), the footprint of
+       lowtide__inv_1 as drawn.
+     - Goal lowtide__buf_1.area_um2.
+     - Not built. The cell is not drawn. Listed as
+       lowtide:release:cell:lowtide__buf_1 and
+       lowtide:goals:lowtide__buf_1.area_um2.
+   * - R7
+     - The planned CPAL site counts lay below what the diffusion allows. N5 and
+       N6 must fold, and buf_1 has ten NMOS gates in three groups that share no
+       net. That needs at least 13 sites (14.23 um2 against the 15.0144 um2
+       goal).
+     - medium
+     - The targets are 13, 18 and 28 sites for buf_1, buf_2 and buf_4. buf_1
+       must use the contacted gate pitch, because 14 sites (15.3272 um2) would
+       exceed its goal. The template finding of section 3 also folds P1 and P2,
+       which adds gates to the PMOS row.
+     - Goal lowtide__cpal_buf_1.area_um2, and the width that lowtide.build
+       prints for each cell.
+     - Open. The buf_1 layout is being drawn at 13 sites. Listed as
+       lowtide:goals:lowtide__cpal_buf_1.area_um2.
+   * - R8
+     - The CI budget of 36 min on 8 cores becomes 72 min on 2 cores. Loading
+       libs.tech/combined took 7.5 s a run, so 1,078 separate runs cost
+       135 CPU-minutes (67 min on 2 cores) for characterisation alone.
+     - high
+     - One ngspice process for each cell, arc and corner sweeps its whole grid
+       inside .control (49 points in 20 s instead of 368 s). The budget is
+       given for both machines, 23 min on 8 cores and 58 min on 2. .ci/run
+       prints the time it took.
+     - The CI time printed by .ci/run at each landing.
+     - Not built. Listed as lowtide:release:ci and
+       lowtide:release:characteriser. Characterisation is the largest step of
+       the budget and has not been timed.
+   * - R9
+     - The bench judged 12 bits. A pattern that holds each run of one to four
+       equal bits needs at least 20. The longest runs, where an upset lasts longest, were not
+       judged.
+     - medium
+     - All 32 bits of the pattern are judged at the fourth stage.
+     - Row chain_errors.
+     - Not built. Listed as lowtide:release:bench:chain and
+       lowtide:spec:chain_errors.
+   * - R10
+     - Equation (2) taken for both X and Y in each period doubled the
+       reference's figure. Only one of the two nodes charges in a period, and
+       only when the data changes.
+     - medium
+     - chain.energy_eq2_fj counts equation (2) once for each charge of X or Y
+       in the pattern, averages it per period and adds equation (3).
+     - A unit test of the energy calculation against the expected count for a
+       fixed 4-bit pattern.
+     - Not built. The calculation belongs to the chain bench, listed as
+       lowtide:release:bench:chain.
+
+2 Cases from issue 5
+====================
+
+Issue 5 raised four more cases from a reading of the plan and the
+specification. Their figures are estimates, and none of them has been
+simulated yet. The cases are listed below with their state and the test that
+will cover each.
+
+.. list-table:: Cases of issue 5
+   :header-rows: 1
+   :widths: 5 40 10 45
+
+   * - No.
+     - Case
+     - State
+     - Cover
+   * - 1
+     - Entry cell with D held high. The IN of the entry cell's CPAL stage stays
+       at 1.8 V, and N1 keeps charging X below threshold until X settles near
+       1.8 V. Each PHI rise then adds the N5 bootstrap, and a 0.5 V boost puts
+       2.3 V across N2, whose gate is at 0 V. The oxide row looks only at
+       buffers whose inputs pulse.
+     - not built yet
+     - The entry cell's description will require it to return both internal
+       inputs to ground each period, as a CPAL driver does. Its N1 to N6 join
+       chain.oxide_max_v in a case that holds D high until X settles. Listed as
+       lowtide:release:cell:lowtide__cpal_entry_1 and
+       lowtide:release:bench:chain_entry_d_high.
+   * - 2
+     - Oxide growth with long runs of equal bits. Under a constant 1 each IN
+       pulse adds a little charge to X below threshold, and X loses only
+       picoamps between pulses. X before the boost rises by about 36 mV for
+       each factor of e in the run length, about 0.2 V from 4 bits to
+       1000 bits (10 us). The 32-bit pattern holds runs of four at most, and a
+       stage that reads 1.90 V in the bench can reach about 2.1 V in use.
+     - not built yet
+     - The oxide measurement gains a constant-1 and a constant-0 case, run or
+       initialised until X and Y reach their settled peaks, for each CPAL
+       drive at tt and ss. Listed as lowtide:release:bench:chain_oxide_constant.
+   * - 3
+     - When the static input may change relative to PHI. With PHI high, D = 1
+       and OUT high, D falls. The circuit holds the 1 for this slot (N8 keeps
+       OUTb low and P1 keeps OUT high) and strands OUT near the PMOS threshold
+       on the falling ramp. The model's latch enable ``IN | INb`` is always
+       true for a static D, and the model gives a 0 at once. A change on the
+       rising ramp can give either value. The planned Liberty has only PHI
+       arcs, and the planned logic vectors move inputs only while PHI is low.
+       No check sees the case.
+     - still open
+     - The datasheet will require D to be stable from before PHI rises until
+       PHI has fallen. Setup to PHI rising and hold to PHI falling will be
+       characterised and written into Liberty and Verilog, where signoff arcs
+       and liberty judge them. Listed as
+       lowtide:release:cell:lowtide__cpal_entry_1 and
+       lowtide:release:model:entry_setup_hold.
+   * - 4
+     - Access points under the phase straps. An OUT bar that joins NMOS and
+       PMOS drains can cross t1 to t5. If the cell's jumpers of other nets
+       cross it on t2 and t3, OpenROAD's pin access, which sees the cell's
+       shapes but not the block's special wiring, still reports on-grid
+       points on t1, t4 and t5. access.min_ongrid reads 3, although t1 and t5
+       lie under the straps and only one point can be used.
+     - not built yet
+     - The access check will count only on-grid points whose via clears the
+       block's special wiring, phase straps and widened landings included.
+       The template rule becomes two of t2 to t4 free of jumpers at each
+       signal pin, to be added to the template check. Listed as
+       lowtide:release:block:lowtide_shift and lowtide:spec:access_points.
+
+3 Template finding
+==================
+
+The lowtide plan bounded an NMOS finger at 0.71 um, from difftap.9 to the
+n-well at y = 1.19 um and half of difftap.3 (0.135 um) to the mirrored row.
+signoff's abutment check on the first inverter showed that the gate, not the
+diffusion, sets the keep-out at the row edge. A gate needs its poly.8 end cap
+(0.13 um) beyond the diffusion and half of poly.2 (0.105 um) to the gate of the
+mirrored row, which places diffusion at least 0.235 um from the edge. The
+device bounds as built are given below, in um from the lower cell edge.
+
+.. list-table:: Device bounds as built
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Device row
+     - Lower edge
+     - Upper edge
+     - Largest finger
+   * - NMOS
+     - 0.235
+     - 0.85 (0.81 under a gate contact)
+     - 0.615
+   * - PMOS
+     - 1.37 (1.405 under a gate contact)
+     - 2.145
+     - 0.775
+
+The largest NMOS finger falls from the planned 0.71 um to 0.615 um. N5 and N6
+of buf_1 already had two fingers in the plan. P1 and P2 at 0.84 um now exceed
+the PMOS bound as well and take two fingers each, which adds gates to the
+13-site buf_1 of R7. Gate contacts sit at y = 1.085 um between the device rows.
+The bounds are held in lowtide/template.py. signoff's drc check covers them in
+each drawn cell, and its abutment check in each pair and flip of cells.

@@ -1,0 +1,123 @@
+# ------------------------------------------------------------------
+# cases.py : row template cases for check_template
+# ------------------------------------------------------------------
+"""Cells as shape tables in cell-local nm, with the problems each must raise.
+
+Entries of "shapes":
+    ("pin", layer, net, box)          drawing, pin shape and a label at its centre
+    ("rect", layer, purpose, box)
+    ("label", layer, net, (x, y))     label on the layer's label purpose
+    ("child", (dx, dy), [entries])    entries in a subcell placed at (dx, dy)
+
+Every cell gets both rails with their VGND and VPWR pins unless "rails" is False.
+"expect" holds one tuple of text fragments per problem; an empty list means pass.
+Columns of a 3-site cell: 230, 690, 1150. Tracks: t1 510, t2 850, t3 1190, t4 1530, t5 1870.
+"""
+
+# ==================================================================
+# Shapes reused below
+# ==================================================================
+
+PIN_A       = ("pin", "li1", "A", (605, 765, 775, 1275))        # t2 and t3, exactly
+PIN_Y       = ("pin", "li1", "Y", (1065, 765, 1235, 1615))      # t2, t3 and t4
+PIN_A_SHORT = ("pin", "li1", "A", (605, 765, 775, 1270))        # t3 landing 5 nm short
+PIN_B       = ("pin", "li1", "B", (1065, 765, 1235, 1275))
+PIN_B_SHORT = ("pin", "li1", "B", (1065, 765, 1235, 1270))
+PHI_BAR     = ("pin", "li1", "PHI", (145, 425, 315, 1955))      # t1 and t5, exactly
+
+MET1_T1_FAR  = ("rect", "met1", "drawing", (400, 720, 980, 860))     # 0.21 above t1
+MET1_T1_NEAR = ("rect", "met1", "drawing", (400, 715, 980, 855))     # 0.205 above t1
+
+# ==================================================================
+# Cases
+# ==================================================================
+
+CASES = {
+    # clean cells
+    "signal_clean":        {"shapes": [PIN_A, PIN_Y], "expect": []},
+    "phase_clean":         {"sites": 4,
+                            "shapes": [PHI_BAR, PIN_A, PIN_Y,
+                                       ("rect", "met1", "drawing", (560, 1120, 1280, 1260))],
+                            "expect": []},
+    "rails_only":          {"shapes": [], "expect": []},
+
+    # signal landings
+    "landing_exact_t3":    {"shapes": [PIN_A], "expect": []},
+    "landing_short_t3":    {"shapes": [PIN_A_SHORT],
+                            "expect": [("pin A", "lands on 1 of", "t3 short by 0.005 um", "t4 missed")]},
+    "landing_short_t2":    {"shapes": [("pin", "li1", "A", (605, 770, 775, 1615))], "expect": []},
+    "landing_one_track":   {"shapes": [("pin", "li1", "A", (605, 765, 775, 935))],
+                            "expect": [("pin A", "t3 missed", "t4 missed")]},
+    "landing_narrow":      {"shapes": [("pin", "li1", "A", (610, 765, 770, 1275))],
+                            "expect": [("pin A", "lands on 0 of", "t2 short by 0.005 um",
+                                        "t3 short by 0.005 um")]},
+    "pin_off_track":       {"shapes": [("pin", "li1", "A", (610, 765, 780, 1275))],
+                            "expect": [("pin A", "0.005 um off vertical track x = 0.690")]},
+    "pin_off_track_left":  {"shapes": [("pin", "li1", "A", (600, 765, 770, 1275))],
+                            "expect": [("pin A", "0.005 um off vertical track x = 0.690")]},
+    "pins_b_bad_first":    {"shapes": [PIN_B_SHORT, PIN_A], "expect": [("pin B", "t3 short by 0.005 um")]},
+    "pins_b_bad_last":     {"shapes": [PIN_A, PIN_B_SHORT], "expect": [("pin B", "t3 short by 0.005 um")]},
+    "pins_a_bad_first":    {"shapes": [PIN_B, PIN_A_SHORT], "expect": [("pin A", "t3 short by 0.005 um")]},
+    "pins_a_bad_last":     {"shapes": [PIN_A_SHORT, PIN_B], "expect": [("pin A", "t3 short by 0.005 um")]},
+
+    # pin shapes and labels
+    "label_without_pin":   {"shapes": [("rect", "li1", "drawing", (605, 765, 775, 1275)),
+                                       ("label", "li1", "A", (690, 1020))],
+                            "expect": [("pin A", "on no li1 pin shape")]},
+    "signal_on_met1":      {"shapes": [("pin", "met1", "A", (560, 1120, 820, 1260))],
+                            "expect": [("pin A", "labelled on met1")]},
+    "pin_split":           {"shapes": [("pin", "li1", "A", (605, 765, 775, 935)),
+                                       ("pin", "li1", "A", (605, 1105, 775, 1275))],
+                            "expect": [("pin A", "2 separate li1 pin shapes")]},
+    "no_pins":             {"rails": False,
+                            "shapes": [("rect", "met1", "drawing", (0, -240, 1380, 240)),
+                                       ("rect", "met1", "drawing", (0, 2140, 1380, 2620))],
+                            "expect": [("no pin labels",)]},
+
+    # PHI bar
+    "phase_misses_t5":     {"sites": 4, "shapes": [("pin", "li1", "PHI", (145, 425, 315, 1950)), PIN_A],
+                            "expect": [("PHI", "phi2 landing t5 short by 0.005 um")]},
+    "phase_misses_t1":     {"sites": 4, "shapes": [("pin", "li1", "PHI", (145, 430, 315, 1955)), PIN_A],
+                            "expect": [("PHI", "phi1 landing t1 short by 0.005 um")]},
+    "phase_off_track":     {"sites": 4, "shapes": [("pin", "li1", "PHI", (150, 425, 320, 1955)), PIN_A],
+                            "expect": [("PHI", "0.005 um off vertical track x = 0.230")]},
+    "phase_two_bars":      {"sites": 4,
+                            "shapes": [PHI_BAR, ("pin", "li1", "PHI", (1525, 425, 1695, 1955))],
+                            "expect": [("PHI", "2 separate li1 pin shapes")]},
+
+    # phase strap keep-out, t1 at 510 and t5 at 1870
+    "t1_above_near":       {"shapes": [MET1_T1_NEAR], "expect": [("met1 (0.400, 0.715)", "0.205 um", "t1")]},
+    "t1_above_limit":      {"shapes": [MET1_T1_FAR], "expect": []},
+    "t1_below_near":       {"shapes": [("rect", "met1", "drawing", (400, 165, 980, 305))],
+                            "expect": [("0.205 um", "t1", "phi1")]},
+    "t1_below_limit":      {"shapes": [("rect", "met1", "drawing", (400, 160, 980, 300))], "expect": []},
+    "t5_below_near":       {"shapes": [("rect", "met1", "drawing", (400, 1525, 980, 1665))],
+                            "expect": [("0.205 um", "t5", "phi2")]},
+    "t5_below_limit":      {"shapes": [("rect", "met1", "drawing", (400, 1520, 980, 1660))], "expect": []},
+    "t5_above_near":       {"shapes": [("rect", "met1", "drawing", (400, 2075, 980, 2215))],
+                            "expect": [("0.205 um", "t5", "phi2")]},
+    "t5_above_limit":      {"shapes": [("rect", "met1", "drawing", (400, 2080, 980, 2220))], "expect": []},
+    "t1_crossed":          {"shapes": [("rect", "met1", "drawing", (400, 440, 980, 580))],
+                            "expect": [("crosses the t1 centre line",)]},
+    "t1_touched":          {"shapes": [("rect", "met1", "drawing", (400, 370, 980, 510))],
+                            "expect": [("crosses the t1 centre line",)]},
+    "t1_t5_spanned":       {"shapes": [("rect", "met1", "drawing", (400, 300, 540, 2100))],
+                            "expect": [("crosses the t1",), ("crosses the t5",)]},
+    "keepout_limits_both": {"shapes": [("rect", "met1", "drawing", (560, 720, 1280, 1660))], "expect": []},
+    "keepout_met1_pin":    {"shapes": [("rect", "met1", "pin", (400, 1525, 980, 1665))],
+                            "expect": [("met1 pin", "0.205 um", "t5")]},
+    "shapes_bad_first":    {"shapes": [MET1_T1_NEAR, ("rect", "met1", "drawing", (400, 1100, 980, 1240))],
+                            "expect": [("0.715", "0.205 um", "t1")]},
+    "shapes_bad_last":     {"shapes": [("rect", "met1", "drawing", (400, 1100, 980, 1240)), MET1_T1_NEAR],
+                            "expect": [("0.715", "0.205 um", "t1")]},
+    "rail_tab":            {"shapes": [("rect", "met1", "drawing", (400, 0, 540, 305))],
+                            "expect": [("0.205 um", "t1")]},
+
+    # hierarchy, flattened before checking
+    "child_met1_near":     {"shapes": [("child", (0, 715), [("rect", "met1", "drawing", (400, 0, 980, 140))])],
+                            "expect": [("met1 (0.400, 0.715)", "0.205 um", "t1")]},
+    "child_pin_clean":     {"shapes": [("child", (460, 0), [("pin", "li1", "A", (145, 765, 315, 1275))])],
+                            "expect": []},
+    "child_pin_shifted":   {"shapes": [("child", (5, 0), [PIN_A])],
+                            "expect": [("pin A", "0.005 um off vertical track")]},
+}
