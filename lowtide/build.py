@@ -32,17 +32,55 @@ def check_sources(names, root=ROOT):
                 raise BuildError(f"{name}: missing view {path.relative_to(root)}")
 
 
+def schematic_ports(path, name):
+    """Ports of the .subckt NAME in a SPICE file; a garbled file is an error."""
+    ports, ended, devices = None, False, 0
+    lines = Path(path).read_text(errors="replace").splitlines()
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            if len(words) < 2 or words[1] != name or ports is not None:
+                raise BuildError(f"{path}:{number}: expected one .subckt {name}")
+            ports = words[2:]
+        elif head == ".ends":
+            ended = ports is not None
+        elif head[0] in "mx" and ports is not None and not ended:
+            if len(words) < 6 or not any(w.startswith("sky130_fd_pr__") for w in words):
+                raise BuildError(f"{path}:{number}: device line not understood: {line.strip()}")
+            devices += 1
+        else:
+            raise BuildError(f"{path}:{number}: line not understood: {line.strip()}")
+    if ports is None or not ended:
+        raise BuildError(f"{path}: no complete .subckt {name} ... .ends")
+    return ports
+
+
 def build(names, out, root=ROOT):
+    """Generate and check every cell first, then write, so bad input overwrites nothing."""
     check_sources(names, root)
-    out = Path(out)
-    built = []
+    layouts = []
     for name in names:
-        layout = cells.generate(name)
-        gds.write(layout, out / "gds" / f"{name}.gds")
-        lef.write(lef.cell_lef(layout, GENERATOR), out / "lef" / f"{name}.lef")
-        built.append((name, layout.width))
+        try:
+            layout = cells.generate(name)
+        except ValueError as error:
+            raise BuildError(f"{name}: {error}") from None
+        spice = root / "cells" / f"{name}.spice"
+        ports = schematic_ports(spice, name)
+        pins = sorted({p.net for p in layout.pins})
+        if sorted(ports) != pins:
+            raise BuildError(f"{spice.relative_to(root)}: ports {' '.join(ports)} differ "
+                             f"from the layout's pins {' '.join(pins)}")
+        layouts.append(layout)
+
+    out = Path(out)
+    for layout in layouts:
+        gds.write(layout, out / "gds" / f"{layout.name}.gds")
+        lef.write(lef.cell_lef(layout, GENERATOR), out / "lef" / f"{layout.name}.lef")
     lef.write(lef.site_lef(GENERATOR), out / "lef" / "lowtide7t_site.lef")
-    return built
+    return [(layout.name, layout.width) for layout in layouts]
 
 
 def main(argv=None):

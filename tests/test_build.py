@@ -1,0 +1,110 @@
+# ------------------------------------------------------------------
+# test_build.py : cell build, its errors and the laygo2 fallback
+# ------------------------------------------------------------------
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from lowtide import build, cells, layout, lef
+from lowtide import template as row
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def copy_sources(target):
+    for folder in ("cells", "verilog"):
+        shutil.copytree(ROOT / folder, target / folder)
+    return target
+
+
+# ==================================================================
+# Bad input
+# ==================================================================
+
+def test_unknown_cell_is_named(capsys):
+    assert build.main(["lowtide__nand_9", "--out", "unused"]) == 2
+    assert "unknown cell lowtide__nand_9" in capsys.readouterr().err
+
+
+def test_missing_view_is_named(tmp_path):
+    root = copy_sources(tmp_path)
+    (root / "verilog" / "lowtide__inv_1.v").unlink()
+    with pytest.raises(build.BuildError, match=r"lowtide__inv_1: missing view verilog/lowtide__inv_1\.v"):
+        build.build(["lowtide__inv_1"], tmp_path / "out", root)
+
+
+def test_garbled_schematic_is_named(tmp_path):
+    root = copy_sources(tmp_path)
+    path = root / "cells" / "lowtide__inv_1.spice"
+    path.write_text(path.read_text().replace(".ends", "ends here"))
+    with pytest.raises(build.BuildError, match=r"lowtide__inv_1\.spice:\d+: line not understood"):
+        build.build(["lowtide__inv_1"], tmp_path / "out", root)
+
+
+def test_truncated_schematic_is_named(tmp_path):
+    root = copy_sources(tmp_path)
+    path = root / "cells" / "lowtide__cpal_buf_1.spice"
+    path.write_text("\n".join(path.read_text().splitlines()[:6]) + "\n")
+    with pytest.raises(build.BuildError, match=r"lowtide__cpal_buf_1\.spice: no complete \.subckt"):
+        build.build(["lowtide__cpal_buf_1"], tmp_path / "out", root)
+
+
+def test_schematic_ports_must_match_layout(tmp_path):
+    root = copy_sources(tmp_path)
+    path = root / "cells" / "lowtide__inv_1.spice"
+    path.write_text(path.read_text().replace("A VGND VNB VPB VPWR Y", "A VGND VNB VPB VPWR Z"))
+    with pytest.raises(build.BuildError, match="differ from the layout's pins"):
+        build.build(["lowtide__inv_1"], tmp_path / "out", root)
+
+
+def test_failed_build_keeps_earlier_output(tmp_path):
+    root = copy_sources(tmp_path)
+    out = tmp_path / "out"
+    build.build(["lowtide__inv_1"], out, root)
+    before = (out / "gds" / "lowtide__inv_1.gds").read_bytes()
+    (root / "cells" / "lowtide__tap_1.spice").write_text("garbage\n")
+    with pytest.raises(build.BuildError):
+        build.build(["lowtide__inv_1", "lowtide__tap_1"], out, root)
+    assert (out / "gds" / "lowtide__inv_1.gds").read_bytes() == before
+    assert not (out / "gds" / "lowtide__tap_1.gds").exists()
+
+
+# ==================================================================
+# Views
+# ==================================================================
+
+@pytest.mark.parametrize("name", sorted(cells.GENERATORS))
+def test_lef_size_is_whole_sites(name):
+    drawn = cells.generate(name)
+    text = lef.cell_lef(drawn)
+    assert f"SIZE {drawn.width / 1000:.3f} BY 2.380 ;" in text
+    assert drawn.width % row.SITE_WIDTH == 0
+    assert "SITE lowtide7t ;" in text
+
+
+def test_site_lef():
+    assert "SIZE 0.460 BY 2.380 ;" in lef.site_lef()
+
+
+@pytest.mark.parametrize("name", sorted(cells.GENERATORS))
+def test_plain_gdstk_fallback_draws_the_same(name, monkeypatch):
+    drawn = cells.generate(name)
+    assert (drawn.design is not None) == layout.HAVE_LAYGO2
+    monkeypatch.setattr(layout, "HAVE_LAYGO2", False)
+    plain = cells.generate(name)
+    assert plain.design is None
+    assert plain.shapes()
+    assert sorted(plain.shapes(), key=repr) == sorted(drawn.shapes(), key=repr)
+
+
+def test_template_numbers():
+    assert row.TRACKS == [170, 510, 850, 1190, 1530, 1870, 2210]
+    assert row.track_y(row.PHI1_TRACK) == 510 and row.track_y(row.PHI2_TRACK) == 1870
+    assert row.PHASE_KEEPOUT == 210
+    assert row.ROW_HEIGHT == 7 * row.TRACK_PITCH
+    with pytest.raises(ValueError):
+        row.track_y(7)
+    with pytest.raises(ValueError):
+        row.sites_of(500)
