@@ -63,7 +63,8 @@ cell-local, with the origin at the lower left corner of an unflipped cell.
        cell width
    * - Implants (logic cells)
      - nsdm below y = 0.975 and psdm above y = 1.245, each reaching 0.19 into
-       the mirrored row
+       the mirrored row (in the CPAL buffer, nsdm below 0.78 and psdm above
+       1.60, which leaves room for gate contacts between them)
    * - Implants (tap cell)
      - psdm from 0.19 to 0.865 and nsdm from 1.355 to 2.19
    * - Gate keep-out
@@ -73,7 +74,8 @@ cell-local, with the origin at the lower left corner of an unflipped cell.
    * - PMOS diffusion
      - y = 1.37 to 2.145, and at least from 1.405 under a gate contact
    * - Gate contacts
-     - y = 1.085, between the device rows
+     - y = 1.085 between the device rows of a static cell, at 0.93 to 1.80 in
+       the CPAL buffer
    * - Largest finger
      - NMOS 0.615, PMOS 0.775
    * - Cell met1
@@ -185,20 +187,30 @@ below. Columns are numbered from 0 at x = 0.23.
      - 2 (1.15)
      - t2, t3, t4
    * - lowtide__cpal_buf_1
-     - IN, INb
+     - INb
      - input
-     - being drawn
-     - at least two of t2 to t4
+     - 0 (0.23)
+     - t2, t3, t4
    * - lowtide__cpal_buf_1
-     - OUT, OUTb
+     - IN
+     - input
+     - 3 (1.61)
+     - t2, t3, t4
+   * - lowtide__cpal_buf_1
+     - OUT
      - output
-     - being drawn
-     - at least two of t2 to t4
+     - 7 (3.45)
+     - t2, t3, t4
    * - lowtide__cpal_buf_1
      - PHI
      - input
-     - being drawn
-     - t1, t5
+     - 8 (3.91)
+     - t1 to t5
+   * - lowtide__cpal_buf_1
+     - OUTb
+     - output
+     - 13 (6.21)
+     - t2, t3, t4
 
 4 Cells
 =======
@@ -207,7 +219,7 @@ The cells drawn so far are listed below with their size. A site is 0.46 um
 wide and all cells are 2.38 um high. The figures come from the signoff run of
 the commit named in the table caption.
 
-.. table:: from signoff run --only drc,lvs,lef,abutment,original,pex at commit COMMIT
+.. table:: from signoff run signoff/lowtide.toml at commit 2133325
 
    +---------------------+---------------------+-------+------------+------------+
    | Cell                | Function            | Sites | Width (um) | Area (um2) |
@@ -219,5 +231,65 @@ the commit named in the table caption.
    +---------------------+---------------------+-------+------------+------------+
    | lowtide__inv_1      | static inverter     | 3     | 1.38       | 3.2844     |
    +---------------------+---------------------+-------+------------+------------+
-   | lowtide__cpal_buf_1 | CPAL buffer         | being drawn                     |
+   | lowtide__cpal_buf_1 | CPAL buffer         | 15    | 6.90       | 16.422     |
    +---------------------+---------------------+-------+------------+------------+
+
+The kit's nearest cells set the area goals. lowtide__inv_1 comes in at
+3.2844 um2 against 3.7536 um2 for sky130_fd_sc_hd__inv_1. lowtide__cpal_buf_1
+misses its goal of 15.0144 um2 (sky130_fd_sc_hd__dlxtp_1) by 9.4%, as section 5
+explains, and stands in signoff/pending.
+
+5 CPAL buffer floorplan
+=======================
+
+The NMOS row of the buffer holds three strips that share no net: B with N4 and
+N3, A with N2 and N1, and C with N5, N7, N8 and N6 in that order. P1 sits over
+N5 and P2 over N6, each as two fingers of 0.42 um, so the N7/N8 pair in the
+middle of C has no PMOS above it. The devices and their placement are listed
+below, with x in um from the left cell edge.
+
+.. list-table:: CPAL buffer devices
+   :header-rows: 1
+   :widths: 14 22 64
+
+   * - Device
+     - Size (um)
+     - Placement
+   * - N4, N3
+     - 0.42 each
+     - strip B, drains on Y at x = 0.69
+   * - N2, N1
+     - 0.42 each
+     - strip A, drains on X at x = 2.07
+   * - N5
+     - 2 x 0.42
+     - strip C, source PHI at x = 3.91, drains OUT at 3.45 and 4.34
+   * - N7, N8
+     - 0.42 each
+     - strip C, common source VGND at x = 4.83
+   * - N6
+     - 2 x 0.42
+     - strip C, source PHI at x = 5.82, drains OUTb at 5.39 and 6.25
+   * - P1
+     - 2 x 0.42
+     - over N5, gates joined to N7 below the PMOS row
+   * - P2
+     - 2 x 0.42
+     - over N6, gates joined to N8 below the PMOS row
+
+The OUT and OUTb drains and the PHI sources of C are tied from the NMOS to the
+PMOS row by full-height li1 columns, and the latch gates of N7 and N8 reach
+them with two gate contacts in steps (OUTb at y = 0.93, OUT at 1.47). The X and
+Y gates of N5 and N6 are joined by poly just above the NMOS row and contacted
+outside strip C, X in the gap between A and C and Y at the right cell edge.
+Three met1 jumpers complete the wiring: t2 ties the two drains of each output
+and the two contacts of each input, t3 ties the two PHI columns, and t4 carries
+Y from strip B to its gate contact.
+
+The NMOS row alone needs 13 sites at the contacted gate pitch, which the lowtide
+plan counted in its area target. Thirteen sites leave no room for the N7/N8
+gate contacts, which must sit 0.34 um from any li1 column of another net,
+while the PHI bar, both output drains and the PMOS sources all need full-height
+columns. The layout as drawn spends 0.115 um on the N7/N8 pair, 0.43 um on the
+X contact between strips A and C and 0.32 um on the Y contact at the right
+edge, and lands on 15 sites.

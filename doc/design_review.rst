@@ -12,11 +12,10 @@ closed only when the test or run named against it exists and passes at the
 corners it names. The figures in the failing cases come from schematic-level
 ngspice runs on the kit's models with estimated wiring.
 
-The row template and the tap, fill and inverter layouts pass signoff's drc,
-abutment, lvs, pex, lef and original checks. The CPAL buffer layout is being
-drawn. The template check (lowtide/check_template.py, tested by
-tests/test_check_template.py) compares each layout's pin bars and met1 with the
-row template. There is no characteriser, no Liberty file, no chain bench and no
+The row template and the tap, fill, inverter and CPAL buffer layouts pass
+signoff's drc, abutment, lvs, pex, lef and original checks. The template check
+(lowtide/check_template.py, tested by tests/test_check_template.py) compares
+each layout's pin bars and met1 with the row template. There is no characteriser, no Liberty file, no chain bench and no
 routed block yet, and most of the covering tests below are not built. Each missing part is listed in signoff/pending under the
 key given in the last column.
 
@@ -48,9 +47,9 @@ test and present state.
        planted stranded OUTb reports how many periods recovery takes. A
        schematic-level rerun with a 4-period flush gave no errors at tt or ss.
      - Rows chain_errors and chain_recovery of the chain bench at tt and ss.
-     - Not built. Listed in signoff/pending as lowtide:release:bench:chain,
+     - Not built. Listed in signoff/pending as release:bench:chain,
        lowtide:spec:chain_errors and lowtide:spec:chain_recovery. The
-       stranded-OUTb case is listed as lowtide:release:bench:chain_stranded.
+       stranded-OUTb case is listed as release:bench:chain_stranded.
    * - R2
      - The ideal source has its 50% point on its phase, but a CPAL output
        trails its phase by 230 to 420 ps. The first judged stage lagged its
@@ -61,7 +60,7 @@ test and present state.
        four judged stages. The delay of an output behind its phase is
        reported as chain.phase_delay_ps.
      - Rows chain_lag_min and chain_lag_max at tt and ss.
-     - Not built. Listed as lowtide:release:bench:chain,
+     - Not built. Listed as release:bench:chain,
        lowtide:spec:chain_lag_min and lowtide:spec:chain_lag_max.
    * - R3
      - While IN and INb rest at 0 V, the bootstrapped X sits across N1 and N2.
@@ -75,9 +74,9 @@ test and present state.
        keep the bootstrap ratio of buf_1.
      - Row chain_oxide at tt and ss, with buf_2 judged and buf_4 added once it
        is drawn. Cases 1 and 2 of section 2 widen this row.
-     - Not built. Listed as lowtide:release:bench:chain,
-       lowtide:spec:chain_oxide, lowtide:release:cell:lowtide__cpal_buf_2 and
-       lowtide:release:cell:lowtide__cpal_buf_4.
+     - Not built. Listed as release:bench:chain,
+       lowtide:spec:chain_oxide, release:cell:lowtide__cpal_buf_2 and
+       release:cell:lowtide__cpal_buf_4.
    * - R4
      - The PHI arc was indexed by the full 0 to VDD ramp, while Liberty's
        thresholds are 20% and 80%. At index 1.25 ns and 5 fF the planned table
@@ -90,7 +89,7 @@ test and present state.
      - signoff arcs on each CPAL cell, and a unit test of the ramp
        conversion.
      - Not built. There is no characteriser and no Liberty file. Listed as
-       lowtide:release:characteriser, lowtide:liberty and lowtide:arcs. The
+       release:characteriser, lowtide:liberty and lowtide:arcs. The
        unit test comes with the characteriser.
    * - R5
      - Liberty and Verilog gave OUT = IQ, and OUT stayed at 1 after its phase
@@ -104,7 +103,7 @@ test and present state.
        register that checks T/2 of latency per CPAL stage.
      - Not built. Listed as lowtide:liberty and lowtide:logic. The gate-level
        simulation comes with the block, listed as
-       lowtide:release:block:lowtide_shift.
+       release:block:lowtide_shift.
    * - R6
      - lowtide__buf_1 at 4 sites is 4.379 um2, above the locked goal of
        3.7536 um2.
@@ -113,7 +112,7 @@ test and present state.
        lowtide__inv_1 as drawn.
      - Goal lowtide__buf_1.area_um2.
      - Not built. The cell is not drawn. Listed as
-       lowtide:release:cell:lowtide__buf_1 and
+       release:cell:lowtide__buf_1 and
        lowtide:goals:lowtide__buf_1.area_um2.
    * - R7
      - The planned CPAL site counts lay below what the diffusion allows. N5 and
@@ -127,7 +126,9 @@ test and present state.
        which adds gates to the PMOS row.
      - Goal lowtide__cpal_buf_1.area_um2, and the width that lowtide.build
        prints for each cell.
-     - Open. The buf_1 layout is being drawn at 13 sites. Listed as
+     - Open. buf_1 is drawn at 15 sites (16.422 um2). The NMOS row fits in 13
+       sites, but the N7/N8 gate contacts and the X and Y contacts need 0.87 um
+       more (datasheet, section 5). Listed as
        lowtide:goals:lowtide__cpal_buf_1.area_um2.
    * - R8
      - The CI budget of 36 min on 8 cores becomes 72 min on 2 cores. Loading
@@ -139,9 +140,10 @@ test and present state.
        given for both machines, 23 min on 8 cores and 58 min on 2. .ci/run
        prints the time it took.
      - The CI time printed by .ci/run at each landing.
-     - Not built. Listed as lowtide:release:ci and
-       lowtide:release:characteriser. Characterisation is the largest step of
-       the budget and has not been timed.
+     - Partly built. .ci/run prints its time, 26 s on 8 cores for the build,
+       unit tests and drawn checks of four cells at commit 2133325.
+       Characterisation, the largest step of the budget, is not built
+       (release:characteriser) and has not been timed.
    * - R9
      - The bench judged 12 bits. A pattern that holds each run of one to four
        equal bits needs at least 20. The longest runs, where an upset lasts longest, were not
@@ -149,7 +151,7 @@ test and present state.
      - medium
      - All 32 bits of the pattern are judged at the fourth stage.
      - Row chain_errors.
-     - Not built. Listed as lowtide:release:bench:chain and
+     - Not built. Listed as release:bench:chain and
        lowtide:spec:chain_errors.
    * - R10
      - Equation (2) taken for both X and Y in each period doubled the
@@ -161,17 +163,16 @@ test and present state.
      - A unit test of the energy calculation against the expected count for a
        fixed 4-bit pattern.
      - Not built. The calculation belongs to the chain bench, listed as
-       lowtide:release:bench:chain.
+       release:bench:chain.
 
-2 Cases from issue 5
-====================
+2 Cases from the second review
+==============================
 
-Issue 5 raised four more cases from a reading of the plan and the
-specification. Their figures are estimates, and none of them has been
+A second reading of the plan and the specification raised four more cases. Their figures are estimates, and none of them has been
 simulated yet. The cases are listed below with their state and the test that
 will cover each.
 
-.. list-table:: Cases of issue 5
+.. list-table:: Cases of the second review
    :header-rows: 1
    :widths: 5 40 10 45
 
@@ -189,8 +190,8 @@ will cover each.
      - The entry cell's description will require it to return both internal
        inputs to ground each period, as a CPAL driver does. Its N1 to N6 join
        chain.oxide_max_v in a case that holds D high until X settles. Listed as
-       lowtide:release:cell:lowtide__cpal_entry_1 and
-       lowtide:release:bench:chain_entry_d_high.
+       release:cell:lowtide__cpal_entry_1 and
+       release:bench:chain_entry_d_high.
    * - 2
      - Oxide growth with long runs of equal bits. Under a constant 1 each IN
        pulse adds a little charge to X below threshold, and X loses only
@@ -201,7 +202,7 @@ will cover each.
      - not built yet
      - The oxide measurement gains a constant-1 and a constant-0 case, run or
        initialised until X and Y reach their settled peaks, for each CPAL
-       drive at tt and ss. Listed as lowtide:release:bench:chain_oxide_constant.
+       drive at tt and ss. Listed as release:bench:chain_oxide_constant.
    * - 3
      - When the static input may change relative to PHI. With PHI high, D = 1
        and OUT high, D falls. The circuit holds the 1 for this slot (N8 keeps
@@ -211,13 +212,13 @@ will cover each.
        rising ramp can give either value. The planned Liberty has only PHI
        arcs, and the planned logic vectors move inputs only while PHI is low.
        No check sees the case.
-     - still open
+     - not built yet
      - The datasheet will require D to be stable from before PHI rises until
        PHI has fallen. Setup to PHI rising and hold to PHI falling will be
        characterised and written into Liberty and Verilog, where signoff arcs
        and liberty judge them. Listed as
-       lowtide:release:cell:lowtide__cpal_entry_1 and
-       lowtide:release:model:entry_setup_hold.
+       release:cell:lowtide__cpal_entry_1 and
+       release:model:entry_setup_hold.
    * - 4
      - Access points under the phase straps. An OUT bar that joins NMOS and
        PMOS drains can cross t1 to t5. If the cell's jumpers of other nets
@@ -226,11 +227,12 @@ will cover each.
        points on t1, t4 and t5. access.min_ongrid reads 3, although t1 and t5
        lie under the straps and only one point can be used.
      - not built yet
-     - The access check will count only on-grid points whose via clears the
-       block's special wiring, phase straps and widened landings included.
-       The template rule becomes two of t2 to t4 free of jumpers at each
-       signal pin, to be added to the template check. Listed as
-       lowtide:release:block:lowtide_shift and lowtide:spec:access_points.
+     - The template check reads each cell's LEF and requires every signal
+       pin to keep two of t2 to t4 where a landing clears the met1 of other
+       nets (tests/test_check_template.py). The block's access check will
+       count only on-grid points whose via clears the block's special wiring,
+       phase straps and widened landings included. Listed as
+       release:block:lowtide_shift and lowtide:spec:access_points.
 
 3 Template finding
 ==================
@@ -263,6 +265,7 @@ device bounds as built are given below, in um from the lower cell edge.
 The largest NMOS finger falls from the planned 0.71 um to 0.615 um. N5 and N6
 of buf_1 already had two fingers in the plan. P1 and P2 at 0.84 um now exceed
 the PMOS bound as well and take two fingers each, which adds gates to the
-13-site buf_1 of R7. Gate contacts sit at y = 1.085 um between the device rows.
+buf_1 of R7. Gate contacts of static cells sit at y = 1.085 um between the
+device rows.
 The bounds are held in lowtide/template.py. signoff's drc check covers them in
 each drawn cell, and its abutment check in each pair and flip of cells.
