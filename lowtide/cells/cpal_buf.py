@@ -181,7 +181,10 @@ def generate(name="lowtide__cpal_buf_1"):
     _jumper(layout, 2, [A0, A2], "IN")
     _jumper(layout, 2, [C0, C2], "OUT")
     _jumper(layout, 2, [C4, C6], "OUTb")
-    _jumper(layout, 3, [C1, C5], "PHI")
+    # PHI lands left of its column, to keep 0.14 from the OUTb bar's t3 landing
+    phi_landing = C5 - 40
+    _li(layout, phi_landing - 85, row.track_y(3) - 85, C5 + 85, row.track_y(3) + 85, "PHI")
+    _jumper(layout, 3, [C1, phi_landing], "PHI")
     _jumper(layout, 4, [B1, Y_CONTACT], "Y")
 
     # ------------------------------------------------------------------

@@ -1,0 +1,492 @@
+# ------------------------------------------------------------------
+# characterise.py : ngspice characterisation of lowtide cells
+# ------------------------------------------------------------------
+"""python -m lowtide.characterise writes one Liberty file per corner from build/extracted."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from lowtide import liberty, measure
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "lowtide.limits.toml"
+GENERATOR = "lowtide.characterise (lowtide/characterise.py)"
+SUPPLIES = ("VPWR", "VPB", "VGND", "VNB")
+PG_PINS = [("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"), ("VPWR", "primary_power")]
+
+# ==================================================================
+# Grids and timing of the stimulus
+# ==================================================================
+
+STATIC_SLEWS = [0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5]            # ns
+STATIC_LOADS = [0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813]  # pF
+PHASE_SLEWS = [0.15, 0.3, 0.5, 0.75, 1.0, 1.4, 1.8]                      # ns, 20-80% of PHI
+PHASE_LOADS = [0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032]         # pF
+
+SETTLE = 4e-9             # s, quiet time around each edge
+SETTLE_PER_PF = 60e-9     # s of extra settling per pF of the largest load
+STATE_EDGE = 0.1e-9       # s, release of the input that set a CPAL cell's state
+PHASE_HOLD = 4e-9         # s, PHI high between its ramps
+CAP_POINT = (3, 3)        # grid point at which pin capacitance is taken
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+# ==================================================================
+# Cell models
+# ==================================================================
+
+@dataclass
+class ArcModel:
+    related: str
+    output: str
+    kind: str                 # static or phase
+    sense: str
+    state: str = None         # phase arcs: input held high from the operating point, then released
+    when: str = None
+
+
+@dataclass
+class CellModel:
+    inputs: list
+    outputs: dict             # output -> function
+    arcs: list = field(default_factory=list)
+    leakage: list = field(default_factory=list)   # (when, inputs held high)
+    latch: tuple = None
+    pg_pins: list = field(default_factory=lambda: list(PG_PINS))
+
+
+MODELS = {
+    "lowtide__tap_1": CellModel([], {}, pg_pins=[("VGND", "primary_ground"), ("VPWR", "primary_power")]),
+    "lowtide__fill_1": CellModel([], {}),
+    "lowtide__inv_1": CellModel(
+        ["A"], {"Y": "!A"},
+        arcs=[ArcModel("A", "Y", "static", "negative_unate")],
+        leakage=[("!A", []), ("A", ["A"])]),
+    # The outputs move only on the edges of PHI, while IN and INb rest low.
+    "lowtide__cpal_buf_1": CellModel(
+        ["IN", "INb", "PHI"], {"OUT": "IQ & PHI", "OUTb": "IQN & PHI"},
+        arcs=[ArcModel("PHI", "OUT", "phase", "positive_unate", state="IN", when="!IN & !INb"),
+              ArcModel("PHI", "OUTb", "phase", "positive_unate", state="INb", when="!IN & !INb")],
+        leakage=[("!IN & !INb & !PHI", []), ("IN & !INb & !PHI", ["IN"]), ("!IN & INb & !PHI", ["INb"])],
+        latch=("IQ", "IQN", "IN | INb", "IN")),
+}
+
+
+# ==================================================================
+# Corners, models and netlists
+# ==================================================================
+
+def corners(limits=LIMITS):
+    try:
+        data = tomllib.loads(Path(limits).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharacteriseError(f"{limits}: {error}") from None
+    found = [liberty.Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+             for entry in data.get("corner", [])]
+    if not found:
+        raise CharacteriseError(f"{limits}: no [[corner]]")
+    return found
+
+
+def device_models():
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
+    path = root / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise CharacteriseError(f"{path}: no device models")
+    return path
+
+
+def subckt_ports(netlist, cell):
+    path = Path(netlist)
+    if not path.is_file():
+        raise CharacteriseError(f"{path}: no extracted netlist for {cell} (run signoff extract)")
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise CharacteriseError(f"{path}: no .subckt {cell}")
+
+
+# ==================================================================
+# Decks
+# ==================================================================
+
+@dataclass
+class Job:
+    cell: str
+    name: str
+    corner: liberty.Corner
+    netlist: str
+    folder: str
+    arc: ArcModel = None
+    slews: list = field(default_factory=list)
+    loads: list = field(default_factory=list)
+
+
+def _pwl(points):
+    return " ".join(f"{t:.9g} {v:.6g}" for t, v in points)
+
+
+def static_times(slew, load):
+    """Input ramp, its two edges and the stop time, in s, for a static arc."""
+    ramp = measure.full_ramp(slew * 1e-9)
+    settle = SETTLE + SETTLE_PER_PF * load + 4 * slew * 1e-9
+    first = SETTLE
+    second = first + ramp + settle
+    stop = second + ramp + settle
+    return ramp, first, second, stop
+
+
+def phase_times(slew, load):
+    """PHI ramp, release of the state input, PHI edges and stop time, in s."""
+    ramp = measure.full_ramp(slew * 1e-9)
+    settle = SETTLE + SETTLE_PER_PF * load
+    release = SETTLE
+    rise = release + STATE_EDGE + SETTLE
+    fall = rise + ramp + PHASE_HOLD + SETTLE_PER_PF * load
+    stop = fall + ramp + settle
+    return ramp, release, rise, fall, stop
+
+
+def _header(job, models, ports):
+    corner = job.corner
+    lines = [
+        f"* {job.cell} {job.name} at {corner.name}, {corner.vdd:g} V, {corner.temp:g} C",
+        f'.lib "{models}" {corner.process}',
+        f'.include "{Path(job.netlist).resolve()}"',
+        f".temp {corner.temp:g}",
+        ".option method=gear reltol=1e-4",
+        f"xdut {' '.join(port.lower() for port in ports)} {job.cell}",
+    ]
+    for supply in SUPPLIES:
+        if supply in ports:
+            level = corner.vdd if supply in ("VPWR", "VPB") else 0
+            lines.append(f"v{supply.lower()} {supply.lower()} 0 {level:g}")
+    return lines
+
+
+def leakage_deck(job, models, ports, model):
+    vdd = job.corner.vdd
+    lines = _header(job, models, ports)
+    for port in model.inputs:
+        lines.append(f"v{port.lower()} {port.lower()} 0 dc 0")
+    sources = [f"v{p.lower()}" for p in ports if p in SUPPLIES] + [f"v{p.lower()}" for p in model.inputs]
+    lines.append(".control")
+    for number, (_, high) in enumerate(model.leakage):
+        for port in model.inputs:
+            lines.append(f"alter v{port.lower()} dc = {vdd if port in high else 0:g}")
+        lines.append("op")
+        lines.append(f"echo state {number} > state_{number}.txt")
+        for source in sources:
+            lines.append(f"echo {source} $&{source}#branch >> state_{number}.txt")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def arc_deck(job, models, ports, model):
+    """One deck that sweeps the whole grid of one arc inside its .control block."""
+    arc, vdd = job.arc, job.corner.vdd
+    lines = _header(job, models, ports)
+    others = [port for port in model.inputs if port != arc.related]
+    for port in others:
+        lines.append(f"v{port.lower()} {port.lower()} 0 pwl(0 0 1 0)")
+    lines.append(f"v{arc.related.lower()} {arc.related.lower()} 0 pwl(0 0 1 0)")
+    for port in model.outputs:
+        lines.append(f"cload_{port.lower()} {port.lower()} 0 1f")
+    lines += [".control", "set wr_singlescale", "let point = 0"]
+    for slew in job.slews:
+        if arc.kind == "static":
+            ramp, first, second, stop = static_times(slew, job.loads[-1])
+            stimulus = [(0, 0), (first, 0), (first + ramp, vdd), (second, vdd), (second + ramp, 0), (stop, 0)]
+        else:
+            ramp, release, rise, fall, stop = phase_times(slew, job.loads[-1])
+            state = [(0, vdd), (release, vdd), (release + STATE_EDGE, 0), (stop, 0)]
+            lines.append(f"alter @v{arc.state.lower()}[pwl] = [ {_pwl(state)} ]")
+            stimulus = [(0, 0), (rise, 0), (rise + ramp, vdd), (fall, vdd), (fall + ramp, 0), (stop, 0)]
+        lines.append(f"alter @v{arc.related.lower()}[pwl] = [ {_pwl(stimulus)} ]")
+        step = min(ramp / 20, 10e-12)
+        lines.append("foreach load " + " ".join(f"{load * 1e-12:.6g}" for load in job.loads))
+        for port in model.outputs:
+            lines.append(f"  alter cload_{port.lower()} = $load")
+        lines.append(f"  tran {step:.4g} {stop:.9g} 0 {step:.4g}")
+        lines.append(f"  wrdata point_$&point {' '.join(probes(model, ports, arc))}")
+        lines.append("  let point = point + 1")
+        lines.append("end")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def probes(model, ports, arc):
+    names = [f"v({arc.related.lower()})", f"v({arc.output.lower()})", f"i(v{arc.related.lower()})"]
+    names += [f"i(v{port.lower()})" for port in model.inputs if port != arc.related]
+    names += [f"i(v{supply.lower()})" for supply in SUPPLIES if supply in ports]
+    return names
+
+
+def run_ngspice(folder, deck):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in list(folder.glob("point_*")) + list(folder.glob("state_*")):
+        stale.unlink()
+    (folder / "deck.sp").write_text(deck)
+    log = folder / "ngspice.log"
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, env=environment)
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines()
+           if re.search(r"\berror\b|\bfatal\b|timestep too small|singular matrix", line, re.I)]
+    if result.returncode != 0 or bad:
+        first = bad[0].strip() if bad else f"exit status {result.returncode}"
+        raise CharacteriseError(f"{log}: ngspice failed: {first}")
+    return log
+
+
+# ==================================================================
+# Measurements
+# ==================================================================
+
+def measure_static(job, columns):
+    """Delays, transitions, supply energy and input charge of one static grid point."""
+    arc, vdd = job.arc, job.corner.vdd
+    t = columns["time"]
+    stimulus, response = columns[f"v({arc.related.lower()})"], columns[f"v({arc.output.lower()})"]
+    inverting = arc.sense == "negative_unate"
+    slew = job.current_slew
+    ramp, first, second, stop = static_times(slew, job.loads[-1])
+    out_first_rising = not inverting
+    result = {}
+    for edge, start, in_rising, out_rising in (("first", first, True, out_first_rising),
+                                               ("second", second, False, not out_first_rising)):
+        key = "rise" if out_rising else "fall"
+        result[f"cell_{key}"] = measure.delay(t, stimulus, response, vdd, in_rising, out_rising, start) * 1e9
+        result[f"{key}_transition"] = measure.transition(t, response, vdd, out_rising, start) * 1e9
+        end = second if edge == "first" else stop
+        supply = sum(measure.energy(t, columns["v_supply"][name], columns[f"i(v{name.lower()})"], start, end)
+                     for name in columns["v_supply"])
+        result[f"energy_{key}"] = supply
+        result[f"charge_{'rise' if in_rising else 'fall'}"] = measure.charge(
+            t, columns[f"i(v{arc.related.lower()})"], start, end)
+    return result
+
+
+def measure_phase(job, columns):
+    arc, vdd = job.arc, job.corner.vdd
+    t = columns["time"]
+    phase, response = columns[f"v({arc.related.lower()})"], columns[f"v({arc.output.lower()})"]
+    ramp, release, rise, fall, stop = phase_times(job.current_slew, job.loads[-1])
+    result = {
+        "cell_rise": measure.delay(t, phase, response, vdd, True, True, rise) * 1e9,
+        "rise_transition": measure.transition(t, response, vdd, True, rise) * 1e9,
+        "cell_fall": measure.delay(t, phase, response, vdd, False, False, fall) * 1e9,
+        "fall_transition": measure.transition(t, response, vdd, False, fall) * 1e9,
+    }
+    for key, start, end in (("rise", rise, fall), ("fall", fall, stop)):
+        result[f"energy_{key}"] = sum(
+            measure.energy(t, columns["v_supply"][name], columns[f"i(v{name.lower()})"], start, end)
+            for name in columns["v_supply"])
+    phase_current = columns[f"i(v{arc.related.lower()})"]
+    result["phase_energy"] = measure.energy(t, phase, phase_current, rise, stop)
+    result["phase_charge"] = measure.charge(t, phase_current, rise, fall)
+    result["state_charge"] = -measure.charge(t, columns[f"i(v{arc.state.lower()})"], release, rise)
+    result["load_voltage"] = float(response[(t >= fall - 1e-12)][0])
+    return result
+
+
+def run_arc(job):
+    model = MODELS[job.cell]
+    ports = subckt_ports(job.netlist, job.cell)
+    run_ngspice(job.folder, arc_deck(job, device_models(), ports, model))
+    names = probes(model, ports, job.arc)
+    supplies = {name: (job.corner.vdd if name in ("VPWR", "VPB") else 0.0) for name in SUPPLIES if name in ports}
+    grid = {}
+    point = 0
+    for i, slew in enumerate(job.slews):
+        for j, load in enumerate(job.loads):
+            path = Path(job.folder) / f"point_{point}"
+            columns = measure.read_wrdata(path, names)
+            columns["v_supply"] = {name: columns["time"] * 0 + level for name, level in supplies.items()}
+            job.current_slew = slew
+            try:
+                values = measure_static(job, columns) if job.arc.kind == "static" else measure_phase(job, columns)
+            except measure.MeasureError as error:
+                raise CharacteriseError(f"{path}: {error}") from None
+            values["load"] = load
+            grid[(i, j)] = values
+            point += 1
+    return job, grid
+
+
+def run_leakage(job):
+    model = MODELS[job.cell]
+    ports = subckt_ports(job.netlist, job.cell)
+    run_ngspice(job.folder, leakage_deck(job, device_models(), ports, model))
+    levels = {name.lower(): (job.corner.vdd if name in ("VPWR", "VPB") else 0.0) for name in SUPPLIES}
+    states = []
+    for number, (when, high) in enumerate(model.leakage):
+        path = Path(job.folder) / f"state_{number}.txt"
+        if not path.is_file():
+            raise CharacteriseError(f"{path}: no operating point written")
+        power = 0.0
+        for line in path.read_text().splitlines()[1:]:
+            words = line.split()
+            if len(words) != 2:
+                raise CharacteriseError(f"{path}: line not understood: {line}")
+            source = words[0][1:]
+            try:
+                current = float(words[1])
+            except ValueError:
+                raise CharacteriseError(f"{path}: current not a number: {line}") from None
+            volts = job.corner.vdd if source.upper() in [p.upper() for p in high] else levels.get(source, 0.0)
+            power += -volts * current
+        states.append((when, power * 1e9))
+    return job, states
+
+
+def run(job):
+    return run_leakage(job) if job.arc is None else run_arc(job)
+
+
+# ==================================================================
+# Liberty
+# ==================================================================
+
+def _table(grid, job, key, scale=1.0, shift=None):
+    values = [[grid[(i, j)][key] * scale - (shift(i, j) if shift else 0.0)
+               for j in range(len(job.loads))] for i in range(len(job.slews))]
+    return liberty.Table(list(job.slews), list(job.loads), values)
+
+
+def cell_view(cell, area, corner, arcs, leakage):
+    model = MODELS[cell]
+    pins = []
+    vdd = corner.vdd
+    for name in model.inputs:
+        pins.append(liberty.Pin(name, "input"))
+    outputs = {name: liberty.Pin(name, "output", function=function) for name, function in model.outputs.items()}
+    for job, grid in arcs:
+        arc = job.arc
+        center = grid[CAP_POINT]
+        def load_energy(i, j):
+            return 0.0
+        timing = liberty.Arc(arc.related, arc.sense,
+                             _table(grid, job, "cell_rise"), _table(grid, job, "cell_fall"),
+                             _table(grid, job, "rise_transition"), _table(grid, job, "fall_transition"),
+                             when=arc.when)
+        outputs[arc.output].arcs.append(timing)
+        outputs[arc.output].max_capacitance = job.loads[-1]
+        if arc.kind == "static":
+            swing = vdd * vdd
+            rise = _table(grid, job, "energy_rise", 1e12, lambda i, j: job.loads[j] * swing)
+            related = next(pin for pin in pins if pin.name == arc.related)
+            related.rise_capacitance = center["charge_rise"] / vdd * 1e12
+            related.fall_capacitance = -center["charge_fall"] / vdd * 1e12
+            related.capacitance = (related.rise_capacitance + related.fall_capacitance) / 2
+        else:
+            rise = _table(grid, job, "energy_rise", 1e12)
+            state = next(pin for pin in pins if pin.name == arc.state)
+            state.capacitance = center["state_charge"] / vdd * 1e12
+            phase = next(pin for pin in pins if pin.name == arc.related)
+            lightest = grid[(CAP_POINT[0], 0)]
+            own = (lightest["phase_charge"] - job.loads[0] * 1e-12 * lightest["load_voltage"]) / vdd * 1e12
+            phase.capacitance = max(phase.capacitance or 0.0, own)
+        fall = _table(grid, job, "energy_fall", 1e12)
+        outputs[arc.output].power.append(liberty.Power(arc.related, rise, fall, when=arc.when))
+    pins += list(outputs.values())
+    for pin in pins:
+        if pin.direction == "input" and pin.capacitance is None:
+            raise CharacteriseError(f"{cell}: no capacitance measured for input {pin.name}")
+    return liberty.Cell(cell, area, model.pg_pins, pins=pins, leakage=leakage, latch=model.latch)
+
+
+def library_name(corner):
+    return f"lowtide__{corner.label}"
+
+
+# ==================================================================
+# Command
+# ==================================================================
+
+def plan(cells, netlists, out):
+    jobs = []
+    for corner in corners():
+        for cell in cells:
+            if cell not in MODELS:
+                raise CharacteriseError(f"unknown cell {cell}; models exist for {', '.join(sorted(MODELS))}")
+            model = MODELS[cell]
+            netlist = str(Path(netlists) / f"{cell}.spice")
+            if model.arcs or model.leakage:
+                subckt_ports(netlist, cell)
+            for arc in model.arcs:
+                slews, loads = (STATIC_SLEWS, STATIC_LOADS) if arc.kind == "static" else (PHASE_SLEWS, PHASE_LOADS)
+                folder = Path(out) / corner.name / cell / f"{arc.related}-{arc.output}"
+                jobs.append(Job(cell, f"{arc.related}-{arc.output}", corner, netlist, str(folder), arc, slews, loads))
+            if model.leakage:
+                folder = Path(out) / corner.name / cell / "leakage"
+                jobs.append(Job(cell, "leakage", corner, netlist, str(folder)))
+    return jobs
+
+
+def characterise(cells, areas, netlists, out, workers=None):
+    jobs = plan(cells, netlists, out)
+    workers = workers or os.cpu_count() or 1
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(run, jobs))
+    libraries = []
+    for corner in corners():
+        views = []
+        for cell in cells:
+            arcs = [(job, grid) for job, grid in results
+                    if job.corner.name == corner.name and job.cell == cell and job.arc is not None]
+            leakage = next((states for job, states in results
+                            if job.corner.name == corner.name and job.cell == cell and job.arc is None), [])
+            views.append(cell_view(cell, areas[cell], corner, arcs, leakage))
+        libraries.append(liberty.Library(library_name(corner), corner, views, GENERATOR))
+    return libraries
+
+
+def main(argv=None):
+    from lowtide import cells as generators
+    from lowtide import template as row
+
+    parser = argparse.ArgumentParser(prog="python -m lowtide.characterise")
+    parser.add_argument("cells", nargs="*")
+    parser.add_argument("--netlists", default=str(ROOT / "build" / "extracted"))
+    parser.add_argument("--runs", default=str(ROOT / "build" / "char"))
+    parser.add_argument("--out", default=str(ROOT / "build" / "lib"))
+    parser.add_argument("--workers", type=int, default=None)
+    args = parser.parse_args(argv)
+    cells = args.cells or list(MODELS)
+    start = time.monotonic()
+    try:
+        areas = {cell: generators.generate(cell).width * row.ROW_HEIGHT / 1e6 for cell in cells}
+        libraries = characterise(cells, areas, args.netlists, args.runs, args.workers)
+    except (CharacteriseError, generators.UnknownCell) as error:
+        print(f"lowtide.characterise: error: {error.args[0]}", file=sys.stderr)
+        return 2
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for library in libraries:
+        path = out / f"{library.name}.lib"
+        partial = path.with_name(path.name + ".part")
+        partial.write_text(liberty.write(library))
+        partial.replace(path)
+        print(f"wrote {path}")
+    print(f"characterisation took {time.monotonic() - start:.0f} s on {args.workers or os.cpu_count()} workers")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
