@@ -1,59 +1,69 @@
 # ------------------------------------------------------------------
 # cpal_buf.py : lowtide__cpal_buf_1, two-phase CPAL buffer
 # ------------------------------------------------------------------
-"""CPAL buffer: CPL pair N1-N4, pass devices N5 and N6, latch N7, N8, P1, P2.
+"""CPAL buffer: CPL pairs N1-N4, pass devices N5 and N6, latch N7, N8, P1, P2.
 
-The NMOS row holds three strips, left to right: B (N4, N3), A (N2, N1) and C
-(N5, N7, N8, N6). P1 sits over N5 and P2 over N6, so the N7/N8 core has no
-PMOS above it and its gate contacts can step over each other. Three met1
-jumpers close what li1 cannot: t2 joins the two drains of each output and of
-each input, t3 joins the two PHI columns, t4 carries Y from strip B to the
-gate contact at the right end of the cell.
+The NMOS row holds, left to right, the CPL pair A (N1, N2), the strip C (N5,
+N7, N8, N6) and the CPL pair B (N3, N4), so X and Y reach the gates of N5 and
+N6 over a short path. N5 and N6 are four fingers each and P1 and P2 one
+finger each (sizes in cells/lowtide__cpal_buf_1.spice): with the plan's 0.84
+um pass devices the extracted cell lost the race between N5 and P2 at ss.
+IN crosses C on t3, INb on t4 and PHI joins its columns on t2, so OUT and
+OUTb have their pin bars at the cell ends, clear of those jumpers. The three
+drains of each output are joined by a poly jumper under the PHI columns.
 """
 
 from lowtide import primitives as prim
 from lowtide import template as row
 from lowtide.cells.common import row_cell
 
-SITES = 15
+SITES = 23
 
 # ==================================================================
 # Device rows (nm)
 # ==================================================================
 
 N_Y0, N_W = 235, 420                  # NMOS diffusion, every finger 0.42
-P_Y0, P_W = 1725, 420                 # PMOS diffusion, two fingers per device
-N_TOP, P_BOTTOM = N_Y0 + N_W, P_Y0
+P_Y0, P_W = 1725, 420                 # PMOS diffusion, one finger per device
+N_TOP = N_Y0 + N_W
 GATE_TOP_N = N_TOP + 130              # poly.8 end cap
-BRIDGE_LOW = (730, 880)               # poly joins above the NMOS row (poly.4)
-BRIDGE_HIGH = (1500, 1650)            # poly joins below the PMOS row
-IN_LINE = (1725, 1875)                # IN gates of N1 and N3, above strip A and B
+BRIDGE_LOW = (730, 880)               # poly joins just above the NMOS row
+BRIDGE_HIGH = (1500, 1650)            # poly joins just below the PMOS row
+BOOT_LINE = (1395, 1545)              # X and Y from their contacts to the gaps
+JUMPER_LINE = (1090, 1240)            # OUT and OUTb poly jumpers
+LOW = 930                             # gate contacts just above the NMOS row
+BOOT = 1470                           # X and Y contacts over the CPL pairs
+JUMPER_HIGH, JUMPER_LOW = 1225, 1150  # jumper contacts over and beside the X and Y joins
 LOW_CUT = (N_Y0, 525)                 # VGND contact kept low, clear of a gate contact
+N_LI = (280, 610)
+P_LI_TOP = 2100
 
 # ==================================================================
 # Columns (nm)
 # ==================================================================
 
-# strip B: N4, N3
-B0, GB01, B1, GB12, B2 = 260, 475, 690, 905, 1120
-# strip A: N2, N1
-A0, GA01, A1, GA12, A2 = 1640, 1855, 2070, 2285, 2500
-X_CONTACT = 2800
-# strip C: N5 (two fingers), N7, N8, N6 (two fingers)
-C0, G01, C1, G12, C2 = 3450, 3680, 3910, 4125, 4340
-G23, C3, G34, C4 = 4555, 4830, 5175, 5390
-G45, C5, G56, C6 = 5605, 5820, 6035, 6250
-Y_CONTACT = 6590
+OUT_BAR = row.column_x(0)
+# pair A: N1 (gate IN), N2 (gate INb)
+A0, GN1, A1, GN2, A2 = 690, 905, 1120, 1460, 1800
+X_RISER = 1940
+# N5: four fingers, drains OUT at C0, C2, C4 and sources PHI at C1, C3
+C0, GX1, C1, GX2, C2, GX3, C3, GX4, C4 = 2620, 2835, 3050, 3265, 3480, 3695, 3910, 4125, 4535
+# N7 and N8 on a shared VGND contact
+G23, C5, G34 = 4985, 5225, 5465
+# N6, mirrored: drains OUTb at D4, D2, D0 and sources PHI at D3, D1
+D4, GY4, D3, GY3, D2, GY2, D1, GY1, D0 = 5915, 6325, 6540, 6755, 6970, 7185, 7400, 7615, 7830
+Y_RISER = 8340
+# pair B: N3 (gate IN), N4 (gate INb)
+B0, GN3, B1, GN4, B2 = 8780, 9120, 9460, 9675, 9890
+IN_BAR = A0
+PHI_BAR = C3
+INB_BAR = B2
+OUTB_BAR = row.column_x(22)
 
-# gate contacts of the N7/N8 core step past each other
-OUTB_GATE_CONTACT = (G23 + 125, 930)
-OUT_GATE_CONTACT = (G34 - 200, 1470)
-
-# pin bars on vertical tracks
-INB_BAR, IN_BAR, OUT_BAR, PHI_BAR, OUTB_BAR = (row.column_x(k) for k in (0, 3, 7, 8, 13))
-
-N_CONTACT_LI = (280, 610)
-P_CONTACT_LI = (1770, 2100)
+OUTB_GATE_CONTACT = (G23 + 60, LOW)
+OUT_GATE_CONTACT = (G34 - 60, 1470)
+JUMPERS = {"OUT": ((C0, JUMPER_HIGH), (C2, JUMPER_HIGH), (C4, JUMPER_LOW)),
+           "OUTb": ((D4, JUMPER_LOW), (D2, JUMPER_HIGH), (D0, JUMPER_HIGH))}
 
 
 def _li(layout, x0, y0, x1, y1, net):
@@ -64,6 +74,10 @@ def _column(layout, x, y0, y1, net):
     _li(layout, x - 85, y0, x + 85, y1, net)
 
 
+def _poly(layout, x0, y0, x1, y1, net):
+    layout.rect("poly", (x0, y0, x1, y1), net)
+
+
 def _jumper(layout, track, xs, net):
     """A met1 jumper on track t<track> with an mcon at each x."""
     y = row.track_y(track)
@@ -72,8 +86,26 @@ def _jumper(layout, track, xs, net):
     layout.rect("met1", (min(xs) - 145, y - 70, max(xs) + 145, y + 70), net)
 
 
-def _poly(layout, x0, y0, x1, y1, net):
-    layout.rect("poly", (x0, y0, x1, y1), net)
+def _npc(layout, contacts):
+    """npc over every gate contact, merging boxes closer than npc.2 allows."""
+    boxes = [list(prim.npc_box(x, y)) for x, y in contacts]
+    merged = True
+    while merged:
+        merged = False
+        for i in range(len(boxes)):
+            for j in range(i + 1, len(boxes)):
+                a, b = boxes[i], boxes[j]
+                dx = max(b[0] - a[2], a[0] - b[2], 0)
+                dy = max(b[1] - a[3], a[1] - b[3], 0)
+                if dx * dx + dy * dy < 270 * 270:
+                    boxes[i] = [min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3])]
+                    del boxes[j]
+                    merged = True
+                    break
+            if merged:
+                break
+    for b in boxes:
+        layout.rect("npc", tuple(b))
 
 
 def generate(name="lowtide__cpal_buf_1"):
@@ -85,114 +117,119 @@ def generate(name="lowtide__cpal_buf_1"):
     layout.rect("psdm", (0, P_Y0 - 125, width, row.ROW_HEIGHT + row.IMPLANT_OVERHANG))
 
     # ------------------------------------------------------------------
-    # NMOS strips
+    # Transistors
     # ------------------------------------------------------------------
-    layout.place("mos_strip", columns=[B0, B1, B2], nets=["INb", "Y", "INb"],
-                 gates=[(GB01, "IN"), (GB12, "INb")], y0=N_Y0, width=N_W)
     layout.place("mos_strip", columns=[A0, A1, A2], nets=["IN", "X", "IN"],
-                 gates=[(GA01, "INb"), (GA12, "IN")], y0=N_Y0, width=N_W)
-    cuts = [(N_Y0, N_TOP)] * 7
-    cuts[3] = LOW_CUT
-    layout.place("mos_strip", columns=[C0, C1, C2, C3, C4, C5, C6],
-                 nets=["OUT", "PHI", "OUT", "VGND", "OUTb", "PHI", "OUTb"],
-                 gates=[(G01, "X"), (G12, "X"), (G23, "OUTb"), (G34, "OUT"), (G45, "Y"), (G56, "Y")],
-                 y0=N_Y0, width=N_W, contacts=cuts)
+                 gates=[(GN1, "IN"), (GN2, "INb")], y0=N_Y0, width=N_W)
+    columns = [C0, C1, C2, C3, C4, C5, D4, D3, D2, D1, D0]
+    nets = ["OUT", "PHI", "OUT", "PHI", "OUT", "VGND", "OUTb", "PHI", "OUTb", "PHI", "OUTb"]
+    gates = [(GX1, "X"), (GX2, "X"), (GX3, "X"), (GX4, "X"), (G23, "OUTb"), (G34, "OUT"),
+             (GY4, "Y"), (GY3, "Y"), (GY2, "Y"), (GY1, "Y")]
+    cuts = [(N_Y0, N_TOP)] * len(columns)
+    cuts[5] = LOW_CUT
+    layout.place("mos_strip", columns=columns, nets=nets, gates=gates, y0=N_Y0, width=N_W, contacts=cuts)
+    layout.place("mos_strip", columns=[B0, B1, B2], nets=["INb", "Y", "INb"],
+                 gates=[(GN3, "IN"), (GN4, "INb")], y0=N_Y0, width=N_W)
+    layout.place("mos_strip", columns=[C3, C4], nets=["PHI", "OUT"], gates=[(GX4, "OUTb")],
+                 y0=P_Y0, width=P_W)
+    layout.place("mos_strip", columns=[D4, D3], nets=["OUTb", "PHI"], gates=[(GY4, "OUT")],
+                 y0=P_Y0, width=P_W)
 
     # ------------------------------------------------------------------
-    # PMOS strips: P1 over N5, P2 over N6
-    # ------------------------------------------------------------------
-    layout.place("mos_strip", columns=[C0, C1, C2], nets=["OUT", "PHI", "OUT"],
-                 gates=[(G01, "OUTb"), (G12, "OUTb")], y0=P_Y0, width=P_W)
-    layout.place("mos_strip", columns=[C4, C5, C6], nets=["OUTb", "PHI", "OUTb"],
-                 gates=[(G45, "OUT"), (G56, "OUT")], y0=P_Y0, width=P_W)
-
-    # ------------------------------------------------------------------
-    # Poly: bridges, risers and gate contacts
+    # CPL pairs: each input gate contacted beside its own column or under its jumper
     # ------------------------------------------------------------------
     low0, low1 = BRIDGE_LOW
     high0, high1 = BRIDGE_HIGH
+    contacts = []
+    for x, net in ((GN1 - 125, "IN"), (GN2, "INb"), (GN3, "IN"), (GN4 + 125, "INb")):
+        layout.place("poly_contact", x=x, y=LOW, net=net, poly="v", li="v", npc=False)
+        contacts.append((x, LOW))
+    for x, net in ((GN1, "IN"), (GN4, "INb")):
+        _poly(layout, x - 75, GATE_TOP_N - 10, x + 75, LOW, net)
 
-    # INb gates of N4 and N2, contact on the B2 column
-    _poly(layout, GB12 - 75, low0, GA01 + 75, low1, "INb")
-    _poly(layout, B2 - 135, low0, B2 + 135, 1100, "INb")
-    layout.place("poly_contact", x=B2, y=1190, net="INb", poly="v", li="v")
+    # ------------------------------------------------------------------
+    # X and Y: contacts over their CPL columns, poly to the gaps beside strip C
+    # ------------------------------------------------------------------
+    line0, line1 = BOOT_LINE
+    for net, column, riser, first, last in (("X", A1, X_RISER, X_RISER - 135, GX4 + 75),
+                                            ("Y", B1, Y_RISER, GY4 - 75, Y_RISER + 135)):
+        layout.place("poly_contact", x=column, y=BOOT, net=net, poly="v", li="v", npc=False)
+        contacts.append((column, BOOT))
+        _poly(layout, min(column, riser - 135), line0, max(column, riser + 135), line1, net)
+        _poly(layout, riser - 135, low0, riser + 135, line1, net)
+        _poly(layout, first, low0, last, low1, net)
 
-    # IN gates of N3 and N1, joined above both strips
-    for x in (GB01, GA12):
-        _poly(layout, x - 75, GATE_TOP_N - 10, x + 75, IN_LINE[1], "IN")
-    _poly(layout, GB01 - 75, IN_LINE[0], GA12 + 75, IN_LINE[1], "IN")
-    layout.place("poly_contact", x=A0, y=1800, net="IN", poly="h", li="v")
-
-    # X gates of N5, contact in the gap between strips A and C
-    _poly(layout, X_CONTACT - 75, low0, G12 + 75, low1, "X")
-    _poly(layout, X_CONTACT - 135, low0, X_CONTACT + 135, 1100, "X")
-    layout.place("poly_contact", x=X_CONTACT, y=1190, net="X", poly="v", li="h")
-
-    # Y gates of N6, contact at the right end
-    _poly(layout, G45 - 75, low0, Y_CONTACT + 75, low1, "Y")
-    _poly(layout, Y_CONTACT - 135, low0, Y_CONTACT + 135, 1100, "Y")
-    layout.place("poly_contact", x=Y_CONTACT, y=1190, net="Y", poly="v", li="v", npc=False)
-    # npc runs to the cell edge, so it merges with a flipped neighbour's
-    left, bottom, _, top = prim.npc_box(Y_CONTACT, 1190)
-    layout.rect("npc", (left, bottom, width, top))
-
-    # OUTb gate: N7 and both fingers of P1
+    # ------------------------------------------------------------------
+    # Latch gates: OUTb on N7 and P1, OUT on N8 and P2, contacts in steps
+    # ------------------------------------------------------------------
     _poly(layout, G23 - 75, GATE_TOP_N - 10, G23 + 75, high1, "OUTb")
-    _poly(layout, G01 - 75, high0, G23 + 75, high1, "OUTb")
-    x, y = OUTB_GATE_CONTACT
-    layout.place("poly_contact", x=x, y=y, net="OUTb", poly="v", li="v", npc=False)
-
-    # OUT gate: N8 and both fingers of P2
+    _poly(layout, GX4 - 75, high0, G23 + 75, high1, "OUTb")
     _poly(layout, G34 - 75, GATE_TOP_N - 10, G34 + 75, high1, "OUT")
-    _poly(layout, G34 - 75, high0, G56 + 75, high1, "OUT")
-    x, y = OUT_GATE_CONTACT
-    layout.place("poly_contact", x=x, y=y, net="OUT", poly="v", li="v", npc=False)
-    core = [prim.npc_box(*OUTB_GATE_CONTACT), prim.npc_box(*OUT_GATE_CONTACT)]
-    layout.rect("npc", (min(b[0] for b in core), min(b[1] for b in core),
-                        max(b[2] for b in core), max(b[3] for b in core)))
+    _poly(layout, G34 - 75, high0, GY4 + 75, high1, "OUT")
+    for net, (x, y) in (("OUTb", OUTB_GATE_CONTACT), ("OUT", OUT_GATE_CONTACT)):
+        layout.place("poly_contact", x=x, y=y, net=net, poly="v", li="v", npc=False)
+        contacts.append((x, y))
+
+    # output jumpers in poly, under the PHI columns
+    for net, points in JUMPERS.items():
+        for x, y in points:
+            layout.place("poly_contact", x=x, y=y, net=net, poly="h", li="h", npc=False)
+            contacts.append((x, y))
+        _poly(layout, points[0][0], JUMPER_LINE[0], points[-1][0], JUMPER_LINE[1], net)
+    _npc(layout, contacts)
 
     # ------------------------------------------------------------------
     # li1 columns and cross connections
     # ------------------------------------------------------------------
-    n0 = N_CONTACT_LI[0]
+    n0 = N_LI[0]
+    _column(layout, OUT_BAR, 765, 1615, "OUT")
+    _column(layout, A0, n0, 1615, "IN")
+    _column(layout, A1, n0, BOOT + 165, "X")
+    _column(layout, GN2, 765, 1615, "INb")
+    _column(layout, A2, n0, 1275, "IN")
     _column(layout, B0, n0, 1615, "INb")
-    _column(layout, B1, n0, 1615, "Y")
-    _column(layout, B2, n0, 1355, "INb")
-    _column(layout, A0, n0, 1965, "IN")
-    _column(layout, A1, n0, 1275, "X")
-    _li(layout, A1 - 85, 1105, X_CONTACT + 165, 1275, "X")
-    _column(layout, A2, n0, 935, "IN")
+    _column(layout, GN3, 765, 1275, "IN")
+    _column(layout, B1, n0, BOOT + 165, "Y")
+    _column(layout, B2, n0, 1615, "INb")
+    _column(layout, OUTB_BAR, 765, 1615, "OUTb")
 
-    top = P_CONTACT_LI[1]
-    for x, net in ((C0, "OUT"), (C1, "PHI"), (C2, "OUT"), (C4, "OUTb"), (C5, "PHI"), (C6, "OUTb")):
-        _column(layout, x, n0, top, net)
-    _column(layout, C3, 0, LOW_CUT[1] + 20, "VGND")
+    # output columns: walls under the PMOS, stubs to the jumper contacts elsewhere
+    for x, net in ((C3, "PHI"), (C4, "OUT"), (D4, "OUTb"), (D3, "PHI")):
+        _column(layout, x, n0, P_LI_TOP, net)
+    for x, net in ((C0, "OUT"), (C2, "OUT"), (D2, "OUTb"), (D0, "OUTb")):
+        _column(layout, x, n0, JUMPER_HIGH + 85, net)
+    for x in (C1, D1):
+        _column(layout, x, n0, row.track_y(2) + 85, "PHI")
+    _column(layout, C5, 0, LOW_CUT[1] + 20, "VGND")
 
     x, y = OUTB_GATE_CONTACT
-    _li(layout, x - 85, y - 85, C4 + 85, y + 85, "OUTb")
+    _li(layout, x - 85, y - 85, D4 + 85, y + 85, "OUTb")
     x, y = OUT_GATE_CONTACT
-    _li(layout, C2 - 85, y - 85, x + 85, y + 85, "OUT")
-    _column(layout, Y_CONTACT, 1025, 1615, "Y")
+    _li(layout, C4 - 85, y - 85, x + 85, y + 85, "OUT")
+
+    # fill the notches between the jumper contacts and the latch segments
+    _li(layout, C4 - 85, JUMPER_LOW - 85, C4 + 165, OUT_GATE_CONTACT[1] + 85, "OUT")
+    _li(layout, D4 - 165, OUTB_GATE_CONTACT[1] - 85, D4 + 85, JUMPER_LOW + 85, "OUTb")
 
     # ------------------------------------------------------------------
     # met1 jumpers
     # ------------------------------------------------------------------
-    _jumper(layout, 2, [B0, B2], "INb")
-    _jumper(layout, 2, [A0, A2], "IN")
-    _jumper(layout, 2, [C0, C2], "OUT")
-    _jumper(layout, 2, [C4, C6], "OUTb")
-    # PHI lands left of its column, to keep 0.14 from the OUTb bar's t3 landing
-    phi_landing = C5 - 40
-    _li(layout, phi_landing - 85, row.track_y(3) - 85, C5 + 85, row.track_y(3) + 85, "PHI")
-    _jumper(layout, 3, [C1, phi_landing], "PHI")
-    _jumper(layout, 4, [B1, Y_CONTACT], "Y")
+    _jumper(layout, 2, [OUT_BAR, C0], "OUT")
+    _jumper(layout, 2, [C1, C3, D3, D1], "PHI")
+    _jumper(layout, 2, [D0, OUTB_BAR], "OUTb")
+    # the input landings step aside, 0.14 from the other input's landing
+    a2_landing, b0_landing = A2 + 70, B0 - 70
+    _li(layout, A2 - 85, row.track_y(3) - 85, a2_landing + 85, row.track_y(3) + 85, "IN")
+    _li(layout, b0_landing - 85, row.track_y(4) - 85, B0 + 85, row.track_y(4) + 85, "INb")
+    _jumper(layout, 3, [IN_BAR, a2_landing, GN3], "IN")
+    _jumper(layout, 4, [GN2, b0_landing, INB_BAR], "INb")
 
     # ------------------------------------------------------------------
     # Pin bars
     # ------------------------------------------------------------------
     t2, t4 = row.track_y(2), row.track_y(4)
-    for net, x, direction in (("INb", INB_BAR, "INPUT"), ("IN", IN_BAR, "INPUT"),
-                              ("OUT", OUT_BAR, "OUTPUT"), ("OUTb", OUTB_BAR, "OUTPUT")):
+    for net, x, direction in (("OUT", OUT_BAR, "OUTPUT"), ("IN", IN_BAR, "INPUT"),
+                              ("INb", INB_BAR, "INPUT"), ("OUTb", OUTB_BAR, "OUTPUT")):
         layout.pin(net, "li1", (x - 85, t2 - 85, x + 85, t4 + 85), direction)
     layout.pin("PHI", "li1", (PHI_BAR - 85, row.track_y(1) - 85, PHI_BAR + 85, row.track_y(5) + 85), "INPUT")
     return layout
