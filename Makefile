@@ -7,9 +7,12 @@ VENV        := .venv
 PYTHON      := $(VENV)/bin/python
 CELLS       ?=
 
-.PHONY: all venv cells views test unit signoff clean
+.PHONY: all venv cells extract lib views test unit signoff clean
 
-all: cells
+LIBS        := lowtide__tt_025C_1v80 lowtide__ss_100C_1v60
+DRAWN       := lowtide__inv_1 lowtide__cpal_buf_1
+
+all: lib
 
 # ==================================================================
 # Python environment
@@ -33,9 +36,21 @@ venv: $(VENV)/.installed
 cells: venv
 	$(PYTHON) -m lowtide.build $(CELLS)
 
-# refresh the committed LEF from the last build
-views: cells
+# extracted netlists of the cells with signal pins (signoff extracts)
+extract: cells
+	for c in $(DRAWN); do signoff extract signoff/lowtide.toml $$c || exit 1; done
+
+# Liberty at tt and ss from the extracted netlists, then the Verilog
+# specify blocks from the tt Liberty
+lib: extract
+	$(PYTHON) -m lowtide.characterise
+	$(PYTHON) -m lowtide.specify build/lib/lowtide__tt_025C_1v80.lib verilog build/verilog
+
+# refresh the committed views from the last build
+views: lib
 	cp build/lef/*.lef lef/
+	cp $(foreach l,$(LIBS),build/lib/$(l).lib) lib/
+	cp build/verilog/*.v verilog/
 
 # ==================================================================
 # Tests and sign-off
@@ -44,7 +59,7 @@ views: cells
 unit: venv
 	$(PYTHON) -m pytest -q
 
-signoff: cells
+signoff: lib
 	$(PYTHON) -m lowtide.check_template build/gds/*.gds
 	signoff run signoff/lowtide.toml
 

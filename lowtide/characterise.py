@@ -29,12 +29,16 @@ PG_PINS = [("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"), ("VPW
 STATIC_SLEWS = [0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5]            # ns
 STATIC_LOADS = [0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813]  # pF
 PHASE_SLEWS = [0.15, 0.3, 0.5, 0.75, 1.0, 1.4, 1.8]                      # ns, 20-80% of PHI
-PHASE_LOADS = [0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032]         # pF
+# At ss, after a period that evaluated the other value, buf_1 leaves the
+# losing output a little above ground when PHI falls; with 32 fF on each
+# output the next evaluation is lost (19 December 2026 run of this
+# characteriser), with 16 fF it completes late. The grid stops at 12 fF.
+PHASE_LOADS = [0.0005, 0.001, 0.002, 0.003, 0.005, 0.008, 0.012]        # pF
 
 SETTLE = 4e-9             # s, quiet time around each edge
-SETTLE_PER_PF = 60e-9     # s of extra settling per pF of the largest load
-STATE_EDGE = 0.1e-9       # s, release of the input that set a CPAL cell's state
-PHASE_HOLD = 4e-9         # s, PHI high between its ramps
+SETTLE_PER_PF = 150e-9    # s of extra settling per pF of the largest load (ss, 32 fF: 4.8 ns)
+PERIOD = 10e-9            # s, the plan's nominal period (architecture, section 7)
+STATE_EDGE = 0.08e-9      # s, the fast PHI rise before a measured fall
 CAP_POINT = (3, 3)        # grid point at which pin capacitance is taken
 
 
@@ -52,7 +56,8 @@ class ArcModel:
     output: str
     kind: str                 # static or phase
     sense: str
-    state: str = None         # phase arcs: input held high from the operating point, then released
+    state: str = None         # phase arcs: input that pulses before the measured edge
+    opposite: str = None      # phase arcs: input that pulses in the period before
     when: str = None
 
 
@@ -63,6 +68,7 @@ class CellModel:
     arcs: list = field(default_factory=list)
     leakage: list = field(default_factory=list)   # (when, inputs held high)
     latch: tuple = None
+    start: list = field(default_factory=list)    # nodes low at power-up
     pg_pins: list = field(default_factory=lambda: list(PG_PINS))
 
 
@@ -74,12 +80,19 @@ MODELS = {
         arcs=[ArcModel("A", "Y", "static", "negative_unate")],
         leakage=[("!A", []), ("A", ["A"])]),
     # The outputs move only on the edges of PHI, while IN and INb rest low.
+    # The state is taken while PHI is low: an input that rises while PHI is
+    # high meets the output pair already held by its cross-coupled devices,
+    # and OUT stays below 0.2 V (a late-IN probe of the extracted cell at tt,
+    # run on 19 December 2026), so no path runs from IN or INb to an output.
     "lowtide__cpal_buf_1": CellModel(
         ["IN", "INb", "PHI"], {"OUT": "IQ & PHI", "OUTb": "IQN & PHI"},
-        arcs=[ArcModel("PHI", "OUT", "phase", "positive_unate", state="IN", when="!IN & !INb"),
-              ArcModel("PHI", "OUTb", "phase", "positive_unate", state="INb", when="!IN & !INb")],
+        arcs=[ArcModel("PHI", "OUT", "phase", "positive_unate", state="IN", opposite="INb",
+                       when="!IN & !INb"),
+              ArcModel("PHI", "OUTb", "phase", "positive_unate", state="INb", opposite="IN",
+                       when="!IN & !INb")],
         leakage=[("!IN & !INb & !PHI", []), ("IN & !INb & !PHI", ["IN"]), ("!IN & INb & !PHI", ["INb"])],
-        latch=("IQ", "IQN", "IN | INb", "IN")),
+        latch=("IQ", "IQN", "(IN | INb) & !PHI", "IN"),
+        start=["xdut.x", "xdut.y", "out", "outb"]),
 }
 
 
@@ -149,14 +162,30 @@ def static_times(slew, load):
 
 
 def phase_times(slew, load):
-    """PHI ramp, release of the state input, PHI edges and stop time, in s."""
+    """PHI ramp, release of the state input, the measured edges and stop time, in s.
+
+    Each edge of PHI has a run of its own, at the plan's operating point
+    (architecture, section 7): trapezoids of period PERIOD with ramps and
+    flat tops of PERIOD / 8. The cell first evaluates the other value: the
+    opposite input pulses from power-up and a PHI pulse follows. Then the
+    state input pulses and falls PERIOD / 8 before the measured edge. The
+    falling edge follows a fast rising one and a flat top lengthened for
+    heavy loads.
+    """
     ramp = measure.full_ramp(slew * 1e-9)
-    settle = SETTLE + SETTLE_PER_PF * load
-    release = SETTLE
-    rise = release + STATE_EDGE + SETTLE
-    fall = rise + ramp + PHASE_HOLD + SETTLE_PER_PF * load
-    stop = fall + ramp + settle
-    return ramp, release, rise, fall, stop
+    eighth = PERIOD / 8
+    stretch = SETTLE_PER_PF * load
+    release = PERIOD + stretch + 2 * eighth
+    rise = release + 2 * eighth
+    fall = rise + STATE_EDGE + eighth + stretch
+    settle = SETTLE + stretch
+    return ramp, release, rise, fall, rise + ramp + settle, fall + ramp + settle
+
+
+def trapezoid(start, vdd, high):
+    """A pulse that rises from start over PERIOD / 8 and falls after a flat top of high."""
+    eighth = PERIOD / 8
+    return [(start, 0), (start + eighth, vdd), (start + eighth + high, vdd), (start + 2 * eighth + high, 0)]
 
 
 def _header(job, models, ports):
@@ -204,25 +233,36 @@ def arc_deck(job, models, ports, model):
     lines.append(f"v{arc.related.lower()} {arc.related.lower()} 0 pwl(0 0 1 0)")
     for port in model.outputs:
         lines.append(f"cload_{port.lower()} {port.lower()} 0 1f")
+    for node in model.start:
+        lines.append(f".ic v({node}) = 0")
     lines += [".control", "set wr_singlescale", "let point = 0"]
     for slew in job.slews:
         if arc.kind == "static":
             ramp, first, second, stop = static_times(slew, job.loads[-1])
             stimulus = [(0, 0), (first, 0), (first + ramp, vdd), (second, vdd), (second + ramp, 0), (stop, 0)]
+            runs = [(stimulus, stop)]
         else:
-            ramp, release, rise, fall, stop = phase_times(slew, job.loads[-1])
-            state = [(0, vdd), (release, vdd), (release + STATE_EDGE, 0), (stop, 0)]
+            ramp, release, rise, fall, rise_stop, fall_stop = phase_times(slew, job.loads[-1])
+            # in the period before, the opposite input and a PHI pulse; then the state input
+            eighth, stretch = PERIOD / 8, SETTLE_PER_PF * job.loads[-1]
+            state = [(0, 0)] + trapezoid(release - 2 * eighth, vdd, eighth) + [(fall_stop, 0)]
             lines.append(f"alter @v{arc.state.lower()}[pwl] = [ {_pwl(state)} ]")
-            stimulus = [(0, 0), (rise, 0), (rise + ramp, vdd), (fall, vdd), (fall + ramp, 0), (stop, 0)]
-        lines.append(f"alter @v{arc.related.lower()}[pwl] = [ {_pwl(stimulus)} ]")
+            other = trapezoid(0, vdd, eighth) + [(fall_stop, 0)]
+            lines.append(f"alter @v{arc.opposite.lower()}[pwl] = [ {_pwl(other)} ]")
+            pulse = [(0, 0)] + trapezoid(PERIOD / 2, vdd, eighth + stretch)
+            rising = pulse + [(rise, 0), (rise + ramp, vdd), (rise_stop, vdd)]
+            falling = pulse + [(rise, 0), (rise + STATE_EDGE, vdd), (fall, vdd), (fall + ramp, 0), (fall_stop, 0)]
+            runs = [(rising, rise_stop), (falling, fall_stop)]
         step = min(ramp / 20, 10e-12)
-        lines.append("foreach load " + " ".join(f"{load * 1e-12:.6g}" for load in job.loads))
-        for port in model.outputs:
-            lines.append(f"  alter cload_{port.lower()} = $load")
-        lines.append(f"  tran {step:.4g} {stop:.9g} 0 {step:.4g}")
-        lines.append(f"  wrdata point_$&point {' '.join(probes(model, ports, arc))}")
-        lines.append("  let point = point + 1")
-        lines.append("end")
+        for stimulus, stop in runs:
+            lines.append(f"alter @v{arc.related.lower()}[pwl] = [ {_pwl(stimulus)} ]")
+            lines.append("foreach load " + " ".join(f"{load * 1e-12:.6g}" for load in job.loads))
+            for port in model.outputs:
+                lines.append(f"  alter cload_{port.lower()} = $load")
+            lines.append(f"  tran {step:.4g} {stop:.9g} 0 {step:.4g}")
+            lines.append(f"  wrdata point_$&point {' '.join(probes(model, ports, arc))}")
+            lines.append("  let point = point + 1")
+            lines.append("end")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -282,26 +322,26 @@ def measure_static(job, columns):
     return result
 
 
-def measure_phase(job, columns):
+def measure_phase(job, rise_columns, fall_columns):
+    """Delays, transitions and energies of one phase-arc grid point from its two runs."""
     arc, vdd = job.arc, job.corner.vdd
-    t = columns["time"]
-    phase, response = columns[f"v({arc.related.lower()})"], columns[f"v({arc.output.lower()})"]
-    ramp, release, rise, fall, stop = phase_times(job.current_slew, job.loads[-1])
-    result = {
-        "cell_rise": measure.delay(t, phase, response, vdd, True, True, rise) * 1e9,
-        "rise_transition": measure.transition(t, response, vdd, True, rise) * 1e9,
-        "cell_fall": measure.delay(t, phase, response, vdd, False, False, fall) * 1e9,
-        "fall_transition": measure.transition(t, response, vdd, False, fall) * 1e9,
-    }
-    for key, start, end in (("rise", rise, fall), ("fall", fall, stop)):
+    ramp, release, rise, fall, rise_stop, fall_stop = phase_times(job.current_slew, job.loads[-1])
+    result = {}
+    for key, columns, rising, edge, stop in (("rise", rise_columns, True, rise, rise_stop),
+                                             ("fall", fall_columns, False, fall, fall_stop)):
+        t = columns["time"]
+        phase, response = columns[f"v({arc.related.lower()})"], columns[f"v({arc.output.lower()})"]
+        result[f"cell_{key}"] = measure.delay(t, phase, response, vdd, rising, rising, edge) * 1e9
+        result[f"{key}_transition"] = measure.transition(t, response, vdd, rising, edge) * 1e9
         result[f"energy_{key}"] = sum(
-            measure.energy(t, columns["v_supply"][name], columns[f"i(v{name.lower()})"], start, end)
+            measure.energy(t, columns["v_supply"][name], columns[f"i(v{name.lower()})"], edge, stop)
             for name in columns["v_supply"])
-    phase_current = columns[f"i(v{arc.related.lower()})"]
-    result["phase_energy"] = measure.energy(t, phase, phase_current, rise, stop)
-    result["phase_charge"] = measure.charge(t, phase_current, rise, fall)
-    result["state_charge"] = -measure.charge(t, columns[f"i(v{arc.state.lower()})"], release, rise)
-    result["load_voltage"] = float(response[(t >= fall - 1e-12)][0])
+        current = columns[f"i(v{arc.related.lower()})"]
+        result[f"phase_energy_{key}"] = measure.energy(t, phase, current, edge, stop)
+        if rising:
+            result["phase_charge"] = measure.charge(t, current, edge, stop)
+            result["state_charge"] = -measure.charge(t, columns[f"i(v{arc.state.lower()})"], release, rise)
+            result["load_voltage"] = float(response[-1])
     return result
 
 
@@ -313,19 +353,30 @@ def run_arc(job):
     supplies = {name: (job.corner.vdd if name in ("VPWR", "VPB") else 0.0) for name in SUPPLIES if name in ports}
     grid = {}
     point = 0
+    runs = 1 if job.arc.kind == "static" else 2
     for i, slew in enumerate(job.slews):
+        job.current_slew = slew
+        sets = []
+        for _ in range(runs):
+            sets.append([])
+            for j, load in enumerate(job.loads):
+                path = Path(job.folder) / f"point_{point}"
+                columns = measure.read_wrdata(path, names)
+                columns["v_supply"] = {name: columns["time"] * 0 + level for name, level in supplies.items()}
+                columns["path"] = path
+                sets[-1].append(columns)
+                point += 1
         for j, load in enumerate(job.loads):
-            path = Path(job.folder) / f"point_{point}"
-            columns = measure.read_wrdata(path, names)
-            columns["v_supply"] = {name: columns["time"] * 0 + level for name, level in supplies.items()}
-            job.current_slew = slew
             try:
-                values = measure_static(job, columns) if job.arc.kind == "static" else measure_phase(job, columns)
+                if job.arc.kind == "static":
+                    values = measure_static(job, sets[0][j])
+                else:
+                    values = measure_phase(job, sets[0][j], sets[1][j])
             except measure.MeasureError as error:
-                raise CharacteriseError(f"{path}: {error}") from None
+                paths = " or ".join(str(runs_[j]["path"]) for runs_ in sets)
+                raise CharacteriseError(f"{paths}: {error}") from None
             values["load"] = load
             grid[(i, j)] = values
-            point += 1
     return job, grid
 
 
@@ -379,8 +430,6 @@ def cell_view(cell, area, corner, arcs, leakage):
     for job, grid in arcs:
         arc = job.arc
         center = grid[CAP_POINT]
-        def load_energy(i, j):
-            return 0.0
         timing = liberty.Arc(arc.related, arc.sense,
                              _table(grid, job, "cell_rise"), _table(grid, job, "cell_fall"),
                              _table(grid, job, "rise_transition"), _table(grid, job, "fall_transition"),
