@@ -56,7 +56,7 @@ views: lib
 # Tests and sign-off
 # ==================================================================
 
-unit: venv
+unit: lib
 	$(PYTHON) -m pytest -q
 
 signoff: lib

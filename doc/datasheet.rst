@@ -84,8 +84,7 @@ cell-local, with the origin at the lower left corner of an unflipped cell.
 The gate keep-out, not the diffusion spacing, limits the device rows at the
 cell edges. It is the poly.8 end cap (0.13) plus half of poly.2 (0.105) to the
 gate of the mirrored row. Devices wider than the largest finger are folded.
-P1 and P2 of the CPAL buffer (0.84 um each) take two fingers, as do N5 and
-N6.
+N5 and N6 of the CPAL buffer (1.68 um each) take four fingers of 0.42 um.
 
 3 Pin and track assignment
 ==========================
@@ -187,29 +186,29 @@ below. Columns are numbered from 0 at x = 0.23.
      - 2 (1.15)
      - t2, t3, t4
    * - lowtide__cpal_buf_1
-     - INb
-     - input
+     - OUT
+     - output
      - 0 (0.23)
      - t2, t3, t4
    * - lowtide__cpal_buf_1
      - IN
      - input
-     - 3 (1.61)
-     - t2, t3, t4
-   * - lowtide__cpal_buf_1
-     - OUT
-     - output
-     - 7 (3.45)
-     - t2, t3, t4
+     - 1 (0.69)
+     - t3, t4
    * - lowtide__cpal_buf_1
      - PHI
      - input
      - 8 (3.91)
      - t1 to t5
    * - lowtide__cpal_buf_1
+     - INb
+     - input
+     - 21 (9.89)
+     - t3, t4
+   * - lowtide__cpal_buf_1
      - OUTb
      - output
-     - 13 (6.21)
+     - 22 (10.35)
      - t2, t3, t4
 
 4 Cells
@@ -219,7 +218,7 @@ The cells drawn so far are listed below with their size. A site is 0.46 um
 wide and all cells are 2.38 um high. The figures come from the signoff run of
 the commit named in the table caption.
 
-.. table:: from signoff run signoff/lowtide.toml at commit 2133325
+.. table:: from signoff run signoff/lowtide.toml at commit 5f3dc8a
 
    +---------------------+---------------------+-------+------------+------------+
    | Cell                | Function            | Sites | Width (um) | Area (um2) |
@@ -231,21 +230,23 @@ the commit named in the table caption.
    +---------------------+---------------------+-------+------------+------------+
    | lowtide__inv_1      | static inverter     | 3     | 1.38       | 3.2844     |
    +---------------------+---------------------+-------+------------+------------+
-   | lowtide__cpal_buf_1 | CPAL buffer         | 15    | 6.90       | 16.422     |
+   | lowtide__cpal_buf_1 | CPAL buffer         | 23    | 10.58      | 25.18      |
    +---------------------+---------------------+-------+------------+------------+
 
 The kit's nearest cells set the area goals. lowtide__inv_1 comes in at
 3.2844 um2 against 3.7536 um2 for sky130_fd_sc_hd__inv_1. lowtide__cpal_buf_1
-misses its goal of 15.0144 um2 (sky130_fd_sc_hd__dlxtp_1) by 9.4%, as section 5
-explains, and stands in signoff/pending.
+misses its goal of 15.0144 um2 (sky130_fd_sc_hd__dlxtp_1) by 68%, because its
+pass devices are twice the planned width and its CPL pairs sit beside the
+pass devices, as section 5 explains. The goal stands in signoff/pending.
 
 5 CPAL buffer floorplan
 =======================
 
-The NMOS row of the buffer holds three strips that share no net: B with N4 and
-N3, A with N2 and N1, and C with N5, N7, N8 and N6 in that order. P1 sits over
-N5 and P2 over N6, each as two fingers of 0.42 um, so the N7/N8 pair in the
-middle of C has no PMOS above it. The devices and their placement are listed
+The NMOS row of the buffer holds three strips that share no net. Pair A (N1,
+N2) charges X, strip C holds N5, the latch pair N7 and N8, and N6, and pair B
+(N3, N4) charges Y. Placing A and B at either side of C keeps X and Y short,
+which matters because every femtofarad on them lowers the bootstrap of
+equation (1) of the reference. The devices and their placement are listed
 below, with x in um from the left cell edge.
 
 .. list-table:: CPAL buffer devices
@@ -255,41 +256,124 @@ below, with x in um from the left cell edge.
    * - Device
      - Size (um)
      - Placement
-   * - N4, N3
+   * - N1, N2
      - 0.42 each
-     - strip B, drains on Y at x = 0.69
-   * - N2, N1
-     - 0.42 each
-     - strip A, drains on X at x = 2.07
+     - pair A, sources on IN at x = 0.69 and 1.80, drain X at 1.12
    * - N5
-     - 2 x 0.42
-     - strip C, source PHI at x = 3.91, drains OUT at 3.45 and 4.34
+     - 4 x 0.42
+     - strip C, drains OUT at 2.62, 3.48 and 4.535, sources PHI at 3.05 and
+       3.91
    * - N7, N8
      - 0.42 each
-     - strip C, common source VGND at x = 4.83
+     - strip C, common source VGND at x = 5.225
    * - N6
-     - 2 x 0.42
-     - strip C, source PHI at x = 5.82, drains OUTb at 5.39 and 6.25
+     - 4 x 0.42
+     - strip C, mirror of N5, drains OUTb at 5.915, 6.97 and 7.83, sources
+       PHI at 6.54 and 7.40
+   * - N3, N4
+     - 0.42 each
+     - pair B, sources on INb at x = 8.78 and 9.89, drain Y at 9.46
    * - P1
-     - 2 x 0.42
-     - over N5, gates joined to N7 below the PMOS row
+     - 0.42
+     - over N5, source PHI, gate OUTb
    * - P2
-     - 2 x 0.42
-     - over N6, gates joined to N8 below the PMOS row
+     - 0.42
+     - over N6, source PHI, gate OUT
 
-The OUT and OUTb drains and the PHI sources of C are tied from the NMOS to the
-PMOS row by full-height li1 columns, and the latch gates of N7 and N8 reach
-them with two gate contacts in steps (OUTb at y = 0.93, OUT at 1.47). The X and
-Y gates of N5 and N6 are joined by poly just above the NMOS row and contacted
-outside strip C, X in the gap between A and C and Y at the right cell edge.
-Three met1 jumpers complete the wiring: t2 ties the two drains of each output
-and the two contacts of each input, t3 ties the two PHI columns, and t4 carries
-Y from strip B to its gate contact.
+The plan sized N5, N6, P1 and P2 at 0.84 um. With those sizes the extracted
+cell evaluated at tt but lost the race between N5 and P2 at ss, because X
+boots only to about 1.3 V at 1.6 V and the PMOS of the losing side pulls its
+output up as fast as N5 drives the winning one. N5 and N6 were doubled to 1.68
+um and P1 and P2 halved to 0.42 um. The schematic (cells/lowtide__cpal_buf_1.spice)
+carries these sizes.
 
-The NMOS row alone needs 13 sites at the contacted gate pitch, which the lowtide
-plan counted in its area target. Thirteen sites leave no room for the N7/N8
-gate contacts, which must sit 0.34 um from any li1 column of another net,
-while the PHI bar, both output drains and the PMOS sources all need full-height
-columns. The layout as drawn spends 0.115 um on the N7/N8 pair, 0.43 um on the
-X contact between strips A and C and 0.32 um on the Y contact at the right
-edge, and lands on 15 sites.
+The three drains of each output are joined by a poly jumper below the PHI
+columns, and the PHI sources by a met1 jumper on t2. IN crosses the cell on
+t3 and INb on t4, so the output pin bars sit at the two cell ends, clear of
+those jumpers, and each crosses t2, t3 and t4.
+
+6 Timing and power
+==================
+
+Both corners are characterised by lowtide.characterise on the netlists that
+`signoff extract` writes, with the kit's libs.tech/combined models. Delays are
+taken at 50% and slews from 20% to 80%. The figures below are read from
+lib/lowtide__tt_025C_1v80.lib and lib/lowtide__ss_100C_1v60.lib as built at
+commit 5f3dc8a.
+
+The inverter is characterised as the kit's cells are, over input slews of 0.01
+to 1.5 ns and loads of 0.5 to 181 fF. Its figures at an input slew of 0.122 ns
+and a load of 9.5 fF are given below.
+
+.. table:: lowtide__inv_1, A to Y, slew 0.122 ns, load 9.5 fF
+
+   +--------+-----------+-----------+-----------+-----------+---------+-----------+
+   | Corner | Rise (ps) | Fall (ps) | Rise slew | Fall slew | A (fF)  | Leakage   |
+   |        |           |           | (ps)      | (ps)      |         | (nW)      |
+   +========+===========+===========+===========+===========+=========+===========+
+   | tt     | 170       | 95        | 153       | 70        | 1.92    | 0.0046    |
+   +--------+-----------+-----------+-----------+-----------+---------+-----------+
+   | ss     | 224       | 130       | 216       | 96        | 1.87    | 0.0068    |
+   +--------+-----------+-----------+-----------+-----------+---------+-----------+
+
+A CPAL output moves only on the edges of its phase. The Liberty arc is PHI to
+OUT (and PHI to OUTb), positive unate, indexed by the 20% to 80% transition of
+PHI (0.15 to 1.8 ns) and the load on each output (0.5 to 12 fF). PHI is driven
+as a straight ramp of index / 0.6, so the reference's 1.25 ns ramp at 100 MHz
+is the index point 0.75 ns. Each run starts from power-up and plays one period
+of the opposite value before the measured one, with the trapezoidal pulses of
+the plan's 10 ns period, so that the losing output and X and Y carry the
+charge that they carry in a chain. The figures at the reference ramp and a
+load of 3 fF are given below.
+
+.. table:: lowtide__cpal_buf_1, PHI to OUT, PHI index 0.75 ns, load 3 fF
+
+   +--------+-----------+-----------+-----------+-----------+
+   | Corner | Rise (ps) | Fall (ps) | Rise slew | Fall slew |
+   |        |           |           | (ps)      | (ps)      |
+   +========+===========+===========+===========+===========+
+   | tt     | 417       | 388       | 817       | 804       |
+   +--------+-----------+-----------+-----------+-----------+
+   | ss     | 620       | 607       | 506       | 1128      |
+   +--------+-----------+-----------+-----------+-----------+
+
+At this point OUTb is within 3% of OUT at both corners. The input and phase
+capacitances and the leakage of the buffer are given below.
+
+.. table:: lowtide__cpal_buf_1 pins and leakage
+
+   +--------+---------+----------+----------+----------------+
+   | Corner | IN (fF) | INb (fF) | PHI (fF) | Leakage (nW)   |
+   +========+=========+==========+==========+================+
+   | tt     | 4.11    | 3.86     | 8.34     | 0.012 to 0.024 |
+   +--------+---------+----------+----------+----------------+
+   | ss     | 4.18    | 3.93     | 8.70     | 0.018 to 0.032 |
+   +--------+---------+----------+----------+----------------+
+
+The internal energy in Liberty is the energy drawn from the supplies, as the
+kit defines it. A CPAL buffer draws its switching energy from PHI, not from
+VPWR. The supply energy is about -5.2 fJ on the rising edge of PHI and
++5.2 fJ on the falling edge at tt, and the two nearly cancel over a period.
+The energy per period drawn from the phases is a figure of the chain bench,
+which is not built yet.
+
+7 Operating conditions
+======================
+
+A CPAL buffer takes its state from the input pulse while PHI is low. Once PHI
+has risen, the cross-coupled P1, P2, N7 and N8 hold the outputs. An input that
+rises while PHI is high leaves OUT below 0.2 V at tt. The Verilog and Liberty
+latch therefore has the enable (IN | INb) & !PHI, not the IN | INb of the
+plan, and no arc runs from IN or INb to an output.
+
+Each output must be loaded with at most 12 fF, the largest load in Liberty.
+At ss the losing output is left a little above ground when PHI falls. With 16
+fF on each output, the next evaluation of the opposite value completes more
+than 1 ns late, and with 32 fF it is lost.
+
+Signoff's re-simulation of the arcs replays each PHI edge after input pulses
+with 83 ps edges and a vector step taken from Liberty. At tt it agrees with
+the tables at every item it checks. At ss seven items differ by 5% to 83%, with the
+tables slower, because at ss the output depends on the history of the input
+pulses. These items stand in signoff/pending with the reason, and
+tests/test_characterise.py compares one ss point with a deck of its own.

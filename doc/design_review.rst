@@ -15,9 +15,13 @@ ngspice runs on the kit's models with estimated wiring.
 The row template and the tap, fill, inverter and CPAL buffer layouts pass
 signoff's drc, abutment, lvs, pex, lef and original checks. The template check
 (lowtide/check_template.py, tested by tests/test_check_template.py) compares
-each layout's pin bars and met1 with the row template. There is no characteriser, no Liberty file, no chain bench and no
-routed block yet, and most of the covering tests below are not built. Each missing part is listed in signoff/pending under the
-key given in the last column.
+each layout's pin bars and met1 with the row template and each LEF's pin
+access. The inverter and the CPAL buffer have Liberty at tt and ss from
+lowtide.characterise, and Verilog specify blocks generated from it, which
+pass signoff's logic, liberty and rebuilt checks. There is no chain bench and
+no routed block yet, and several covering tests below are not built. Each
+missing part is listed in signoff/pending under the key given in the last
+column.
 
 The findings are listed below with their failing case, severity, fix, covering
 test and present state.
@@ -88,9 +92,12 @@ test and present state.
        reference's 1.25 ns ramp is the index point 0.75 ns.
      - signoff arcs on each CPAL cell, and a unit test of the ramp
        conversion.
-     - Not built. There is no characteriser and no Liberty file. Listed as
-       release:characteriser, lowtide:liberty and lowtide:arcs. The
-       unit test comes with the characteriser.
+     - Built. The ramp conversion is tested in tests/test_measure.py. signoff
+       arcs passes every PHI item at tt. At ss seven items differ by 5% to 83%
+       because signoff replays each edge after input pulses of its own, and
+       they stand in signoff/pending as lowtide:arcs rows whose reason starts
+       with 'tool:'. tests/test_characterise.py compares one ss point with a
+       deck written apart from the characteriser (datasheet, section 7).
    * - R5
      - Liberty and Verilog gave OUT = IQ, and OUT stayed at 1 after its phase
        fell. The next stage's enable then stayed high and a gate-level chain
@@ -101,9 +108,11 @@ test and present state.
        Verilog model of lowtide__cpal_buf_1 already has these functions.
      - signoff logic and liberty, and a gate-level simulation of the shift
        register that checks T/2 of latency per CPAL stage.
-     - Not built. Listed as lowtide:liberty and lowtide:logic. The gate-level
-       simulation comes with the block, listed as
-       release:block:lowtide_shift.
+     - Partly built. signoff logic and liberty pass on both cells at tt and
+       ss. The latch enable is (IN | INb) & !PHI rather than the planned
+       IN | INb, because the extracted cell holds its outputs once PHI has
+       risen (datasheet, section 7). The gate-level simulation comes with the
+       block, listed as release:block:gatesim.
    * - R6
      - lowtide__buf_1 at 4 sites is 4.379 um2, above the locked goal of
        3.7536 um2.
@@ -126,9 +135,10 @@ test and present state.
        which adds gates to the PMOS row.
      - Goal lowtide__cpal_buf_1.area_um2, and the width that lowtide.build
        prints for each cell.
-     - Open. buf_1 is drawn at 15 sites (16.422 um2). The NMOS row fits in 13
-       sites, but the N7/N8 gate contacts and the X and Y contacts need 0.87 um
-       more (datasheet, section 5). Listed as
+     - Open. buf_1 is drawn at 23 sites (25.18 um2). At the planned sizes
+       the extracted cell lost its evaluation at ss, and N5 and N6 were
+       doubled to 1.68 um with the CPL pairs placed beside them to keep X and
+       Y short (datasheet, section 5). Listed as
        lowtide:goals:lowtide__cpal_buf_1.area_um2.
    * - R8
      - The CI budget of 36 min on 8 cores becomes 72 min on 2 cores. Loading
@@ -140,10 +150,11 @@ test and present state.
        given for both machines, 23 min on 8 cores and 58 min on 2. .ci/run
        prints the time it took.
      - The CI time printed by .ci/run at each landing.
-     - Partly built. .ci/run prints its time, 26 s on 8 cores for the build,
-       unit tests and drawn checks of four cells at commit 2133325.
-       Characterisation, the largest step of the budget, is not built
-       (release:characteriser) and has not been timed.
+     - Partly built. One ngspice process serves each cell, arc and corner.
+       Characterising both cells at both corners took 56 s on 8 cores
+       (make views at commit 5f3dc8a). .ci/run prints its whole time. The
+       chain bench and the block are not built, so the budget as a whole has
+       not been timed.
    * - R9
      - The bench judged 12 bits. A pattern that holds each run of one to four
        equal bits needs at least 20. The longest runs, where an upset lasts longest, were not
@@ -168,8 +179,9 @@ test and present state.
 2 Cases from the second review
 ==============================
 
-A second reading of the plan and the specification raised four more cases. Their figures are estimates, and none of them has been
-simulated yet. The cases are listed below with their state and the test that
+A second reading of the plan and the specification raised four more cases.
+Their figures are estimates. Only the buffer half of case 3 has been
+simulated, as a late input while PHI is high on the extracted buffer at tt. The cases are listed below with their state and the test that
 will cover each.
 
 .. list-table:: Cases of the second review
@@ -213,7 +225,10 @@ will cover each.
        arcs, and the planned logic vectors move inputs only while PHI is low.
        No check sees the case.
      - not built yet
-     - The datasheet will require D to be stable from before PHI rises until
+     - The CPAL buffer's own model now matches its circuit here: its latch
+       takes the input only while PHI is low, so an input that moves while PHI
+       is high changes nothing in Verilog, Liberty or the extracted cell. The
+       datasheet will require D to be stable from before PHI rises until
        PHI has fallen. Setup to PHI rising and hold to PHI falling will be
        characterised and written into Liberty and Verilog, where signoff arcs
        and liberty judge them. Listed as
@@ -263,9 +278,8 @@ device bounds as built are given below, in um from the lower cell edge.
      - 0.775
 
 The largest NMOS finger falls from the planned 0.71 um to 0.615 um. N5 and N6
-of buf_1 already had two fingers in the plan. P1 and P2 at 0.84 um now exceed
-the PMOS bound as well and take two fingers each, which adds gates to the
-buf_1 of R7. Gate contacts of static cells sit at y = 1.085 um between the
+of buf_1 already had two fingers in the plan, and at 1.68 um they now take
+four. P1 and P2 at 0.42 um fit one finger. Gate contacts of static cells sit at y = 1.085 um between the
 device rows.
 The bounds are held in lowtide/template.py. signoff's drc check covers them in
 each drawn cell, and its abutment check in each pair and flip of cells.
