@@ -105,8 +105,13 @@ def corners(limits=LIMITS):
         data = tomllib.loads(Path(limits).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise CharacteriseError(f"{limits}: {error}") from None
-    found = [liberty.Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
-             for entry in data.get("corner", [])]
+    try:
+        found = [liberty.Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+                 for entry in data.get("corner", [])]
+    except KeyError as error:
+        raise CharacteriseError(f"{limits}: a [[corner]] has no {error.args[0]}") from None
+    except (TypeError, ValueError) as error:
+        raise CharacteriseError(f"{limits}: a [[corner]] value is not understood: {error}") from None
     if not found:
         raise CharacteriseError(f"{limits}: no [[corner]]")
     return found
@@ -361,7 +366,10 @@ def run_arc(job):
             sets.append([])
             for j, load in enumerate(job.loads):
                 path = Path(job.folder) / f"point_{point}"
-                columns = measure.read_wrdata(path, names)
+                try:
+                    columns = measure.read_wrdata(path, names)
+                except measure.MeasureError as error:
+                    raise CharacteriseError(f"{path}: {error}") from None
                 columns["v_supply"] = {name: columns["time"] * 0 + level for name, level in supplies.items()}
                 columns["path"] = path
                 sets[-1].append(columns)
