@@ -382,3 +382,30 @@ def test_phase_rise_needs_80_percent(top, passes):
         return
     result = characterise.measure_phase(job, rising, falling)
     assert result["rise_transition"] == pytest.approx(0.6 / top * SWING * 1e9, rel=1e-3)
+
+
+# ==================================================================
+# PHI capacitance: the larger of the two phase arcs
+# ==================================================================
+
+def phase_grid(job, phase_charge):
+    values = {"cell_rise": 0.4, "cell_fall": 0.3, "rise_transition": 0.8, "fall_transition": 0.8,
+              "energy_rise": -5e-15, "energy_fall": 5e-15, "state_charge": 7.2e-15,
+              "phase_charge": phase_charge, "load_voltage": 1.8}
+    return {(i, j): dict(values) for i in range(len(job.slews)) for j in range(len(job.loads))}
+
+
+@pytest.mark.parametrize("first, second", [(18e-15, 27e-15), (27e-15, 18e-15)])
+def test_phi_capacitance_takes_larger_arc(first, second):
+    model, corner = MODELS["lowtide__cpal_buf_1"], CORNERS["tt"]
+    arcs = []
+    for arc, charge in zip(model.arcs, (first, second)):
+        job = Job("lowtide__cpal_buf_1", f"PHI-{arc.output}", corner, "unused", "unused", arc,
+                  characterise.PHASE_SLEWS, characterise.PHASE_LOADS)
+        arcs.append((job, phase_grid(job, charge)))
+
+    cell = characterise.cell_view("lowtide__cpal_buf_1", 25.18, corner, arcs, [])
+
+    phase = next(pin for pin in cell.pins if pin.name == "PHI")
+    own = (27e-15 - characterise.PHASE_LOADS[0] * 1e-12 * 1.8) / 1.8 * 1e12
+    assert phase.capacitance == pytest.approx(own)
