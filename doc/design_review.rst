@@ -180,8 +180,8 @@ test and present state.
 ==============================
 
 A second reading of the plan and the specification raised four more cases.
-Their figures are estimates. Only the buffer half of case 3 has been
-simulated, as a late input while PHI is high on the extracted buffer at tt. The cases are listed below with their state and the test that
+Their figures are estimates. Case 2 and the buffer half of case 3 have been
+simulated on the extracted buffer at tt. The cases are listed below with their state and the test that
 will cover each.
 
 .. list-table:: Cases of the second review
@@ -211,10 +211,15 @@ will cover each.
        each factor of e in the run length, about 0.2 V from 4 bits to
        1000 bits (10 us). The 32-bit pattern holds runs of four at most, and a
        stage that reads 1.90 V in the bench can reach about 2.1 V in use.
-     - not built yet
-     - The oxide measurement gains a constant-1 and a constant-0 case, run or
-       initialised until X and Y reach their settled peaks, for each CPAL
-       drive at tt and ss. Listed as release:bench:chain_oxide_constant.
+     - still open
+     - A constant 1 through one extracted buf_1 at tt with 3 fF loads
+       (tests/cases/oxide_constant_one.sp) shows it. X peaks at 1.71 V in the
+       first period, 1.84 V after 10, 1.94 V after 100 and 1.98 V after 200,
+       above the 1.95 V of chain.oxide_max_v across N2, whose gate is
+       grounded. tests/test_review_cases.py keeps the case as an expected
+       failure until the circuit is changed. The chain's oxide measurement
+       will gain constant-1 and constant-0 runs for each drive at tt and ss.
+       Listed as release:bench:chain_oxide_constant.
    * - 3
      - When the static input may change relative to PHI. With PHI high, D = 1
        and OUT high, D falls. The circuit holds the 1 for this slot (N8 keeps
