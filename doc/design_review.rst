@@ -180,8 +180,8 @@ test and present state.
 ==============================
 
 A second reading of the plan and the specification raised four more cases.
-Their figures are estimates. Case 2 and the buffer half of case 3 have been
-simulated on the extracted buffer at tt. The cases are listed below with their state and the test that
+Their figures are estimates. Cases 1 and 2 and the buffer half of case 3
+have been simulated on the extracted buffer at tt. The cases are listed below with their state and the test that
 will cover each.
 
 .. list-table:: Cases of the second review
@@ -199,8 +199,12 @@ will cover each.
        2.3 V across N2, whose gate is at 0 V. The oxide row looks only at
        buffers whose inputs pulse.
      - not built yet
-     - The entry cell's description will require it to return both internal
-       inputs to ground each period, as a CPAL driver does. Its N1 to N6 join
+     - The mechanism holds for a buffer stage. One extracted buf_1 at tt with
+       IN held at 1.8 V (tests/cases/oxide_input_held_high.sp) peaks at
+       2.37 V on X in every period, kept as an expected failure in
+       tests/test_review_cases.py. The entry cell's description will require
+       it to return both internal inputs to ground each period, as a CPAL
+       driver does. Its N1 to N6 join
        chain.oxide_max_v in a case that holds D high until X settles. Listed as
        release:cell:lowtide__cpal_entry_1 and
        release:bench:chain_entry_d_high.

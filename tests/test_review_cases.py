@@ -37,3 +37,11 @@ def test_constant_one_keeps_x_within_oxide_limit(tmp_path):
     peaks = run_case(tmp_path, "oxide_constant_one.sp")
     assert peaks["peak_last"] > peaks["peak_first"]
     assert peaks["peak_last"] <= OXIDE
+
+
+# With IN held at VDD, N1 settles X near VDD before PHI bootstraps it.
+@pytest.mark.xfail(strict=True, reason="case 1 of the second review holds for a stage whose input "
+                                       "never returns to ground: X of buf_1 peaks at 2.37 V at tt")
+def test_input_held_high_keeps_x_within_oxide_limit(tmp_path):
+    peaks = run_case(tmp_path, "oxide_input_held_high.sp")
+    assert peaks["peak_last"] <= OXIDE
