@@ -236,7 +236,8 @@ will cover each.
      - not built yet
      - The CPAL buffer's own model now matches its circuit here: its latch
        takes the input only while PHI is low, so an input that moves while PHI
-       is high changes nothing in Verilog, Liberty or the extracted cell. The
+       is high changes nothing in Verilog, Liberty or the extracted cell
+       (tests/cases/late_input.sp, run by tests/test_review_cases.py). The
        datasheet will require D to be stable from before PHI rises until
        PHI has fallen. Setup to PHI rising and hold to PHI falling will be
        characterised and written into Liberty and Verilog, where signoff arcs

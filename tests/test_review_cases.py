@@ -17,7 +17,7 @@ NETLIST = ROOT / "build" / "extracted" / "lowtide__cpal_buf_1.spice"
 OXIDE   = 1.95            # V, chain.oxide_max_v
 
 
-def run_case(folder, name):
+def run_case(folder, name, names=("peak_first", "peak_last")):
     deck = (CASES / name).read_text().format(models=characterise.device_models(), netlist=NETLIST)
     (folder / "deck.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
@@ -25,7 +25,7 @@ def run_case(folder, name):
     log = result.stdout + result.stderr
     assert result.returncode == 0, log
     found = dict(re.findall(r"^(\w+)\s+=\s+([-+]?\d\S*)", log, re.M))
-    assert {"peak_first", "peak_last"} <= set(found), log
+    assert set(names) <= set(found), log
     return {name: float(value) for name, value in found.items()}
 
 
@@ -45,3 +45,10 @@ def test_constant_one_keeps_x_within_oxide_limit(tmp_path):
 def test_input_held_high_keeps_x_within_oxide_limit(tmp_path):
     peaks = run_case(tmp_path, "oxide_input_held_high.sp")
     assert peaks["peak_last"] <= OXIDE
+
+
+# The Verilog and Liberty latch takes the input only while PHI is low.
+def test_late_input_leaves_outputs_as_latched(tmp_path):
+    levels = run_case(tmp_path, "late_input.sp", ("out_high", "outb_low"))
+    assert levels["out_high"] < 0.2 * 1.8
+    assert levels["outb_low"] > 0.8 * 1.8
