@@ -152,9 +152,10 @@ test and present state.
      - The CI time printed by .ci/run at each landing.
      - Partly built. One ngspice process serves each cell, arc and corner.
        Characterising both cells at both corners took 56 s on 8 cores
-       (make views at commit 5f3dc8a). .ci/run prints its whole time. The
+       (make views at commit 5f3dc8a). .ci/run on a clean clone took 118 s
+       on 8 cores at commit 37dcdb5, of which characterisation took 61 s. The
        chain bench and the block are not built, so the budget as a whole has
-       not been timed.
+       not been timed, and no 2-core machine was tried.
    * - R9
      - The bench judged 12 bits. A pattern that holds each run of one to four
        equal bits needs at least 20. The longest runs, where an upset lasts longest, were not
