@@ -36,7 +36,7 @@ PHASE_SLEWS = [0.15, 0.3, 0.5, 0.75, 1.0, 1.4, 1.8]                      # ns, 2
 PHASE_LOADS = [0.0005, 0.001, 0.002, 0.003, 0.005, 0.008, 0.012]        # pF
 
 SETTLE = 4e-9             # s, quiet time around each edge
-SETTLE_PER_PF = 150e-9    # s of extra settling per pF of the largest load (ss, 32 fF: 4.8 ns)
+SETTLE_PER_PF = 150e-9    # s of extra settling per pF of the largest load (12 fF: 1.8 ns)
 PERIOD = 10e-9            # s, the plan's nominal period (architecture, section 7)
 STATE_EDGE = 0.08e-9      # s, the fast PHI rise before a measured fall
 CAP_POINT = (3, 3)        # grid point at which pin capacitance is taken
@@ -341,9 +341,8 @@ def measure_phase(job, rise_columns, fall_columns):
         result[f"energy_{key}"] = sum(
             measure.energy(t, columns["v_supply"][name], columns[f"i(v{name.lower()})"], edge, stop)
             for name in columns["v_supply"])
-        current = columns[f"i(v{arc.related.lower()})"]
-        result[f"phase_energy_{key}"] = measure.energy(t, phase, current, edge, stop)
         if rising:
+            current = columns[f"i(v{arc.related.lower()})"]
             result["phase_charge"] = measure.charge(t, current, edge, stop)
             result["state_charge"] = -measure.charge(t, columns[f"i(v{arc.state.lower()})"], release, rise)
             result["load_voltage"] = float(response[-1])
