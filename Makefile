@@ -9,8 +9,6 @@ CELLS       ?=
 
 .PHONY: all venv cells extract lib views test unit signoff clean
 
-LIBS        := lowtide__tt_025C_1v80 lowtide__ss_100C_1v60
-DRAWN       := lowtide__inv_1 lowtide__cpal_buf_1
 
 all: lib
 
@@ -38,7 +36,7 @@ cells: venv
 
 # extracted netlists of the cells with signal pins (signoff extracts)
 extract: cells
-	for c in $(DRAWN); do signoff extract signoff/lowtide.toml $$c || exit 1; done
+	signoff extract signoff/lowtide.toml $$($(PYTHON) -m lowtide.cells --logic)
 
 # Liberty at tt and ss from the extracted netlists, then the Verilog
 # specify blocks from the tt Liberty
@@ -49,7 +47,7 @@ lib: extract
 # refresh the committed views from the last build
 views: lib
 	cp build/lef/*.lef lef/
-	cp $(foreach l,$(LIBS),build/lib/$(l).lib) lib/
+	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
 # ==================================================================

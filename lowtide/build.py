@@ -24,9 +24,7 @@ def source_views(name, root=ROOT):
 
 def check_sources(names, root=ROOT):
     for name in names:
-        if name not in cells.GENERATORS:
-            raise cells.UnknownCell(f"unknown cell {name}; the library holds "
-                                    + ", ".join(sorted(cells.GENERATORS)))
+        cells.entry(name)
         for path in source_views(name, root):
             if not path.is_file():
                 raise BuildError(f"{name}: missing view {path.relative_to(root)}")
@@ -88,7 +86,7 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
     parser.add_argument("--out", default=str(ROOT / "build"))
     args = parser.parse_args(argv)
-    names = args.cells or list(cells.GENERATORS)
+    names = args.cells or cells.NAMES
     try:
         built = build(names, args.out)
     except (BuildError, cells.UnknownCell) as error:

@@ -14,13 +14,14 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from lowtide import cells as registry
 from lowtide import liberty, measure
+from lowtide import template as row
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "lowtide.limits.toml"
 GENERATOR = "lowtide.characterise (lowtide/characterise.py)"
 SUPPLIES = ("VPWR", "VPB", "VGND", "VNB")
-PG_PINS = [("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"), ("VPWR", "primary_power")]
 
 # ==================================================================
 # Grids and timing of the stimulus
@@ -44,56 +45,6 @@ CAP_POINT = (3, 3)        # grid point at which pin capacitance is taken
 
 class CharacteriseError(Exception):
     pass
-
-
-# ==================================================================
-# Cell models
-# ==================================================================
-
-@dataclass
-class ArcModel:
-    related: str
-    output: str
-    kind: str                 # static or phase
-    sense: str
-    state: str = None         # phase arcs: input that pulses before the measured edge
-    opposite: str = None      # phase arcs: input that pulses in the period before
-    when: str = None
-
-
-@dataclass
-class CellModel:
-    inputs: list
-    outputs: dict             # output -> function
-    arcs: list = field(default_factory=list)
-    leakage: list = field(default_factory=list)   # (when, inputs held high)
-    latch: tuple = None
-    start: list = field(default_factory=list)    # nodes low at power-up
-    pg_pins: list = field(default_factory=lambda: list(PG_PINS))
-
-
-MODELS = {
-    "lowtide__tap_1": CellModel([], {}, pg_pins=[("VGND", "primary_ground"), ("VPWR", "primary_power")]),
-    "lowtide__fill_1": CellModel([], {}),
-    "lowtide__inv_1": CellModel(
-        ["A"], {"Y": "!A"},
-        arcs=[ArcModel("A", "Y", "static", "negative_unate")],
-        leakage=[("!A", []), ("A", ["A"])]),
-    # The outputs move only on the edges of PHI, while IN and INb rest low.
-    # The state is taken while PHI is low: an input that rises while PHI is
-    # high meets the output pair already held by its cross-coupled devices,
-    # and OUT stays below 0.2 V (a late-IN probe of the extracted cell at tt,
-    # run on 19 December 2026), so no path runs from IN or INb to an output.
-    "lowtide__cpal_buf_1": CellModel(
-        ["IN", "INb", "PHI"], {"OUT": "IQ & PHI", "OUTb": "IQN & PHI"},
-        arcs=[ArcModel("PHI", "OUT", "phase", "positive_unate", state="IN", opposite="INb",
-                       when="!IN & !INb"),
-              ArcModel("PHI", "OUTb", "phase", "positive_unate", state="INb", opposite="IN",
-                       when="!IN & !INb")],
-        leakage=[("!IN & !INb & !PHI", []), ("IN & !INb & !PHI", ["IN"]), ("!IN & INb & !PHI", ["INb"])],
-        latch=("IQ", "IQN", "(IN | INb) & !PHI", "IN"),
-        start=["xdut.x", "xdut.y", "out", "outb"]),
-}
 
 
 # ==================================================================
@@ -147,7 +98,7 @@ class Job:
     corner: liberty.Corner
     netlist: str
     folder: str
-    arc: ArcModel = None
+    arc: object = None
     slews: list = field(default_factory=list)
     loads: list = field(default_factory=list)
 
@@ -350,7 +301,7 @@ def measure_phase(job, rise_columns, fall_columns):
 
 
 def run_arc(job):
-    model = MODELS[job.cell]
+    model = registry.model(job.cell)
     ports = subckt_ports(job.netlist, job.cell)
     run_ngspice(job.folder, arc_deck(job, device_models(), ports, model))
     names = probes(model, ports, job.arc)
@@ -388,7 +339,7 @@ def run_arc(job):
 
 
 def run_leakage(job):
-    model = MODELS[job.cell]
+    model = registry.model(job.cell)
     ports = subckt_ports(job.netlist, job.cell)
     run_ngspice(job.folder, leakage_deck(job, device_models(), ports, model))
     levels = {name.lower(): (job.corner.vdd if name in ("VPWR", "VPB") else 0.0) for name in SUPPLIES}
@@ -428,7 +379,7 @@ def _table(grid, job, key, scale=1.0, shift=None):
 
 
 def cell_view(cell, area, corner, arcs, leakage):
-    model = MODELS[cell]
+    model = registry.model(cell)
     pins = []
     vdd = corner.vdd
     for name in model.inputs:
@@ -479,9 +430,10 @@ def plan(cells, netlists, out):
     jobs = []
     for corner in corners():
         for cell in cells:
-            if cell not in MODELS:
-                raise CharacteriseError(f"unknown cell {cell}; models exist for {', '.join(sorted(MODELS))}")
-            model = MODELS[cell]
+            try:
+                model = registry.model(cell)
+            except registry.UnknownCell as error:
+                raise CharacteriseError(error.args[0]) from None
             netlist = str(Path(netlists) / f"{cell}.spice")
             if model.arcs or model.leakage:
                 subckt_ports(netlist, cell)
@@ -514,9 +466,6 @@ def characterise(cells, areas, netlists, out, workers=None):
 
 
 def main(argv=None):
-    from lowtide import cells as generators
-    from lowtide import template as row
-
     parser = argparse.ArgumentParser(prog="python -m lowtide.characterise")
     parser.add_argument("cells", nargs="*")
     parser.add_argument("--netlists", default=str(ROOT / "build" / "extracted"))
@@ -524,12 +473,12 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "build" / "lib"))
     parser.add_argument("--workers", type=int, default=None)
     args = parser.parse_args(argv)
-    cells = args.cells or list(MODELS)
+    cells = args.cells or registry.NAMES
     start = time.monotonic()
     try:
-        areas = {cell: generators.generate(cell).width * row.ROW_HEIGHT / 1e6 for cell in cells}
+        areas = {cell: registry.generate(cell).width * row.ROW_HEIGHT / 1e6 for cell in cells}
         libraries = characterise(cells, areas, args.netlists, args.runs, args.workers)
-    except (CharacteriseError, generators.UnknownCell) as error:
+    except (CharacteriseError, registry.UnknownCell) as error:
         print(f"lowtide.characterise: error: {error.args[0]}", file=sys.stderr)
         return 2
     out = Path(args.out)

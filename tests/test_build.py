@@ -75,7 +75,7 @@ def test_failed_build_keeps_earlier_output(tmp_path):
 # Views
 # ==================================================================
 
-@pytest.mark.parametrize("name", sorted(cells.GENERATORS))
+@pytest.mark.parametrize("name", cells.NAMES)
 def test_lef_size_is_whole_sites(name):
     drawn = cells.generate(name)
     text = lef.cell_lef(drawn)
@@ -88,7 +88,7 @@ def test_site_lef():
     assert "SIZE 0.460 BY 2.380 ;" in lef.site_lef()
 
 
-@pytest.mark.parametrize("name", sorted(cells.GENERATORS))
+@pytest.mark.parametrize("name", cells.NAMES)
 def test_plain_gdstk_fallback_draws_the_same(name, monkeypatch):
     drawn = cells.generate(name)
     assert (drawn.design is not None) == layout.HAVE_LAYGO2

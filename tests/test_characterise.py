@@ -10,8 +10,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lowtide import characterise, liberty, specify
-from lowtide.characterise import MODELS, CharacteriseError, Job
+from lowtide import cells, characterise, liberty, specify
+from lowtide.characterise import CharacteriseError, Job
 from lowtide.measure import MeasureError
 
 ROOT      = Path(__file__).resolve().parent.parent
@@ -231,7 +231,7 @@ def test_ngspice_error_names_log(tmp_path, body):
 # ==================================================================
 
 def inverter_job(folder, netlist):
-    arc = MODELS["lowtide__inv_1"].arcs[0]
+    arc = cells.model("lowtide__inv_1").arcs[0]
     return Job("lowtide__inv_1", "A-Y", CORNERS["tt"], str(netlist), str(folder), arc, [0.122], [0.0095])
 
 
@@ -333,7 +333,7 @@ def supplies(time):
 
 @pytest.mark.parametrize("top, passes", [(0.79, False), (0.81, True)])
 def test_static_rise_needs_80_percent(top, passes):
-    job = Job("lowtide__inv_1", "A-Y", CORNERS["tt"], "", "", MODELS["lowtide__inv_1"].arcs[0],
+    job = Job("lowtide__inv_1", "A-Y", CORNERS["tt"], "", "", cells.model("lowtide__inv_1").arcs[0],
               [0.122], [0.0095])
     job.current_slew = 0.122
     ramp, first, second, stop = characterise.static_times(0.122, 0.0095)
@@ -357,7 +357,7 @@ def test_static_rise_needs_80_percent(top, passes):
 
 @pytest.mark.parametrize("top, passes", [(0.79, False), (0.81, True)])
 def test_phase_rise_needs_80_percent(top, passes):
-    job = Job("lowtide__cpal_buf_1", "PHI-OUT", CORNERS["tt"], "", "", MODELS["lowtide__cpal_buf_1"].arcs[0],
+    job = Job("lowtide__cpal_buf_1", "PHI-OUT", CORNERS["tt"], "", "", cells.model("lowtide__cpal_buf_1").arcs[0],
               [0.15], [0.008, HEAVIEST])
     job.current_slew = 0.15
     ramp, release, rise, fall, rise_stop, fall_stop = characterise.phase_times(0.15, HEAVIEST)
@@ -397,7 +397,7 @@ def phase_grid(job, phase_charge):
 
 @pytest.mark.parametrize("first, second", [(18e-15, 27e-15), (27e-15, 18e-15)])
 def test_phi_capacitance_takes_larger_arc(first, second):
-    model, corner = MODELS["lowtide__cpal_buf_1"], CORNERS["tt"]
+    model, corner = cells.model("lowtide__cpal_buf_1"), CORNERS["tt"]
     arcs = []
     for arc, charge in zip(model.arcs, (first, second)):
         job = Job("lowtide__cpal_buf_1", f"PHI-{arc.output}", corner, "unused", "unused", arc,

@@ -156,7 +156,7 @@ def inverter(tmp_path):
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("built")
-    build.build(list(cells.GENERATORS), out)
+    build.build(list(cells.NAMES), out)
     return out
 
 
@@ -242,7 +242,7 @@ def test_inverter_with_short_pin_fails(tmp_path):
     assert "lowtide__inv_1: pin A" in problems[0] and "t3 short by 0.005 um" in problems[0]
 
 
-BUILT_CELLS = sorted(cells.GENERATORS)
+BUILT_CELLS = sorted(cells.NAMES)
 
 
 @pytest.mark.parametrize("name", BUILT_CELLS)
@@ -251,7 +251,7 @@ def test_built_abstract_passes(built, name):
 
 
 def test_built_abstracts_find_every_bar(built):
-    for name in cells.GENERATORS:
+    for name in cells.NAMES:
         report = check.inspect_lef(built / "lef" / f"{name}.lef")
         assert report.cell == name
         for pin in report.pins:

@@ -1,25 +1,57 @@
 # ------------------------------------------------------------------
-# cells/__init__.py : registry of lowtide cell generators
+# cells/__init__.py : registry of lowtide cells
 # ------------------------------------------------------------------
+"""The one list of library cells. python -m lowtide.cells [--logic] prints it."""
+
+import argparse
+from dataclasses import dataclass
 
 from lowtide.cells import cpal_buf, fill, inv, tap
+from lowtide.models import CellModel
 
-GENERATORS = {
-    "lowtide__tap_1": tap.generate,
-    "lowtide__fill_1": fill.generate,
-    "lowtide__inv_1": inv.generate,
-    "lowtide__cpal_buf_1": cpal_buf.generate,
-}
+
+@dataclass(frozen=True)
+class Entry:
+    name: str
+    generate: object
+    model: CellModel
+
+
+# build order: tap and fill first, then the cells with logic
+LIBRARY = {entry.name: entry for entry in (
+    Entry("lowtide__tap_1", tap.generate, tap.MODEL),
+    Entry("lowtide__fill_1", fill.generate, fill.MODEL),
+    Entry("lowtide__inv_1", inv.generate, inv.MODEL),
+    Entry("lowtide__cpal_buf_1", cpal_buf.generate, cpal_buf.MODEL),
+)}
+
+NAMES = list(LIBRARY)
+LOGIC = [name for name, entry in LIBRARY.items() if entry.model.has_logic]
 
 
 class UnknownCell(KeyError):
     pass
 
 
-def generate(name):
+def entry(name):
     try:
-        generator = GENERATORS[name]
+        return LIBRARY[name]
     except KeyError:
-        known = ", ".join(sorted(GENERATORS))
-        raise UnknownCell(f"unknown cell {name}; the library holds {known}") from None
-    return generator(name)
+        raise UnknownCell(f"unknown cell {name}; the library holds {', '.join(NAMES)}") from None
+
+
+def generate(name):
+    return entry(name).generate(name)
+
+
+def model(name):
+    return entry(name).model
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m lowtide.cells")
+    parser.add_argument("--logic", action="store_true", help="only cells with signal outputs")
+    args = parser.parse_args(argv)
+    print(" ".join(LOGIC if args.logic else NAMES))
+    return 0
+

@@ -16,8 +16,23 @@ drains of each output are joined by a poly jumper under the PHI columns.
 from lowtide import primitives as prim
 from lowtide import template as row
 from lowtide.cells.common import row_cell
+from lowtide.models import ArcModel, CellModel
 
 SITES = 23
+
+# The outputs move only on the edges of PHI, while IN and INb rest low.
+# The state is taken while PHI is low: an input that rises while PHI is
+# high meets the output pair already held by its cross-coupled devices
+# (tests/cases/late_input.sp), so no path runs from IN or INb to an output.
+MODEL = CellModel(
+    ["IN", "INb", "PHI"], {"OUT": "IQ & PHI", "OUTb": "IQN & PHI"},
+    arcs=[ArcModel("PHI", "OUT", "phase", "positive_unate", state="IN", opposite="INb",
+                   when="!IN & !INb"),
+          ArcModel("PHI", "OUTb", "phase", "positive_unate", state="INb", opposite="IN",
+                   when="!IN & !INb")],
+    leakage=[("!IN & !INb & !PHI", []), ("IN & !INb & !PHI", ["IN"]), ("!IN & INb & !PHI", ["INb"])],
+    latch=("IQ", "IQN", "(IN | INb) & !PHI", "IN"),
+    start=["xdut.x", "xdut.y", "out", "outb"])
 
 # ==================================================================
 # Device rows (nm)

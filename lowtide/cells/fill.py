@@ -3,6 +3,9 @@
 # ------------------------------------------------------------------
 
 from lowtide.cells.common import row_cell
+from lowtide.models import CellModel
+
+MODEL = CellModel()
 
 
 def generate(name="lowtide__fill_1"):

@@ -5,6 +5,7 @@
 from lowtide import tech
 from lowtide import template as row
 from lowtide.cells.common import row_cell
+from lowtide.models import ArcModel, CellModel
 
 NMOS_WIDTH = 520
 PMOS_WIDTH = 740
@@ -14,6 +15,11 @@ GATE_X = 690
 NMOS_Y = row.NMOS_TOP_CONTACTED - NMOS_WIDTH
 PMOS_Y = row.PMOS_BOTTOM_CONTACTED
 POLY_CONTACT_Y = row.POLY_CONTACT_Y
+
+MODEL = CellModel(
+    ["A"], {"Y": "!A"},
+    arcs=[ArcModel("A", "Y", "static", "negative_unate")],
+    leakage=[("!A", []), ("A", ["A"])])
 
 
 def generate(name="lowtide__inv_1"):

@@ -6,11 +6,14 @@ from lowtide import primitives as prim
 from lowtide import tech
 from lowtide import template as row
 from lowtide.cells.common import row_cell
+from lowtide.models import CellModel
 
 TAP_LEFT = 145
 TAP_RIGHT = 315
 PTAP = (row.IMPLANT_OVERHANG + 125, row.TAP_PSDM_TOP - 125)
 NTAP = (row.TAP_NSDM_BOTTOM + 125, row.ROW_HEIGHT - row.IMPLANT_OVERHANG - 125)
+
+MODEL = CellModel(pg_pins=[("VGND", "primary_ground"), ("VPWR", "primary_power")])
 
 
 def generate(name="lowtide__tap_1"):
