@@ -7,7 +7,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from lowtide import cells, gds, lef
+from lowtide import cells, gds, lef, spice
+from lowtide import template as row
 
 ROOT = Path(__file__).resolve().parent.parent
 GENERATOR = "lowtide.build (lowtide/cells/*.py)"
@@ -31,29 +32,16 @@ def check_sources(names, root=ROOT):
 
 
 def schematic_ports(path, name):
-    """Ports of the .subckt NAME in a SPICE file; a garbled file is an error."""
-    ports, ended, devices = None, False, 0
-    lines = Path(path).read_text(errors="replace").splitlines()
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            if len(words) < 2 or words[1] != name or ports is not None:
-                raise BuildError(f"{path}:{number}: expected one .subckt {name}")
-            ports = words[2:]
-        elif head == ".ends":
-            ended = ports is not None
-        elif head[0] in "mx" and ports is not None and not ended:
-            if len(words) < 6 or not any(w.startswith("sky130_fd_pr__") for w in words):
-                raise BuildError(f"{path}:{number}: device line not understood: {line.strip()}")
-            devices += 1
-        else:
-            raise BuildError(f"{path}:{number}: line not understood: {line.strip()}")
-    if ports is None or not ended:
-        raise BuildError(f"{path}: no complete .subckt {name} ... .ends")
-    return ports
+    """Ports of the .subckt NAME of a schematic; any line but a kit device is an error."""
+    def device(number, words):
+        if words[0][0].lower() not in "mx" or len(words) < 6 \
+                or not any(word.startswith("sky130_fd_pr__") for word in words):
+            raise BuildError(f"{path}:{number}: line not understood: {' '.join(words)}")
+
+    try:
+        return spice.read_subckt(path, name, device).ports
+    except spice.SpiceError as error:
+        raise BuildError(error.args[0]) from None
 
 
 def build(names, out, root=ROOT):
@@ -93,7 +81,7 @@ def main(argv=None):
         print(f"lowtide.build: error: {error.args[0]}", file=sys.stderr)
         return 2
     for name, width in built:
-        print(f"{name:24s} {width / 1000:.2f} um  {width // 460} sites")
+        print(f"{name:24s} {width / 1000:.2f} um  {row.sites_of(width)} sites")
     return 0
 
 

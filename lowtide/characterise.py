@@ -15,7 +15,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from lowtide import cells as registry
-from lowtide import liberty, measure
+from lowtide import liberty, measure, spice
 from lowtide import template as row
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -65,6 +65,11 @@ def corners(limits=LIMITS):
         raise CharacteriseError(f"{limits}: a [[corner]] value is not understood: {error}") from None
     if not found:
         raise CharacteriseError(f"{limits}: no [[corner]]")
+    for corner in found:
+        try:
+            corner.label
+        except ValueError as error:
+            raise CharacteriseError(f"{limits}: {error}") from None
     return found
 
 
@@ -80,11 +85,10 @@ def subckt_ports(netlist, cell):
     path = Path(netlist)
     if not path.is_file():
         raise CharacteriseError(f"{path}: no extracted netlist for {cell} (run signoff extract)")
-    for line in path.read_text(errors="replace").splitlines():
-        words = line.split()
-        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return words[2:]
-    raise CharacteriseError(f"{path}: no .subckt {cell}")
+    try:
+        return spice.read_subckt(path, cell).ports
+    except spice.SpiceError as error:
+        raise CharacteriseError(error.args[0]) from None
 
 
 # ==================================================================
@@ -161,12 +165,16 @@ def _header(job, models, ports):
     return lines
 
 
+def leakage_sources(ports, model):
+    return [f"v{p.lower()}" for p in ports if p in SUPPLIES] + [f"v{p.lower()}" for p in model.inputs]
+
+
 def leakage_deck(job, models, ports, model):
     vdd = job.corner.vdd
     lines = _header(job, models, ports)
     for port in model.inputs:
         lines.append(f"v{port.lower()} {port.lower()} 0 dc 0")
-    sources = [f"v{p.lower()}" for p in ports if p in SUPPLIES] + [f"v{p.lower()}" for p in model.inputs]
+    sources = leakage_sources(ports, model)
     lines.append(".control")
     for number, (_, high) in enumerate(model.leakage):
         for port in model.inputs:
@@ -338,29 +346,46 @@ def run_arc(job):
     return job, grid
 
 
+def read_state(path, number, levels):
+    """Power in nW of one operating point; each source in levels exactly once."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"{path}: no operating point written")
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines or lines[0].split() != ["state", str(number)]:
+        raise CharacteriseError(f"{path}: first line is not 'state {number}'")
+    currents = {}
+    for line in lines[1:]:
+        words = line.split()
+        if len(words) != 2:
+            raise CharacteriseError(f"{path}: line not understood: {line}")
+        source, value = words
+        if source not in levels:
+            raise CharacteriseError(f"{path}: unknown source {source}")
+        if source in currents:
+            raise CharacteriseError(f"{path}: source {source} given twice")
+        try:
+            currents[source] = float(value)
+        except ValueError:
+            raise CharacteriseError(f"{path}: current not a number: {line}") from None
+    missing = [source for source in levels if source not in currents]
+    if missing:
+        raise CharacteriseError(f"{path}: no current for {', '.join(missing)}")
+    return sum(-levels[source] * current for source, current in currents.items()) * 1e9
+
+
 def run_leakage(job):
     model = registry.model(job.cell)
     ports = subckt_ports(job.netlist, job.cell)
     run_ngspice(job.folder, leakage_deck(job, device_models(), ports, model))
-    levels = {name.lower(): (job.corner.vdd if name in ("VPWR", "VPB") else 0.0) for name in SUPPLIES}
+    vdd = job.corner.vdd
     states = []
     for number, (when, high) in enumerate(model.leakage):
-        path = Path(job.folder) / f"state_{number}.txt"
-        if not path.is_file():
-            raise CharacteriseError(f"{path}: no operating point written")
-        power = 0.0
-        for line in path.read_text().splitlines()[1:]:
-            words = line.split()
-            if len(words) != 2:
-                raise CharacteriseError(f"{path}: line not understood: {line}")
-            source = words[0][1:]
-            try:
-                current = float(words[1])
-            except ValueError:
-                raise CharacteriseError(f"{path}: current not a number: {line}") from None
-            volts = job.corner.vdd if source.upper() in [p.upper() for p in high] else levels.get(source, 0.0)
-            power += -volts * current
-        states.append((when, power * 1e9))
+        levels = {}
+        for source in leakage_sources(ports, model):
+            port = next(p for p in ports + model.inputs if f"v{p.lower()}" == source)
+            levels[source] = vdd if port in ("VPWR", "VPB") or port in high else 0.0
+        states.append((when, read_state(Path(job.folder) / f"state_{number}.txt", number, levels)))
     return job, states
 
 

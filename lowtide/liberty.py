@@ -16,7 +16,11 @@ class Corner:
 
     @property
     def label(self):
-        temp = f"{'n' if self.temp < 0 else ''}{abs(self.temp):03.0f}C"
+        """Kit-style name such as tt_025C_1v80; a value the name would round is an error."""
+        if self.temp != round(self.temp) or abs(self.vdd * 100 - round(self.vdd * 100)) > 1e-9:
+            raise ValueError(f"corner {self.name}: {self.vdd} V and {self.temp} C do not fit a "
+                             "name in whole degrees and hundredths of a volt")
+        temp = f"{'n' if self.temp < 0 else ''}{abs(round(self.temp)):03d}C"
         volts = f"{self.vdd:.2f}".replace(".", "v")
         return f"{self.process}_{temp}_{volts}"
 

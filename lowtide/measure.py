@@ -60,7 +60,9 @@ def crossing(time, value, level, rising, start=0.0):
         if rising and not above[k - 1] and above[k] or not rising and above[k - 1] and not above[k]:
             v0, v1 = value[k - 1], value[k]
             t0, t1 = time[k - 1], time[k]
-            return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+            at = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+            if at >= start:
+                return at
     sense = "rising" if rising else "falling"
     raise MeasureError(f"no {sense} crossing of {level:.4g} V after {start:.4g} s")
 
@@ -99,17 +101,3 @@ def charge(time, current, t0, t1):
     if mask.sum() < 2:
         raise MeasureError(f"no samples between {t0:.4g} and {t1:.4g} s")
     return float(-np.trapezoid(current[mask], time[mask]))
-
-
-def slowest(tables):
-    """Point-by-point largest value over the side states' tables (dict state -> 2-D list)."""
-    if not tables:
-        raise MeasureError("no side state to pick from")
-    states = list(tables)
-    shape = np.array(tables[states[0]]).shape
-    for state in states:
-        if np.array(tables[state]).shape != shape:
-            raise MeasureError(f"side state {state} has a table of another shape")
-    stacked = np.array([tables[state] for state in states])
-    picks = np.argmax(stacked, axis=0)
-    return stacked.max(axis=0).tolist(), [[states[k] for k in row] for row in picks.tolist()]

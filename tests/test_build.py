@@ -47,7 +47,7 @@ def test_truncated_schematic_is_named(tmp_path):
     root = copy_sources(tmp_path)
     path = root / "cells" / "lowtide__cpal_buf_1.spice"
     path.write_text("\n".join(path.read_text().splitlines()[:6]) + "\n")
-    with pytest.raises(build.BuildError, match=r"lowtide__cpal_buf_1\.spice: no complete \.subckt"):
+    with pytest.raises(build.BuildError, match=r"lowtide__cpal_buf_1\.spice: \.subckt lowtide__cpal_buf_1 is never closed"):
         build.build(["lowtide__cpal_buf_1"], tmp_path / "out", root)
 
 

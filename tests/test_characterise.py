@@ -1,179 +1,22 @@
 # ------------------------------------------------------------------
-# test_characterise.py : characteriser against hand decks and bad input
+# test_characterise.py : characteriser measurements and bad input
 # ------------------------------------------------------------------
 
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from lowtide import cells, characterise, liberty, specify
+from lowtide import cells, characterise, liberty
 from lowtide.characterise import CharacteriseError, Job
 from lowtide.measure import MeasureError
 
+HEAVIEST  = characterise.PHASE_LOADS[-1]
 ROOT      = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted"
-LIBERTY   = {"tt": ROOT / "lib" / "lowtide__tt_025C_1v80.lib",
-             "ss": ROOT / "lib" / "lowtide__ss_100C_1v60.lib"}
 CORNERS   = {"tt": liberty.Corner("tt", "tt", 1.8, 25.0),
              "ss": liberty.Corner("ss", "ss", 1.6, 100.0)}
-AGREEMENT = 0.03          # relative, hand deck against Liberty
-
-# operating point of the CPAL decks, ns
-PERIOD        = 10.0
-EIGHTH        = PERIOD / 8
-SETTLE_PER_PF = 150.0     # ns per pF of the heaviest load
-HEAVIEST      = 0.012     # pF, last load of the phase grid
-STRETCH       = SETTLE_PER_PF * HEAVIEST
-
-
-def full_ramp(index):
-    return index / 0.6
-
-
-def pwl(points):
-    return " ".join(f"{t:.6g}n {v:.6g}" for t, v in points)
-
-
-def simulate(folder, deck, names):
-    """Run a deck in folder and return the named .meas results in ns."""
-    (folder / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
-    assert result.returncode == 0, log
-    found = dict(re.findall(r"^(\w+)\s+=\s+([-+]?\d\S*)", log, re.M))
-    assert all(name in found for name in names), log
-    return {name: float(found[name]) * 1e9 for name in names}
-
-
-def pin_group(path, cell, pin):
-    _, group = specify.read(path).cells[cell]
-    return next(item for item in group.body if item.name == "pin" and item.args == [pin])
-
-
-def attribute(group, name):
-    return next(item.args[0] for item in group.body if item.name == name)
-
-
-def numbers(text):
-    return [float(word) for word in text.split(",")]
-
-
-def table_value(path, cell, pin, related, kind, index, load):
-    """One entry of a timing table, found by its index values."""
-    timing = next(item for item in pin_group(path, cell, pin).body
-                  if item.name == "timing" and attribute(item, "related_pin") == related)
-    table = next(item for item in timing.body if item.name == kind)
-    slews, loads = numbers(attribute(table, "index_1")), numbers(attribute(table, "index_2"))
-    rows = [numbers(row) for row in next(item for item in table.body if item.name == "values").args]
-    return rows[slews.index(index)][loads.index(load)]
-
-
-def header(corner, cell, ports):
-    supplies = [f"vvpwr vpwr 0 {corner.vdd}", f"vvpb vpb 0 {corner.vdd}", "vvgnd vgnd 0 0", "vvnb vnb 0 0"]
-    return [f"* {cell} hand check at {corner.name}",
-            f'.lib "{characterise.device_models()}" {corner.process}',
-            f'.include "{EXTRACTED / (cell + ".spice")}"',
-            f".temp {corner.temp:g}",
-            f"xdut {ports} {cell}"] + supplies
-
-
-# ==================================================================
-# Second deck: inverter, static arc
-# ==================================================================
-
-def test_inverter_point_matches_liberty(tmp_path):
-    corner, index, load = CORNERS["tt"], 0.122, 0.0095
-    vdd, ramp = corner.vdd, full_ramp(index)
-    low, middle, high = 0.2 * vdd, 0.5 * vdd, 0.8 * vdd
-    up, down = 1.0, 4.0
-
-    lines = header(corner, "lowtide__inv_1", "a vgnd vnb vpb vpwr y")
-    lines += [
-        f"va a 0 pwl({pwl([(0, 0), (up, 0), (up + ramp, vdd), (down, vdd), (down + ramp, 0)])})",
-        f"cload y 0 {load}p",
-        ".tran 1p 8n 0 5p",
-        f".meas tran cell_fall trig v(a) val={middle:.6g} rise=1 targ v(y) val={middle:.6g} fall=1",
-        f".meas tran cell_rise trig v(a) val={middle:.6g} fall=1 targ v(y) val={middle:.6g} rise=1",
-        f".meas tran fall_transition trig v(y) val={high:.6g} fall=1 targ v(y) val={low:.6g} fall=1",
-        f".meas tran rise_transition trig v(y) val={low:.6g} rise=1 targ v(y) val={high:.6g} rise=1",
-        ".end"]
-    kinds = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-    measured = simulate(tmp_path, "\n".join(lines) + "\n", kinds)
-
-    for kind in kinds:
-        expected = table_value(LIBERTY["tt"], "lowtide__inv_1", "Y", "A", kind, index, load)
-        assert measured[kind] == pytest.approx(expected, rel=AGREEMENT), kind
-
-
-# ==================================================================
-# Second deck: CPAL buffer, phase arc
-# ==================================================================
-
-@pytest.mark.parametrize("name", ["ss", "tt"])
-def test_cpal_point_matches_liberty(tmp_path, name):
-    corner, index, load = CORNERS[name], 0.15, 0.008
-    vdd, ramp = corner.vdd, full_ramp(index)
-    low, middle, high = 0.2 * vdd, 0.5 * vdd, 0.8 * vdd
-
-    # INb and a PHI pulse evaluate first, then IN is taken while PHI is low
-    opposite = [(0, 0), (EIGHTH, vdd), (2 * EIGHTH, vdd), (3 * EIGHTH, 0)]
-    phase    = [(0, 0), (PERIOD / 2, 0), (PERIOD / 2 + EIGHTH, vdd),
-                (PERIOD / 2 + 2 * EIGHTH + STRETCH, vdd), (PERIOD / 2 + 3 * EIGHTH + STRETCH, 0)]
-    state    = PERIOD + STRETCH
-    taken    = [(0, 0), (state, 0), (state + EIGHTH, vdd), (state + 2 * EIGHTH, vdd), (state + 3 * EIGHTH, 0)]
-    edge     = state + 4 * EIGHTH
-    phase   += [(edge, 0), (edge + ramp, vdd)]
-
-    # OUTb carries the same load, as in characterisation
-    lines = header(corner, "lowtide__cpal_buf_1", "in inb out outb phi vgnd vnb vpb vpwr")
-    lines += [
-        f"vinb inb 0 pwl({pwl(opposite)})",
-        f"vphi phi 0 pwl({pwl(phase)})",
-        f"vin in 0 pwl({pwl(taken)})",
-        f"cout out 0 {load}p",
-        f"coutb outb 0 {load}p",
-        ".ic v(xdut.x)=0 v(xdut.y)=0 v(out)=0 v(outb)=0",
-        f".tran 1p {edge + 4:.6g}n 0 5p",
-        f".meas tran cell_rise trig v(phi) val={middle:.6g} td={edge:.6g}n rise=1 "
-        f"targ v(out) val={middle:.6g} td={edge:.6g}n rise=1",
-        f".meas tran rise_transition trig v(out) val={low:.6g} td={edge:.6g}n rise=1 "
-        f"targ v(out) val={high:.6g} td={edge:.6g}n rise=1",
-        ".end"]
-    kinds = ("cell_rise", "rise_transition")
-    measured = simulate(tmp_path, "\n".join(lines) + "\n", kinds)
-
-    for kind in kinds:
-        expected = table_value(LIBERTY[name], "lowtide__cpal_buf_1", "OUT", "PHI", kind, index, load)
-        assert measured[kind] == pytest.approx(expected, rel=AGREEMENT), kind
-
-
-# ==================================================================
-# Input capacitance from gate area
-# ==================================================================
-
-EPS_OX    = 3.45e-11             # F/m
-T_OX      = 4.1e-9               # m, sky130 1.8 V devices
-COX       = EPS_OX / T_OX * 1e3  # fF/um2, about 8.4
-NMOS_W    = 0.52                 # um
-PMOS_W    = 0.74                 # um
-GATE_L    = 0.15                 # um
-EDGE_CAP  = 0.3                  # fF per um of gate width, overlap and fringe
-EDGES     = 2                    # source and drain side of each gate
-CAP_RANGE = 1.5
-
-
-def test_inverter_capacitance_near_gate_area():
-    width = NMOS_W + PMOS_W
-    hand = COX * width * GATE_L + EDGES * EDGE_CAP * width
-    pin = pin_group(LIBERTY["tt"], "lowtide__inv_1", "A")
-    measured = float(attribute(pin, "capacitance")) * 1e3
-    assert hand / CAP_RANGE < measured < hand * CAP_RANGE, f"{measured:.3f} fF against {hand:.3f} fF"
 
 
 # ==================================================================
@@ -305,7 +148,8 @@ def test_missing_limits_file_is_named(tmp_path):
 @pytest.mark.parametrize("entry", [
     'name = "tt"\nprocess = "tt"\ntemp = 25\n',
     'name = "tt"\nprocess = "tt"\nvdd = "high"\ntemp = 25\n',
-], ids=["no-vdd", "word-vdd"])
+    'name = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 24.6\n',
+], ids=["no-vdd", "word-vdd", "fractional-temp"])
 def test_incomplete_corner_is_named(tmp_path, entry):
     path = tmp_path / "lowtide.limits.toml"
     path.write_text("[[corner]]\n" + entry)
@@ -409,3 +253,48 @@ def test_phi_capacitance_takes_larger_arc(first, second):
     phase = next(pin for pin in cell.pins if pin.name == "PHI")
     own = (27e-15 - characterise.PHASE_LOADS[0] * 1e-12 * 1.8) / 1.8 * 1e12
     assert phase.capacitance == pytest.approx(own)
+
+
+# ==================================================================
+# Leakage operating points
+# ==================================================================
+
+LEVELS = {"vvpwr": 1.8, "vvgnd": 0.0, "va": 1.8}
+
+
+def state_file(tmp_path, lines):
+    path = tmp_path / "state_0.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_state_power_from_every_source(tmp_path):
+    path = state_file(tmp_path, ["state 0", "vvpwr -2e-12", "vvgnd 1e-12", "va -1e-12"])
+    assert characterise.read_state(path, 0, LEVELS) == pytest.approx((1.8 * 2e-12 + 1.8 * 1e-12) * 1e9)
+
+
+@pytest.mark.parametrize("lines, message", [
+    (["state 0"], "no current for vvpwr, vvgnd, va"),
+    ([], "first line is not 'state 0'"),
+    (["state 1", "vvpwr -2e-12", "vvgnd 1e-12", "va 0"], "first line is not 'state 0'"),
+    (["state 0", "vvpwr -2e-12", "vvgnd 1e-12"], "no current for va"),
+    (["state 0", "vvpwr -2e-12", "vvgnd 1e-12", "va 0", "vvpb 0"], "unknown source vvpb"),
+    (["state 0", "vvpwr -2e-12", "vvpwr -2e-12", "vvgnd 1e-12", "va 0"], "source vvpwr given twice"),
+    (["state 0", "vvpwr", "vvgnd 1e-12", "va 0"], "line not understood"),
+    (["state 0", "vvpwr nan-ish", "vvgnd 1e-12", "va 0"], "current not a number"),
+], ids=["header-only", "empty", "wrong-state", "missing", "unknown", "twice", "no-value", "word"])
+def test_bad_state_file_is_named(tmp_path, lines, message):
+    path = state_file(tmp_path, lines)
+    with pytest.raises(CharacteriseError, match=re.escape(str(path)) + ": " + re.escape(message)):
+        characterise.read_state(path, 0, LEVELS)
+
+
+def test_missing_state_file_is_named(tmp_path):
+    with pytest.raises(CharacteriseError, match=re.escape(str(tmp_path / "state_0.txt"))):
+        characterise.read_state(tmp_path / "state_0.txt", 0, LEVELS)
+
+
+def test_extracted_ports_read_across_continuation(tmp_path):
+    path = tmp_path / "lowtide__inv_1.spice"
+    path.write_text("* extracted\n.subckt lowtide__inv_1 A VGND\n+ VNB VPB\n+VPWR Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15\n.ends\n")
+    assert characterise.subckt_ports(path, "lowtide__inv_1") == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]

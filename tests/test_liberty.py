@@ -74,6 +74,12 @@ def test_corner_label(process, vdd, temp, label):
     assert Corner(process, process, vdd, temp).label == label
 
 
+@pytest.mark.parametrize("vdd, temp", [(1.8, 24.6), (1.795, 25.0), (1.8, -39.5)])
+def test_corner_label_never_rounds(vdd, temp):
+    with pytest.raises(ValueError, match="do not fit a name"):
+        Corner("tt", "tt", vdd, temp).label
+
+
 # ==================================================================
 # Library text
 # ==================================================================

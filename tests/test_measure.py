@@ -53,6 +53,14 @@ def test_crossing_start_skips_earlier_edge():
     assert measure.crossing(time, value, 0.5, True, start=2.0) == pytest.approx(4.5)
 
 
+def test_crossing_inside_segment_before_start_is_skipped():
+    # the segment from 1 to 2 crosses 0.5 at 1.5, before start
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    value = np.array([0.0, 0.0, 1.0, 1.0, 0.0, 1.0])
+    assert measure.crossing(time, value, 0.5, True, start=1.9) == pytest.approx(4.5)
+    assert measure.crossing(time, value, 0.5, True, start=1.5) == pytest.approx(1.5)
+
+
 def test_crossing_missing_raises():
     time = np.array([0.0, 1.0, 2.0])
     value = np.array([0.0, 0.3, 0.4])
@@ -155,31 +163,6 @@ def test_short_window_raises(t0, t1):
         measure.energy(time, flat, flat, t0 * NS, t1 * NS)
     with pytest.raises(MeasureError, match="no samples between"):
         measure.charge(time, flat, t0 * NS, t1 * NS)
-
-
-# ==================================================================
-# Slowest side state
-# ==================================================================
-
-TABLE_A = [[1.0, 5.0], [3.0, 2.0]]
-TABLE_B = [[2.0, 4.0], [3.5, 1.0]]
-
-
-@pytest.mark.parametrize("tables", [{"A": TABLE_A, "B": TABLE_B}, {"B": TABLE_B, "A": TABLE_A}])
-def test_slowest_is_independent_of_order(tables):
-    values, picks = measure.slowest(tables)
-    assert values == [[2.0, 5.0], [3.5, 2.0]]
-    assert picks == [["B", "A"], ["B", "A"]]
-
-
-def test_slowest_without_states_raises():
-    with pytest.raises(MeasureError, match="no side state"):
-        measure.slowest({})
-
-
-def test_slowest_with_mismatched_shapes_raises():
-    with pytest.raises(MeasureError, match="another shape"):
-        measure.slowest({"A": TABLE_A, "B": [[1.0, 2.0, 3.0], [4.0, 5.0, 6.0]]})
 
 
 # ==================================================================
