@@ -352,28 +352,36 @@ capacitances and the leakage of the buffer are given below.
 
 The internal energy in Liberty is the energy drawn from the supplies, as the
 kit defines it. A CPAL buffer draws its switching energy from PHI, not from
-VPWR. The supply energy is about -5.2 fJ on the rising edge of PHI and
-+5.2 fJ on the falling edge at tt, and the two nearly cancel over a period.
-The energy per period drawn from the phases is a figure of the chain bench,
-which is not built yet.
+VPWR, so its Liberty internal power is supply energy only. It is about
+-5.2 fJ on the rising edge of PHI and +5.2 fJ on the falling edge at tt, and
+the two nearly cancel over a period. A power tool that reads this Liberty
+therefore reports almost nothing for the CPAL buffer. The energy drawn from
+the phases is not in Liberty at all, and Liberty-based power analysis does not
+cover the phase nets. That energy is a figure of the chain bench.
 
 7 Operating conditions
 ======================
 
 A CPAL buffer takes its state from the input pulse while PHI is low. Once PHI
 has risen, the cross-coupled P1, P2, N7 and N8 hold the outputs. An input that
-rises while PHI is high leaves OUT below 0.2 V at tt. The Verilog and Liberty
-latch therefore has the enable (IN | INb) & !PHI, not the IN | INb of the
-plan, and no arc runs from IN or INb to an output.
+rises while PHI is high lifts OUT to 0.19 V at tt, which is 10.6% of VDD and
+just outside the 10% band that counts as a clean low, while OUTb stays at
+1.75 V (tests/cases/late_input.sp, run by tests/test_review_cases.py). The
+Verilog and Liberty latch therefore has the enable (IN | INb) & !PHI, not the
+IN | INb of the plan, and no arc runs from IN or INb to an output.
 
 Each output must be loaded with at most 12 fF, the largest load in Liberty.
-At ss the losing output is left a little above ground when PHI falls. With 16
-fF on each output, the next evaluation of the opposite value completes more
-than 1 ns late, and with 32 fF it is lost.
+No committed case runs the buffer above that load.
 
 Signoff's re-simulation of the arcs replays each PHI edge after input pulses
-with 83 ps edges and a vector step taken from Liberty. At tt it agrees with
-the tables at every item it checks. At ss seven items differ by 5% to 83%, with the
-tables slower, because at ss the output depends on the history of the input
-pulses. These items stand in signoff/pending with the reason, and
-tests/test_characterise.py compares one ss point with a deck of its own.
+with 83 ps edges and a vector step taken from Liberty, with the input high
+from power-up. The characteriser plays a period of the opposite value and then
+a trapezoidal input pulse with 1.25 ns ramps, released 1.25 ns before the PHI
+edge. At tt the two agree within 5% at every item that signoff checks. At ss
+seven items differ by 5% to 83%, with the tables slower, because at ss the
+delay of the buffer depends on how long its input was high before PHI rose.
+With 12 fF on each output, PHI to OUT takes 685, 772, 941 and 1200 ps after
+the input was high for 2.69, 1.5, 0.75 and 0.4 ns (tests/cases/ss_history.sp,
+run by tests/test_review_cases.py). A shorter pulse leaves X lower before the
+bootstrap, 1.35 V against 1.07 V at the two ends of that range. These items
+stand in signoff/pending with their figures until the buffer is re-sized.

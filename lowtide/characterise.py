@@ -30,10 +30,6 @@ SUPPLIES = ("VPWR", "VPB", "VGND", "VNB")
 STATIC_SLEWS = [0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5]            # ns
 STATIC_LOADS = [0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813]  # pF
 PHASE_SLEWS = [0.15, 0.3, 0.5, 0.75, 1.0, 1.4, 1.8]                      # ns, 20-80% of PHI
-# At ss, after a period that evaluated the other value, buf_1 leaves the
-# losing output a little above ground when PHI falls; with 32 fF on each
-# output the next evaluation is lost (19 December 2026 run of this
-# characteriser), with 16 fF it completes late. The grid stops at 12 fF.
 PHASE_LOADS = [0.0005, 0.001, 0.002, 0.003, 0.005, 0.008, 0.012]        # pF
 
 SETTLE = 4e-9             # s, quiet time around each edge

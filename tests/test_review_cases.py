@@ -14,41 +14,126 @@ from lowtide import characterise
 ROOT    = Path(__file__).resolve().parent.parent
 CASES   = ROOT / "tests" / "cases"
 NETLIST = ROOT / "build" / "extracted" / "lowtide__cpal_buf_1.spice"
+VDD     = 1.8
 OXIDE   = 1.95            # V, chain.oxide_max_v
+LATE    = 0.2             # V, the datasheet's bound on OUT after a late input
+PEAKS   = ("peak_1", "peak_10", "peak_100", "peak_200")
 
 
-def run_case(folder, name, names=("peak_first", "peak_last")):
+class CaseError(Exception):
+    """A case deck that did not run or did not print its figures."""
+
+
+def run_case(folder, name, names):
+    if not NETLIST.is_file():
+        raise CaseError(f"{NETLIST}: no extracted netlist (run make)")
     deck = (CASES / name).read_text().format(models=characterise.device_models(), netlist=NETLIST)
     (folder / "deck.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                             env=dict(os.environ, OMP_NUM_THREADS="1"))
     log = result.stdout + result.stderr
-    assert result.returncode == 0, log
+    (folder / "ngspice.log").write_text(log)
+    if result.returncode != 0:
+        raise CaseError(f"{folder / 'ngspice.log'}: ngspice exit status {result.returncode}")
     found = dict(re.findall(r"^(\w+)\s+=\s+([-+]?\d\S*)", log, re.M))
-    assert set(names) <= set(found), log
-    return {name: float(value) for name, value in found.items()}
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise CaseError(f"{folder / 'ngspice.log'}: no {', '.join(missing)}")
+    return {name: float(found[name]) for name in names}
 
+
+@pytest.fixture(scope="module")
+def constant_one(tmp_path_factory):
+    return run_case(tmp_path_factory.mktemp("constant_one"), "oxide_constant_one.sp", PEAKS)
+
+
+@pytest.fixture(scope="module")
+def held_high(tmp_path_factory):
+    return run_case(tmp_path_factory.mktemp("held_high"), "oxide_input_held_high.sp",
+                    ("peak_first", "peak_last"))
+
+
+# ==================================================================
+# Case 2: constant 1
+# ==================================================================
 
 # X is charged a little further by every IN pulse and leaks only picoamps
 # between them, so its bootstrapped peak keeps growing under constant data.
-@pytest.mark.xfail(strict=True, reason="case 2 of the second review holds: X of buf_1 peaks at 1.98 V "
-                                       "after 200 periods of constant 1 at tt, across N2's grounded gate")
-def test_constant_one_keeps_x_within_oxide_limit(tmp_path):
-    peaks = run_case(tmp_path, "oxide_constant_one.sp")
-    assert peaks["peak_last"] > peaks["peak_first"]
-    assert peaks["peak_last"] <= OXIDE
+def test_constant_one_peak_grows(constant_one):
+    peaks = [constant_one[name] for name in PEAKS]
+    assert peaks == sorted(peaks), peaks
+    assert peaks[-1] > peaks[0] + 0.1, peaks
 
 
-# With IN held at VDD, N1 settles X near VDD before PHI bootstraps it.
-@pytest.mark.xfail(strict=True, reason="case 1 of the second review holds for a stage whose input "
-                                       "never returns to ground: X of buf_1 peaks at 2.37 V at tt")
-def test_input_held_high_keeps_x_within_oxide_limit(tmp_path):
-    peaks = run_case(tmp_path, "oxide_input_held_high.sp")
-    assert peaks["peak_last"] <= OXIDE
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="case 2 of the second review holds: X of buf_1 peaks above 1.95 V after "
+                          "200 periods of constant 1 at tt, across N2's grounded gate")
+def test_constant_one_keeps_x_within_oxide_limit(constant_one):
+    assert constant_one["peak_200"] <= OXIDE
 
+
+# ==================================================================
+# Case 1: input held high
+# ==================================================================
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="case 1 of the second review holds for a stage whose input never returns "
+                          "to ground: X of buf_1 peaks above 1.95 V at tt")
+def test_input_held_high_keeps_x_within_oxide_limit(held_high):
+    assert held_high["peak_last"] <= OXIDE
+
+
+def test_input_held_high_case_runs(held_high):
+    assert held_high["peak_last"] > VDD / 2
+
+
+# ==================================================================
+# Late input
+# ==================================================================
 
 # The Verilog and Liberty latch takes the input only while PHI is low.
 def test_late_input_leaves_outputs_as_latched(tmp_path):
     levels = run_case(tmp_path, "late_input.sp", ("out_high", "outb_low"))
-    assert levels["out_high"] < 0.2 * 1.8
-    assert levels["outb_low"] > 0.8 * 1.8
+    assert levels["out_high"] < LATE
+    assert levels["outb_low"] > VDD - LATE
+
+
+# ==================================================================
+# The case runner fails on a broken deck
+# ==================================================================
+
+def test_missing_figure_is_an_error(tmp_path, monkeypatch):
+    monkeypatch.setattr(__import__(__name__), "CASES", tmp_path)
+    (tmp_path / "silent.sp").write_text("* silent\nv1 a 0 1\nr1 a 0 1k\n.op\n.end\n")
+    with pytest.raises(CaseError, match="no peak_1"):
+        run_case(tmp_path, "silent.sp", ("peak_1",))
+
+
+def test_ngspice_failure_is_an_error(tmp_path, monkeypatch):
+    monkeypatch.setattr(__import__(__name__), "CASES", tmp_path)
+    (tmp_path / "broken.sp").write_text("* broken\n.include \"absent.spice\"\n.op\n.end\n")
+    with pytest.raises(CaseError, match="ngspice"):
+        run_case(tmp_path, "broken.sp", ("peak_1",))
+
+
+# ==================================================================
+# Input history at ss
+# ==================================================================
+
+HISTORY = re.compile(r"^high_ns (\S+) delay (\S+) xpeak (\S+)", re.M)
+
+
+# IN high from power-up for a shorter time leaves X lower before PHI rises,
+# and at ss N5 then drives OUT later: the history signoff's replay chooses
+# moves the delay by far more than the 5% that arcs allows.
+def test_ss_delay_depends_on_input_history(tmp_path):
+    deck = (CASES / "ss_history.sp").read_text().format(models=characterise.device_models(), netlist=NETLIST)
+    (tmp_path / "deck.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+    rows = [tuple(float(v) for v in row) for row in HISTORY.findall(result.stdout)]
+    assert result.returncode == 0 and len(rows) == 4, result.stdout + result.stderr
+    delays = [delay for _, delay, _ in rows]
+    peaks = [peak for _, _, peak in rows]
+    assert delays == sorted(delays) and peaks == sorted(peaks, reverse=True), rows
+    assert delays[-1] > 1.5 * delays[0], rows

@@ -19,7 +19,9 @@ coutb outb 0 3f
 
 .control
 tran 20p 2u 0 50p
-meas tran peak_first max v(xdut.x) from=5n    to=10n
-meas tran peak_last  max v(xdut.x) from=1995n to=2000n
+meas tran peak_1   max v(xdut.x) from=5n    to=10n
+meas tran peak_10  max v(xdut.x) from=95n   to=100n
+meas tran peak_100 max v(xdut.x) from=995n  to=1000n
+meas tran peak_200 max v(xdut.x) from=1995n to=2000n
 .endc
 .end
