@@ -94,10 +94,11 @@ test and present state.
        conversion.
      - Built. The ramp conversion is tested in tests/test_measure.py. signoff
        arcs passes every PHI item at tt. At ss seven items differ by 5% to 83%
-       because signoff replays each edge after input pulses of its own, and
-       they stand in signoff/pending as lowtide:arcs rows whose reason starts
-       with 'tool:'. tests/test_characterise.py compares one ss point with a
-       deck written apart from the characteriser (datasheet, section 7).
+       because the buffer's delay at ss depends on how long its input was
+       high before PHI rose, and signoff's replay holds the input high longer
+       than the characteriser does (tests/cases/ss_history.sp, datasheet
+       section 7). They stand in signoff/pending as lowtide:arcs rows with
+       their measured figures until the buffer is re-sized.
    * - R5
      - Liberty and Verilog gave OUT = IQ, and OUT stayed at 1 after its phase
        fell. The next stage's enable then stayed high and a gate-level chain
