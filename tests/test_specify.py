@@ -10,11 +10,11 @@ from pathlib import Path
 
 import pytest
 
+from lowtide import cells as registry
 from lowtide import liberty, specify
 
 ROOT = Path(__file__).resolve().parent.parent
 LIB_NAME = "lowtide__tt_025C_1v80.lib"
-CELLS = ("lowtide__inv_1", "lowtide__cpal_buf_1", "lowtide__tap_1", "lowtide__fill_1")
 
 BARE_INVERTER = """\
 `timescale 1ns / 1ps
@@ -68,6 +68,9 @@ def library(rows=7, columns=7):
     tap = liberty.Cell("lowtide__tap_1", 1.1, power)
     fill = liberty.Cell("lowtide__fill_1", 1.1, power)
     return liberty.Library("lowtide__tt_025C_1v80", corner, [inverter, buffer, tap, fill])
+
+
+CELLS = tuple(cell.name for cell in library().cells)
 
 
 @pytest.fixture
@@ -206,16 +209,16 @@ def test_middle_grid_point(tmp_path, rows, columns, i, j):
     source = specify.read(path)
     table = source.arcs("lowtide__inv_1")[0].cell_rise
     assert sum(table.values, []) == pytest.approx(sum(grid(rows, columns).values, []))
-    assert specify.middle(table, path) == pytest.approx(1 + i / 10 + j / 100)
+    assert specify.middle(table) == pytest.approx(1 + i / 10 + j / 100)
     assert specify.delays(source, "lowtide__inv_1")[("A", "Y")] == pytest.approx(
         (1 + i / 10 + j / 100, 1.5 + i / 10 + j / 100))
 
 
-def test_negative_middle_delay_stops(tmp_path):
+def test_negative_middle_delay_stops():
     table = specify.Table("cell_fall", [1, 2, 3], [1, 2, 3],
-                          [[-3, -2, -1], [-1, -0.5, 0], [0, 1, 2]], 12)
-    with pytest.raises(specify.SpecifyError, match=r"x\.lib:12: cell_fall middle value -0\.5 ns is negative"):
-        specify.middle(table, "x.lib")
+                          [[-3, -2, -1], [-1, -0.5, 0], [0, 1, 2]], "x.lib: cell_fall")
+    with pytest.raises(specify.SpecifyError, match=r"x\.lib: cell_fall: middle value -0\.5 ns is negative"):
+        specify.middle(table)
 
 
 def test_unequal_arcs_on_one_path_keep_the_slower_edge(tmp_path):
@@ -246,20 +249,25 @@ def test_timing_group_without_cell_fall_is_named(lib_path):
     stripped = re.sub(r"\n *cell_fall \(delay_7x7\) \{.*?\n *\}", "", text, count=1, flags=re.S)
     assert stripped.count("cell_fall") == text.count("cell_fall") - 1
     lib_path.write_text(stripped)
-    line = stripped.splitlines().index(next(l for l in stripped.splitlines() if "timing ()" in l)) + 1
     with pytest.raises(specify.SpecifyError,
-                       match=rf"{LIB_NAME}:{line}: lowtide__inv_1 pin Y: timing group has no cell_fall"):
+                       match=rf"{LIB_NAME}: lowtide__inv_1 pin Y from A: timing group has no cell_fall"):
         specify.read(lib_path).arcs("lowtide__inv_1")
 
 
 @pytest.mark.parametrize("change, message", [
     (lambda text: text.replace("cell (lowtide__inv_1) {", "cell (lowtide__inv_1) {{", 1),
-     r"expected a name, found '\{'"),
-    (lambda text: text[:text.rindex("}")], r":3: group is never closed"),
-    (lambda text: text.replace('"0.01, 0.02', '"0.01, zero', 1), r"not a list of numbers"),
-    (lambda text: text.replace('"0.01, 0.02', '"0.02, 0.01', 1), r"index does not rise"),
+     r":53: not readable as Liberty"),
+    (lambda text: text[:text.rindex("}")], r":\d+: not readable as Liberty"),
+    (lambda text: "", r":1: not readable as Liberty"),
+    (lambda text: text + text, r": not readable as Liberty"),
+    (lambda text: text.replace('"0.01, 0.02', '"0.01, zero', 1), r"inv_1 pin Y from A cell_rise: not a list of numbers"),
+    (lambda text: text.replace('"0.01, 0.02', '"0.02, 0.01', 1), r"inv_1 pin Y from A cell_rise: index does not rise"),
+    (lambda text: text.replace('values ("1, 1.01, ', 'values ("1.01, ', 1),
+     r"inv_1 pin Y from A cell_rise: values do not fill its 7 x 7 grid"),
+    (lambda text: text.replace("timing_sense : negative_unate", "timing_sense : unate", 1),
+     r"timing_sense unate is not one of"),
     (lambda text: text.replace('time_unit : "1ns"', 'time_unit : "1ps"'), r"time_unit is 1ps"),
-    (lambda text: text.replace("library (", "librar (", 1), r"expected one library group"),
+    (lambda text: text.replace("library (", "librar (", 1), r"expected one library group, found librar"),
 ])
 def test_garbled_liberty_is_named(lib_path, change, message):
     lib_path.write_text(change(lib_path.read_text()))
@@ -319,13 +327,40 @@ def test_failed_run_keeps_earlier_outputs(lib_path, models, tmp_path, capsys):
     assert digest(out) == before
 
 
+def test_corner_names_the_library(lib_path, models, tmp_path, capsys):
+    assert specify.corner_library(lib_path.parent, "tt") == lib_path
+    out = tmp_path / "out"
+    assert specify.main(["--corner", "tt", str(lib_path.parent), str(models), str(out)]) == 0
+    assert specify_lines((out / "lowtide__inv_1.v").read_text()) == ["(A => Y) = (1.3300, 1.8300);"]
+    assert f"wrote {out}" in capsys.readouterr().out
+
+
+def test_unknown_corner_is_named(lib_path, models, tmp_path, capsys):
+    out = tmp_path / "out"
+    assert specify.main(["--corner", "ff", str(lib_path.parent), str(models), str(out)]) == 2
+    assert "lowtide.limits.toml: no corner ff; it lists tt, ss" in capsys.readouterr().err
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("limits, message", [
+    ("", r"bad\.toml: no \[\[corner\]\]"),
+    ("[[corner]]\nname = \"tt\"\n", r"bad\.toml: a \[\[corner\]\] has no process"),
+    ("[[corner]\n", r"bad\.toml: "),
+])
+def test_garbled_limits_are_named(tmp_path, limits, message):
+    path = tmp_path / "bad.toml"
+    path.write_text(limits)
+    with pytest.raises(specify.SpecifyError, match=message):
+        specify.corner_library(tmp_path, "tt", path)
+
+
 # ==================================================================
 # Icarus Verilog
 # ==================================================================
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not on PATH")
 @pytest.mark.parametrize("defines", [[], ["-DUSE_POWER_PINS"]])
 def test_generated_models_compile(lib_path, models, tmp_path, defines):
+    assert shutil.which("iverilog"), "iverilog is not on PATH; .ci/run installs it"
     out = tmp_path / "out"
     assert specify.main([str(lib_path), str(models), str(out)]) == 0
     for path in sorted(out.glob("*.v")):
@@ -338,13 +373,13 @@ def test_generated_models_compile(lib_path, models, tmp_path, defines):
 # Characterised library
 # ==================================================================
 
-def test_characterised_liberty_reads():
-    found = [ROOT / folder / LIB_NAME for folder in ("lib", "build/lib") if (ROOT / folder / LIB_NAME).is_file()]
-    if not found:
-        pytest.skip(f"no characterised {LIB_NAME}")
-    for path in found:
-        source = specify.read(path)
-        assert source.names
-        for cell in source.names:
-            for rise, fall in specify.delays(source, cell).values():
-                assert rise > 0 and fall > 0
+@pytest.mark.parametrize("folder", ["lib", "build/lib"])
+def test_characterised_liberty_reads(folder):
+    path = specify.corner_library(ROOT / folder, "tt")
+    assert path.is_file(), f"{path} is missing; make builds build/lib and make views refreshes lib"
+    source = specify.read(path)
+    for cell in registry.LOGIC:
+        paths = specify.delays(source, cell)
+        assert paths, f"{path}: no path delay for {cell}"
+        for rise, fall in paths.values():
+            assert rise > 0 and fall > 0
