@@ -38,11 +38,11 @@ cells: venv
 extract: cells
 	signoff extract signoff/lowtide.toml $$($(PYTHON) -m lowtide.cells --logic)
 
-# Liberty at tt and ss from the extracted netlists, then the Verilog
-# specify blocks from the tt Liberty
+# Liberty at each corner of signoff/lowtide.limits.toml, then the Verilog
+# specify blocks from the tt corner's library
 lib: extract
 	$(PYTHON) -m lowtide.characterise
-	$(PYTHON) -m lowtide.specify build/lib/lowtide__tt_025C_1v80.lib verilog build/verilog
+	$(PYTHON) -m lowtide.specify --corner tt build/lib verilog build/verilog
 
 # refresh the committed views from the last build
 views: lib
