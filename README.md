@@ -25,6 +25,7 @@ make test   # unit tests, the row-template check, then signoff run signoff/lowti
 | Magic, Netgen, KLayout, ngspice | called by `signoff` |
 | Python 3.11 with venv | generators and tests |
 | OpenSTA (`sta`), Yosys | read the Liberty in the unit tests |
+| Icarus Verilog (`iverilog`) | compiles the Verilog models in the unit tests. `.ci/run` installs the distribution's package when it is missing |
 
 The generators draw on laygo2 templates and grids and write GDS with gdstk. laygo2 is installed from the package index; if it ever fails to install, the generators fall back to plain gdstk and draw the same shapes (a unit test compares both paths).
 
@@ -38,7 +39,7 @@ The generators draw on laygo2 templates and grids and write GDS with gdstk. layg
 | `lowtide/gds.py`, `lowtide/lef.py`, `lowtide/build.py` | GDS writer, LEF writer and the build command |
 | `lowtide/check_template.py` | the row-template check on built GDS and LEF |
 | `lowtide/characterise.py`, `lowtide/measure.py`, `lowtide/liberty.py` | ngspice characterisation, waveform measurements and the Liberty writer |
-| `lowtide/specify.py` | Verilog specify blocks from Liberty |
+| `lowtide/specify.py` | Verilog specify blocks from Liberty, read with the `liberty-parser` package |
 | `cells/` | SPICE schematics, written from the device tables and never from the layout |
 | `lef/`, `lib/`, `verilog/` | committed views |
 | `signoff/` | configuration, locked limits and the pending list |
