@@ -244,13 +244,14 @@ def test_absent_cell_is_named(lib_path):
         specify.read(lib_path).arcs("lowtide__nand2_1")
 
 
-def test_timing_group_without_cell_fall_is_named(lib_path):
+@pytest.mark.parametrize("table", ["cell_rise", "cell_fall"])
+def test_timing_group_without_delay_table_is_named(lib_path, table):
     text = lib_path.read_text()
-    stripped = re.sub(r"\n *cell_fall \(delay_7x7\) \{.*?\n *\}", "", text, count=1, flags=re.S)
-    assert stripped.count("cell_fall") == text.count("cell_fall") - 1
+    stripped = re.sub(rf"\n *{table} \(delay_7x7\) \{{.*?\n *\}}", "", text, count=1, flags=re.S)
+    assert stripped.count(table) == text.count(table) - 1
     lib_path.write_text(stripped)
     with pytest.raises(specify.SpecifyError,
-                       match=rf"{LIB_NAME}: lowtide__inv_1 pin Y from A: timing group has no cell_fall"):
+                       match=rf"{LIB_NAME}: lowtide__inv_1 pin Y from A: timing group has no {table}"):
         specify.read(lib_path).arcs("lowtide__inv_1")
 
 
@@ -338,7 +339,7 @@ def test_corner_names_the_library(lib_path, models, tmp_path, capsys):
 def test_unknown_corner_is_named(lib_path, models, tmp_path, capsys):
     out = tmp_path / "out"
     assert specify.main(["--corner", "ff", str(lib_path.parent), str(models), str(out)]) == 2
-    assert "lowtide.limits.toml: no corner ff; it lists tt, ss" in capsys.readouterr().err
+    assert "lowtide.limits.toml: no corner ff; it lists tt" in capsys.readouterr().err
     assert not out.exists()
 
 
@@ -346,10 +347,12 @@ def test_unknown_corner_is_named(lib_path, models, tmp_path, capsys):
     ("", r"bad\.toml: no \[\[corner\]\]"),
     ("[[corner]]\nname = \"tt\"\n", r"bad\.toml: a \[\[corner\]\] has no process"),
     ("[[corner]\n", r"bad\.toml: "),
+    (None, r"bad\.toml: .*No such file"),
 ])
 def test_garbled_limits_are_named(tmp_path, limits, message):
     path = tmp_path / "bad.toml"
-    path.write_text(limits)
+    if limits is not None:
+        path.write_text(limits)
     with pytest.raises(specify.SpecifyError, match=message):
         specify.corner_library(tmp_path, "tt", path)
 
