@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------
 """Numbers of the 7-track lowtide7t row, in nm, cell-local."""
 
+from lowtide import tech
+
 # ==================================================================
 # Site and tracks
 # ==================================================================
@@ -41,10 +43,9 @@ IMPLANT_OVERHANG = 190        # into the mirrored row
 
 STRAP_WIDTH = 140             # phase strap drawn by the block flow
 STRAP_LANDING_WIDTH = 230     # strap where it lands on a PHI pin
-MET1_SPACING = 140            # m1.2
-PHASE_KEEPOUT = STRAP_WIDTH // 2 + MET1_SPACING    # 210 from the strap's centre line
+PHASE_KEEPOUT = STRAP_WIDTH // 2 + tech.MET1_SPACE    # 210 from the strap's centre line
 
-LANDING = 170                 # mcon landing square on a pin bar
+LANDING = tech.CONTACT        # mcon landing square on a pin bar
 
 # ==================================================================
 # Device bounds
