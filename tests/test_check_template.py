@@ -1,10 +1,10 @@
 # ------------------------------------------------------------------
-# test_check_template.py : row template check on built and drawn cells
+# test_check_template.py : row template rules and pin access
 # ------------------------------------------------------------------
 
 import importlib.util
 import random
-import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -12,12 +12,18 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from lowtide import build, cells, gds, lef, tech
+from lowtide import build, cells, gds, pin_access, tech
 from lowtide import check_template as check
 from lowtide import template as row
+from lowtide import template_rules as rules
+from lowtide.cells import inv
+from lowtide.cells.common import row_cell
+from lowtide.layout import Layout, PinShape
+from lowtide.template_rules import TemplateError
 
-ROOT       = Path(__file__).resolve().parent.parent
-CASE_DIR   = Path(__file__).resolve().parent / "cases" / "template"
+ROOT      = Path(__file__).resolve().parent.parent
+CASE_DIR  = Path(__file__).resolve().parent / "cases" / "template"
+SUPPLIES  = ("VGND", "VPWR", "VPB", "VNB")
 
 
 def load_cases(file):
@@ -27,11 +33,21 @@ def load_cases(file):
     return module.CASES
 
 
-CASES     = load_cases(CASE_DIR / "cases.py")
-LEF_CASES = load_cases(CASE_DIR / "lef_cases.py")
+CASES        = load_cases(CASE_DIR / "cases.py")
+ACCESS_CASES = load_cases(CASE_DIR / "access_cases.py")
+
+
+def assert_problems(problems, expect, prefix):
+    assert len(problems) == len(expect), "\n".join(problems)
+    for fragments in expect:
+        matching = [p for p in problems if all(f in p for f in fragments)]
+        assert matching, f"no problem holds {fragments}:\n" + "\n".join(problems)
+    for problem in problems:
+        assert problem.startswith(prefix)
+
 
 # ==================================================================
-# Drawing cases
+# Drawn cases
 # ==================================================================
 
 def rectangle(box, layer, purpose):
@@ -67,6 +83,18 @@ def draw(library, cell, entries):
             raise ValueError(f"unknown case entry {kind}")
 
 
+def labelled_nets(entries):
+    nets = []
+    for entry in entries:
+        if entry[0] == "pin":
+            nets.append(entry[2])
+        elif entry[0] == "label":
+            nets.append(entry[2])
+        elif entry[0] == "child":
+            nets += labelled_nets(entry[2])
+    return sorted({net for net in nets if net not in SUPPLIES})
+
+
 def write_case(name, case, folder):
     library = gdstk.Library("lowtide", unit=gds.UNIT, precision=gds.PRECISION)
     cell = library.new_cell(f"case_{name}")
@@ -84,61 +112,40 @@ def write_case(name, case, folder):
     return path
 
 
+def case_pins(case):
+    return case.get("pins", labelled_nets(case["shapes"]))
+
+
 # ==================================================================
-# Abstract cases
+# Layout cases
 # ==================================================================
 
-def rect_line(box):
-    return "        RECT " + " ".join(f"{value / 1000:.3f}" for value in box) + " ;"
+def case_layout(name, case):
+    layout = Layout(f"case_{name}", case.get("sites", 3))
+    half = row.RAIL_HALF
+    layout.pin("VGND", "met1", (0, -half, layout.width, half), "INOUT", "GROUND")
+    layout.pin("VPWR", "met1", (0, row.ROW_HEIGHT - half, layout.width, row.ROW_HEIGHT + half), "INOUT", "POWER")
 
-
-def geometry_lines(layers, origin):
-    dx, dy = origin
-    lines = []
-    for layer, boxes in layers.items():
-        lines.append(f"      LAYER {layer} ;")
-        lines += [rect_line((x0 - dx, y0 - dy, x1 - dx, y1 - dy)) for x0, y0, x1, y1 in boxes]
-    return lines
-
-
-def abstract_text(name, case):
-    width = row.width_of(case.get("sites", 3))
-    origin = case.get("origin", (0, 0))
-    pins = {"VGND": {"met1": [(0, -row.RAIL_HALF, width, row.RAIL_HALF)]},
-            "VPWR": {"met1": [(0, row.ROW_HEIGHT - row.RAIL_HALF, width, row.ROW_HEIGHT + row.RAIL_HALF)]}}
-    obstructions = {}
     for entry in case["shapes"]:
-        if entry[0] == "pin":
+        kind = entry[0]
+        if kind == "pin":
             _, net, layer, box = entry
-            pins.setdefault(net, {}).setdefault(layer, []).append(box)
-        elif entry[0] == "obs":
+            layout.pin(net, layer, box)
+        elif kind == "wire":
+            _, net, layer, box = entry
+            layout.rect(layer, box, net)
+        elif kind == "obs":
+            # appended as given: the corner cases sit off the 5 nm grid that obstruct() enforces
             _, layer, box = entry
-            obstructions.setdefault(layer, []).append(box)
+            layout.obstructions.append((layer, box))
         else:
-            raise ValueError(f"unknown abstract entry {entry[0]}")
-
-    lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
-             f"MACRO case_{name}",
-             "  CLASS CORE ;",
-             f"  FOREIGN case_{name} ;",
-             f"  ORIGIN {origin[0] / 1000:.3f} {origin[1] / 1000:.3f} ;",
-             f"  SIZE {width / 1000:.3f} BY {row.ROW_HEIGHT / 1000:.3f} ;",
-             f"  SITE {row.SITE_NAME} ;"]
-    for net, layers in pins.items():
-        lines += [f"  PIN {net}", "    DIRECTION INOUT ;", "    PORT"]
-        lines += geometry_lines(layers, origin)
-        lines += ["    END", f"  END {net}"]
-    if obstructions:
-        lines += ["  OBS"] + geometry_lines(obstructions, origin) + ["  END"]
-    lines += [f"END case_{name}", "", "END LIBRARY"]
-    return "\n".join(lines) + "\n"
+            raise ValueError(f"unknown layout case entry {kind}")
+    return layout
 
 
-def write_abstract(name, case, folder):
-    path = Path(folder) / f"case_{name}.lef"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(abstract_text(name, case))
-    return path
+def access_signals(case):
+    pins = {entry[1] for entry in case["shapes"] if entry[0] == "pin"}
+    return case.get("signals", sorted(pins - set(SUPPLIES)))
 
 
 # ==================================================================
@@ -147,35 +154,32 @@ def write_abstract(name, case, folder):
 
 @pytest.fixture
 def inverter(tmp_path):
-    """Inverter layout in tmp/gds with its abstract in tmp/lef, as the build lays them out."""
-    layout = cells.generate("lowtide__inv_1")
-    lef.write(lef.cell_lef(layout), tmp_path / "lef" / "lowtide__inv_1.lef")
-    return gds.write(layout, tmp_path / "gds" / "lowtide__inv_1.gds")
+    return gds.write(cells.generate("lowtide__inv_1"), tmp_path / "gds" / "lowtide__inv_1.gds")
 
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("built")
     build.build(list(cells.NAMES), out)
-    return out
+    return out / "gds"
 
+
+@pytest.fixture
+def gds_copy(built, tmp_path):
+    return Path(shutil.copytree(built, tmp_path / "gds"))
+
+
+INV_SIGNALS = ["A", "Y"]
 
 # ==================================================================
-# Case table
+# Template rule cases
 # ==================================================================
 
 @pytest.mark.parametrize("name", sorted(CASES))
 def test_case(name, tmp_path):
     case = CASES[name]
     path = write_case(name, case, tmp_path)
-    problems = check.check_file(path)
-
-    assert len(problems) == len(case["expect"]), "\n".join(problems)
-    for fragments in case["expect"]:
-        matching = [p for p in problems if all(f in p for f in fragments)]
-        assert matching, f"no problem holds {fragments}:\n" + "\n".join(problems)
-    for problem in problems:
-        assert problem.startswith(f"{path}: case_{name}: ")
+    assert_problems(rules.check_file(path, case_pins(case)), case["expect"], f"{path}: case_{name}: ")
 
 
 def test_case_table_covers_both_outcomes():
@@ -183,50 +187,12 @@ def test_case_table_covers_both_outcomes():
     assert passing and len(passing) < len(CASES)
 
 
-# ==================================================================
-# Abstract case table
-# ==================================================================
-
-@pytest.mark.parametrize("name", sorted(LEF_CASES))
-def test_lef_case(name, tmp_path):
-    case = LEF_CASES[name]
-    path = write_abstract(name, case, tmp_path)
-    problems = check.check_lef(path)
-
-    assert len(problems) == len(case["expect"]), "\n".join(problems)
-    for fragments in case["expect"]:
-        matching = [p for p in problems if all(f in p for f in fragments)]
-        assert matching, f"no problem holds {fragments}:\n" + "\n".join(problems)
-    for problem in problems:
-        assert problem.startswith(f"{path}: case_{name}: ")
-
-
-def test_lef_case_table_covers_both_outcomes():
-    passing = [name for name, case in LEF_CASES.items() if not case["expect"]]
-    assert passing and len(passing) < len(LEF_CASES)
-
-
-def test_lef_report_lists_reachable_tracks(tmp_path):
-    case = {"shapes": [("pin", "Y", "li1", (1065, 765, 1235, 1615)),
-                       ("pin", "A", "li1", (605, 765, 775, 1275)),
-                       ("pin", "PHI", "li1", (145, 425, 315, 1955)),
-                       ("obs", "met1", (0, 1460, 1380, 1600))]}
-    report = check.inspect_lef(write_abstract("report", case, tmp_path))
-    assert report.cell == "case_report" and report.passed
-    assert [(pin.net, pin.columns, pin.reachable) for pin in report.pins] == [("A", [690], [2, 3]),
-                                                                              ("Y", [1150], [2, 3])]
-    assert report.summary() == "access A t2 t3, Y t2 t3"
-
-
-# ==================================================================
-# Built cells
-# ==================================================================
-
 def test_inverter_passes(inverter):
-    assert check.check_file(inverter) == []
-    report = check.inspect(inverter)
+    assert rules.check_file(inverter, INV_SIGNALS) == []
+    report = rules.inspect(inverter, INV_SIGNALS)
     assert report.cell == "lowtide__inv_1"
     assert report.signals == ["A", "Y"] and not report.phase
+    assert report.summary() == "signal pins A, Y; no PHI"
 
 
 def test_inverter_with_short_pin_fails(tmp_path):
@@ -237,55 +203,44 @@ def test_inverter_with_short_pin_fails(tmp_path):
             pin.box = (a - 85, row.track_y(2) - 85, a + 85, row.track_y(3) + 80)
     path = gds.write(layout, tmp_path / "lowtide__inv_1.gds")
 
-    problems = check.check_file(path)
+    problems = rules.check_file(path, INV_SIGNALS)
     assert len(problems) == 1
     assert "lowtide__inv_1: pin A" in problems[0] and "t3 short by 0.005 um" in problems[0]
 
 
-BUILT_CELLS = sorted(cells.NAMES)
+def test_inverter_without_labels_fails(tmp_path):
+    layout = cells.generate("lowtide__inv_1")
+    layout.pins = [pin for pin in layout.pins if pin.net in SUPPLIES]
+    path = gds.write(layout, tmp_path / "lowtide__inv_1.gds")
 
-
-@pytest.mark.parametrize("name", BUILT_CELLS)
-def test_built_abstract_passes(built, name):
-    assert check.check_lef(built / "lef" / f"{name}.lef") == []
-
-
-def test_built_abstracts_find_every_bar(built):
-    for name in cells.NAMES:
-        report = check.inspect_lef(built / "lef" / f"{name}.lef")
-        assert report.cell == name
-        for pin in report.pins:
-            assert len(pin.columns) == 1 and row.is_column(pin.columns[0]), f"{name} pin {pin.net}"
-
-
-def test_built_inverter_access(built):
-    report = check.inspect_lef(built / "lef" / "lowtide__inv_1.lef")
-    assert report.summary() == "access A t2 t3, Y t2 t3 t4"
+    problems = rules.check_file(path, INV_SIGNALS)
+    assert problems == [f"{path}: lowtide__inv_1: pin A: no label in the layout",
+                        f"{path}: lowtide__inv_1: pin Y: no label in the layout"]
 
 
 # ==================================================================
-# Unreadable input
+# Unreadable GDS
 # ==================================================================
 
 def test_missing_file(tmp_path):
     path = tmp_path / "lowtide__gone_1.gds"
-    with pytest.raises(check.TemplateError, match="lowtide__gone_1.gds: no such GDS file"):
-        check.check_file(path)
+    with pytest.raises(TemplateError, match="lowtide__gone_1.gds: no such GDS file"):
+        rules.check_file(path, INV_SIGNALS)
 
 
 @pytest.mark.parametrize("seed", [1, 2, 3])
 def test_random_bytes(tmp_path, seed):
     path = tmp_path / f"garbled_{seed}.gds"
     path.write_bytes(random.Random(seed).randbytes(4096))
-    with pytest.raises(check.TemplateError, match=f"garbled_{seed}.gds"):
-        check.check_file(path)
+    with pytest.raises(TemplateError, match=f"garbled_{seed}.gds"):
+        rules.check_file(path, INV_SIGNALS)
 
 
 def test_random_bytes_behind_header(tmp_path):
     path = tmp_path / "garbled.gds"
     path.write_bytes(b"\x00\x06\x00\x02\x02\x58" + random.Random(4).randbytes(4096))
-    with pytest.raises(check.TemplateError, match="garbled.gds"):
-        check.check_file(path)
+    with pytest.raises(TemplateError, match="garbled.gds"):
+        rules.check_file(path, INV_SIGNALS)
 
 
 @pytest.mark.parametrize("keep", [0, 6, 100, 0.5, -4])
@@ -294,15 +249,15 @@ def test_cut_short(inverter, tmp_path, keep):
     size = int(len(data) * keep) if isinstance(keep, float) else keep % len(data)
     path = tmp_path / "cut.gds"
     path.write_bytes(data[:size])
-    with pytest.raises(check.TemplateError, match="cut.gds"):
-        check.check_file(path)
+    with pytest.raises(TemplateError, match="cut.gds"):
+        rules.check_file(path, INV_SIGNALS)
 
 
 def test_no_top_cell(tmp_path):
     path = tmp_path / "empty.gds"
     gdstk.Library("lowtide", unit=gds.UNIT, precision=gds.PRECISION).write_gds(str(path))
-    with pytest.raises(check.TemplateError, match="empty.gds: no top cell"):
-        check.check_file(path)
+    with pytest.raises(TemplateError, match="empty.gds: no top cell"):
+        rules.check_file(path, INV_SIGNALS)
 
 
 def test_two_top_cells(tmp_path):
@@ -311,224 +266,234 @@ def test_two_top_cells(tmp_path):
     library.new_cell("lowtide__two_1")
     path = tmp_path / "pair.gds"
     library.write_gds(str(path))
-    with pytest.raises(check.TemplateError, match="pair.gds: 2 top cells"):
-        check.check_file(path)
+    with pytest.raises(TemplateError, match="pair.gds: 2 top cells"):
+        rules.check_file(path, INV_SIGNALS)
 
 
 def test_directory_is_unreadable(tmp_path):
-    with pytest.raises(check.TemplateError, match=str(tmp_path)):
-        check.check_file(tmp_path)
+    with pytest.raises(TemplateError, match=str(tmp_path)):
+        rules.check_file(tmp_path, INV_SIGNALS)
 
 
 # ==================================================================
-# Unreadable abstracts
+# Pin access cases
 # ==================================================================
 
-GOOD_LEF = abstract_text("two_tracks", LEF_CASES["two_tracks"])
-A_RECT   = "        RECT 0.605 0.765 0.775 1.275 ;"
+@pytest.mark.parametrize("name", sorted(ACCESS_CASES))
+def test_access_case(name):
+    case = ACCESS_CASES[name]
+    problems = pin_access.check_layout(case_layout(name, case), access_signals(case))
+    assert_problems(problems, case["expect"], f"case_{name}: ")
 
-GARBLED = {
-    "rect_three_values": (A_RECT, "        RECT 0.605 0.765 0.775 ;", "RECT has 3 values, needs 4"),
-    "rect_five_values":  (A_RECT, "        RECT 0.605 0.765 0.775 1.275 1.300 ;", "RECT has 5 values"),
-    "rect_not_a_number": (A_RECT, "        RECT 0.605 0.765 0.775 1.27S ;", "value '1.27S' is not a number"),
-    "rect_no_semicolon": (A_RECT, "        RECT 0.605 0.765 0.775 1.275", "runs into END"),
-    "rect_before_layer": ("      LAYER li1 ;\n" + A_RECT, A_RECT, "RECT before any LAYER"),
-    "pin_end_mismatch":  ("  END A\n", "  END B\n", "END B closes A"),
-    "macro_end_missing": ("END case_two_tracks\n", "\n", "END LIBRARY closes case_two_tracks"),
-    "library_cut":       ("END case_two_tracks\n\nEND LIBRARY\n", "", "file ends inside MACRO case_two_tracks"),
-    "stray_word":        ("VERSION 5.7 ;", "VERSION 5.7 ; garbage", "unexpected 'garbage'"),
-    "polygon_on_met1":   (A_RECT, "      LAYER met1 ;\n        POLYGON 0 0 1 0 1 1 ;", "POLYGON on met1"),
+
+def test_access_case_table_covers_both_outcomes():
+    passing = [name for name, case in ACCESS_CASES.items() if not case["expect"]]
+    assert passing and len(passing) < len(ACCESS_CASES)
+
+
+def test_access_report_lists_reachable_tracks():
+    case = {"shapes": [("pin", "Y", "li1", (1065, 765, 1235, 1615)),
+                       ("pin", "A", "li1", (605, 765, 775, 1275)),
+                       ("pin", "PHI", "li1", (145, 425, 315, 1955)),
+                       ("obs", "met1", (0, 1460, 1380, 1600))]}
+    report = pin_access.inspect(case_layout("report", case), ["A", "PHI", "Y"])
+    assert report.cell == "case_report" and report.passed
+    assert [(pin.net, pin.columns, pin.reachable) for pin in report.pins] == [("A", [690], [2, 3]),
+                                                                              ("Y", [1150], [2, 3])]
+    assert report.summary() == "access A t2 t3, Y t2 t3"
+
+
+@pytest.mark.parametrize("name", sorted(cells.NAMES))
+def test_registry_layout_has_access(name):
+    layout = cells.generate(name)
+    report = pin_access.inspect(layout, check.signals_of(cells.model(name)))
+    assert report.passed, report.problems
+    for pin in report.pins:
+        assert len(pin.columns) == 1 and row.is_column(pin.columns[0]), f"{name} pin {pin.net}"
+
+
+def test_registry_logic_cells_have_pins():
+    for name in cells.LOGIC:
+        report = pin_access.inspect(cells.generate(name), check.signals_of(cells.model(name)))
+        assert report.pins, name
+
+
+def test_inverter_access():
+    report = pin_access.inspect(cells.generate("lowtide__inv_1"), INV_SIGNALS)
+    assert report.summary() == "access A t2 t3, Y t2 t3 t4"
+
+
+def test_inverter_jumper_takes_t3():
+    layout = cells.generate("lowtide__inv_1")
+    layout.rect("met1", (0, 1120, 1380, 1260), "X")
+    problems = pin_access.check_layout(layout, INV_SIGNALS)
+    assert len(problems) == 1
+    assert problems[0].startswith("lowtide__inv_1: pin A: reaches t2 only")
+    assert "met1 of X (0.000, 1.120)-(1.380, 1.260) overlapping" in problems[0]
+
+
+# ==================================================================
+# Garbled layouts
+# ==================================================================
+
+GARBLED_BOXES = {
+    "empty":       (690, 765, 690, 1275),
+    "upside_down": (605, 1275, 775, 765),
+    "three":       (605, 765, 775),
+    "none":        None,
+    "text":        (605, 765, 775, "1.275 um"),
 }
 
 
-@pytest.mark.parametrize("name", sorted(GARBLED))
-def test_garbled_lef(tmp_path, name):
-    old, new, message = GARBLED[name]
-    assert GOOD_LEF.count(old) == 1
-    text = GOOD_LEF.replace(old, new)
-    path = tmp_path / f"{name}.lef"
-    path.write_text(text)
-
-    last = new.strip().splitlines()[-1] if new.strip() else None
-    with pytest.raises(check.TemplateError, match=re.escape(message)) as caught:
-        check.check_lef(path)
-    assert str(caught.value).startswith(f"{path}:")
-    if last:
-        line = next(k for k, text_line in enumerate(text.splitlines(), 1) if last in text_line)
-        assert str(caught.value).startswith(f"{path}:{line}: ")
+@pytest.mark.parametrize("name", sorted(GARBLED_BOXES))
+def test_garbled_pin_box(name):
+    layout = case_layout("garbled", {"shapes": [("pin", "A", "li1", (605, 765, 775, 1275))]})
+    layout.pins.append(PinShape("Y", "li1", GARBLED_BOXES[name], "OUTPUT"))
+    with pytest.raises(TemplateError, match="case_garbled: pin Y box"):
+        pin_access.inspect(layout, ["A", "Y"])
 
 
-def test_good_lef_text_passes(tmp_path):
-    path = tmp_path / "good.lef"
-    path.write_text(GOOD_LEF)
-    assert check.check_lef(path) == []
-
-
-@pytest.mark.parametrize("text", ["", "# nothing here\n",
-                                  'VERSION 5.7 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n\nEND LIBRARY\n',
-                                  "VERSION 5.7 ;\nSITE lowtide7t\n  CLASS CORE ;\nEND lowtide7t\n\nEND LIBRARY\n"])
-def test_lef_without_macro(tmp_path, text):
-    path = tmp_path / "empty.lef"
-    path.write_text(text)
-    with pytest.raises(check.TemplateError, match=re.escape(f"{path}: no MACRO")):
-        check.check_lef(path)
-
-
-def test_site_lef_has_no_macro():
-    path = ROOT / "lef" / "lowtide7t_site.lef"
-    with pytest.raises(check.TemplateError, match="lowtide7t_site.lef: no MACRO"):
-        check.check_lef(path)
-
-
-def test_lef_with_two_macros(tmp_path):
-    second = abstract_text("other", LEF_CASES["two_tracks"])
-    path = tmp_path / "pair.lef"
-    path.write_text(GOOD_LEF.replace("END LIBRARY\n", "") + second.split("\n", 4)[4])
-    with pytest.raises(check.TemplateError, match="pair.lef: 2 macros"):
-        check.check_lef(path)
-
-
-def test_missing_lef(tmp_path):
-    path = tmp_path / "lowtide__gone_1.lef"
-    with pytest.raises(check.TemplateError, match=re.escape(f"{path}: no such LEF file")):
-        check.check_lef(path)
-
-
-def test_lef_directory_is_unreadable(tmp_path):
-    with pytest.raises(check.TemplateError, match=re.escape(f"{tmp_path}: cannot read LEF file")):
-        check.check_lef(tmp_path)
-
-
-@pytest.mark.parametrize("seed", [1, 2, 3])
-def test_random_bytes_as_lef(tmp_path, seed):
-    path = tmp_path / f"garbled_{seed}.lef"
-    path.write_bytes(random.Random(seed).randbytes(4096))
-    with pytest.raises(check.TemplateError, match=f"garbled_{seed}.lef"):
-        check.check_lef(path)
-
-
-@pytest.mark.parametrize("keep", [0.25, 0.5, 0.75, 0.9])
-def test_lef_cut_short(tmp_path, keep):
-    path = tmp_path / "cut.lef"
-    path.write_text(GOOD_LEF[:int(len(GOOD_LEF) * keep)])
-    with pytest.raises(check.TemplateError, match="cut.lef"):
-        check.check_lef(path)
+def test_garbled_obstruction():
+    layout = case_layout("garbled", {"shapes": [("pin", "A", "li1", (605, 765, 775, 1275))]})
+    layout.obstructions.append(("met1", (400, 1440, 300, 1580)))
+    with pytest.raises(TemplateError, match="case_garbled: met1 obstruction box .* is empty"):
+        pin_access.inspect(layout, ["A"])
 
 
 # ==================================================================
-# Command line
+# Command on the registry
 # ==================================================================
 
-PHASE_CLEAN_PINS = {"sites": 4,
-                    "shapes": [("pin", "PHI", "li1", (145, 425, 315, 1955)),
-                               ("pin", "A", "li1", (605, 765, 775, 1275)),
-                               ("pin", "Y", "li1", (1065, 765, 1235, 1615))]}
+def lines_by_cell(out):
+    return {line.split()[1]: line for line in out.splitlines()}
 
 
-def test_main_passes_clean_cells(inverter, tmp_path, capsys):
-    clean = write_case("phase_clean", CASES["phase_clean"], tmp_path / "gds")
-    write_abstract("phase_clean", PHASE_CLEAN_PINS, tmp_path / "lef")
-    assert check.main([str(inverter), str(clean)]) == 0
+def test_main_passes_registry(built, capsys):
+    assert check.main(["--gds", str(built)]) == 0
+    lines = lines_by_cell(capsys.readouterr().out)
+    assert sorted(lines) == sorted(cells.NAMES)
+    assert all(line.startswith("PASS") for line in lines.values())
+    assert lines["lowtide__inv_1"].endswith("signal pins A, Y; no PHI; layout: access A t2 t3, Y t2 t3 t4")
+    assert "PHI on t1 and t5" in lines["lowtide__cpal_buf_1"]
+    assert "no signal pins; no PHI; layout: no signal pins" in lines["lowtide__tap_1"]
 
-    lines = capsys.readouterr().out.splitlines()
-    assert len(lines) == 2
-    assert lines[0].startswith("PASS  lowtide__inv_1") and "signal pins A, Y; no PHI" in lines[0]
-    assert f"{tmp_path / 'lef' / 'lowtide__inv_1.lef'}: access A t2 t3, Y t2 t3 t4" in lines[0]
-    assert lines[1].startswith("PASS  case_phase_clean") and "PHI on t1 and t5" in lines[1]
-    assert "access A t2 t3, Y t2 t3 t4" in lines[1]
+
+def test_main_missing_gds(gds_copy, capsys):
+    (gds_copy / "lowtide__tap_1.gds").unlink()
+    assert check.main(["--gds", str(gds_copy)]) == 1
+    captured = capsys.readouterr()
+    lines = lines_by_cell(captured.out)
+    assert lines["lowtide__tap_1"] == f"FAIL  {'lowtide__tap_1':24s} {gds_copy / 'lowtide__tap_1.gds'}: no such GDS file"
+    assert [name for name, line in lines.items() if line.startswith("FAIL")] == ["lowtide__tap_1"]
+    assert f"1 of {len(cells.NAMES)} cells fail" in captured.err
+
+
+def test_main_gds_of_another_cell(gds_copy, capsys):
+    shutil.copy(gds_copy / "lowtide__fill_1.gds", gds_copy / "lowtide__tap_1.gds")
+    assert check.main(["lowtide__tap_1", "--gds", str(gds_copy)]) == 1
+    assert "top cell lowtide__fill_1 is not lowtide__tap_1" in capsys.readouterr().out
+
+
+def test_main_garbled_gds(gds_copy, capsys):
+    path = gds_copy / "lowtide__inv_1.gds"
+    path.write_bytes(random.Random(5).randbytes(512))
+    assert check.main(["lowtide__inv_1", "--gds", str(gds_copy)]) == 1
+    out = capsys.readouterr().out
+    assert out.startswith("FAIL  lowtide__inv_1") and f"{path}: not a GDSII stream" in out
+
+
+def test_main_unknown_cell(built, capsys):
+    assert check.main(["lowtide__gone_1", "lowtide__inv_1", "--gds", str(built)]) == 1
+    captured = capsys.readouterr()
+    lines = lines_by_cell(captured.out)
+    assert lines["lowtide__gone_1"].startswith("FAIL") and "unknown cell lowtide__gone_1" in lines["lowtide__gone_1"]
+    assert lines["lowtide__inv_1"].startswith("PASS")
+    assert "1 of 2 cells fail" in captured.err
+
+
+def test_main_labels_missing(gds_copy, capsys):
+    layout = cells.generate("lowtide__inv_1")
+    layout.pins = [pin for pin in layout.pins if pin.net in SUPPLIES]
+    path = gds.write(layout, gds_copy / "lowtide__inv_1.gds")
+
+    assert check.main(["lowtide__inv_1", "--gds", str(gds_copy)]) == 1
+    out = capsys.readouterr().out
+    assert out.startswith("FAIL  lowtide__inv_1")
+    assert f"{path}: pin A: no label in the layout; {path}: pin Y: no label in the layout" in out
+    assert "lowtide__inv_1 layout" not in out
+
+
+def bare(name):
+    return row_cell(name, 3)
+
+
+def test_main_logic_cell_without_pins(gds_copy, capsys, monkeypatch):
+    name = "lowtide__bare_1"
+    monkeypatch.setitem(cells.LIBRARY, name, cells.Entry(name, bare, inv.MODEL))
+    path = gds.write(bare(name), gds_copy / f"{name}.gds")
+
+    assert check.main([name, "--gds", str(gds_copy)]) == 1
+    out = capsys.readouterr().out
+    assert out.startswith(f"FAIL  {name}")
+    for net in INV_SIGNALS:
+        assert f"{path}: pin {net}: no label in the layout" in out
+        assert f"{name} layout: pin {net}: not a pin of the layout" in out
+
+
+def inverter_with_jumper(name):
+    layout = inv.generate(name)
+    layout.rect("met1", (0, 1120, 1380, 1260), "X")
+    return layout
+
+
+def test_main_access_problem(built, capsys, monkeypatch):
+    monkeypatch.setitem(cells.LIBRARY, "lowtide__inv_1",
+                        cells.Entry("lowtide__inv_1", inverter_with_jumper, inv.MODEL))
+    assert check.main(["lowtide__inv_1", "--gds", str(built)]) == 1
+    out = capsys.readouterr().out
+    assert out.startswith("FAIL  lowtide__inv_1           lowtide__inv_1 layout: pin A: reaches t2 only")
+    assert "met1 of X (0.000, 1.120)-(1.380, 1.260) overlapping" in out
+
+
+def failing_generator(name):
+    raise ValueError("box (0, 0, 0, 5) is empty")
+
+
+def test_main_generator_fails(built, capsys, monkeypatch):
+    monkeypatch.setitem(cells.LIBRARY, "lowtide__inv_1",
+                        cells.Entry("lowtide__inv_1", failing_generator, inv.MODEL))
+    assert check.main(["lowtide__inv_1", "--gds", str(built)]) == 1
+    assert "lowtide__inv_1 layout: box (0, 0, 0, 5) is empty" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("bad_first", [True, False])
-def test_main_fails_on_any_bad_file(inverter, tmp_path, capsys, bad_first):
-    short = write_case("landing_short_t3", CASES["landing_short_t3"], tmp_path / "gds")
-    write_abstract("landing_short_t3", {"shapes": [("pin", "A", "li1", (605, 765, 775, 1270))]}, tmp_path / "lef")
-    missing = tmp_path / "gds" / "lowtide__gone_1.gds"
-    paths = [str(short), str(missing), str(inverter)]
+def test_main_fails_on_any_bad_cell(gds_copy, capsys, bad_first):
+    layout = cells.generate("lowtide__inv_1")
+    a = row.column_x(1)
+    for pin in layout.pins:
+        if pin.net == "A":
+            pin.box = (a - 85, row.track_y(2) - 85, a + 85, row.track_y(3) + 80)
+    gds.write(layout, gds_copy / "lowtide__inv_1.gds")
+    names = ["lowtide__inv_1", "lowtide__cpal_buf_1"]
     if not bad_first:
-        paths.reverse()
+        names.reverse()
 
-    assert check.main(paths) == 1
+    assert check.main(names + ["--gds", str(gds_copy)]) == 1
     captured = capsys.readouterr()
-    lines = {line.split()[1]: line for line in captured.out.splitlines()}
-    assert lines["lowtide__inv_1"].startswith("PASS")
-    assert lines["case_landing_short_t3"].startswith("FAIL")
-    assert f"{short}: pin A" in lines["case_landing_short_t3"]
-    assert "case_landing_short_t3.lef: pin A: reaches t2 only" in lines["case_landing_short_t3"]
-    assert lines["(unreadable)"].startswith("FAIL") and str(missing) in lines["(unreadable)"]
-    assert "2 of 3 files fail" in captured.err
+    lines = lines_by_cell(captured.out)
+    assert lines["lowtide__inv_1"].startswith("FAIL") and "t3 short by 0.005 um" in lines["lowtide__inv_1"]
+    assert lines["lowtide__cpal_buf_1"].startswith("PASS")
+    assert "1 of 2 cells fail" in captured.err
 
 
-def test_main_lef_folder(inverter, tmp_path, capsys):
-    elsewhere = tmp_path / "abstracts"
-    elsewhere.mkdir()
-    (tmp_path / "lef" / "lowtide__inv_1.lef").rename(elsewhere / "lowtide__inv_1.lef")
-
-    assert check.main([str(inverter), "--lef", str(elsewhere)]) == 0
-    out = capsys.readouterr().out
-    assert out.startswith("PASS  lowtide__inv_1") and f"{elsewhere / 'lowtide__inv_1.lef'}: access" in out
-
-    assert check.main([str(inverter)]) == 1
-    captured = capsys.readouterr()
-    assert captured.out.startswith("FAIL  lowtide__inv_1")
-    assert f"{tmp_path / 'lef' / 'lowtide__inv_1.lef'}: no such LEF file" in captured.out
-    assert "1 of 1 files fail" in captured.err
-
-
-def test_main_lef_access_problem(inverter, tmp_path, capsys):
-    abstract = tmp_path / "lef" / "lowtide__inv_1.lef"
-    jumper = "  OBS\n      LAYER met1 ;\n        RECT 0.000 1.120 1.380 1.260 ;\n"
-    abstract.write_text(abstract.read_text().replace("  OBS\n", jumper))
-
-    assert check.main([str(inverter)]) == 1
-    out = capsys.readouterr().out
-    assert out.startswith(f"FAIL  lowtide__inv_1           {abstract}: pin A: reaches t2 only")
-    assert "OBS met1 (0.000, 1.120)-(1.380, 1.260) overlapping" in out
-    assert str(inverter) not in out
-
-
-def test_main_garbled_lef(inverter, tmp_path, capsys):
-    abstract = tmp_path / "lef" / "lowtide__inv_1.lef"
-    abstract.write_text(abstract.read_text().replace("RECT 0.605 0.765 0.775 1.275 ;", "RECT 0.605 0.765 ;"))
-
-    assert check.main([str(inverter)]) == 1
-    out = capsys.readouterr().out
-    assert out.startswith("FAIL  lowtide__inv_1") and f"{abstract}:" in out and "RECT has 2 values" in out
-
-
-def test_main_macro_must_match_cell(inverter, tmp_path, capsys):
-    abstract = tmp_path / "lef" / "lowtide__inv_1.lef"
-    abstract.write_text(abstract.read_text().replace("lowtide__inv_1", "lowtide__inv_2"))
-
-    assert check.main([str(inverter)]) == 1
-    assert "macro lowtide__inv_2 is not the GDS cell lowtide__inv_1" in capsys.readouterr().out
-
-
-def test_main_on_built_inverter(built, capsys):
-    assert check.main([str(built / "gds" / "lowtide__inv_1.gds")]) == 0
-    assert "access A t2 t3, Y t2 t3 t4" in capsys.readouterr().out
-
-
-@pytest.mark.parametrize("gds_path, lef_path", [
-    ("build/gds/lowtide__inv_1.gds", "build/lef/lowtide__inv_1.lef"),
-    ("/work/cells/gds/x.gds",        "/work/cells/lef/x.lef"),
-])
-def test_abstract_beside_layout(gds_path, lef_path):
-    assert check.abstract_of(gds_path) == Path(lef_path)
-    assert check.abstract_of(gds_path, "lef") == Path("lef") / Path(lef_path).name
-
-
-def test_abstract_beside_bare_name(tmp_path, monkeypatch):
-    monkeypatch.chdir(tmp_path)
-    assert check.abstract_of("lowtide__inv_1.gds") == tmp_path.parent / "lef" / "lowtide__inv_1.lef"
-
-
-def test_module_entry(inverter, tmp_path):
-    garbled = tmp_path / "garbled.gds"
-    garbled.write_bytes(random.Random(5).randbytes(512))
-    command = [sys.executable, "-m", "lowtide.check_template"]
-
-    good = subprocess.run(command + [str(inverter)], cwd=ROOT, capture_output=True, text=True)
+def test_module_entry(gds_copy):
+    command = [sys.executable, "-m", "lowtide.check_template", "--gds", str(gds_copy)]
+    good = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert good.returncode == 0, good.stdout + good.stderr
-    bad = subprocess.run(command + [str(inverter), str(garbled)], cwd=ROOT, capture_output=True, text=True)
+    assert len(good.stdout.splitlines()) == len(cells.NAMES)
+
+    garbled = gds_copy / "lowtide__fill_1.gds"
+    garbled.write_bytes(random.Random(5).randbytes(512))
+    bad = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert bad.returncode == 1
-    assert "FAIL" in bad.stdout and str(garbled) in bad.stdout
+    assert "FAIL  lowtide__fill_1" in bad.stdout and str(garbled) in bad.stdout

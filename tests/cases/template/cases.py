@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# cases.py : row template cases for check_template
+# cases.py : row template cases for template_rules
 # ------------------------------------------------------------------
 """Cells as shape tables in cell-local nm, with the problems each must raise.
 
@@ -10,6 +10,8 @@ Entries of "shapes":
     ("child", (dx, dy), [entries])    entries in a subcell placed at (dx, dy)
 
 Every cell gets both rails with their VGND and VPWR pins unless "rails" is False.
+"pins" lists the signal pins of the cell's model; without it they are the nets
+of the "pin" and "label" entries other than the supplies.
 "expect" holds one tuple of text fragments per problem; an empty list means pass.
 Columns of a 3-site cell: 230, 690, 1150. Tracks: t1 510, t2 850, t3 1190, t4 1530, t5 1870.
 """
@@ -59,6 +61,17 @@ CASES = {
     "pins_b_bad_last":     {"shapes": [PIN_A, PIN_B_SHORT], "expect": [("pin B", "t3 short by 0.005 um")]},
     "pins_a_bad_first":    {"shapes": [PIN_B, PIN_A_SHORT], "expect": [("pin A", "t3 short by 0.005 um")]},
     "pins_a_bad_last":     {"shapes": [PIN_A_SHORT, PIN_B], "expect": [("pin A", "t3 short by 0.005 um")]},
+    "short_more_in_y":     {"shapes": [("pin", "li1", "A", (610, 765, 770, 1265))],
+                            "expect": [("pin A", "lands on 0 of", "t2 short by 0.005 um", "t3 short by 0.010 um")]},
+    "short_more_in_x":     {"shapes": [("pin", "li1", "A", (615, 765, 765, 1270))],
+                            "expect": [("pin A", "lands on 0 of", "t2 short by 0.010 um", "t3 short by 0.010 um")]},
+    "hole_in_t3_landing":  {"shapes": [("rect", "li1", "drawing", (605, 765, 775, 1275)),
+                                       ("rect", "li1", "pin", (605, 765, 775, 1165)),
+                                       ("rect", "li1", "pin", (605, 1215, 775, 1275)),
+                                       ("rect", "li1", "pin", (605, 1165, 665, 1215)),
+                                       ("rect", "li1", "pin", (715, 1165, 775, 1215)),
+                                       ("label", "li1", "A", (690, 900))],
+                            "expect": [("pin A", "lands on 1 of", "t3 short by 0.050 um", "t4 missed")]},
 
     # pin shapes and labels
     "label_without_pin":   {"shapes": [("rect", "li1", "drawing", (605, 765, 775, 1275)),
@@ -69,6 +82,19 @@ CASES = {
     "pin_split":           {"shapes": [("pin", "li1", "A", (605, 765, 775, 935)),
                                        ("pin", "li1", "A", (605, 1105, 775, 1275))],
                             "expect": [("pin A", "2 separate li1 pin shapes")]},
+    "pin_in_pieces":       {"shapes": [("pin", "li1", "A", (605, 765, 775, 1020)),
+                                       ("rect", "li1", "pin", (605, 1020, 775, 1275))],
+                            "expect": []},
+    "pins_touching":       {"shapes": [PIN_A, ("pin", "li1", "B", (775, 765, 945, 1275))],
+                            "expect": [("pins A and B share one li1 pin shape (0.605, 0.765)-(0.945, 1.275)",),
+                                       ("pin A", "off vertical track"), ("pin B", "off vertical track")]},
+    "label_missing":       {"pins": ["A", "Y"], "shapes": [PIN_A], "expect": [("pin Y", "no label in the layout")]},
+    "phase_label_missing": {"pins": ["A", "PHI"], "shapes": [PIN_A], "expect": [("PHI", "no label in the layout")]},
+    "logic_no_labels":     {"pins": ["A", "Y"], "shapes": [],
+                            "expect": [("pin A", "no label in the layout"), ("pin Y", "no label in the layout")]},
+    "label_not_in_model":  {"pins": ["A"], "shapes": [PIN_A, PIN_Y],
+                            "expect": [("label Y", "no pin Y in the cell's model")]},
+    "label_without_logic": {"pins": [], "shapes": [PIN_A], "expect": [("label A", "no pin A in the cell's model")]},
     "no_pins":             {"rails": False,
                             "shapes": [("rect", "met1", "drawing", (0, -240, 1380, 240)),
                                        ("rect", "met1", "drawing", (0, 2140, 1380, 2620))],
