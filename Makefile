@@ -57,8 +57,9 @@ views: lib
 unit: lib
 	$(PYTHON) -m pytest -q
 
+# the row-template check takes every cell of the registry from build/gds
 signoff: lib
-	$(PYTHON) -m lowtide.check_template build/gds/*.gds
+	$(PYTHON) -m lowtide.check_template --gds build/gds
 	signoff run signoff/lowtide.toml
 
 test: unit signoff

@@ -14,9 +14,10 @@ ngspice runs on the kit's models with estimated wiring.
 
 The row template and the tap, fill, inverter and CPAL buffer layouts pass
 signoff's drc, abutment, lvs, pex, lef and original checks. The template check
-(lowtide/check_template.py, tested by tests/test_check_template.py) compares
-each layout's pin bars and met1 with the row template and each LEF's pin
-access. The inverter and the CPAL buffer have Liberty at tt and ss from
+(lowtide/check_template.py, tested by tests/test_check_template.py) takes every
+cell of the registry. It compares the pin bars, labels and met1 of each built
+GDS with the row template (lowtide/template_rules.py) and checks the pin
+access of each generated layout (lowtide/pin_access.py). The inverter and the CPAL buffer have Liberty at tt and ss from
 lowtide.characterise, and Verilog specify blocks generated from it, which
 pass signoff's logic, liberty and rebuilt checks. There is no chain bench and
 no routed block yet, and several covering tests below are not built. Each
@@ -253,7 +254,7 @@ will cover each.
        points on t1, t4 and t5. access.min_ongrid reads 3, although t1 and t5
        lie under the straps and only one point can be used.
      - not built yet
-     - The template check reads each cell's LEF and requires every signal
+     - The template check reads each cell's layout and requires every signal
        pin to keep two of t2 to t4 where a landing clears the met1 of other
        nets (tests/test_check_template.py). The block's access check will
        count only on-grid points whose via clears the block's special wiring,

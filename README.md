@@ -36,7 +36,7 @@ The generators draw on laygo2 templates and grids and write GDS with gdstk. layg
 | `lowtide/tech.py`, `lowtide/primitives.py`, `lowtide/layout.py` | SKY130 layers and rules, device primitives, laygo2 templates and grids |
 | `lowtide/cells/` | one generator per cell |
 | `lowtide/gds.py`, `lowtide/lef.py`, `lowtide/build.py` | GDS writer, LEF writer and the build command |
-| `lowtide/check_template.py` | the row-template check on built GDS and LEF |
+| `lowtide/template_rules.py`, `lowtide/pin_access.py`, `lowtide/check_template.py` | the row-template rules on built GDS, pin access on each generated layout, and the command that runs both on every cell of the registry |
 | `lowtide/characterise.py`, `lowtide/measure.py`, `lowtide/liberty.py` | ngspice characterisation, waveform measurements and the Liberty writer |
 | `lowtide/specify.py` | Verilog specify blocks from Liberty |
 | `cells/` | SPICE schematics, written from the device tables and never from the layout |
