@@ -78,8 +78,6 @@ def macro(layout):
         if s.net in SUPPLIES and s.layer == "met1" and _is_rail(s.box, layout.width):
             continue
         obstructions.setdefault(s.layer, set()).add(s.box)
-    for layer, b in layout.obstructions:
-        obstructions.setdefault(layer, set()).add(b)
     if obstructions:
         lines.append("  OBS")
         for layer in sorted(obstructions):
