@@ -2,18 +2,29 @@
 # common.py : rails, wells and supply pins shared by every cell
 # ------------------------------------------------------------------
 
+from lowtide import technology
 from lowtide import template as row
 from lowtide.layout import Layout
 
+
 def row_cell(name, sites, implants="logic", body_pins=True, cell_class="CORE"):
     """A cell with rails, n-well, hvtp, boundary and supply pins."""
+    templates = technology.load_templates()
+    placement = technology.load_grids(templates)["placement"]
     layout = Layout(name, sites, cell_class=cell_class)
     width = layout.width
-    layout.place("rails", width=width)
-    layout.place("wells", width=width)
-    layout.place("boundary", width=width)
+
+    # frame
+    frame = [templates["rails"].generate(name="RAILS", params={"width": width}),
+             templates["wells"].generate(name="WELLS", params={"width": width}),
+             templates["boundary"].generate(name="BOUNDARY", params={"width": width})]
     if implants:
-        layout.place("implants", width=width, tap=implants == "tap")
+        frame.append(templates["implants"].generate(name="IMPLANTS",
+                                                    params={"width": width, "tap": implants == "tap"}))
+    for instance in frame:
+        layout.place(instance, placement, [0, technology.RAIL_ROW])
+
+    # supply pins
     half = row.RAIL_HALF
     layout.pin("VGND", "met1", (0, -half, width, half), "INOUT", "GROUND")
     layout.pin("VPWR", "met1", (0, row.ROW_HEIGHT - half, width, row.ROW_HEIGHT + half), "INOUT", "POWER")

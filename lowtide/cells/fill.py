@@ -5,8 +5,10 @@
 from lowtide.cells.common import row_cell
 from lowtide.models import CellModel
 
+SITES = 1
+
 MODEL = CellModel()
 
 
 def generate(name="lowtide__fill_1"):
-    return row_cell(name, 1, implants=None, cell_class="CORE SPACER")
+    return row_cell(name, SITES, implants=None, cell_class="CORE SPACER")

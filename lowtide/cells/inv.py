@@ -2,19 +2,17 @@
 # inv.py : lowtide__inv_1, static inverter
 # ------------------------------------------------------------------
 
-from lowtide import tech
-from lowtide import template as row
+from lowtide import technology
 from lowtide.cells.common import row_cell
 from lowtide.models import ArcModel, CellModel
 
-NMOS_WIDTH = 520
-PMOS_WIDTH = 740
-SOURCE_X = 260
-DRAIN_X = 1120
-GATE_X = 690
-NMOS_Y = row.NMOS_TOP_CONTACTED - NMOS_WIDTH
-PMOS_Y = row.PMOS_BOTTOM_CONTACTED
-POLY_CONTACT_Y = row.POLY_CONTACT_Y
+SITES          = 3
+GATE_SITE      = 1
+NMOS_WIDTH     = 520
+PMOS_WIDTH     = 740
+CONTACT_OFFSET = 430          # gate to source and drain columns; 0.135 from diffusion to the cell edge
+INPUT_COLUMN   = 1
+OUTPUT_COLUMN  = 2
 
 MODEL = CellModel(
     ["A"], {"Y": "!A"},
@@ -23,23 +21,32 @@ MODEL = CellModel(
 
 
 def generate(name="lowtide__inv_1"):
-    layout = row_cell(name, 3)
-    gates = [(GATE_X, "A")]
-    layout.place("mos_strip", columns=[SOURCE_X, DRAIN_X], nets=["VGND", "Y"],
-                 gates=gates, y0=NMOS_Y, width=NMOS_WIDTH)
-    layout.place("mos_strip", columns=[SOURCE_X, DRAIN_X], nets=["VPWR", "Y"],
-                 gates=gates, y0=PMOS_Y, width=PMOS_WIDTH)
-    layout.place("gate", x=GATE_X, y0=NMOS_Y + NMOS_WIDTH, y1=PMOS_Y, net="A")
-    layout.place("poly_contact", x=GATE_X, y=POLY_CONTACT_Y, net="A")
+    templates = technology.load_templates()
+    grids = technology.load_grids(templates)
+    placement, routing = grids["placement"], grids["routing"]
+    layout = row_cell(name, SITES)
 
-    # sources to the rails
-    layout.rect("li1", (SOURCE_X - 85, 0, SOURCE_X + 85, NMOS_Y + 200), "VGND")
-    layout.rect("li1", (SOURCE_X - 85, PMOS_Y + PMOS_WIDTH - 200, SOURCE_X + 85, row.ROW_HEIGHT), "VPWR")
+    # devices
+    nmos = templates["nmos"].generate(name="MN", params={
+        "width": NMOS_WIDTH, "source": "VGND", "gate": "A", "drain": "Y", "offset": CONTACT_OFFSET, "tie": True})
+    pmos = templates["pmos"].generate(name="MP", params={
+        "width": PMOS_WIDTH, "source": "VPWR", "gate": "A", "drain": "Y", "offset": CONTACT_OFFSET, "tie": True})
+    contact = templates["gate_contact"].generate(name="GATE_A", params={"net": "A"})
 
-    # pin bars
-    a = row.column_x(1)
-    layout.pin("A", "li1", (a - 85, row.track_y(2) - 85, a + 85, row.track_y(3) + 85))
-    y = row.column_x(2)
-    layout.rect("li1", (DRAIN_X - 85, NMOS_Y + 100, y + 85, PMOS_Y + PMOS_WIDTH - 100), "Y")
-    layout.pin("Y", "li1", (y - 85, row.track_y(2) - 85, y + 85, row.track_y(4) + 85), "OUTPUT")
+    # placement
+    layout.place(nmos, placement, [GATE_SITE, technology.NMOS_ROW])
+    layout.place(pmos, placement, [GATE_SITE, technology.PMOS_ROW])
+    layout.place(contact, placement, [GATE_SITE, technology.GATE_ROW])
+
+    # pin bars on the li1 columns, A over t2 and t3, Y over t2 to t4
+    a = layout.route(routing, [[INPUT_COLUMN, 2], [INPUT_COLUMN, 3]], net="A")
+    y = layout.route(routing, [[OUTPUT_COLUMN, 2], [OUTPUT_COLUMN, 4]], net="Y")
+
+    # The drains sit 0.03 left of the Y column, so one li1 strap covers both
+    # drain bars and the Y bar.
+    layout.rect("li1", layout.bbox("li1", "Y"), "Y")
+
+    # pins
+    layout.pin("A", a)
+    layout.pin("Y", y, direction="OUTPUT")
     return layout
