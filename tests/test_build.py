@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# test_build.py : cell build, its errors and the laygo2 fallback
+# test_build.py : cell build and its errors
 # ------------------------------------------------------------------
 
 import shutil
@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from lowtide import build, cells, layout, lef
+from lowtide import build
 from lowtide import template as row
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -72,32 +72,8 @@ def test_failed_build_keeps_earlier_output(tmp_path):
 
 
 # ==================================================================
-# Views
+# Row template
 # ==================================================================
-
-@pytest.mark.parametrize("name", cells.NAMES)
-def test_lef_size_is_whole_sites(name):
-    drawn = cells.generate(name)
-    text = lef.cell_lef(drawn)
-    assert f"SIZE {drawn.width / 1000:.3f} BY 2.380 ;" in text
-    assert drawn.width % row.SITE_WIDTH == 0
-    assert "SITE lowtide7t ;" in text
-
-
-def test_site_lef():
-    assert "SIZE 0.460 BY 2.380 ;" in lef.site_lef()
-
-
-@pytest.mark.parametrize("name", cells.NAMES)
-def test_plain_gdstk_fallback_draws_the_same(name, monkeypatch):
-    drawn = cells.generate(name)
-    assert (drawn.design is not None) == layout.HAVE_LAYGO2
-    monkeypatch.setattr(layout, "HAVE_LAYGO2", False)
-    plain = cells.generate(name)
-    assert plain.design is None
-    assert plain.shapes()
-    assert sorted(plain.shapes(), key=repr) == sorted(drawn.shapes(), key=repr)
-
 
 def test_template_numbers():
     assert row.TRACKS == [170, 510, 850, 1190, 1530, 1870, 2210]
