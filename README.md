@@ -26,14 +26,15 @@ make test   # unit tests, the row-template check, then signoff run signoff/lowti
 | Python 3.11 with venv | generators and tests |
 | OpenSTA (`sta`), Yosys | read the Liberty in the unit tests |
 
-The generators draw on laygo2 templates and grids and write GDS with gdstk. laygo2 is installed from the package index; if it ever fails to install, the generators fall back to plain gdstk and draw the same shapes (a unit test compares both paths).
+The generators place laygo2 templates on a placement grid of the row (0.46 um sites, with the rail, NMOS, gate-contact and PMOS rows of `lowtide/template.py`) and route their pin bars on a routing grid of li1 columns and met1 tracks t0 to t6 joined by mcon. GDS is written with gdstk. laygo2 is installed from the package index. If it fails to install, the same generators draw through `lowtide/plain.py`, which repeats laygo2's grid arithmetic on the same numbers, and `tests/test_layout.py` compares the GDS of both paths. That comparison runs only where laygo2 is installed, and it fails in CI (where `CI` is set) if laygo2 did not import. The CPAL buffer is still drawn in cell coordinates and moves to the grids in its redesign.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `lowtide/template.py` | the row template in numbers |
-| `lowtide/tech.py`, `lowtide/primitives.py`, `lowtide/layout.py` | SKY130 layers and rules, device primitives, laygo2 templates and grids |
+| `lowtide/tech.py`, `lowtide/primitives.py` | SKY130 layers and rules, device primitives |
+| `lowtide/technology.py`, `lowtide/plain.py`, `lowtide/layout.py` | laygo2 templates and grids, their plain stand-ins, the cell canvas |
 | `lowtide/cells/` | one generator per cell |
 | `lowtide/gds.py`, `lowtide/lef.py`, `lowtide/build.py` | GDS writer, LEF writer and the build command |
 | `lowtide/check_template.py` | the row-template check on built GDS and LEF |
