@@ -20,11 +20,6 @@ def require_laygo2():
     pytest.skip("laygo2 is not installed here")
 
 
-@pytest.fixture
-def laygo2():
-    require_laygo2()
-
-
 def drawn_both_ways(name, monkeypatch):
     with monkeypatch.context() as patch:
         patch.setattr(technology, "HAVE_LAYGO2", True)
@@ -53,7 +48,8 @@ def differences(first, second):
 # ==================================================================
 
 @pytest.mark.parametrize("name", cells.NAMES)
-def test_fallback_draws_the_same_gds(name, laygo2, monkeypatch):
+def test_fallback_draws_the_same_gds(name, monkeypatch):
+    require_laygo2()
     drawn, fallback = drawn_both_ways(name, monkeypatch)
     assert gds_records(drawn)
     assert differences(drawn, fallback) == []
@@ -76,7 +72,8 @@ def shifted_fallback(grid, index):
     ("lowtide__tap_1",  "placement", technology.RAIL_ROW),
     ("lowtide__fill_1", "placement", technology.RAIL_ROW),
 ])
-def test_comparison_catches_a_moved_grid_line(name, grid, index, laygo2, monkeypatch):
+def test_comparison_catches_a_moved_grid_line(name, grid, index, monkeypatch):
+    require_laygo2()
     monkeypatch.setattr(technology, "plain_grids", shifted_fallback(grid, index))
     drawn, fallback = drawn_both_ways(name, monkeypatch)
     assert differences(drawn, fallback)
@@ -96,7 +93,8 @@ def test_ci_without_laygo2_fails(monkeypatch):
 # Grid arithmetic
 # ==================================================================
 
-def test_grid_lines_match_the_row_template(laygo2):
+def test_grid_lines_match_the_row_template():
+    require_laygo2()
     grids = technology.laygo2_grids(technology.laygo2_templates())
     placement, routing = grids["placement"], grids["routing"]
     assert [int(v) for v in placement[3, technology.NMOS_ROW]] == [1380, 810]
@@ -108,7 +106,8 @@ def test_grid_lines_match_the_row_template(laygo2):
     assert [int(v) for v in routing[0, 7]] == [230, row.ROW_HEIGHT + 170]
 
 
-def test_plain_grids_give_laygo2_coordinates(laygo2):
+def test_plain_grids_give_laygo2_coordinates():
+    require_laygo2()
     ours = technology.plain_grids(technology.plain_templates())
     theirs = technology.laygo2_grids(technology.laygo2_templates())
     for name in technology.GRIDS:
@@ -127,7 +126,8 @@ ROUTES = [
 
 
 @pytest.mark.parametrize("points, via_tag", ROUTES)
-def test_plain_routes_match_laygo2(points, via_tag, laygo2, monkeypatch):
+def test_plain_routes_match_laygo2(points, via_tag, monkeypatch):
+    require_laygo2()
     drawn = {}
     for have in (True, False):
         monkeypatch.setattr(technology, "HAVE_LAYGO2", have)
