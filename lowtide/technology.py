@@ -84,19 +84,19 @@ def _mos(y0, width, source, gate, drain, offset, rail):
     columns = [CENTRE - offset, CENTRE + offset]
     shapes = prim.mos_strip(columns, [source, drain], [(CENTRE, gate)], y0, width)
     if rail is not None:
-        x0, y0, x1, y1 = next(s.box for s in shapes if s.layer == "li1" and s.net == source)
-        shapes.append(prim.shape("li1", prim.box(x0, min(rail, y0), x1, max(rail, y1)), source))
+        x0, bottom, x1, top = next(s.box for s in shapes if s.layer == "li1" and s.net == source)
+        shapes.append(prim.shape("li1", prim.box(x0, min(rail, bottom), x1, max(rail, top)), source))
     return shapes
 
 
 def nmos(width, source, gate, drain, offset, tie=False):
-    """One gate on the site's centre line, hanging from the NMOS row; tie runs the source to VGND."""
+    """One gate on the site's centre line, hanging from the NMOS row; tie runs the source to VGND from there."""
     rail = -row.NMOS_TOP_CONTACTED if tie else None
     return _mos(-width, width, source, gate, drain, offset, rail)
 
 
 def pmos(width, source, gate, drain, offset, tie=False):
-    """One gate on the site's centre line, standing on the PMOS row; tie runs the source to VPWR."""
+    """One gate on the site's centre line, standing on the PMOS row; tie runs the source to VPWR from there."""
     rail = row.ROW_HEIGHT - row.PMOS_BOTTOM_CONTACTED if tie else None
     return _mos(0, width, source, gate, drain, offset, rail)
 
