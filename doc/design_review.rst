@@ -296,3 +296,94 @@ four. P1 and P2 at 0.42 um fit one finger. Gate contacts of static cells sit at 
 device rows.
 The bounds are held in lowtide/template.py. signoff's drc check covers them in
 each drawn cell, and its abutment check in each pair and flip of cells.
+
+4 Repairs after the first cells
+===============================
+
+A reading of the code, tests, documents and pending list at commit 62ca4fc
+found checks that could not fail, two readers for one format, lists kept in
+several places, and claims that no committed case reproduced. Each finding is
+listed below with the test that now covers it.
+
+.. list-table:: Repairs after the first cells
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - No.
+     - Finding
+     - Covered by
+   * - A1
+     - The seven ss arcs rows of the CPAL buffer said 'tool:', although the
+       difference comes from the buffer's own dependence on the input's
+       history at ss.
+     - tests/cases/ss_history.sp, run by
+       tests/test_review_cases.py::test_ss_delay_depends_on_input_history.
+       The rows in signoff/pending give the table's and the replay's figures
+       without 'tool:'.
+   * - A2
+     - Second decks re-simulated arc delays, slews and pin capacitance, which
+       signoff's arcs check already re-simulates, and tests/test_build.py
+       checked LEF facts that signoff's lef check judges.
+     - Removed. tests/test_characterise.py keeps the measurement and
+       bad-input tests of the characteriser.
+   * - A3
+     - The second-review expected failures counted any failure as expected,
+       a missing netlist or a broken deck included.
+     - tests/test_review_cases.py runs each deck outside the expected failure
+       and raises on a failed run or a missing figure
+       (test_missing_figure_is_an_error, test_ngspice_failure_is_an_error).
+       Only the comparison with 1.95 V is an expected failure.
+   * - A4
+     - A leakage file with only its header gave 0 nW, and an unknown source
+       was taken at 0 V.
+     - tests/test_characterise.py::test_bad_state_file_is_named.
+   * - A5
+     - Two SPICE subcircuit readers ignored '+' continuation lines.
+     - lowtide/spice.py, tested by tests/test_spice.py and
+       tests/test_characterise.py::test_extracted_ports_read_across_continuation.
+   * - A6
+     - tests/test_specify.py skipped without iverilog or a characterised
+       Liberty.
+     - Both now fail (tests/test_specify.py::test_generated_models_compile,
+       test_characterised_liberty_reads), and .ci/run installs iverilog
+       where it is missing.
+   * - A7
+     - tests/test_build.py compared the laygo2 path with itself when laygo2
+       was absent, and the grids were never used.
+     - The static cells are placed and routed on laygo2 grids
+       (lowtide/technology.py). tests/test_layout.py compares both paths,
+       shows that the comparison catches a moved grid line, and fails when
+       CI lacks laygo2.
+   * - A8
+     - The template check passed a cell whose signal labels were all missing,
+       and the Makefile checked whatever GDS was in build/.
+     - tests/test_check_template.py::test_main_labels_missing,
+       test_main_logic_cell_without_pins and test_main_missing_gds. The check
+       takes the registry.
+   * - A9
+     - A crossing could be returned before its start time, an unused pick
+       raised the wrong error, and corner names rounded.
+     - tests/test_measure.py::test_crossing_inside_segment_before_start_is_skipped
+       and tests/test_liberty.py::test_corner_label_never_rounds. The unused
+       pick is deleted.
+   * - A10
+     - pyproject.toml allowed numpy 1.24 while the measurements need numpy 2.
+     - The floor is numpy 2.0.
+   * - A11
+     - The cell list was kept in six places and the corners in two.
+     - The registry in lowtide/cells, tested against signoff/lowtide.toml by
+       tests/test_registry.py. The characteriser and the specify step read
+       the corners from signoff/lowtide.limits.toml.
+   * - A12
+     - lowtide/specify.py carried its own Liberty reader, and the template
+       check its own LEF reader.
+     - specify reads Liberty with the liberty-parser package. Pin access runs
+       on the layout object (lowtide/pin_access.py).
+   * - A13
+     - Rule values were kept twice.
+     - lowtide/tech.py alone holds m1.2 and the mcon enclosures.
+   * - A14
+     - The datasheet described the buffer at 16 fF and 32 fF, and the late
+       input claim disagreed with its test.
+     - The load sentence is removed. The late-input figure (0.19 V) is the
+       one measured by tests/cases/late_input.sp, whose test holds 0.2 V.

@@ -21,10 +21,6 @@ ROUTING = ("li1", "met1")
 LANDING_HALF_X = row.LANDING // 2 + tech.MET1_MCON_END          # 145
 LANDING_HALF_Y = row.LANDING // 2 + tech.MET1_MCON_ENCLOSURE    # 115
 
-# stands for the net of an obstruction, which has none
-OBSTRUCTION = object()
-
-
 @dataclass
 class PinAccess:
     net: str
@@ -67,18 +63,17 @@ def rectangle(cell, owner, box):
 
 
 def routing_shapes(layout):
-    """li1 boxes by net, and met1 boxes as (net, box), from pins, drawn shapes and obstructions."""
+    """li1 boxes by net, and met1 boxes as (net, box), from pins and drawn shapes."""
     li1, met1 = {}, set()
     found = [(pin.net, pin.layer, pin.box, f"pin {pin.net}") for pin in layout.pins]
     found += [(shape.net, shape.layer, shape.box, f"{shape.layer} of {shape.net or 'no net'}")
               for shape in layout.shapes() if shape.purpose == "drawing"]
-    found += [(OBSTRUCTION, layer, box, f"{layer} obstruction") for layer, box in layout.obstructions]
 
     for net, layer, box, owner in found:
         if layer not in ROUTING:
             continue
         box = rectangle(layout.name, owner, box)
-        if layer == "li1" and net is not OBSTRUCTION:
+        if layer == "li1":
             li1.setdefault(net, set()).add(box)
         elif layer == "met1":
             met1.add((net, box))
@@ -86,8 +81,6 @@ def routing_shapes(layout):
 
 
 def owner_text(net):
-    if net is OBSTRUCTION:
-        return "met1 obstruction"
     return f"met1 of {net}" if net else "met1 of no net"
 
 

@@ -12,7 +12,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from lowtide import build, cells, gds, pin_access, tech
+from lowtide import build, cells, gds, pin_access, tech, technology
 from lowtide import check_template as check
 from lowtide import template as row
 from lowtide import template_rules as rules
@@ -135,9 +135,10 @@ def case_layout(name, case):
             _, net, layer, box = entry
             layout.rect(layer, box, net)
         elif kind == "obs":
-            # appended as given: the corner cases sit off the 5 nm grid that obstruct() enforces
+            # a shape of no net, appended as given: the corner cases sit off
+            # the 5 nm grid that Layout.rect enforces
             _, layer, box = entry
-            layout.obstructions.append((layer, box))
+            layout.design.append(technology.rect(box, layer))
         else:
             raise ValueError(f"unknown layout case entry {kind}")
     return layout
@@ -355,8 +356,8 @@ def test_garbled_pin_box(name):
 
 def test_garbled_obstruction():
     layout = case_layout("garbled", {"shapes": [("pin", "A", "li1", (605, 765, 775, 1275))]})
-    layout.obstructions.append(("met1", (400, 1440, 300, 1580)))
-    with pytest.raises(TemplateError, match="case_garbled: met1 obstruction box .* is empty"):
+    layout.design.append(technology.rect((400, 1440, 400, 1580), "met1"))
+    with pytest.raises(TemplateError, match="case_garbled: met1 of no net box .* is empty"):
         pin_access.inspect(layout, ["A"])
 
 

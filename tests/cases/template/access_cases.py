@@ -6,7 +6,7 @@
 Entries of "shapes":
     ("pin", net, layer, box)      pin shape, drawn and recorded as a pin of the layout
     ("wire", net, layer, box)     drawn shape of the net (None for no net)
-    ("obs", layer, box)           obstruction of the layout
+    ("obs", layer, box)           a shape of no net
 
 Every layout gets VGND and VPWR rails as met1 pins. "signals" lists the pins of
 the cell's model; without it they are the nets of the "pin" entries.
@@ -58,7 +58,7 @@ CASES = {
     # obstructions about the t3 landing, m1.2 at 0.14
     "obs_above_t3_near":    {"shapes": [PIN_A, ("obs", "met1", (400, 1440, 980, 1580))],
                              "expect": [("pin A", "reaches t2 only",
-                                         "t3 at x = 0.690 blocked by met1 obstruction (0.400, 1.440)-(0.980, 1.580) "
+                                         "t3 at x = 0.690 blocked by met1 of no net (0.400, 1.440)-(0.980, 1.580) "
                                          "0.135 um away")]},
     "obs_above_t3_limit":   {"shapes": [PIN_A, ("obs", "met1", (400, 1445, 980, 1585))], "expect": []},
     "obs_beside_t3_near":   {"shapes": [PIN_A, ("obs", "met1", (970, 1100, 1110, 1280))],
@@ -97,7 +97,7 @@ CASES = {
                                         PIN_Y, OBS_ON_T4],
                              "expect": [("pin Y", "reaches t2 only",
                                          "t3 at x = 1.150 blocked by met1 of PHI", "0.100 um away",
-                                         "t4 at x = 1.150 blocked by met1 obstruction")]},
+                                         "t4 at x = 1.150 blocked by met1 of no net")]},
     "other_net_met2":       {"shapes": [PIN_A, PIN_Y, ("wire", "Y", "met2", (400, 1120, 1300, 1260))],
                              "expect": []},
 
