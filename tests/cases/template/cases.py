@@ -27,6 +27,11 @@ PIN_B       = ("pin", "li1", "B", (1065, 765, 1235, 1275))
 PIN_B_SHORT = ("pin", "li1", "B", (1065, 765, 1235, 1270))
 PHI_BAR     = ("pin", "li1", "PHI", (145, 425, 315, 1955))      # t1 and t5, exactly
 
+# bar A with a 0.05 and a 0.03 hole in its t3 landing, the wide one left, then mirrored about x = 0.69
+HOLES_WIDE_LEFT  = [(605, 765, 775, 1165), (605, 1215, 775, 1275), (605, 1165, 615, 1215), (665, 1165, 705, 1215),
+                    (735, 1165, 775, 1215), (705, 1165, 735, 1175), (705, 1205, 735, 1215)]
+HOLES_WIDE_RIGHT = [(1380 - x1, y0, 1380 - x0, y1) for x0, y0, x1, y1 in HOLES_WIDE_LEFT]
+
 MET1_T1_FAR  = ("rect", "met1", "drawing", (400, 720, 980, 860))     # 0.21 above t1
 MET1_T1_NEAR = ("rect", "met1", "drawing", (400, 715, 980, 855))     # 0.205 above t1
 
@@ -71,6 +76,12 @@ CASES = {
                                        ("rect", "li1", "pin", (605, 1165, 665, 1215)),
                                        ("rect", "li1", "pin", (715, 1165, 775, 1215)),
                                        ("label", "li1", "A", (690, 900))],
+                            "expect": [("pin A", "lands on 1 of", "t3 short by 0.050 um", "t4 missed")]},
+    "holes_wide_left":     {"shapes": [("rect", "li1", "pin", box) for box in HOLES_WIDE_LEFT]
+                                      + [("label", "li1", "A", (690, 900))],
+                            "expect": [("pin A", "lands on 1 of", "t3 short by 0.050 um", "t4 missed")]},
+    "holes_wide_right":    {"shapes": [("rect", "li1", "pin", box) for box in HOLES_WIDE_RIGHT]
+                                      + [("label", "li1", "A", (690, 900))],
                             "expect": [("pin A", "lands on 1 of", "t3 short by 0.050 um", "t4 missed")]},
 
     # pin shapes and labels
