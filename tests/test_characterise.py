@@ -10,7 +10,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lowtide import cells, characterise, liberty, specify
+from liberty.parser import parse_liberty
+from liberty.types import EscapedString
+
+from lowtide import cells, characterise, liberty
 from lowtide.characterise import CharacteriseError, Job
 from lowtide.measure import MeasureError
 
@@ -52,26 +55,21 @@ def simulate(folder, deck, names):
 
 
 def pin_group(path, cell, pin):
-    _, group = specify.read(path).cells[cell]
-    return next(item for item in group.body if item.name == "pin" and item.args == [pin])
+    return parse_liberty(Path(path).read_text()).get_group("cell", cell).get_group("pin", pin)
 
 
 def attribute(group, name):
-    return next(item.args[0] for item in group.body if item.name == name)
-
-
-def numbers(text):
-    return [float(word) for word in text.split(",")]
+    value = group[name]
+    return value.value if isinstance(value, EscapedString) else value
 
 
 def table_value(path, cell, pin, related, kind, index, load):
     """One entry of a timing table, found by its index values."""
-    timing = next(item for item in pin_group(path, cell, pin).body
-                  if item.name == "timing" and attribute(item, "related_pin") == related)
-    table = next(item for item in timing.body if item.name == kind)
-    slews, loads = numbers(attribute(table, "index_1")), numbers(attribute(table, "index_2"))
-    rows = [numbers(row) for row in next(item for item in table.body if item.name == "values").args]
-    return rows[slews.index(index)][loads.index(load)]
+    timing = next(item for item in pin_group(path, cell, pin).get_groups("timing")
+                  if attribute(item, "related_pin") == related)
+    table = timing.get_group(kind)
+    slews, loads = list(table.get_array("index_1")[0]), list(table.get_array("index_2")[0])
+    return table.get_array("values")[slews.index(index)][loads.index(load)]
 
 
 def header(corner, cell, ports):
