@@ -34,9 +34,10 @@ venv: $(VENV)/.installed
 cells: venv
 	$(PYTHON) -m lowtide.build $(CELLS)
 
-# extracted netlists of the cells with signal pins (signoff extracts)
+# extracted netlists of the cells with signal pins (signoff extracts), and
+# of the kit inverter that the hdchain bench is counted against
 extract: cells
-	signoff extract signoff/lowtide.toml $$($(PYTHON) -m lowtide.cells --logic)
+	signoff extract signoff/lowtide.toml $$($(PYTHON) -m lowtide.cells --logic) sky130_fd_sc_hd__inv_1
 
 # Liberty at tt and ss from the extracted netlists, then the Verilog
 # specify blocks from the tt Liberty
