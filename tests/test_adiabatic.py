@@ -1,0 +1,410 @@
+# ------------------------------------------------------------------
+# test_adiabatic.py : equations (1) to (3) against hand counts
+# ------------------------------------------------------------------
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from lowtide import adiabatic, pattern
+from lowtide.adiabatic import AdiabaticError, ModelFigures
+
+ROOT    = Path(__file__).resolve().parent.parent
+CASES   = ROOT / "tests" / "cases"
+BUFFER  = CASES / "adiabatic_buffer.spice"
+CELL    = "lowtide__cpal_buf_1"
+NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
+VDD     = 1.8
+FF      = 1e-15
+
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8_hvt"
+
+
+def run_deck(folder, text, names):
+    (folder / "deck.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log
+    found = dict(re.findall(r"^(\w+)\s+=\s+([-+]?\d\S*)", log, re.M))
+    assert set(names) <= set(found), log
+    return {name: float(found[name]) for name in names}
+
+
+# ==================================================================
+# Equation (2): charges counted over a pattern
+# ==================================================================
+
+# Pattern 1 1 0 1 after a 0. X charges when the data goes from 0 to 1 and
+# Y when it goes from 1 to 0; a repeated bit finds its node charged.
+#   period 1: 0 -> 1, X charges
+#   period 2: 1 -> 1, nothing
+#   period 3: 1 -> 0, Y charges
+#   period 4: 0 -> 1, X charges
+# Three charges in four periods: two of X, one of Y, never both at once.
+def test_four_bit_pattern_charges_by_hand_count():
+    assert adiabatic.charges((1, 1, 0, 1), previous=0) == (2, 1)
+
+
+# Repeated, the same pattern follows its own last bit (1), so period 1
+# charges nothing: one charge of X and one of Y.
+def test_four_bit_pattern_repeated_charges_by_hand_count():
+    assert adiabatic.charges((1, 1, 0, 1)) == (1, 1)
+
+
+# Per period: (2 E_X + 1 E_Y) / 4 from equation (2), and equation (3) for
+# the active output of each period, OUT three times and OUTb once:
+# (2 * 4 + 1 * 5 + 3 * 10 + 1 * 20) / 4 = 63 / 4 = 15.75 fJ.
+def test_four_bit_pattern_energy_per_period_by_hand():
+    energy = adiabatic.energy_per_period(4 * FF, 5 * FF, 10 * FF, 20 * FF, (1, 1, 0, 1), previous=0)
+    assert energy == pytest.approx(15.75 * FF, rel=1e-12)
+
+
+def test_energy_counts_x_and_y_apart_in_both_orders():
+    rising = adiabatic.energy_per_period(1 * FF, 0, 0, 0, (1, 0), previous=0)
+    falling = adiabatic.energy_per_period(1 * FF, 0, 0, 0, (0, 1), previous=1)
+    assert rising == pytest.approx(0.5 * FF)
+    assert falling == pytest.approx(0.5 * FF)
+    assert adiabatic.energy_per_period(0, 1 * FF, 0, 0, (1, 0), previous=0) == pytest.approx(0.5 * FF)
+
+
+def test_chain_pattern_charges():
+    # 17 runs after the flush's last 0: nine runs of ones, eight of zeros
+    assert adiabatic.charges(pattern.PATTERN, pattern.FLUSH[-1]) == (9, 8)
+
+
+@pytest.mark.parametrize("bad", [(), (1, 2, 0), (1, None)])
+def test_pattern_of_other_than_bits_fails(bad):
+    with pytest.raises(AdiabaticError, match="pattern"):
+        adiabatic.charges(bad)
+
+
+# ==================================================================
+# Equations (1), (2) and (3) at one point
+# ==================================================================
+
+# 2.1 / (0.26 + 0.26 + 1.18 + 2.1) * 1.8 = 2.1 / 3.8 * 1.8 = 0.994737 V
+def test_bootstrap_by_hand():
+    boost = adiabatic.bootstrap(2.1 * FF, 0.26 * FF, 0.26 * FF, 1.18 * FF, VDD)
+    assert boost == pytest.approx(0.994737, abs=1e-6)
+
+
+# 4 fF * 0.9 V * 0.9 V + 0.5 * 4 fF * 0.81 V2 = 3.24 + 1.62 = 4.86 fJ
+def test_internal_energy_by_hand():
+    assert adiabatic.internal_energy(4 * FF, VDD, 0.9) == pytest.approx(4.86 * FF, rel=1e-12)
+
+
+# 2 * (20 kohm * 12 fF / 1.25 ns) * 12 fF * 3.24 V2 = 2 * 0.192 * 38.88 fJ = 14.93 fJ
+def test_output_energy_by_hand():
+    energy = adiabatic.output_energy(20e3, 12 * FF, 1.25e-9, VDD)
+    assert energy == pytest.approx(14.92992 * FF, rel=1e-9)
+
+
+@pytest.mark.parametrize("vtn", [0.0, VDD, VDD + 0.01, -0.01])
+def test_threshold_outside_supply_fails(vtn):
+    with pytest.raises(AdiabaticError, match="V_TN"):
+        adiabatic.internal_energy(4 * FF, VDD, vtn)
+
+
+def test_threshold_just_inside_supply_passes():
+    assert adiabatic.internal_energy(4 * FF, VDD, VDD - 0.01) > 0
+    assert adiabatic.internal_energy(4 * FF, VDD, 0.01) > 0
+
+
+def test_transition_not_positive_fails():
+    with pytest.raises(AdiabaticError, match="transition"):
+        adiabatic.output_energy(20e3, 12 * FF, 0.0, VDD)
+
+
+def test_bootstrap_without_capacitance_fails():
+    with pytest.raises(AdiabaticError, match="equation \\(1\\)"):
+        adiabatic.bootstrap(0.0, 0.0, 0.0, 0.0, VDD)
+    with pytest.raises(AdiabaticError, match="equation \\(1\\)"):
+        adiabatic.bootstrap(-1 * FF, 1 * FF, 1 * FF, 1 * FF, VDD)
+
+
+# ==================================================================
+# Netlist
+# ==================================================================
+
+def test_case_netlist_nets_and_devices():
+    netlist = adiabatic.read_netlist(BUFFER, CELL)
+    assert adiabatic.wiring(netlist, "x") == pytest.approx(1.75 * FF)
+    assert adiabatic.wiring(netlist, "y") == pytest.approx(1.25 * FF)
+    assert [d.name for d in adiabatic.gates(netlist, "x")] == ["XN5"]
+    assert [(d.name, side) for d, side in adiabatic.diffusions(netlist, "x")] == [("XN1", "d"), ("XN2", "d")]
+    assert adiabatic.charging_device(netlist, "x").name == "XN1"
+    assert adiabatic.charging_device(netlist, "y").name == "XN4"
+    assert {d.name for d in adiabatic.transmission_gate(netlist, "OUT")} == {"XN5", "XP1"}
+    assert {d.name for d in adiabatic.transmission_gate(netlist, "OUTb")} == {"XN6", "XP2"}
+
+
+def hand_figures(netlist):
+    """Round model figures: C_OX 8 fF/um2 (n) and 10 (p), overlap 0.1 fF/um a side, junctions 0.2 and 0.1 fF."""
+    junction = {}
+    for device in netlist.devices:
+        for side in "ds":
+            junction[(device.name, side, "low")] = 0.2 * FF
+            junction[(device.name, side, "high")] = 0.1 * FF
+    return ModelFigures(cox={NFET: 8e-3, PFET: 10e-3}, overlap={NFET: (1e-10, 1e-10), PFET: (1e-10, 1e-10)},
+                        vtn=0.9, junction=junction)
+
+
+# X of the case netlist, with round model figures:
+#   C_G  = 1.68 um * 0.15 um * 8 fF/um2             = 2.016 fF
+#   C_D1 = junction 0.1 + overlap 0.42 um * 0.1      = 0.142 fF (N1's drain)
+#   C_D2 = the same on N2's drain                    = 0.142 fF
+#   C_W  = 1 + 0.5 + 0.25                            = 1.75 fF
+#   equation (1): 2.016 / (0.142 + 0.142 + 1.75 + 2.016) * 1.8 = 0.896000 V
+def test_bootstrap_of_case_netlist_by_hand():
+    netlist = adiabatic.read_netlist(BUFFER, CELL)
+    node = adiabatic.node(netlist, "x", hand_figures(netlist), pattern.LOAD)
+    assert node.gate == pytest.approx(2.016 * FF)
+    assert node.diffusion_1 == pytest.approx(0.142 * FF)
+    assert node.diffusion_2 == pytest.approx(0.142 * FF)
+    assert node.wiring == pytest.approx(1.75 * FF)
+    boost = adiabatic.bootstrap(node.gate, node.diffusion_1, node.diffusion_2, node.wiring, VDD)
+    assert boost == pytest.approx(2.016 / 4.05 * 1.8, rel=1e-9)
+    assert boost == pytest.approx(0.896, abs=1e-6)
+
+
+# C_X over the swing: junctions at the mean of 0.2 and 0.1 (0.15 fF) with
+# N1's and N2's overlap, 2 * (0.15 + 0.042) = 0.384 fF; C_G 2.016 fF; N5's
+# overlap 1.68 um * 0.2 fF/um = 0.336 fF; wiring 1.75 fF: 4.486 fF.
+def test_node_capacitance_of_case_netlist_by_hand():
+    netlist = adiabatic.read_netlist(BUFFER, CELL)
+    node = adiabatic.node(netlist, "x", hand_figures(netlist), pattern.LOAD)
+    assert node.overlap == pytest.approx(0.336 * FF)
+    assert node.total == pytest.approx(4.486 * FF)
+
+
+# A gate on X that does not drive from PHI loads X and boosts nothing:
+# 0.42 um * 0.15 um * 8 fF/um2 = 0.504 fF beside C_G.
+def test_other_gate_on_x_counts_beside_the_load_driver(tmp_path):
+    extra = tmp_path / "extra.spice"
+    extra.write_text(BUFFER.read_text().replace(
+        "C1 x VGND 1f", f"XN9 VGND x VGND VNB {NFET} ad=0.1 pd=1 as=0.1 ps=1 w=0.42 l=0.15\nC1 x VGND 1f"))
+    netlist = adiabatic.read_netlist(extra, CELL)
+    node = adiabatic.node(netlist, "x", hand_figures(netlist), pattern.LOAD)
+    assert node.gate == pytest.approx(2.016 * FF)
+    assert node.other_gates == pytest.approx(0.504 * FF)
+
+
+def test_node_without_load_driver_fails(tmp_path):
+    cut = tmp_path / "cut.spice"
+    cut.write_text(BUFFER.read_text().replace("XN5 OUT x PHI VNB", "XN5 OUT x VGND VNB"))
+    netlist = adiabatic.read_netlist(cut, CELL)
+    with pytest.raises(AdiabaticError, match="no gate on x drives from PHI"):
+        adiabatic.node(netlist, "x", hand_figures(netlist), pattern.LOAD)
+
+
+def test_missing_netlist_fails_with_its_name(tmp_path):
+    missing = tmp_path / "nothing.spice"
+    with pytest.raises(AdiabaticError, match=str(missing)):
+        adiabatic.read_netlist(missing, CELL)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("C2 x OUT 0.5f", "C2 x OUT half", "not a number"),
+    ("XN5 OUT x PHI VNB", "XN5 OUT x VNB", "four nets and a model"),
+    ("C1 x VGND 1f", "C1 x 1f", "two nets and a value"),
+    ("C6 IN VGND 1f", "L6 IN VGND 1n", "not read here"),
+    ("w=1.68 l=0.15\nXN6", "w=1.68\nXN6", "no w or l"),
+    (".ends lowtide__cpal_buf_1", "", "no .ends"),
+    (".subckt lowtide__cpal_buf_1", ".subckt other_cell", "no .subckt"),
+])
+def test_garbled_netlist_fails_with_its_name(tmp_path, old, new, message):
+    text = BUFFER.read_text()
+    assert old in text
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(text.replace(old, new, 1))
+    with pytest.raises(AdiabaticError, match=message) as raised:
+        adiabatic.read_netlist(garbled, CELL)
+    assert str(garbled) in str(raised.value)
+
+
+def test_unreadable_netlist_fails_with_its_name(tmp_path):
+    binary = tmp_path / "binary.spice"
+    binary.write_bytes(b"\xff\xfe\x00garbage\x80\x81")
+    with pytest.raises(AdiabaticError, match=str(binary)):
+        adiabatic.read_netlist(binary, CELL)
+
+
+def test_absent_net_fails(tmp_path):
+    netlist = adiabatic.read_netlist(BUFFER, CELL)
+    with pytest.raises(AdiabaticError, match="net z is not in"):
+        adiabatic.wiring(netlist, "z")
+    renamed = tmp_path / "no_y.spice"
+    renamed.write_text(re.sub(r"\by\b", "ynode", BUFFER.read_text()))
+    with pytest.raises(AdiabaticError, match="net y is not in") as raised:
+        adiabatic.figures(renamed, CELL, VDD, pattern.PERIOD, pattern.PATTERN, process="tt", temp=25)
+    assert str(renamed) in str(raised.value)
+
+
+def test_resistors_join_the_pieces_of_a_net(tmp_path):
+    split = tmp_path / "split.spice"
+    text = BUFFER.read_text().replace("C1 x VGND 1f", "C1 x__1 VGND 1f\nR1 x x__1 12.5")
+    split.write_text(text)
+    netlist = adiabatic.read_netlist(split, CELL)
+    assert "x__1" not in netlist.nets
+    assert adiabatic.wiring(netlist, "x") == pytest.approx(1.75 * FF)
+
+
+def test_values_with_suffixes():
+    assert adiabatic.value("650000u", "n", 1) == pytest.approx(0.65)
+    assert adiabatic.value("9.6424e-16", "n", 1) == pytest.approx(9.6424e-16)
+    assert adiabatic.value("2meg", "n", 1) == pytest.approx(2e6)
+    with pytest.raises(AdiabaticError, match="n:1"):
+        adiabatic.value("e-16", "n", 1)
+
+
+# ==================================================================
+# Transmission gate resistance
+# ==================================================================
+
+# Drops 0.1, 0.3, 0.1 V at 0, 1, 2 V: trapezoids (0.2 + 0.2) over 2 V = 0.2 V.
+def test_mean_drop_by_hand():
+    assert adiabatic.mean_drop([0, 1, 2], [-0.1, 0.7, 1.9], +1) == pytest.approx(0.2)
+    assert adiabatic.mean_drop([0, 1, 2], [0.1, 1.3, 2.1], -1) == pytest.approx(0.2)
+
+
+# (0.2 + 0.4) / 2 over 10 uA = 30 kohm
+def test_gate_resistance_by_hand():
+    assert adiabatic.gate_resistance(0.2, 0.4, 10e-6) == pytest.approx(30e3)
+    assert adiabatic.gate_resistance(0.4, 0.2, 10e-6) == pytest.approx(30e3)
+
+
+def test_drop_of_wrong_sense_fails():
+    with pytest.raises(AdiabaticError, match="not positive"):
+        adiabatic.mean_drop([0, 1, 2], [-0.1, 0.7, 1.9], -1)
+    with pytest.raises(AdiabaticError, match="do not rise"):
+        adiabatic.mean_drop([0, 2, 1], [-0.1, 1.9, 0.7], +1)
+    with pytest.raises(AdiabaticError, match="not positive"):
+        adiabatic.gate_resistance(0.2, 0.4, 0.0)
+
+
+def test_missing_or_garbled_sweep_fails_with_its_name(tmp_path):
+    missing = tmp_path / "rise.txt"
+    with pytest.raises(AdiabaticError, match=str(missing)):
+        adiabatic.read_sweep(missing, 2)
+    garbled = tmp_path / "fall.txt"
+    garbled.write_text(" 0.0 1.0 1.0\n 0.045 1.1\n")
+    with pytest.raises(AdiabaticError, match=str(garbled)):
+        adiabatic.read_sweep(garbled, 2)
+    garbled.write_text(" 0.0 1.0 nan-ish\n 0.045 1.1 1.2\n")
+    with pytest.raises(AdiabaticError, match=str(garbled)):
+        adiabatic.read_sweep(garbled, 2)
+    garbled.write_text(" 0.0 1.0 1.0\n")
+    with pytest.raises(AdiabaticError, match="fewer than two"):
+        adiabatic.read_sweep(garbled, 2)
+
+
+def test_missing_or_garbled_probe_results_fail_with_their_name(tmp_path):
+    missing = tmp_path / "probes.txt"
+    with pytest.raises(AdiabaticError, match=str(missing)):
+        adiabatic.read_pairs(missing)
+    missing.write_text("vtn 0.91\nj0_d_low\n")
+    with pytest.raises(AdiabaticError, match=str(missing)):
+        adiabatic.read_pairs(missing)
+    missing.write_text("vtn nan\n")
+    with pytest.raises(AdiabaticError, match=str(missing)):
+        adiabatic.read_pairs(missing)
+    card = tmp_path / "card_j0.txt"
+    card.write_text("       toxe             4.148e-09\n     epsrox                   3.9\n")
+    with pytest.raises(AdiabaticError, match=f"{card}: no cgdo, cgso"):
+        adiabatic.read_model_card(card, ("toxe", "epsrox", "cgdo", "cgso"))
+
+
+def test_command_line_names_a_missing_netlist(tmp_path, capsys):
+    missing = tmp_path / "cells.spice"
+    code = adiabatic.main(["--netlist", str(missing), "--process", "tt", "--vdd", "1.8", "--temp", "25"])
+    assert code != 0
+    assert str(missing) in capsys.readouterr().err
+
+
+def test_command_line_without_a_corner_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
+    code = adiabatic.main(["--netlist", str(BUFFER), "--vdd", "1.8", "--temp", "25"])
+    assert code != 0
+    assert "SIGNOFF_PROCESS" in capsys.readouterr().err
+
+
+# ==================================================================
+# The extracted buffer at tt, against second simulations
+# ==================================================================
+
+@pytest.fixture(scope="module")
+def extracted_tt(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("adiabatic_tt")
+    result = adiabatic.figures(NETLIST, CELL, VDD, pattern.PERIOD, pattern.PATTERN, process="tt", temp=25,
+                               previous=pattern.FLUSH[-1], folder=folder)
+    return result
+
+
+def test_figures_add_up_per_period(extracted_tt):
+    # 9 charges of X and 8 of Y, and 16 periods with OUT and 16 with OUTb active
+    f = extracted_tt
+    assert (f["x_charges"], f["y_charges"], f["periods"]) == (9, 8, 32)
+    total = (9 * f["e_x_fj"] + 8 * f["e_y_fj"] + 16 * f["e_out_fj"] + 16 * f["e_outb_fj"]) / 32
+    assert f["energy_eq2_fj"] == pytest.approx(total, rel=1e-9)
+    boost = f["c_gate_ff"] / (f["c_gate_ff"] + f["c_d1_ff"] + f["c_d2_ff"] + f["c_wiring_ff"]) * VDD
+    assert f["boost_eq1_mv"] == pytest.approx(boost * 1e3, rel=1e-9)
+
+
+# V_TN is the model's threshold of N1 with its body effect. In the chain's
+# 2.5 ns input pulse X charges a little further in weak inversion, so the
+# drop that a transient leaves is within 20% of V_TN, not equal to it.
+def test_threshold_against_charge_of_x(tmp_path, extracted_tt):
+    deck = (CASES / "vtn_charge.sp").read_text().format(models=adiabatic.device_models(), netlist=NETLIST)
+    charged = run_deck(tmp_path, deck, ["x_charged"])["x_charged"]
+    drop = VDD - charged
+    assert drop == pytest.approx(extracted_tt["vtn_v"], rel=0.2)
+
+
+# Small-signal capacitance of X with every net held at the level where the
+# bootstrap starts (X at VDD - V_TN, the rest of the cell low), against the
+# sum that equation (1) and (2) use at that level.
+def test_capacitance_of_x_against_ac_analysis(tmp_path, extracted_tt):
+    netlist = adiabatic.read_netlist(NETLIST, CELL)
+    vx0 = VDD - extracted_tt["vtn_v"]
+    lines = ["* capacitance of x in the extracted buffer at tt",
+             f'.lib "{adiabatic.device_models()}" tt', ".temp 25"]
+    for device in netlist.devices:
+        nodes = {"d": device.drain, "g": device.gate, "s": device.source, "b": device.bulk}
+        lines.append(adiabatic.instance(device, device.name.lower(), nodes))
+    for number, (a, b, value) in enumerate(netlist.capacitors):
+        lines.append(f"cw{number} {a} {b} {value:.6g}")
+    for net in sorted(netlist.nets):
+        if net == "x":
+            lines.append(f"vnet_x x 0 dc {vx0:.6g} ac 1")
+        else:
+            level = VDD if net in ("VPWR", "VPB") else 0
+            lines.append(f"vnet_{net.lower()} {net} 0 dc {level:g}")
+    lines += [".control", "ac lin 1 1meg 1meg",
+              "let cx = abs(imag(i(vnet_x))) / (2 * pi * 1e6)",
+              "echo cx = $&cx", ".endc", ".end"]
+    simulated = run_deck(tmp_path, "\n".join(lines) + "\n", ["cx"])["cx"] * 1e15
+    f = extracted_tt
+    summed = f["c_gate_ff"] + f["c_d1_ff"] + f["c_d2_ff"] + f["c_wiring_ff"] + f["c_overlap_ff"]
+    assert summed == pytest.approx(simulated, rel=0.25)
+
+
+# R is the mean drop across the gate at the ramp's load current. A transient
+# of the same gate, ramped by one PHI trapezoid into C_L with its NMOS gate
+# following equation (1), loses what equation (3) gives with that R.
+def test_resistance_against_transient_loss(tmp_path, extracted_tt):
+    netlist = adiabatic.read_netlist(NETLIST, CELL)
+    f = extracted_tt
+    gate = "\n".join(adiabatic.gate_instances(netlist, "x", "tphase", "tout", "tgate", "t"))
+    deck = (CASES / "gate_ramp.sp").read_text().format(
+        models=adiabatic.device_models(), gate=gate, load=f"{f['c_out_ff']:.6g}f",
+        start=f"{VDD - f['vtn_v']:.6g}", slope=f"{f['boost_eq1_mv'] / 1e3 / VDD:.6g}")
+    lost = run_deck(tmp_path, deck, ["lost"])["lost"] * 1e15
+    equation = adiabatic.output_energy(f["r_out_ohm"], f["c_out_ff"] * FF, pattern.PERIOD / 8, VDD) / FF
+    assert equation == pytest.approx(f["e_out_fj"], rel=1e-9)
+    assert equation == pytest.approx(lost, rel=0.2)
