@@ -39,10 +39,13 @@ The generators draw on laygo2 templates and grids and write GDS with gdstk. layg
 | `lowtide/check_template.py` | the row-template check on built GDS and LEF |
 | `lowtide/characterise.py`, `lowtide/measure.py`, `lowtide/liberty.py` | ngspice characterisation, waveform measurements and the Liberty writer |
 | `lowtide/specify.py` | Verilog specify blocks from Liberty |
+| `lowtide/pattern.py` | the chain's flush and data pattern, and the source block of a bench deck |
+| `lowtide/adiabatic.py` | equations (1) to (3) of the reference from an extracted CPAL netlist, also as a bench post step |
+| `benches/` | sign-off benches, such as the kit inverter chain `hdchain.sp` |
 | `cells/` | SPICE schematics, written from the device tables and never from the layout |
 | `lef/`, `lib/`, `verilog/` | committed views |
 | `signoff/` | configuration, locked limits and the pending list |
-| `doc/` | datasheet and design review |
+| `doc/` | datasheet, energy figures and design review |
 | `tests/` | unit tests, with case data in `tests/cases/` |
 
 A bad input (an unknown cell, a missing view, a garbled schematic) stops the build with an error that names the cell or file, before any built file is overwritten.
