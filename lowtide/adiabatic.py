@@ -656,7 +656,7 @@ def gate_deck(netlist, corner, models, drives):
              f"vvdd pvdd 0 {vdd:g}",
              "vphase tphase 0 dc 0"]
     probes = []
-    for index, (name, output) in enumerate(OUTPUTS.items()):
+    for index, name in enumerate(OUTPUTS):
         drive = drives[name]
         lines += gate_instances(netlist, name, "tphase", f"tout{index}", f"tgate{index}", f"t{index}")
         lines.append(f"iload{index} tout{index} 0 dc {drive.current:.6g}")

@@ -2,7 +2,6 @@
 # test_adiabatic.py : equations (1) to (3) against hand counts
 # ------------------------------------------------------------------
 
-import math
 import os
 import re
 import subprocess
