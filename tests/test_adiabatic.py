@@ -46,20 +46,20 @@ def run_deck(folder, text, names):
 #   period 3: 1 -> 0, Y charges
 #   period 4: 0 -> 1, X charges
 # Three charges in four periods: two of X, one of Y, never both at once.
-def test_four_bit_pattern_charges_by_hand_count():
+def test_four_bit_pattern_charges_against_hand_count():
     assert adiabatic.charges((1, 1, 0, 1), previous=0) == (2, 1)
 
 
 # Repeated, the same pattern follows its own last bit (1), so period 1
 # charges nothing: one charge of X and one of Y.
-def test_four_bit_pattern_repeated_charges_by_hand_count():
+def test_four_bit_pattern_repeated_charges_against_hand_count():
     assert adiabatic.charges((1, 1, 0, 1)) == (1, 1)
 
 
 # Per period: (2 E_X + 1 E_Y) / 4 from equation (2), and equation (3) for
 # the active output of each period, OUT three times and OUTb once:
 # (2 * 4 + 1 * 5 + 3 * 10 + 1 * 20) / 4 = 63 / 4 = 15.75 fJ.
-def test_four_bit_pattern_energy_per_period_by_hand():
+def test_four_bit_pattern_energy_per_period_against_hand_calculation():
     energy = adiabatic.energy_per_period(4 * FF, 5 * FF, 10 * FF, 20 * FF, (1, 1, 0, 1), previous=0)
     assert energy == pytest.approx(15.75 * FF, rel=1e-12)
 
@@ -88,18 +88,18 @@ def test_pattern_of_other_than_bits_fails(bad):
 # ==================================================================
 
 # 2.1 / (0.26 + 0.26 + 1.18 + 2.1) * 1.8 = 2.1 / 3.8 * 1.8 = 0.994737 V
-def test_bootstrap_by_hand():
+def test_bootstrap_against_hand_calculation():
     boost = adiabatic.bootstrap(2.1 * FF, 0.26 * FF, 0.26 * FF, 1.18 * FF, VDD)
     assert boost == pytest.approx(0.994737, abs=1e-6)
 
 
 # 4 fF * 0.9 V * 0.9 V + 0.5 * 4 fF * 0.81 V2 = 3.24 + 1.62 = 4.86 fJ
-def test_internal_energy_by_hand():
+def test_internal_energy_against_hand_calculation():
     assert adiabatic.internal_energy(4 * FF, VDD, 0.9) == pytest.approx(4.86 * FF, rel=1e-12)
 
 
 # 2 * (20 kohm * 12 fF / 1.25 ns) * 12 fF * 3.24 V2 = 2 * 0.192 * 38.88 fJ = 14.93 fJ
-def test_output_energy_by_hand():
+def test_output_energy_against_hand_calculation():
     energy = adiabatic.output_energy(20e3, 12 * FF, 1.25e-9, VDD)
     assert energy == pytest.approx(14.92992 * FF, rel=1e-9)
 
@@ -143,7 +143,7 @@ def test_case_netlist_nets_and_devices():
     assert {d.name for d in adiabatic.transmission_gate(netlist, "OUTb")} == {"XN6", "XP2"}
 
 
-def hand_figures(netlist):
+def round_figures(netlist):
     """Round model figures: C_OX 8 fF/um2 (n) and 10 (p), overlap 0.1 fF/um a side, junctions 0.2 and 0.1 fF."""
     junction = {}
     for device in netlist.devices:
@@ -160,9 +160,9 @@ def hand_figures(netlist):
 #   C_D2 = the same on N2's drain                    = 0.142 fF
 #   C_W  = 1 + 0.5 + 0.25                            = 1.75 fF
 #   equation (1): 2.016 / (0.142 + 0.142 + 1.75 + 2.016) * 1.8 = 0.896000 V
-def test_bootstrap_of_case_netlist_by_hand():
+def test_bootstrap_of_case_netlist_against_hand_calculation():
     netlist = adiabatic.read_netlist(BUFFER, CELL)
-    node = adiabatic.node(netlist, "x", hand_figures(netlist), pattern.LOAD)
+    node = adiabatic.node(netlist, "x", round_figures(netlist), pattern.LOAD)
     assert node.gate == pytest.approx(2.016 * FF)
     assert node.diffusion_1 == pytest.approx(0.142 * FF)
     assert node.diffusion_2 == pytest.approx(0.142 * FF)
@@ -175,9 +175,9 @@ def test_bootstrap_of_case_netlist_by_hand():
 # C_X over the swing: junctions at the mean of 0.2 and 0.1 (0.15 fF) with
 # N1's and N2's overlap, 2 * (0.15 + 0.042) = 0.384 fF; C_G 2.016 fF; N5's
 # overlap 1.68 um * 0.2 fF/um = 0.336 fF; wiring 1.75 fF: 4.486 fF.
-def test_node_capacitance_of_case_netlist_by_hand():
+def test_node_capacitance_of_case_netlist_against_hand_calculation():
     netlist = adiabatic.read_netlist(BUFFER, CELL)
-    node = adiabatic.node(netlist, "x", hand_figures(netlist), pattern.LOAD)
+    node = adiabatic.node(netlist, "x", round_figures(netlist), pattern.LOAD)
     assert node.overlap == pytest.approx(0.336 * FF)
     assert node.total == pytest.approx(4.486 * FF)
 
@@ -189,7 +189,7 @@ def test_other_gate_on_x_counts_beside_the_load_driver(tmp_path):
     extra.write_text(BUFFER.read_text().replace(
         "C1 x VGND 1f", f"XN9 VGND x VGND VNB {NFET} ad=0.1 pd=1 as=0.1 ps=1 w=0.42 l=0.15\nC1 x VGND 1f"))
     netlist = adiabatic.read_netlist(extra, CELL)
-    node = adiabatic.node(netlist, "x", hand_figures(netlist), pattern.LOAD)
+    node = adiabatic.node(netlist, "x", round_figures(netlist), pattern.LOAD)
     assert node.gate == pytest.approx(2.016 * FF)
     assert node.other_gates == pytest.approx(0.504 * FF)
 
@@ -199,7 +199,7 @@ def test_node_without_load_driver_fails(tmp_path):
     cut.write_text(BUFFER.read_text().replace("XN5 OUT x PHI VNB", "XN5 OUT x VGND VNB"))
     netlist = adiabatic.read_netlist(cut, CELL)
     with pytest.raises(AdiabaticError, match="no gate on x drives from PHI"):
-        adiabatic.node(netlist, "x", hand_figures(netlist), pattern.LOAD)
+        adiabatic.node(netlist, "x", round_figures(netlist), pattern.LOAD)
 
 
 def test_missing_netlist_fails_with_its_name(tmp_path):
@@ -267,13 +267,13 @@ def test_values_with_suffixes():
 # ==================================================================
 
 # Drops 0.1, 0.3, 0.1 V at 0, 1, 2 V: trapezoids (0.2 + 0.2) over 2 V = 0.2 V.
-def test_mean_drop_by_hand():
+def test_mean_drop_against_hand_calculation():
     assert adiabatic.mean_drop([0, 1, 2], [-0.1, 0.7, 1.9], +1) == pytest.approx(0.2)
     assert adiabatic.mean_drop([0, 1, 2], [0.1, 1.3, 2.1], -1) == pytest.approx(0.2)
 
 
 # (0.2 + 0.4) / 2 over 10 uA = 30 kohm
-def test_gate_resistance_by_hand():
+def test_gate_resistance_against_hand_calculation():
     assert adiabatic.gate_resistance(0.2, 0.4, 10e-6) == pytest.approx(30e3)
     assert adiabatic.gate_resistance(0.4, 0.2, 10e-6) == pytest.approx(30e3)
 

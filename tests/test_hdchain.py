@@ -35,7 +35,7 @@ def test_flush_alternates_for_twelve_periods():
     assert pattern.sequence() == pattern.FLUSH + pattern.PATTERN
 
 
-def test_runs_and_changes_by_hand():
+def test_runs_and_changes_of_a_short_pattern():
     assert pattern.runs((1, 1, 0, 1)) == [(1, 2), (0, 1), (1, 1)]
     assert pattern.changes((1, 1, 0, 1), previous=0) == 3
     assert pattern.changes((1, 1, 0, 1), previous=1) == 2
@@ -45,7 +45,7 @@ def test_runs_and_changes_by_hand():
 # Generated source of the deck
 # ==================================================================
 
-def test_source_by_hand():
+def test_source_of_a_short_pattern():
     assert pattern.pwl_source("vs", "n", (1, 0, 0, 1)) == (
         "vs n 0 pwl(\n"
         "+ 0 {vdd}\n"
