@@ -1,0 +1,76 @@
+* chain.sp : four-stage CPAL chain on two-phase power-clocks
+* ------------------------------------------------------------------
+* A driver on phi2, four judged stages on phi1, phi2, phi1, phi2 and a
+* load on phi1, all with 2 fF on each output. The source pulses on
+* phi1's timing, so the fourth stage shows each bit two periods later.
+* The run starts from power-up with no initial condition.
+* lowtide.chain reads chain.dat and prints the figures.
+* ------------------------------------------------------------------
+
+.param plant=0
+* With the default abstol, ngspice 45 stops at a breakpoint with 'timestep
+* too small' on a phase source's or ammeter's branch current (150 ns at tt);
+* 0.1 nA is far below the microamperes that the phases carry.
+.option method=gear reltol=1e-4 abstol=1e-10
+
+* supplies and power-clocks
+vvpwr vpwr 0 {vdd}
+vvpb  vpb  0 {vdd}
+vvgnd vgnd 0 0
+vvnb  vnb  0 0
+.include chain_phases.sp
+
+* ideal dual-rail source: 12 periods of 1 0, the pattern, 2 periods of 0
+.include chain_source.sp
+
+* phase current of each judged stage
+vj1 phi1 pj1 0
+vj2 phi2 pj2 0
+vj3 phi1 pj3 0
+vj4 phi2 pj4 0
+
+* chain
+xdrv  in0 in0b d0 d0b phi2 vgnd vnb vpb vpwr lowtide__cpal_buf_1
+x1    d0  d0b  s1 s1b pj1  vgnd vnb vpb vpwr judged_odd
+x2    s1  s1b  s2 s2b pj2  vgnd vnb vpb vpwr judged_even
+x3    s2  s2b  s3 s3b pj3  vgnd vnb vpb vpwr judged_odd
+x4    s3  s3b  s4 s4b pj4  vgnd vnb vpb vpwr judged_even
+xload s4  s4b  l5 l5b phi1 vgnd vnb vpb vpwr lowtide__cpal_buf_1
+
+* drives of the judged stages: each line below is the one to change
+.subckt judged_odd in inb out outb phi vgnd vnb vpb vpwr
+xcell in inb out outb phi vgnd vnb vpb vpwr lowtide__cpal_buf_1
+.ends
+.subckt judged_even in inb out outb phi vgnd vnb vpb vpwr
+xcell in inb out outb phi vgnd vnb vpb vpwr lowtide__cpal_buf_1
+.ends
+
+* loads
+cd0  d0  0 2f
+cd0b d0b 0 2f
+cs1  s1  0 2f
+cs1b s1b 0 2f
+cs2  s2  0 2f
+cs2b s2b 0 2f
+cs3  s3  0 2f
+cs3b s3b 0 2f
+cs4  s4  0 2f
+cs4b s4b 0 2f
+cl5  l5  0 2f
+cl5b l5b 0 2f
+
+* stranded OUTb, planted only where a row sets plant = 1: 3 fC into the
+* first judged stage's OUTb early in its first phase pulse, so that the
+* power-up race leaves OUTb high against the first 1 that arrives
+iplant 0 s1b pulse(0 {plant * 6u} 0.2n 0.05n 0.05n 0.5n 1)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10p 460n 0 20p
+wrdata chain.dat v(phi1) v(phi2) v(in0) v(in0b) v(d0) v(d0b)
++ v(s1) v(s1b) v(s2) v(s2b) v(s3) v(s3b) v(s4) v(s4b)
++ v(x1.xcell.x) v(x1.xcell.y) i(vj1) v(x2.xcell.x) v(x2.xcell.y) i(vj2)
++ v(x3.xcell.x) v(x3.xcell.y) i(vj3) v(x4.xcell.x) v(x4.xcell.y) i(vj4)
+.endc
+.end

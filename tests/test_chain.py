@@ -1,0 +1,431 @@
+# ------------------------------------------------------------------
+# test_chain.py : chain bench figures on synthetic waveforms
+# ------------------------------------------------------------------
+
+import re
+import tomllib
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lowtide import chain
+from lowtide.chain import ChainError, Run
+
+ROOT    = Path(__file__).resolve().parent.parent
+CASES   = ROOT / "tests" / "cases"
+SMALL   = CASES / "chain_small.dat"
+VDD     = 1.8
+DELAY   = 0.45e-9         # s, output behind its own phase in the synthetic chain
+STEP    = 0.05e-9         # s, sample spacing of the synthetic chain
+
+
+def limits():
+    rows = tomllib.loads((ROOT / "signoff" / "lowtide.limits.toml").read_text())["spec"]
+    return {row["figure"].split(".", 1)[1]: row for row in rows if row["figure"].startswith("chain.")}
+
+
+LIMITS = limits()
+
+# ==================================================================
+# Synthetic chain
+# ==================================================================
+
+def pulse(time, start, delay, peak, period):
+    """A rail that rises delay after its phase and falls with it."""
+    eighth = period / 8
+    return np.interp(time, [start + delay, start + delay + eighth, start + 2 * eighth, start + 3 * eighth],
+                     [0.0, peak, peak, 0.0], left=0.0, right=0.0)
+
+
+def synthetic(run=chain.RUN, stages=chain.STAGES, peaks=None, glitches=None, delays=None, wrong=(), step=STEP,
+              time=None):
+    """Columns of an ideal chain run. peaks and glitches, by (stage, bit), set the share of VDD
+    reached by the output that must rise and by the one that must stay low; delays, by stage
+    number, the delay of its outputs; a (stage, bit) in wrong swaps the outputs."""
+    peaks, glitches, delays = peaks or {}, glitches or {}, delays or {}
+    if time is None:
+        time = np.arange(0.0, run.periods * run.period + step / 2, step)
+    columns = {"time": time, "file": Path("synthetic")}
+    for phase, offset in (("phi1", 0.0), ("phi2", 0.5)):
+        columns[f"v({phase})"] = sum(pulse(time, (n + offset) * run.period, 0.0, VDD, run.period)
+                                     for n in range(run.periods))
+    for stage in stages:
+        for role in ("in", "inb", "out", "outb") + ("x", "y") * bool(stage.inner):
+            columns.setdefault(stage.column(role), np.zeros_like(time))
+        if stage.meter:
+            columns[f"i({stage.meter})"] = np.zeros_like(time)
+    columns["v(in0)"] = sum(pulse(time, n * run.period, 0.0, VDD, run.period) for n, bit in enumerate(run.bits) if bit == "1")
+    columns["v(in0b)"] = sum(pulse(time, n * run.period, 0.0, VDD, run.period) for n, bit in enumerate(run.bits) if bit == "0")
+    for stage in stages:
+        delay = delays.get(stage.number, DELAY)
+        for bit, played in enumerate(run.bits):
+            start = run.slot(bit, stage.number)[0]
+            if start >= time[-1]:
+                continue
+            high, low = ("out", "outb") if (played == "1") != ((stage.number, bit) in wrong) else ("outb", "out")
+            columns[stage.column(high)] += pulse(time, start, delay, VDD * peaks.get((stage.number, bit), 1.0), run.period)
+            columns[stage.column(low)] += pulse(time, start, delay, VDD * glitches.get((stage.number, bit), 0.0), run.period)
+    return columns
+
+
+def figures(columns, run=chain.RUN):
+    bits, early = chain.judge(columns, run)
+    return bits, early
+
+
+def write_wrdata(path, columns, names):
+    lines = [" ".join(["time", *names])]
+    for row in zip(columns["time"], *(columns[name] for name in names)):
+        lines.append(" ".join(f"{value:.9e}" for value in row))
+    path.write_text("\n".join(lines) + "\n")
+
+
+# ==================================================================
+# Pattern, source and deck
+# ==================================================================
+
+def runs(bits):
+    return [(match[0][0], len(match[0])) for match in re.finditer(r"0+|1+", bits)]
+
+
+def test_pattern_holds_every_run_of_one_to_four():
+    assert len(chain.PATTERN) == 32 and set(chain.PATTERN) == {"0", "1"}
+    played = runs(chain.RUN.bits)
+    flush_runs = len(runs(chain.RUN.bits[:chain.FLUSH_PERIODS]))
+    # runs wholly inside the pattern: the first starts where the flush's last 0 ends
+    inside = played[flush_runs:-1]
+    assert sum(length for _, length in inside) == len(chain.PATTERN) - 1
+    assert {(value, length) for value, length in inside} >= {(v, n) for v in "01" for n in range(1, 5)}
+    assert max(length for _, length in played) <= 4 + chain.TAIL_PERIODS
+
+
+def test_flush_alternates_from_power_up():
+    assert chain.RUN.bits[:chain.FLUSH_PERIODS] == "10" * (chain.FLUSH_PERIODS // 2)
+    assert chain.FLUSH_PERIODS == 12
+
+
+def test_committed_phases_and_source_are_current():
+    assert chain.main(["source", "--check"]) == 0
+
+
+def test_source_pulses_on_the_bit_rail():
+    text = chain.source_text(Run(period=8e-9, flush=0, pattern="10", tail=0))
+    rails = dict(re.findall(r"(?ms)^v(in0b?) \S+ 0 pwl\((.*?)\+ \)", text))
+    assert re.findall(r"\+\s+(\S+)n (\S+)", rails["in0"]) == [
+        ("0.0000", "0"), ("1.0000", "{vdd}"), ("2.0000", "{vdd}"), ("3.0000", "0")]
+    assert re.findall(r"\+\s+(\S+)n (\S+)", rails["in0b"]) == [
+        ("0.0000", "0"), ("8.0000", "0"), ("9.0000", "{vdd}"), ("10.0000", "{vdd}"), ("11.0000", "0")]
+
+
+def test_phi2_is_phi1_half_a_period_later():
+    text = chain.phases_text(Run(period=8e-9, flush=0, pattern="1", tail=0))
+    phases = dict(re.findall(r"(?ms)^v(phi\d) \S+ 0 pwl\((.*?)\+ \)", text))
+    points = {name: [float(t) for t, _ in re.findall(r"\+\s+(\S+)n (\S+)", body)] for name, body in phases.items()}
+    assert points["phi1"] == [0.0, 1.0, 2.0, 3.0]
+    assert points["phi2"] == [0.0, 4.0, 5.0, 6.0, 7.0]
+
+
+def test_deck_writes_the_columns_that_the_report_reads():
+    deck = (ROOT / "benches" / "chain.sp").read_text().replace("\n+", " ")
+    written = re.search(r"(?m)^wrdata chain\.dat (.*)$", deck)[1].split()
+    assert written == chain.pattern_columns()
+    stop = re.search(r"(?m)^tran \S+ (\S+)n", deck)[1]
+    assert float(stop) * 1e-9 == pytest.approx(chain.RUN.periods * chain.PERIOD)
+
+
+def test_constant_deck_writes_the_columns_that_the_report_reads():
+    deck = (ROOT / "benches" / "chain_oxide_constant.sp").read_text().replace("\n+", " ")
+    written = re.search(r"(?m)^wrdata constant\.dat (.*)$", deck)[1].split()
+    assert written == chain.constant_columns()
+
+
+# ==================================================================
+# Hand calculation on tests/cases/chain_small.dat
+# ==================================================================
+
+# T = 8 ns, no flush, pattern 10 and two zeros. Each output rises over
+# 1 ns from its delay behind its phase and falls with it; the delays are
+# 0.25, 0.5, 0.4, 0.5 and 0.5 ns for the driver and stages 1 to 4. At the
+# fourth stage bit 1 (a 0) reaches only 0.8 V on OUTb, and at stage 2
+# bit 0 (a 1) OUTb rises to 0.1 V.
+SMALL_RUN    = Run(period=8e-9, flush=0, pattern="10", tail=2)
+SMALL_DELAYS = {0: 0.25e-9, 1: 0.5e-9, 2: 0.4e-9, 3: 0.5e-9, 4: 0.5e-9}
+SMALL_NAMES  = chain.pattern_columns()[:14]
+
+
+def small_case_text():
+    run, ns = SMALL_RUN, 1e-9
+    knots = set()
+    for n in range(run.periods):
+        knots |= {(n + half) * run.period + k * ns for half in (0, 0.5) for k in range(4)}
+    for stage in chain.STAGES:
+        for bit in range(run.periods):
+            start = run.slot(bit, stage.number)[0] + SMALL_DELAYS[stage.number]
+            knots |= {start, start + ns}
+    time = np.array(sorted(t for t in knots if t <= run.periods * run.period))
+    columns = synthetic(run, peaks={(4, 1): 0.8 / VDD}, glitches={(2, 0): 0.1 / VDD}, delays=SMALL_DELAYS, time=time)
+    rows = ["# chain_small.dat : synthetic chain waveforms for tests/test_chain.py",
+            "# generated by small_case_text() in tests/test_chain.py",
+            " ".join(["time", *SMALL_NAMES])]
+    for k, t in enumerate(time):
+        rows.append(" ".join([f"{t:.4e}", *(f"{columns[name][k]:.6f}" for name in SMALL_NAMES)]))
+    return "\n".join(rows) + "\n"
+
+
+def test_small_case_file_is_current():
+    assert SMALL.read_text() == small_case_text()
+
+
+def test_small_case_against_hand_calculation():
+    columns = chain.read_waveforms(SMALL, SMALL_NAMES)
+    bits, early = chain.judge(columns, SMALL_RUN)
+    # lag = 180 + (own delay - input's delay) / T * 360 degrees:
+    # stage 1: 180 + 0.25 * 45 = 191.25, stage 2: 180 - 0.1 * 45 = 175.5
+    assert chain.lags(bits) == pytest.approx((175.5, 191.25), abs=1e-6)
+    # swing: 0.8 V of 1.8 V; low: the 0.1 V glitch
+    assert chain.swing_pct(bits) == pytest.approx(100 * 0.8 / 1.8, abs=1e-6)
+    assert chain.low_pct(bits) == pytest.approx(100 * 0.1 / 1.8, abs=1e-6)
+    # the fourth stage reads bit 0 right and bit 1 as neither value
+    assert chain.errors(bits) == 1
+    assert chain.recovery_periods(bits, early, SMALL_RUN) is None
+
+
+# ==================================================================
+# Limits: just past each one
+# ==================================================================
+
+def test_swing_just_under_limit():
+    bar = LIMITS["swing_pct"]["min"]
+    bits, _ = figures(synthetic(peaks={(3, 20): (bar - 0.1) / 100}))
+    assert chain.swing_pct(bits) == pytest.approx(bar - 0.1, abs=1e-3)
+    assert chain.swing_pct(bits) < bar
+
+
+def test_low_just_over_limit():
+    bar = LIMITS["low_pct"]["max"]
+    bits, _ = figures(synthetic(glitches={(2, 30): (bar + 0.1) / 100}))
+    assert chain.low_pct(bits) == pytest.approx(bar + 0.1, abs=1e-3)
+    assert chain.low_pct(bits) > bar
+
+
+@pytest.mark.parametrize("figure, sign", [("lag_min_deg", -1), ("lag_max_deg", 1)])
+def test_lag_just_past_limit(figure, sign):
+    bar = LIMITS[figure]["min" if sign < 0 else "max"]
+    # stage 2 later than stage 1 by the lag past 180 degrees
+    shift = (bar + 0.1 * sign - 180) / 360 * chain.PERIOD
+    bits, _ = figures(synthetic(delays={2: DELAY + shift, 3: DELAY + shift, 4: DELAY + shift}))
+    least, greatest = chain.lags(bits)
+    value = least if sign < 0 else greatest
+    assert value == pytest.approx(bar + 0.1 * sign, abs=0.02)
+    assert (value < bar) if sign < 0 else (value > bar)
+
+
+def test_one_wrong_bit_is_one_error():
+    assert LIMITS["errors"]["max"] == 0
+    bits, _ = figures(synthetic(wrong={(4, chain.FLUSH_PERIODS + 7)}))
+    assert chain.errors(bits) == 1
+    bits, _ = figures(synthetic())
+    assert chain.errors(bits) == 0
+
+
+def test_recovery_just_past_limit():
+    bar = LIMITS["recovery_periods"]["max"]
+    # a bit shows at the fourth stage two periods after the source plays it
+    last_wrong = bar - 1 - chain.LATENCY
+    bits, early = figures(synthetic(wrong={(4, 0), (4, last_wrong)}))
+    assert chain.recovery_periods(bits, early) == bar
+    bits, early = figures(synthetic(wrong={(4, last_wrong + 1)}))
+    assert chain.recovery_periods(bits, early) == bar + 1
+
+
+def test_recovery_of_a_chain_right_from_the_start():
+    bits, early = figures(synthetic())
+    assert chain.recovery_periods(bits, early) == chain.LATENCY
+
+
+def test_recovery_is_none_when_the_last_bit_is_wrong():
+    bits, early = figures(synthetic(wrong={(4, chain.RUN.shown_bits[-1])}))
+    assert chain.recovery_periods(bits, early) is None
+
+
+def test_oxide_just_over_limit():
+    bar = LIMITS["oxide_max_v"]["max"]
+    columns = synthetic()
+    stage = chain.STAGES[3]
+    columns[stage.column("x")] = np.full_like(columns["time"], bar + 0.01)
+    volts, cell, device, pair = chain.oxide(columns, {"stage 3": stage})
+    assert volts == pytest.approx(bar + 0.01, abs=1e-9)
+    assert volts > bar
+    assert cell == "stage 3" and device in ("N1", "N2", "N5")
+
+
+# ==================================================================
+# Worst picks in both orders
+# ==================================================================
+
+@pytest.mark.parametrize("first, second", [(0.90, 0.93), (0.93, 0.90)])
+def test_swing_takes_the_lowest(first, second):
+    bits, _ = figures(synthetic(peaks={(1, 14): first, (4, 30): second}))
+    assert chain.swing_pct(bits) == pytest.approx(90.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.03, 0.06), (0.06, 0.03)])
+def test_low_takes_the_highest(first, second):
+    bits, _ = figures(synthetic(glitches={(1, 14): first, (4, 30): second}))
+    assert chain.low_pct(bits) == pytest.approx(6.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("sense", [1, -1])
+def test_lags_take_least_and_greatest(sense):
+    # stage 2 five degrees late or early: its lag and stage 3's move in opposite senses
+    shift = sense * 5 / 360 * chain.PERIOD
+    bits, _ = figures(synthetic(delays={2: DELAY + shift}))
+    assert chain.lags(bits) == pytest.approx((175.0, 185.0), abs=0.02)
+
+
+@pytest.mark.parametrize("first, second", [(1.7, 1.9), (1.9, 1.7)])
+def test_oxide_takes_the_largest(first, second):
+    columns = synthetic()
+    columns[chain.STAGES[1].column("x")] = np.full_like(columns["time"], first)
+    columns[chain.STAGES[4].column("y")] = np.full_like(columns["time"], second)
+    volts, cell, *_ = chain.oxide(columns, {f"stage {n}": chain.STAGES[n] for n in range(1, 5)})
+    assert volts == pytest.approx(1.9, abs=1e-9)
+    assert cell == ("stage 4" if second > first else "stage 1")
+
+
+# ==================================================================
+# Reported figures against hand calculations
+# ==================================================================
+
+def test_energy_per_stage_and_period():
+    columns = synthetic()
+    # 1 uA into every judged stage's PHI at 1.8 V for the whole run: 1.8 V * 1 uA * 10 ns = 18 fJ
+    columns["v(phi1)"] = columns["v(phi2)"] = np.full_like(columns["time"], VDD)
+    for stage in chain.STAGES[1:]:
+        columns[f"i({stage.meter})"] = np.full_like(columns["time"], 1e-6)
+    assert chain.energy_fj(columns) == pytest.approx(18.0, rel=1e-6)
+
+
+def test_energy_counts_the_pattern_only():
+    columns = synthetic()
+    time = columns["time"]
+    # 2 uA on stage 1 during the flush only draws nothing that counts
+    flush = time < chain.FLUSH_PERIODS * chain.PERIOD
+    columns["i(vj1)"] = np.where(flush, 2e-6, 0.0)
+    assert chain.energy_fj(columns) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_phase_delay_of_the_synthetic_chain():
+    bits, _ = figures(synthetic())
+    assert chain.phase_delay_ps(bits) == pytest.approx(DELAY * 1e12, abs=0.5)
+
+
+def test_boost_of_x_in_the_first_judged_stage():
+    columns = synthetic()
+    stage, run = chain.STAGES[1], chain.RUN
+    x = np.full_like(columns["time"], 1.0)
+    for bit in run.judged_bits:
+        if run.bits[bit] == "1":
+            start = run.slot(bit, 1)[0]
+            x += pulse(columns["time"], start, 0.0, 0.75, run.period)
+    columns[stage.column("x")] = x
+    bits, _ = figures(columns)
+    assert chain.boost_mv(columns, bits, stage) == pytest.approx(750.0, abs=1e-6)
+
+
+# ==================================================================
+# Whole report and bad input
+# ==================================================================
+
+def test_pattern_report_of_a_clean_chain(tmp_path):
+    path = tmp_path / "chain.dat"
+    columns = synthetic(step=0.05e-9)
+    columns[chain.STAGES[1].column("x")] = np.full_like(columns["time"], 1.0)
+    write_wrdata(path, columns, chain.pattern_columns())
+    found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", "\n".join(chain.pattern_report(path))))
+    assert float(found["errors"]) == 0
+    assert float(found["swing_pct"]) == pytest.approx(100.0)
+    assert float(found["recovery_periods"]) == chain.LATENCY
+    assert 179.9 < float(found["lag_min_deg"]) <= float(found["lag_max_deg"]) < 180.1
+
+
+def test_missing_waveform_file_fails_with_its_name(tmp_path, capsys):
+    path = tmp_path / "chain.dat"
+    assert chain.main(["pattern", "--data", str(path)]) == 2
+    assert str(path) in capsys.readouterr().err
+
+
+def test_missing_column_fails_with_the_file_named(tmp_path):
+    path = tmp_path / "chain.dat"
+    columns = synthetic(step=0.1e-9)
+    write_wrdata(path, columns, chain.pattern_columns()[:-1])
+    with pytest.raises(ChainError, match=re.escape(f"{path}: no column i(vj4)")):
+        chain.pattern_report(path)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda lines: lines[:2] + ["1e-9 abc"] + lines[3:], "not a row of numbers"),
+    (lambda lines: lines[:2] + [lines[2].rsplit(" ", 1)[0]] + lines[3:], "finite values"),
+    (lambda lines: lines[:2] + [lines[2].replace(lines[2].split()[1], "nan", 1)] + lines[3:], "finite values"),
+    (lambda lines: lines[1:], "does not name the vectors"),
+    (lambda lines: lines[:3], "too few rows"),
+    (lambda lines: [lines[0], lines[2], lines[1]] + lines[3:], "time runs backwards"),
+    (lambda lines: ["", "# nothing"], "empty waveform file"),
+])
+def test_garbled_waveform_fails_with_the_file_named(tmp_path, damage, message):
+    path = tmp_path / "chain.dat"
+    columns = synthetic(step=0.1e-9)
+    write_wrdata(path, columns, chain.pattern_columns())
+    path.write_text("\n".join(damage(path.read_text().splitlines())) + "\n")
+    with pytest.raises(ChainError, match=re.escape(str(path))) as error:
+        chain.pattern_report(path)
+    assert message in str(error.value)
+
+
+def test_short_run_fails_with_the_file_named(tmp_path):
+    path = tmp_path / "chain.dat"
+    columns = synthetic(step=0.1e-9)
+    keep = columns["time"] < 40 * chain.PERIOD
+    write_wrdata(path, {name: value[keep] if name != "file" else value for name, value in columns.items()},
+                 chain.pattern_columns())
+    with pytest.raises(ChainError, match=re.escape(f"{path}: the run ends")):
+        chain.pattern_report(path)
+
+
+def test_run_of_another_period_fails():
+    columns = synthetic(run=replace(chain.RUN, period=12e-9, flush=10, tail=0))
+    with pytest.raises(ChainError, match="does not pulse"):
+        chain.judge(columns)
+
+
+# ==================================================================
+# Constant-data report
+# ==================================================================
+
+def constant_columns(step=0.05e-9, x=2.1, y=1.9):
+    run = chain.RUN
+    time = np.arange(0.0, 6 * run.period + step / 2, step)
+    columns = {name: np.zeros_like(time) for name in chain.constant_columns()}
+    columns["time"] = time
+    columns["v(phi1)"] = sum(pulse(time, n * run.period, 0.0, VDD, run.period) for n in range(6))
+    columns[chain.CONSTANT["one"].column("x")] = np.full_like(time, x)
+    columns[chain.CONSTANT["zero"].column("y")] = np.full_like(time, y)
+    return columns
+
+
+@pytest.mark.parametrize("x, y", [(2.1, 1.9), (1.9, 2.1)])
+def test_constant_report_takes_the_largest(tmp_path, x, y):
+    path = tmp_path / "constant.dat"
+    write_wrdata(path, constant_columns(x=x, y=y), chain.constant_columns())
+    found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", "\n".join(chain.constant_report(path))))
+    assert float(found["oxide_max_v"]) == pytest.approx(2.1)
+    assert float(found["peak_x_v"]) == pytest.approx(x)
+    assert float(found["peak_y_v"]) == pytest.approx(y)
+
+
+def test_constant_report_needs_its_file(tmp_path):
+    path = tmp_path / "constant.dat"
+    with pytest.raises(ChainError, match=re.escape(f"{path}: no waveform file")):
+        chain.constant_report(path)
