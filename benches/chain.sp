@@ -8,20 +8,26 @@
 * ------------------------------------------------------------------
 
 .param plant=0
-* With the default abstol, ngspice 45 stops at a breakpoint with 'timestep
-* too small' on a phase source's or ammeter's branch current (150 ns at tt);
-* 0.1 nA is far below the microamperes that the phases carry.
-.option method=gear reltol=1e-4 abstol=1e-10
+.option method=gear reltol=1e-4
 
-* supplies and power-clocks
+* supplies and power-clocks: T/8 ramps, phi2 is phi1 half a period later.
+* B sources set no breakpoint; with PWL or PULSE phases ngspice 45 stops
+* at a phase corner with 'timestep too small' (one ulp) on these decks.
+.param period=10n ramp={period/8}
+.func trapezoid(t) {max(0, min(1, min(t / ramp, (3 * ramp - t) / ramp)))}
+.func cycle(t) {t - period * floor(t / period)}
 vvpwr vpwr 0 {vdd}
 vvpb  vpb  0 {vdd}
 vvgnd vgnd 0 0
 vvnb  vnb  0 0
-.include chain_phases.sp
+bphi1 phi1 0 v = {vdd} * trapezoid(cycle(time))
+bphi2 phi2 0 v = {vdd} * trapezoid(cycle(time - period / 2))
 
-* ideal dual-rail source: 12 periods of 1 0, the pattern, 2 periods of 0
+* ideal dual-rail source: phi1's pulse on IN for a 1, on INb for a 0;
+* the data plays 12 periods of 1 0, the pattern and 2 periods of 0
 .include chain_source.sp
+bin  in0  0 v = v(phi1) * v(data)
+binb in0b 0 v = v(phi1) * (1 - v(data))
 
 * phase current of each judged stage
 vj1 phi1 pj1 0
@@ -62,7 +68,7 @@ cl5b l5b 0 2f
 * stranded OUTb, planted only where a row sets plant = 1: 3 fC into the
 * first judged stage's OUTb early in its first phase pulse, so that the
 * power-up race leaves OUTb high against the first 1 that arrives
-iplant 0 s1b pulse(0 {plant * 6u} 0.2n 0.05n 0.05n 0.5n 1)
+bplant 0 s1b i = {plant * 6u} * max(0, min(1, min((time - 0.2n) / 0.05n, (0.8n - time) / 0.05n)))
 
 .control
 set wr_singlescale

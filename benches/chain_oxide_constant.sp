@@ -10,17 +10,20 @@
 * ------------------------------------------------------------------
 
 .param xs=1 ys=1
-* With the default abstol, ngspice 45 stops at a breakpoint with 'timestep
-* too small' on a phase source's or ammeter's branch current (150 ns at tt);
-* 0.1 nA is far below the microamperes that the phases carry.
-.option method=gear reltol=1e-4 abstol=1e-10
+.option method=gear reltol=1e-4
 
-* supplies and power-clocks
+* supplies and power-clocks: T/8 ramps, phi2 is phi1 half a period later.
+* B sources set no breakpoint; with PWL or PULSE phases ngspice 45 stops
+* at a phase corner with 'timestep too small' (one ulp) on these decks.
+.param period=10n ramp={period/8}
+.func trapezoid(t) {max(0, min(1, min(t / ramp, (3 * ramp - t) / ramp)))}
+.func cycle(t) {t - period * floor(t / period)}
 vvpwr vpwr 0 {vdd}
 vvpb  vpb  0 {vdd}
 vvgnd vgnd 0 0
 vvnb  vnb  0 0
-.include chain_phases.sp
+bphi1 phi1 0 v = {vdd} * trapezoid(cycle(time))
+bphi2 phi2 0 v = {vdd} * trapezoid(cycle(time - period / 2))
 
 * constant 1: the driver's IN is phi1 itself and its INb is ground
 xdrv1  phi1 vgnd a1 a1b phi2 vgnd vnb vpb vpwr lowtide__cpal_buf_1

@@ -49,15 +49,16 @@ def synthetic(run=chain.RUN, stages=chain.STAGES, peaks=None, glitches=None, del
         time = np.arange(0.0, run.periods * run.period + step / 2, step)
     columns = {"time": time, "file": Path("synthetic")}
     for phase, offset in (("phi1", 0.0), ("phi2", 0.5)):
-        columns[f"v({phase})"] = sum(pulse(time, (n + offset) * run.period, 0.0, VDD, run.period)
-                                     for n in range(run.periods))
+        columns[f"v({phase})"] = sum(pulse(time, (period + offset) * run.period, 0.0, VDD, run.period)
+                                     for period in range(run.periods))
     for stage in stages:
         for role in ("in", "inb", "out", "outb") + ("x", "y") * bool(stage.inner):
             columns.setdefault(stage.column(role), np.zeros_like(time))
         if stage.meter:
             columns[f"i({stage.meter})"] = np.zeros_like(time)
-    columns["v(in0)"] = sum(pulse(time, n * run.period, 0.0, VDD, run.period) for n, bit in enumerate(run.bits) if bit == "1")
-    columns["v(in0b)"] = sum(pulse(time, n * run.period, 0.0, VDD, run.period) for n, bit in enumerate(run.bits) if bit == "0")
+    for rail, value in (("v(in0)", "1"), ("v(in0b)", "0")):
+        columns[rail] = sum(pulse(time, bit * run.period, 0.0, VDD, run.period)
+                            for bit, played in enumerate(run.bits) if played == value)
     for stage in stages:
         delay = delays.get(stage.number, DELAY)
         for bit, played in enumerate(run.bits):
@@ -68,11 +69,6 @@ def synthetic(run=chain.RUN, stages=chain.STAGES, peaks=None, glitches=None, del
             columns[stage.column(high)] += pulse(time, start, delay, VDD * peaks.get((stage.number, bit), 1.0), run.period)
             columns[stage.column(low)] += pulse(time, start, delay, VDD * glitches.get((stage.number, bit), 0.0), run.period)
     return columns
-
-
-def figures(columns, run=chain.RUN):
-    bits, early = chain.judge(columns, run)
-    return bits, early
 
 
 def write_wrdata(path, columns, names):
@@ -97,7 +93,7 @@ def test_pattern_holds_every_run_of_one_to_four():
     # runs wholly inside the pattern: the first starts where the flush's last 0 ends
     inside = played[flush_runs:-1]
     assert sum(length for _, length in inside) == len(chain.PATTERN) - 1
-    assert {(value, length) for value, length in inside} >= {(v, n) for v in "01" for n in range(1, 5)}
+    assert set(inside) >= {(value, length) for value in "01" for length in range(1, 5)}
     assert max(length for _, length in played) <= 4 + chain.TAIL_PERIODS
 
 
@@ -106,25 +102,44 @@ def test_flush_alternates_from_power_up():
     assert chain.FLUSH_PERIODS == 12
 
 
-def test_committed_phases_and_source_are_current():
+def test_committed_source_is_current():
     assert chain.main(["source", "--check"]) == 0
 
 
-def test_source_pulses_on_the_bit_rail():
-    text = chain.source_text(Run(period=8e-9, flush=0, pattern="10", tail=0))
-    rails = dict(re.findall(r"(?ms)^v(in0b?) \S+ 0 pwl\((.*?)\+ \)", text))
-    assert re.findall(r"\+\s+(\S+)n (\S+)", rails["in0"]) == [
-        ("0.0000", "0"), ("1.0000", "{vdd}"), ("2.0000", "{vdd}"), ("3.0000", "0")]
-    assert re.findall(r"\+\s+(\S+)n (\S+)", rails["in0b"]) == [
-        ("0.0000", "0"), ("8.0000", "0"), ("9.0000", "{vdd}"), ("10.0000", "{vdd}"), ("11.0000", "0")]
+def table(text):
+    body = re.search(r"(?s)pwl\(time,(.*)\)", text)[1]
+    return [(float(time) * 1e-9, level) for time, level in re.findall(r"(\S+)n, (\d)", body)]
 
 
-def test_phi2_is_phi1_half_a_period_later():
-    text = chain.phases_text(Run(period=8e-9, flush=0, pattern="1", tail=0))
-    phases = dict(re.findall(r"(?ms)^v(phi\d) \S+ 0 pwl\((.*?)\+ \)", text))
-    points = {name: [float(t) for t, _ in re.findall(r"\+\s+(\S+)n (\S+)", body)] for name, body in phases.items()}
-    assert points["phi1"] == [0.0, 1.0, 2.0, 3.0]
-    assert points["phi2"] == [0.0, 4.0, 5.0, 6.0, 7.0]
+def test_source_data_changes_while_phi1_is_low():
+    run = Run(period=8e-9, flush=0, pattern="10", tail=1)
+    points = table(chain.source_text(run))
+    # bits 1 0 0: one change, a quarter period before the second phi1 pulse
+    assert points == [(0.0, "1"), (5.95e-9, "1"), (6.05e-9, "0"), (32e-9, "0")]
+    for time, _ in points[1:-1]:
+        phase = time % run.period
+        assert 3 / 8 * run.period < phase < run.period
+
+
+def test_source_data_holds_every_bit_in_its_phi1_pulse():
+    points = table(chain.source_text())
+    times = [time for time, _ in points]
+    levels = [int(level) for _, level in points]
+    for bit, played in enumerate(chain.RUN.bits):
+        for share in (0.0, 1 / 8, 2 / 8, 3 / 8):
+            assert np.interp((bit + share) * chain.PERIOD, times, levels) == int(played)
+
+
+def phase_lines(path):
+    return [line for line in path.read_text().splitlines()
+            if line.startswith((".param period", ".func", "bphi", "vvp", "vvg", "vvn"))]
+
+
+def test_benches_share_the_phases_and_the_period():
+    chain_lines = phase_lines(ROOT / "benches" / "chain.sp")
+    assert chain_lines == phase_lines(ROOT / "benches" / "chain_oxide_constant.sp")
+    assert ".param period=10n ramp={period/8}" in chain_lines
+    assert chain.PERIOD == pytest.approx(10e-9)
 
 
 def test_deck_writes_the_columns_that_the_report_reads():
@@ -158,19 +173,19 @@ SMALL_NAMES  = chain.pattern_columns()[:14]
 def small_case_text():
     run, ns = SMALL_RUN, 1e-9
     knots = set()
-    for n in range(run.periods):
-        knots |= {(n + half) * run.period + k * ns for half in (0, 0.5) for k in range(4)}
+    for period in range(run.periods):
+        knots |= {(period + half) * run.period + eighths * ns for half in (0, 0.5) for eighths in range(4)}
     for stage in chain.STAGES:
         for bit in range(run.periods):
             start = run.slot(bit, stage.number)[0] + SMALL_DELAYS[stage.number]
             knots |= {start, start + ns}
-    time = np.array(sorted(t for t in knots if t <= run.periods * run.period))
+    time = np.array(sorted(knot for knot in knots if knot <= run.periods * run.period))
     columns = synthetic(run, peaks={(4, 1): 0.8 / VDD}, glitches={(2, 0): 0.1 / VDD}, delays=SMALL_DELAYS, time=time)
     rows = ["# chain_small.dat : synthetic chain waveforms for tests/test_chain.py",
             "# generated by small_case_text() in tests/test_chain.py",
             " ".join(["time", *SMALL_NAMES])]
-    for k, t in enumerate(time):
-        rows.append(" ".join([f"{t:.4e}", *(f"{columns[name][k]:.6f}" for name in SMALL_NAMES)]))
+    for index, moment in enumerate(time):
+        rows.append(" ".join([f"{moment:.4e}", *(f"{columns[name][index]:.6f}" for name in SMALL_NAMES)]))
     return "\n".join(rows) + "\n"
 
 
@@ -198,14 +213,14 @@ def test_small_case_against_hand_calculation():
 
 def test_swing_just_under_limit():
     bar = LIMITS["swing_pct"]["min"]
-    bits, _ = figures(synthetic(peaks={(3, 20): (bar - 0.1) / 100}))
+    bits, _ = chain.judge(synthetic(peaks={(3, 20): (bar - 0.1) / 100}))
     assert chain.swing_pct(bits) == pytest.approx(bar - 0.1, abs=1e-3)
     assert chain.swing_pct(bits) < bar
 
 
 def test_low_just_over_limit():
     bar = LIMITS["low_pct"]["max"]
-    bits, _ = figures(synthetic(glitches={(2, 30): (bar + 0.1) / 100}))
+    bits, _ = chain.judge(synthetic(glitches={(2, 30): (bar + 0.1) / 100}))
     assert chain.low_pct(bits) == pytest.approx(bar + 0.1, abs=1e-3)
     assert chain.low_pct(bits) > bar
 
@@ -215,7 +230,7 @@ def test_lag_just_past_limit(figure, sign):
     bar = LIMITS[figure]["min" if sign < 0 else "max"]
     # stage 2 later than stage 1 by the lag past 180 degrees
     shift = (bar + 0.1 * sign - 180) / 360 * chain.PERIOD
-    bits, _ = figures(synthetic(delays={2: DELAY + shift, 3: DELAY + shift, 4: DELAY + shift}))
+    bits, _ = chain.judge(synthetic(delays={2: DELAY + shift, 3: DELAY + shift, 4: DELAY + shift}))
     least, greatest = chain.lags(bits)
     value = least if sign < 0 else greatest
     assert value == pytest.approx(bar + 0.1 * sign, abs=0.02)
@@ -224,9 +239,9 @@ def test_lag_just_past_limit(figure, sign):
 
 def test_one_wrong_bit_is_one_error():
     assert LIMITS["errors"]["max"] == 0
-    bits, _ = figures(synthetic(wrong={(4, chain.FLUSH_PERIODS + 7)}))
+    bits, _ = chain.judge(synthetic(wrong={(4, chain.FLUSH_PERIODS + 7)}))
     assert chain.errors(bits) == 1
-    bits, _ = figures(synthetic())
+    bits, _ = chain.judge(synthetic())
     assert chain.errors(bits) == 0
 
 
@@ -234,19 +249,28 @@ def test_recovery_just_past_limit():
     bar = LIMITS["recovery_periods"]["max"]
     # a bit shows at the fourth stage two periods after the source plays it
     last_wrong = bar - 1 - chain.LATENCY
-    bits, early = figures(synthetic(wrong={(4, 0), (4, last_wrong)}))
+    bits, early = chain.judge(synthetic(wrong={(4, 0), (4, last_wrong)}))
     assert chain.recovery_periods(bits, early) == bar
-    bits, early = figures(synthetic(wrong={(4, last_wrong + 1)}))
+    bits, early = chain.judge(synthetic(wrong={(4, last_wrong + 1)}))
     assert chain.recovery_periods(bits, early) == bar + 1
 
 
 def test_recovery_of_a_chain_right_from_the_start():
-    bits, early = figures(synthetic())
+    bits, early = chain.judge(synthetic())
     assert chain.recovery_periods(bits, early) == chain.LATENCY
 
 
-def test_recovery_is_none_when_the_last_bit_is_wrong():
-    bits, early = figures(synthetic(wrong={(4, chain.RUN.shown_bits[-1])}))
+@pytest.mark.parametrize("bit", [chain.FLUSH_PERIODS, chain.RUN.shown_bits[-1]])
+def test_recovery_is_none_when_a_pattern_bit_is_wrong(bit):
+    bits, early = chain.judge(synthetic(wrong={(4, bit)}))
+    assert chain.recovery_periods(bits, early) is None
+
+
+def test_recovery_of_a_stuck_chain_that_ends_right():
+    # the fourth stage stuck at 0 is right at the pattern's last bit
+    stuck = {(4, bit) for bit, played in enumerate(chain.RUN.bits) if played == "1"}
+    bits, early = chain.judge(synthetic(wrong=stuck))
+    assert chain.RUN.bits[chain.RUN.shown_bits[-1]] == "0"
     assert chain.recovery_periods(bits, early) is None
 
 
@@ -267,13 +291,13 @@ def test_oxide_just_over_limit():
 
 @pytest.mark.parametrize("first, second", [(0.90, 0.93), (0.93, 0.90)])
 def test_swing_takes_the_lowest(first, second):
-    bits, _ = figures(synthetic(peaks={(1, 14): first, (4, 30): second}))
+    bits, _ = chain.judge(synthetic(peaks={(1, 14): first, (4, 30): second}))
     assert chain.swing_pct(bits) == pytest.approx(90.0, abs=1e-3)
 
 
 @pytest.mark.parametrize("first, second", [(0.03, 0.06), (0.06, 0.03)])
 def test_low_takes_the_highest(first, second):
-    bits, _ = figures(synthetic(glitches={(1, 14): first, (4, 30): second}))
+    bits, _ = chain.judge(synthetic(glitches={(1, 14): first, (4, 30): second}))
     assert chain.low_pct(bits) == pytest.approx(6.0, abs=1e-3)
 
 
@@ -281,7 +305,7 @@ def test_low_takes_the_highest(first, second):
 def test_lags_take_least_and_greatest(sense):
     # stage 2 five degrees late or early: its lag and stage 3's move in opposite senses
     shift = sense * 5 / 360 * chain.PERIOD
-    bits, _ = figures(synthetic(delays={2: DELAY + shift}))
+    bits, _ = chain.judge(synthetic(delays={2: DELAY + shift}))
     assert chain.lags(bits) == pytest.approx((175.0, 185.0), abs=0.02)
 
 
@@ -318,7 +342,7 @@ def test_energy_counts_the_pattern_only():
 
 
 def test_phase_delay_of_the_synthetic_chain():
-    bits, _ = figures(synthetic())
+    bits, _ = chain.judge(synthetic())
     assert chain.phase_delay_ps(bits) == pytest.approx(DELAY * 1e12, abs=0.5)
 
 
@@ -331,7 +355,7 @@ def test_boost_of_x_in_the_first_judged_stage():
             start = run.slot(bit, 1)[0]
             x += pulse(columns["time"], start, 0.0, 0.75, run.period)
     columns[stage.column("x")] = x
-    bits, _ = figures(columns)
+    bits, _ = chain.judge(columns)
     assert chain.boost_mv(columns, bits, stage) == pytest.approx(750.0, abs=1e-6)
 
 
