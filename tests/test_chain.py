@@ -453,3 +453,16 @@ def test_constant_report_needs_its_file(tmp_path):
     path = tmp_path / "constant.dat"
     with pytest.raises(ChainError, match=re.escape(f"{path}: no waveform file")):
         chain.constant_report(path)
+
+
+def test_report_without_a_waveform_folder_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert chain.main(["pattern"]) == 2
+    assert "give --data or set SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_report_reads_the_run_folder(tmp_path, monkeypatch, capsys):
+    write_wrdata(tmp_path / "constant.dat", constant_columns(), chain.constant_columns())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert chain.main(["constant"]) == 0
+    assert re.search(r"(?m)^oxide_max_v = 2\.1$", capsys.readouterr().out)

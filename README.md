@@ -39,10 +39,12 @@ The generators draw on laygo2 templates and grids and write GDS with gdstk. layg
 | `lowtide/check_template.py` | the row-template check on built GDS and LEF |
 | `lowtide/characterise.py`, `lowtide/measure.py`, `lowtide/liberty.py` | ngspice characterisation, waveform measurements and the Liberty writer |
 | `lowtide/specify.py` | Verilog specify blocks from Liberty |
+| `lowtide/chain.py` | the chain figures from the benches' waveforms, and the data of the chain's source |
+| `benches/` | the four-stage chain bench and the constant-data bench, which signoff simulates |
 | `cells/` | SPICE schematics, written from the device tables and never from the layout |
 | `lef/`, `lib/`, `verilog/` | committed views |
 | `signoff/` | configuration, locked limits and the pending list |
 | `doc/` | datasheet and design review |
-| `tests/` | unit tests, with case data in `tests/cases/` |
+| `tests/` | unit tests, with case data in `tests/cases/` and planted faults in `tests/faults/` |
 
 A bad input (an unknown cell, a missing view, a garbled schematic) stops the build with an error that names the cell or file, before any built file is overwritten.
