@@ -43,7 +43,8 @@ x3    s2  s2b  s3 s3b pj3  vgnd vnb vpb vpwr judged_odd
 x4    s3  s3b  s4 s4b pj4  vgnd vnb vpb vpwr judged_even
 xload s4  s4b  l5 l5b phi1 vgnd vnb vpb vpwr lowtide__cpal_buf_1
 
-* drives of the judged stages: each line below is the one to change
+* drives of the judged stages: stages 1 and 3 are the cell of judged_odd,
+* stages 2 and 4 that of judged_even
 .subckt judged_odd in inb out outb phi vgnd vnb vpb vpwr
 xcell in inb out outb phi vgnd vnb vpb vpwr lowtide__cpal_buf_1
 .ends
@@ -65,7 +66,7 @@ cs4b s4b 0 2f
 cl5  l5  0 2f
 cl5b l5b 0 2f
 
-* stranded OUTb, planted only where a row sets plant = 1: 3 fC into the
+* stranded OUTb, planted only where a row sets plant = 1: 3.3 fC into the
 * first judged stage's OUTb early in its first phase pulse, so that the
 * power-up race leaves OUTb high against the first 1 that arrives
 bplant 0 s1b i = {plant * 6u} * max(0, min(1, min((time - 0.2n) / 0.05n, (0.8n - time) / 0.05n)))
