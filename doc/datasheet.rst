@@ -354,8 +354,11 @@ The internal energy in Liberty is the energy drawn from the supplies, as the
 kit defines it. A CPAL buffer draws its switching energy from PHI, not from
 VPWR. The supply energy is about -5.2 fJ on the rising edge of PHI and
 +5.2 fJ on the falling edge at tt, and the two nearly cancel over a period.
-The energy per period drawn from the phases is a figure of the chain bench,
-which is not built yet.
+The energy drawn from the phases is a figure of the chain bench
+(benches/chain.sp, signoff run of 20 December 2026). With 2 fF on each output
+it is 16.9 fJ per judged stage and period at tt. At ss it is 40.8 fJ, in a
+chain whose stages do not work. Power analysis from Liberty does not cover the
+phase nets.
 
 7 Operating conditions
 ======================

@@ -18,10 +18,12 @@ signoff's drc, abutment, lvs, pex, lef and original checks. The template check
 each layout's pin bars and met1 with the row template and each LEF's pin
 access. The inverter and the CPAL buffer have Liberty at tt and ss from
 lowtide.characterise, and Verilog specify blocks generated from it, which
-pass signoff's logic, liberty and rebuilt checks. There is no chain bench and
-no routed block yet, and several covering tests below are not built. Each
-missing part is listed in signoff/pending under the key given in the last
-column.
+pass signoff's logic, liberty and rebuilt checks. The chain benches
+(benches/chain.sp and benches/chain_oxide_constant.sp) run in signoff on the
+extracted buf_1, and the figures below come from the signoff run of
+20 December 2026. There is no routed block yet, and several covering tests
+below are not built. Each missing or failing part is listed in
+signoff/pending under the key given in the last column.
 
 The findings are listed below with their failing case, severity, fix, covering
 test and present state.
@@ -51,9 +53,10 @@ test and present state.
        planted stranded OUTb reports how many periods recovery takes. A
        schematic-level rerun with a 4-period flush gave no errors at tt or ss.
      - Rows chain_errors and chain_recovery of the chain bench at tt and ss.
-     - Not built. Listed in signoff/pending as release:bench:chain,
-       lowtide:spec:chain_errors and lowtide:spec:chain_recovery. The
-       stranded-OUTb case is listed as release:bench:chain_stranded.
+     - Built. At tt the chain has no error and recovers in 3 periods, with a
+       stranded OUTb planted at power-up too. At ss 16 of 32 bits are wrong
+       and the chain does not recover. Listed as lowtide:spec:chain_errors,
+       lowtide:spec:chain_recovery and lowtide:faults:swap_in_inb.
    * - R2
      - The ideal source has its 50% point on its phase, but a CPAL output
        trails its phase by 230 to 420 ps. The first judged stage lagged its
@@ -64,8 +67,10 @@ test and present state.
        four judged stages. The delay of an output behind its phase is
        reported as chain.phase_delay_ps.
      - Rows chain_lag_min and chain_lag_max at tt and ss.
-     - Not built. Listed as release:bench:chain,
-       lowtide:spec:chain_lag_min and lowtide:spec:chain_lag_max.
+     - Built. The lag is 178.8 to 180.5 degrees at tt and 167.3 to 190.6
+       degrees at ss, where 74 of the 128 judged edges never pass their
+       midpoint. Listed as lowtide:spec:chain_lag_min and
+       lowtide:spec:chain_lag_max.
    * - R3
      - While IN and INb rest at 0 V, the bootstrapped X sits across N1 and N2.
        X reached 2.27 V in buf_4 at tt, which gives 2.12 V (buf_2) and 2.41 V
@@ -78,8 +83,9 @@ test and present state.
        keep the bootstrap ratio of buf_1.
      - Row chain_oxide at tt and ss, with buf_2 judged and buf_4 added once it
        is drawn. Cases 1 and 2 of section 2 widen this row.
-     - Not built. Listed as release:bench:chain,
-       lowtide:spec:chain_oxide, release:cell:lowtide__cpal_buf_2 and
+     - Built for buf_1, the only drive drawn. chain.oxide_max_v is 1.916 V at
+       tt and 1.619 V at ss in the pattern, within its 1.95 V. buf_2 and buf_4
+       are listed as release:cell:lowtide__cpal_buf_2 and
        release:cell:lowtide__cpal_buf_4.
    * - R4
      - The PHI arc was indexed by the full 0 to VDD ramp, while Liberty's
@@ -163,8 +169,8 @@ test and present state.
      - medium
      - All 32 bits of the pattern are judged at the fourth stage.
      - Row chain_errors.
-     - Not built. Listed as release:bench:chain and
-       lowtide:spec:chain_errors.
+     - Built. All 32 bits are judged at the fourth stage. Listed as
+       lowtide:spec:chain_errors for ss.
    * - R10
      - Equation (2) taken for both X and Y in each period doubled the
        reference's figure. Only one of the two nodes charges in a period, and
@@ -174,8 +180,8 @@ test and present state.
        in the pattern, averages it per period and adds equation (3).
      - A unit test of the energy calculation against the expected count for a
        fixed 4-bit pattern.
-     - Not built. The calculation belongs to the chain bench, listed as
-       release:bench:chain.
+     - Not built. The chain bench runs, and the calculation of equations (2)
+       and (3) is not yet part of it.
 
 2 Cases from the second review
 ==============================
@@ -224,7 +230,10 @@ will cover each.
        grounded. tests/test_review_cases.py keeps the case as an expected
        failure until the circuit is changed. The chain's oxide measurement
        will gain constant-1 and constant-0 runs for each drive at tt and ss.
-       Listed as release:bench:chain_oxide_constant.
+       benches/chain_oxide_constant.sp now finds the settled level by
+       bisection. Under constant 1 at tt, X settles at 1.084 V before PHI
+       rises and peaks at 1.952 V, and N2 sees 2.057 V from gate to drain.
+       Listed as lowtide:spec:chain_oxide_constant.
    * - 3
      - When the static input may change relative to PHI. With PHI high, D = 1
        and OUT high, D falls. The circuit holds the 1 for this slot (N8 keeps
