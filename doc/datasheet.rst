@@ -357,7 +357,10 @@ VPWR, so its Liberty internal power is supply energy only. It is about
 the two nearly cancel over a period. A power tool that reads this Liberty
 therefore reports almost nothing for the CPAL buffer. The energy drawn from
 the phases is not in Liberty at all, and Liberty-based power analysis does not
-cover the phase nets. That energy is a figure of the chain bench.
+cover the phase nets. That energy is a figure of the chain bench
+(benches/chain.sp, signoff run of 20 December 2026). With 2 fF on each output
+it is 16.9 fJ per judged stage and period at tt. At ss it is 40.8 fJ, in a
+chain whose stages do not work.
 
 7 Operating conditions
 ======================

@@ -1,0 +1,83 @@
+* chain.sp : four-stage CPAL chain on two-phase power-clocks
+* ------------------------------------------------------------------
+* A driver on phi2, four judged stages on phi1, phi2, phi1, phi2 and a
+* load on phi1, all with 2 fF on each output. The source pulses on
+* phi1's timing, so the fourth stage shows each bit two periods later.
+* The run starts from power-up with no initial condition.
+* lowtide.chain reads chain.dat and prints the figures.
+* ------------------------------------------------------------------
+
+.param plant=0
+.option method=gear reltol=1e-4
+
+* supplies and power-clocks: T/8 ramps, phi2 is phi1 half a period later.
+* B sources set no breakpoint; with PWL or PULSE phases ngspice 45 stops
+* at a phase corner with 'timestep too small' (one ulp) on these decks.
+.param period=10n ramp={period/8}
+.func trapezoid(t) {max(0, min(1, min(t / ramp, (3 * ramp - t) / ramp)))}
+.func cycle(t) {t - period * floor(t / period)}
+vvpwr vpwr 0 {vdd}
+vvpb  vpb  0 {vdd}
+vvgnd vgnd 0 0
+vvnb  vnb  0 0
+bphi1 phi1 0 v = {vdd} * trapezoid(cycle(time))
+bphi2 phi2 0 v = {vdd} * trapezoid(cycle(time - period / 2))
+
+* ideal dual-rail source: phi1's pulse on IN for a 1, on INb for a 0;
+* the data plays 12 periods of 1 0, the pattern and 2 periods of 0
+.include chain_source.sp
+bin  in0  0 v = v(phi1) * v(data)
+binb in0b 0 v = v(phi1) * (1 - v(data))
+
+* phase current of each judged stage
+vj1 phi1 pj1 0
+vj2 phi2 pj2 0
+vj3 phi1 pj3 0
+vj4 phi2 pj4 0
+
+* chain
+xdrv  in0 in0b d0 d0b phi2 vgnd vnb vpb vpwr lowtide__cpal_buf_1
+x1    d0  d0b  s1 s1b pj1  vgnd vnb vpb vpwr judged_odd
+x2    s1  s1b  s2 s2b pj2  vgnd vnb vpb vpwr judged_even
+x3    s2  s2b  s3 s3b pj3  vgnd vnb vpb vpwr judged_odd
+x4    s3  s3b  s4 s4b pj4  vgnd vnb vpb vpwr judged_even
+xload s4  s4b  l5 l5b phi1 vgnd vnb vpb vpwr lowtide__cpal_buf_1
+
+* drives of the judged stages: stages 1 and 3 are the cell of judged_odd,
+* stages 2 and 4 that of judged_even
+.subckt judged_odd in inb out outb phi vgnd vnb vpb vpwr
+xcell in inb out outb phi vgnd vnb vpb vpwr lowtide__cpal_buf_1
+.ends
+.subckt judged_even in inb out outb phi vgnd vnb vpb vpwr
+xcell in inb out outb phi vgnd vnb vpb vpwr lowtide__cpal_buf_1
+.ends
+
+* loads
+cd0  d0  0 2f
+cd0b d0b 0 2f
+cs1  s1  0 2f
+cs1b s1b 0 2f
+cs2  s2  0 2f
+cs2b s2b 0 2f
+cs3  s3  0 2f
+cs3b s3b 0 2f
+cs4  s4  0 2f
+cs4b s4b 0 2f
+cl5  l5  0 2f
+cl5b l5b 0 2f
+
+* stranded OUTb, planted only where a row sets plant = 1: 3.3 fC into the
+* first judged stage's OUTb early in its first phase pulse, so that the
+* power-up race leaves OUTb high against the first 1 that arrives
+bplant 0 s1b i = {plant * 6u} * max(0, min(1, min((time - 0.2n) / 0.05n, (0.8n - time) / 0.05n)))
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10p 460n 0 20p
+wrdata chain.dat v(phi1) v(phi2) v(in0) v(in0b) v(d0) v(d0b)
++ v(s1) v(s1b) v(s2) v(s2b) v(s3) v(s3b) v(s4) v(s4b)
++ v(x1.xcell.x) v(x1.xcell.y) i(vj1) v(x2.xcell.x) v(x2.xcell.y) i(vj2)
++ v(x3.xcell.x) v(x3.xcell.y) i(vj3) v(x4.xcell.x) v(x4.xcell.y) i(vj4)
+.endc
+.end

@@ -42,12 +42,13 @@ The generators place laygo2 templates on a placement grid of the row (0.46 um si
 | `lowtide/characterise.py`, `lowtide/measure.py`, `lowtide/liberty.py` | ngspice characterisation, waveform measurements and the Liberty writer |
 | `lowtide/specify.py` | Verilog specify blocks from Liberty, read with the `liberty-parser` package |
 | `lowtide/pattern.py` | the chain's flush and data pattern, and the source block of a bench deck |
+| `lowtide/chain.py` | the chain figures from the benches' waveforms |
 | `lowtide/adiabatic.py` | equations (1) to (3) of the reference from an extracted CPAL netlist, also as a bench post step |
-| `benches/` | sign-off benches, such as the kit inverter chain `hdchain.sp` |
+| `benches/` | sign-off benches: the four-stage chain, the constant-data chain and the kit inverter chain |
 | `cells/` | SPICE schematics, written from the device tables and never from the layout |
 | `lef/`, `lib/`, `verilog/` | committed views |
 | `signoff/` | configuration, locked limits and the pending list |
 | `doc/` | datasheet, energy figures and design review |
-| `tests/` | unit tests, with case data in `tests/cases/` |
+| `tests/` | unit tests, with case data in `tests/cases/` and planted faults in `tests/faults/` |
 
 A bad input (an unknown cell, a missing view, a garbled schematic) stops the build with an error that names the cell or file, before any built file is overwritten.
