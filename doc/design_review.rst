@@ -182,8 +182,11 @@ test and present state.
        in the pattern, averages it per period and adds equation (3).
      - A unit test of the energy calculation against the expected count for a
        fixed 4-bit pattern.
-     - Not built. The chain bench runs, and the calculation of equations (2)
-       and (3) is not yet part of it.
+     - Built. lowtide/adiabatic.py counts each charge of X or Y once, and
+       tests/test_adiabatic.py compares it with a hand count on the 4-bit
+       pattern 1101 and with the 8 charges of X and 8 of Y that the chain's
+       pattern gives. The chain bench prints chain.energy_eq2_fj beside
+       chain.energy_fj (doc/energy.rst).
 
 2 Cases from the second review
 ==============================
@@ -271,7 +274,53 @@ will cover each.
        phase straps and widened landings included. Listed as
        release:block:lowtide_shift and lowtide:spec:access_points.
 
-3 Template finding
+3 Second round, after the first cells were extracted
+====================================================
+
+The second round of findings came from the extracted lowtide__cpal_buf_1 in a
+six-cell chain. Each is listed below with what now covers it.
+
+.. list-table:: Findings F1 to F4
+   :header-rows: 1
+   :widths: 5 40 25 30
+
+   * - No.
+     - Finding
+     - Covered by
+     - State
+   * - F1
+     - The energy drawn from the phase, written as internal power of pin PHI,
+       would fail signoff's energy comparison by far more than its factor of
+       1.35 and count the load's charge twice in a power tool.
+     - signoff liberty and arcs on the CPAL buffer, and chain.energy_fj of
+       the chain bench.
+     - Built. Liberty keeps the supply energy. The datasheet gives the phase
+       energy from the chain bench and says that Liberty-based power analysis
+       does not cover the phase nets (datasheet, sections 6 and 8).
+   * - F2
+     - Capacitance on X and Y lowers the settled peak at tt and also the
+       bootstrap at ss.
+     - The design study on the extracted chain, and rows chain_low,
+       chain_swing, chain_oxide and chain_oxide_constant at tt and ss.
+     - Open. The rows are built and fail as listed in signoff/pending. The
+       sweep of the capacitance of X and Y belongs to the re-design of the
+       buffer, which has not landed.
+   * - F3
+     - Routed neighbours that rise with one phase can lift the floating rails
+       of the other phase's stages.
+     - A coupling sweep on the chain bench and the block's coupling row.
+     - Not built. The sweep needs a buffer that keeps its bits at ss, and the
+       block is not built. Listed as release:block:lowtide_shift.
+   * - F4
+     - The constant-data bisection, run as separate processes, would load the
+       models hundreds of times and break the 2-core budget.
+     - benches/chain_oxide_constant.sp, a bench of its own that runs each
+       bisection inside one ngspice process, and the CI time of .ci/run.
+     - Built. The fault entry runs only the chain bench. One chain period
+       takes 0.52 s at tt and 0.58 s at ss on one idle core, and the
+       constant-data bench about 100 s per corner.
+
+4 Template finding
 ==================
 
 The lowtide plan bounded an NMOS finger at 0.71 um, from difftap.9 to the
@@ -306,7 +355,7 @@ device rows.
 The bounds are held in lowtide/template.py. signoff's drc check covers them in
 each drawn cell, and its abutment check in each pair and flip of cells.
 
-4 Repairs after the first cells
+5 Repairs after the first cells
 ===============================
 
 A reading of the code, tests, documents and pending list at commit 62ca4fc

@@ -12,6 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
+from lowtide import pattern as stimulus
+
 ROOT      = Path(__file__).resolve().parent.parent
 SOURCE    = ROOT / "benches" / "chain_source.sp"
 GENERATOR = "lowtide.chain (python -m lowtide.chain source)"
@@ -20,10 +22,9 @@ GENERATOR = "lowtide.chain (python -m lowtide.chain source)"
 # Pattern and timing
 # ==================================================================
 
-PERIOD        = 10e-9     # s, 100 MHz
-FLUSH_PERIODS = 12        # alternating 1 and 0 from power-up, two for each cell
-# every run of ones and of zeros of length 1 to 4, each bounded on both sides
-PATTERN       = "10110011100011110000101101110010"
+PERIOD        = stimulus.PERIOD
+FLUSH_PERIODS = stimulus.FLUSH_PERIODS
+PATTERN       = "".join(str(bit) for bit in stimulus.PATTERN)
 TAIL_PERIODS  = 2         # zeros after the pattern, until the fourth stage has shown its last bit
 JUDGED        = 4
 LATENCY       = 2         # periods from a source bit to the same bit at the fourth stage

@@ -17,7 +17,7 @@ LOAD          = 2e-15     # F on each chain output
 
 # every run of ones and of zeros from one to four, none longer
 PATTERN = (1, 0, 1, 1, 0, 0, 1, 1, 1, 0, 0, 0, 1, 1, 1, 1,
-           0, 0, 0, 0, 1, 0, 0, 1, 0, 1, 1, 0, 1, 0, 0, 1)
+           0, 0, 0, 0, 1, 0, 1, 1, 0, 1, 1, 1, 0, 0, 1, 0)
 
 # alternating, so that every stage sees both values before the pattern
 FLUSH = tuple((period + 1) % 2 for period in range(FLUSH_PERIODS))

@@ -73,8 +73,9 @@ def test_energy_counts_x_and_y_apart_in_both_orders():
 
 
 def test_chain_pattern_charges():
-    # 17 runs after the flush's last 0: nine runs of ones, eight of zeros
-    assert adiabatic.charges(pattern.PATTERN, pattern.FLUSH[-1]) == (9, 8)
+    # 1 0 11 00 111 000 1111 0000 1 0 11 0 111 00 1 0 after the flush's
+    # last 0: sixteen runs, eight of ones and eight of zeros
+    assert adiabatic.charges(pattern.PATTERN, pattern.FLUSH[-1]) == (8, 8)
 
 
 @pytest.mark.parametrize("bad", [(), (1, 2, 0), (1, None)])
@@ -346,10 +347,10 @@ def extracted_tt(tmp_path_factory):
 
 
 def test_figures_add_up_per_period(extracted_tt):
-    # 9 charges of X and 8 of Y, and 16 periods with OUT and 16 with OUTb active
+    # 8 charges of X and 8 of Y, and 17 periods with OUT and 15 with OUTb active
     f = extracted_tt
-    assert (f["x_charges"], f["y_charges"], f["periods"]) == (9, 8, 32)
-    total = (9 * f["e_x_fj"] + 8 * f["e_y_fj"] + 16 * f["e_out_fj"] + 16 * f["e_outb_fj"]) / 32
+    assert (f["x_charges"], f["y_charges"], f["periods"]) == (8, 8, 32)
+    total = (8 * f["e_x_fj"] + 8 * f["e_y_fj"] + 17 * f["e_out_fj"] + 15 * f["e_outb_fj"]) / 32
     assert f["energy_eq2_fj"] == pytest.approx(total, rel=1e-9)
     boost = f["c_gate_ff"] / (f["c_gate_ff"] + f["c_d1_ff"] + f["c_d2_ff"] + f["c_wiring_ff"]) * VDD
     assert f["boost_eq1_mv"] == pytest.approx(boost * 1e3, rel=1e-9)

@@ -96,8 +96,8 @@ def run_bench(folder):
 
 # Rises of the four measured outputs in the 32 pattern periods. Stage k
 # inverts the source k times, so stages 2 and 4 rise where the source
-# rises (9 times after the flush's last 0) and stages 3 and 5 where it
-# falls (8 times): 34 rises in 4 * 32 stage periods. Each rise draws
+# rises (8 times after the flush's last 0) and stages 3 and 5 where it
+# falls (8 times): 32 rises in 4 * 32 stage periods. Each rise draws
 # C VDD^2 from the supply, with C the output net, the next input net and
 # the 2 fF load; short-circuit current and the Miller charge of A to Y
 # come on top, so the bench lies a little above this count.
@@ -112,7 +112,7 @@ def test_energy_against_capacitance_count(tmp_path):
     bits = pattern.sequence()
     rises = sum(1 for stage in (2, 3, 4, 5) for k in range(pattern.FLUSH_PERIODS, len(bits))
                 if bits[k] ^ stage % 2 and not bits[k - 1] ^ stage % 2)
-    assert rises == 34
+    assert rises == 32
     counted = rises / (4 * len(pattern.PATTERN)) * load * VDD ** 2 * 1e15
 
     assert simulated == pytest.approx(counted, rel=0.2)
