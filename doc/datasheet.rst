@@ -388,3 +388,68 @@ the input was high for 2.69, 1.5, 0.75 and 0.4 ns (tests/cases/ss_history.sp,
 run by tests/test_review_cases.py). A shorter pulse leaves X lower before the
 bootstrap, 1.35 V against 1.07 V at the two ends of that range. These items
 stand in signoff/pending with their figures until the buffer is re-sized.
+
+8 Power-clocks and the chain
+============================
+
+A CPAL block runs on two trapezoidal power-clocks of period T, phi1 and phi2,
+with ramps and flat tops of T/8 and phi2 delayed by T/2, so the phases never
+overlap. Each CPAL output follows its own phase and lags its input by half a
+period. At power-up a CPAL cell that has not yet seen a valid input strands
+one output near the PMOS threshold, so a CPAL block must be flushed after its
+power-clocks start. The chain bench plays 12 periods of alternating data
+first, two for each cell of the chain.
+
+The chain bench (benches/chain.sp) places an unjudged lowtide__cpal_buf_1
+driver, four judged stages and a load stage on alternate phases at 100 MHz,
+with 2 fF on each output, and judges all 32 bits of the pattern at the fourth
+stage. benches/chain_oxide_constant.sp finds the settled levels of X and Y
+under constant data by bisection inside one ngspice process. The figures below
+are from signoff sim signoff/lowtide.toml chain hdchain at commit be1c534, and
+the constant-data figures from the signoff run of 20 December 2026 on the same
+cell.
+
+.. table:: Chain figures of lowtide__cpal_buf_1
+
+   +----------------------------------+-----------+------------+-----------+
+   | Figure                           | Limit     | tt         | ss        |
+   +==================================+===========+============+===========+
+   | chain.swing_pct                  | >= 95     | 99.8       | 2.5       |
+   +----------------------------------+-----------+------------+-----------+
+   | chain.low_pct                    | <= 5      | 7.4        | 99.9      |
+   +----------------------------------+-----------+------------+-----------+
+   | chain.lag_min_deg                | >= 170    | 178.8      | 167.3     |
+   +----------------------------------+-----------+------------+-----------+
+   | chain.lag_max_deg                | <= 190    | 180.5      | 190.6     |
+   +----------------------------------+-----------+------------+-----------+
+   | chain.errors                     | 0         | 0          | 16        |
+   +----------------------------------+-----------+------------+-----------+
+   | chain.recovery_periods           | <= 12     | 3          | none      |
+   +----------------------------------+-----------+------------+-----------+
+   | chain.oxide_max_v (V)            | <= 1.95   | 1.92       | 1.62      |
+   +----------------------------------+-----------+------------+-----------+
+   | chain_oxide_constant.oxide_max_v | <= 1.95   | 2.06       | 1.69      |
+   | (V)                              |           |            |           |
+   +----------------------------------+-----------+------------+-----------+
+   | chain.phase_delay_ps             | reported  | 455        | 633       |
+   +----------------------------------+-----------+------------+-----------+
+   | chain.energy_fj                  | reported  | 16.9       | 40.8      |
+   +----------------------------------+-----------+------------+-----------+
+   | hdchain.energy_fj                | reported  | 5.06       | 4.04      |
+   +----------------------------------+-----------+------------+-----------+
+
+At tt the chain carries every bit, but the output that must stay low reaches
+0.13 V near the end of its phase's rise, 7.4% of the phase. Under a constant
+1 the settled X peaks at 1.95 V while INb sits at -0.1 V, which puts 2.06 V
+across N2. At ss the first judged stage shows a 1 at only 5 of the pattern's
+17 ones, and the chain does not work. Every failing figure stands in
+signoff/pending. The buffer draws 3.3 times the energy of a kit inverter
+stage at tt, and equations (1) to (3) are set beside the measurements in
+doc/energy.rst.
+
+One chain period takes 0.52 s at tt and 0.58 s at ss on one idle core, and
+the constant-data bench about 100 s per corner. The chain benches, the
+stranded case and the planted fault add about 350 s of single-core time to
+each signoff run. Spread over the cores, that is about 1 minute on 8 cores and
+3 minutes on 2, inside the 6 and 24 minutes that the CI budget gives to
+signoff run.

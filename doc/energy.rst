@@ -20,19 +20,19 @@ capacitance. The kit's SPICE netlist (libs.ref/sky130_fd_sc_hd/spice), which
 has no parasitics and no diffusion areas, gives lower figures. The table
 gives both, with a count of C VDD^2 per output rise as a check.
 
-.. table:: hdchain.energy_fj per stage and period, from signoff run signoff/lowtide.toml at commit 05118f8
+.. table:: hdchain.energy_fj per stage and period, from signoff sim signoff/lowtide.toml chain hdchain at commit be1c534
 
    +--------+----------+-----------+----------------+----------------+-------------+
    | Corner | VDD (V)  | Temp (C)  | Extracted kit  | Kit SPICE      | Count       |
    |        |          |           | cell (fJ)      | netlist (fJ)   | C VDD^2 (fJ)|
    +========+==========+===========+================+================+=============+
-   | tt     | 1.80     | 25        | 5.38           | 4.29           | 4.96        |
+   | tt     | 1.80     | 25        | 5.06           | 4.04           | 4.67        |
    +--------+----------+-----------+----------------+----------------+-------------+
-   | ss     | 1.60     | 100       | 4.30           | 3.39           | 3.99        |
+   | ss     | 1.60     | 100       | 4.04           | 3.19           | 3.76        |
    +--------+----------+-----------+----------------+----------------+-------------+
 
 The kit SPICE column is from `signoff sim signoff/lowtide.toml hdchain
---corner CORNER --schematic` at the same commit. The count takes the 34 output
+--corner CORNER --schematic` at the same commit. The count takes the 32 output
 rises of the four measured stages in 128 stage periods, each drawing
 C VDD^2 from the supply, with C the sum of the extracted output net, the next
 stage's input net and the 2 fF load (5.77 fF at tt, 5.87 fF at ss). It leaves
@@ -95,12 +95,12 @@ obtained as listed below.
 
 Equation (2) is counted once for each charge of X or Y, because only one of
 them charges in a period, and only when the data changes (finding R10). After
-the flush's last 0 the pattern charges X nine times and Y eight times in 32
+the flush's last 0 the pattern charges X eight times and Y eight times in 32
 periods. Equation (3) is counted once a period for the output that is active.
 chain.energy_eq2_fj is their sum per stage and period. The figures for the
 extracted lowtide__cpal_buf_1 are given below.
 
-.. table:: lowtide__cpal_buf_1, from python -m lowtide.adiabatic --inputs at each corner at commit 05118f8
+.. table:: lowtide__cpal_buf_1, from python -m lowtide.adiabatic --inputs at each corner at commit 05118f8, with chain.energy_eq2_fj from signoff sim at commit be1c534
 
    +-------------------------+---------+---------+
    | Figure                  | tt      | ss      |
@@ -126,7 +126,7 @@ extracted lowtide__cpal_buf_1 are given below.
    | E_output, equation (3)  | 19.6    | 24.9    |
    | for OUT (fJ)            |         |         |
    +-------------------------+---------+---------+
-   | chain.energy_eq2_fj     | 22.3    | 26.7    |
+   | chain.energy_eq2_fj     | 22.2    | 26.6    |
    +-------------------------+---------+---------+
 
 At the ramp current the drop across the OUT gate reaches 1.04 V at tt and
@@ -145,10 +145,38 @@ its gate capacitance stays below W L C_OX. One
 input pulse leaves X 0.758 V below VDD, 17% less than V_TN, because X goes on
 charging in weak inversion during the 2.5 ns pulse.
 
-3 Not yet run
+3 Equations beside the chain
+============================
+
+The chain bench prints its measured figures beside equations (1) to (3) for
+the extracted lowtide__cpal_buf_1, with 2 fF on each output at 100 MHz. The
+table below is from signoff sim signoff/lowtide.toml chain hdchain at commit
+be1c534.
+
+.. table:: Measured and calculated chain figures per judged stage and period
+
+   +-------------------------------+---------+---------+
+   | Figure                        | tt      | ss      |
+   +===============================+=========+=========+
+   | chain.boost_mv (measured)     | 798     | 394     |
+   +-------------------------------+---------+---------+
+   | chain.boost_eq1_mv            | 995     | 869     |
+   +-------------------------------+---------+---------+
+   | chain.energy_fj (measured)    | 16.9    | 40.8    |
+   +-------------------------------+---------+---------+
+   | chain.energy_eq2_fj           | 22.2    | 26.6    |
+   +-------------------------------+---------+---------+
+   | hdchain.energy_fj             | 5.06    | 4.04    |
+   +-------------------------------+---------+---------+
+
+At tt the chain draws 3.3 times the energy of the kit inverter chain. The
+equations give 31% more than the bench, and equation (3) alone accounts for
+19.6 fJ of their 22.2 fJ. Equation (1) gives 25% more than the measured boost,
+and it leaves out X's wiring towards PHI and OUT. At ss the chain does not work (16 of
+32 bits wrong), and its measured energy and boost describe a stuck chain.
+
+4 Not yet run
 =============
 
-The measured chain.energy_fj and chain.boost_mv come from the CPAL chain bench,
-which is not part of this section, so equations (1) to (3) are not yet set
-beside a measurement here. The study from 10 MHz to 200 MHz and over the three
-CPAL drives is not written (release:study:energy in signoff/pending).
+The study from 10 MHz to 200 MHz and over the three CPAL drives is not
+written (release:study:energy in signoff/pending).
