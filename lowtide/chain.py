@@ -4,7 +4,6 @@
 """python -m lowtide.chain pattern|constant prints the figures of a bench run; source writes its stimulus."""
 
 import argparse
-import math
 import os
 import sys
 from dataclasses import dataclass
@@ -12,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+from lowtide import measure
 from lowtide import pattern as stimulus
 
 ROOT      = Path(__file__).resolve().parent.parent
@@ -149,21 +149,10 @@ def read_waveforms(path, names):
         raise ChainError(f"{path}: the first line does not name the vectors (wr_vecnames)")
     if missing := [name for name in names if name not in header]:
         raise ChainError(f"{path}: no column {', '.join(missing)}")
-    rows = []
-    for number, line in lines[1:]:
-        words = line.split()
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise ChainError(f"{path}:{number}: not a row of numbers") from None
-        if len(values) != len(header) or not all(math.isfinite(value) for value in values):
-            raise ChainError(f"{path}:{number}: expected {len(header)} finite values, found {len(values)}")
-        rows.append(values)
-    if len(rows) < 3:
-        raise ChainError(f"{path}: too few rows ({len(rows)})")
-    data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise ChainError(f"{path}: time runs backwards")
+    try:
+        data = measure.numeric_rows(path, lines[1:], len(header))
+    except measure.MeasureError as error:
+        raise ChainError(error.args[0]) from None
     columns = {name: data[:, header.index(name)] for name in ["time", *names]}
     columns["file"] = path
     return columns

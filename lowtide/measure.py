@@ -23,13 +23,10 @@ def full_ramp(index):
     return index / SLEW_SPAN
 
 
-def read_wrdata(path, names):
-    """Columns of an ngspice wrdata file written with wr_singlescale, by name."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no waveform file")
+def numeric_rows(path, lines, width):
+    """Array of the (number, text) lines of a waveform file, each of width finite values in time order."""
     rows = []
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+    for number, line in lines:
         words = line.split()
         if not words:
             continue
@@ -37,14 +34,24 @@ def read_wrdata(path, names):
             values = [float(word) for word in words]
         except ValueError:
             raise MeasureError(f"{path}:{number}: not a row of numbers") from None
-        if len(values) != len(names) + 1 or not all(math.isfinite(v) for v in values):
-            raise MeasureError(f"{path}:{number}: expected {len(names) + 1} finite values, found {len(values)}")
+        if len(values) != width or not all(math.isfinite(v) for v in values):
+            raise MeasureError(f"{path}:{number}: expected {width} finite values, found {len(values)}")
         rows.append(values)
     if len(rows) < 3:
         raise MeasureError(f"{path}: too few rows ({len(rows)})")
     data = np.array(rows)
     if np.any(np.diff(data[:, 0]) < 0):
         raise MeasureError(f"{path}: time runs backwards")
+    return data
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no waveform file")
+    lines = enumerate(path.read_text(errors="replace").splitlines(), 1)
+    data = numeric_rows(path, lines, len(names) + 1)
     columns = {"time": data[:, 0]}
     for index, name in enumerate(names, 1):
         columns[name] = data[:, index]
