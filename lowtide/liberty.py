@@ -190,8 +190,11 @@ def _cell(lines, cell, rows, columns):
         total = sum(value for _, value in cell.leakage) / len(cell.leakage)
         lines.append(f"        cell_leakage_power : {_number(total)};")
     for when, value in cell.leakage:
-        lines += ["        leakage_power () {", f'            when : "{when}";',
-                  f"            value : {_number(value)};",
+        # a cell with no inputs has one state and no condition
+        lines.append("        leakage_power () {")
+        if when:
+            lines.append(f'            when : "{when}";')
+        lines += [f"            value : {_number(value)};",
                   '            related_pg_pin : VPWR;', "        }"]
     if cell.latch:
         iq, iqn, enable, data = cell.latch

@@ -298,3 +298,24 @@ def test_extracted_ports_read_across_continuation(tmp_path):
     path = tmp_path / "lowtide__inv_1.spice"
     path.write_text("* extracted\n.subckt lowtide__inv_1 A VGND\n+ VNB VPB\n+VPWR Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15\n.ends\n")
     assert characterise.subckt_ports(path, "lowtide__inv_1") == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+
+
+# ==================================================================
+# A cell with no inputs
+# ==================================================================
+
+def test_tie_has_one_leakage_state_and_no_input_source(tmp_path):
+    model = cells.model("lowtide__tie_1")
+    ports = ["HI", "LO", "VGND", "VNB", "VPB", "VPWR"]
+    job = Job("lowtide__tie_1", "leakage", CORNERS["tt"], str(tmp_path / "tie.spice"), str(tmp_path))
+    deck = characterise.leakage_deck(job, "models.lib", ports, model)
+    assert deck.count("\nop\n") == 1
+    assert "alter" not in deck
+    assert characterise.leakage_sources(ports, model) == ["vvgnd", "vvnb", "vvpb", "vvpwr"]
+
+
+def test_tie_state_file_without_supply_fails(tmp_path):
+    levels = {"vvgnd": 0.0, "vvnb": 0.0, "vvpb": 1.8, "vvpwr": 1.8}
+    path = state_file(tmp_path, ["state 0", "vvgnd 1e-12", "vvnb 0", "vvpb 0"])
+    with pytest.raises(CharacteriseError, match="no current for vvpwr"):
+        characterise.read_state(path, 0, levels)

@@ -113,6 +113,19 @@ def test_leakage_states(text):
     assert 'when : "A";\n            value : 1.5;' in cell
 
 
+def test_leakage_without_inputs():
+    tie = Cell("lowtide__tie_1", 1.38, PG_PINS,
+               pins=[Pin("HI", "output", function="1"), Pin("LO", "output", function="0")],
+               leakage=[("", 0.25)])
+    cell = section(liberty.write(Library("lowtide__tt_025C_1v80", Corner("tt", "tt", 1.8, 25.0), [tie])),
+                   "cell (lowtide__tie_1)")
+    assert "cell_leakage_power : 0.25;" in cell
+    assert "leakage_power () {\n            value : 0.25;" in cell
+    assert "when" not in cell
+    assert 'function : "1";' in section(cell, "pin (HI)")
+    assert 'function : "0";' in section(cell, "pin (LO)")
+
+
 def test_latch_group(text):
     latch = section(text, "latch (IQ, IQN)")
     assert 'enable : "IN | INb";' in latch

@@ -6,7 +6,7 @@
 import argparse
 from dataclasses import dataclass
 
-from lowtide.cells import cpal_buf, fill, inv, tap
+from lowtide.cells import cpal_buf, fill, inv, tap, tie
 from lowtide.models import CellModel
 
 
@@ -22,6 +22,7 @@ LIBRARY = {entry.name: entry for entry in (
     Entry("lowtide__tap_1", tap.generate, tap.MODEL),
     Entry("lowtide__fill_1", fill.generate, fill.MODEL),
     Entry("lowtide__inv_1", inv.generate, inv.MODEL),
+    Entry("lowtide__tie_1", tie.generate, tie.MODEL),
     Entry("lowtide__cpal_buf_1", cpal_buf.generate, cpal_buf.MODEL),
 )}
 
