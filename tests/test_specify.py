@@ -381,7 +381,8 @@ def test_characterised_liberty_reads(folder):
     path = specify.corner_library(ROOT / folder, "tt")
     assert path.is_file(), f"{path} is missing; make builds build/lib and make views refreshes lib"
     source = specify.read(path)
-    for cell in registry.LOGIC:
+    # a constant cell has no arc, so no path delay
+    for cell in (name for name in registry.LOGIC if registry.model(name).arcs):
         paths = specify.delays(source, cell)
         assert paths, f"{path}: no path delay for {cell}"
         for rise, fall in paths.values():

@@ -69,12 +69,11 @@ def generate(name="lowtide__tie_1"):
     layout.rect("li1", (MIDDLE - li_half, NMOS_BOTTOM + NMOS_WIDTH // 2, MIDDLE + li_half, top), "LO")
     layout.rect("li1", (MIDDLE - li_half, CONTACT_Y - half, LO_CONTACT + half, CONTACT_Y + half), "LO")
 
-    # HI: gate contact up the bar, across t4 to the PMOS drain
+    # HI: gate contact up the bar, across above t4 to the PMOS drain,
+    # clear of the landing at t4 on the LO column
     x0, top = row.column_x(HI_COLUMN) - li_half, row.track_y(4) + technology.LI1_END
-    landing = row.track_y(4) - half
     layout.rect("li1", (x0, CONTACT_Y - half - tech.LI_LICON_END, HI_CONTACT + half, top), "HI")
-    layout.rect("li1", (x0, landing, MIDDLE + li_half, top), "HI")
-    layout.rect("li1", (MIDDLE - li_half, landing, MIDDLE + li_half, PMOS_BOTTOM + PMOS_WIDTH // 2), "HI")
+    layout.rect("li1", (x0, top, MIDDLE + li_half, top + tech.LI_WIDTH), "HI")
 
     # pins
     layout.pin("HI", hi, direction="OUTPUT")
