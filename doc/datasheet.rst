@@ -218,7 +218,7 @@ The cells drawn so far are listed below with their size. A site is 0.46 um
 wide and all cells are 2.38 um high. The figures come from the signoff run of
 the commit named in the table caption.
 
-.. table:: from signoff run signoff/lowtide.toml at commit 5f3dc8a
+.. table:: from signoff run signoff/lowtide.toml at commit 5f3dc8a, and at commit 89ff722 for lowtide__tie_1
 
    +---------------------+---------------------+-------+------------+------------+
    | Cell                | Function            | Sites | Width (um) | Area (um2) |
@@ -230,6 +230,8 @@ the commit named in the table caption.
    +---------------------+---------------------+-------+------------+------------+
    | lowtide__inv_1      | static inverter     | 3     | 1.38       | 3.2844     |
    +---------------------+---------------------+-------+------------+------------+
+   | lowtide__tie_1      | constant HI and LO  | 3     | 1.38       | 3.2844     |
+   +---------------------+---------------------+-------+------------+------------+
    | lowtide__cpal_buf_1 | CPAL buffer         | 23    | 10.58      | 25.18      |
    +---------------------+---------------------+-------+------------+------------+
 
@@ -238,6 +240,12 @@ The kit's nearest cells set the area goals. lowtide__inv_1 comes in at
 misses its goal of 15.0144 um2 (sky130_fd_sc_hd__dlxtp_1) by 68%, because its
 pass devices are twice the planned width and its CPL pairs sit beside the
 pass devices, as section 5 explains. The goal stands in signoff/pending.
+
+lowtide__tie_1 gives HI and LO through devices and never straight from a
+rail. An NMOS with its gate on HI holds LO at VGND, and a PMOS with its gate
+on LO holds HI at VPWR. It meets the 3.7536 um2 of sky130_fd_sc_hd__conb_1.
+Its power-up from the state with HI low and LO high, where both devices are
+off and only leakage restores it, has not been simulated.
 
 5 CPAL buffer floorplan
 =======================
