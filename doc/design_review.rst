@@ -233,9 +233,10 @@ will cover each.
        first period, 1.84 V after 10, 1.94 V after 100 and 1.98 V after 200,
        above the 1.95 V of chain.oxide_max_v across N2, whose gate is
        grounded. tests/test_review_cases.py keeps the case as an expected
-       failure until the circuit is changed. The chain's oxide measurement
-       will gain constant-1 and constant-0 runs for each drive at tt and ss.
-       benches/chain_oxide_constant.sp now finds the settled level by
+       failure until the circuit is changed. Constant-1 and constant-0 runs
+       at tt and ss are judged by the row chain_oxide_constant, because
+       signoff reads a row's figure from one bench only.
+       benches/chain_oxide_constant.sp finds the settled level by
        bisection. Under constant 1 at tt, X settles at 1.084 V before PHI
        rises and peaks at 1.952 V, and N2 sees 2.057 V from gate to drain.
        Listed as lowtide:spec:chain_oxide_constant.
