@@ -7,12 +7,12 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from lowtide import ngspice
 from lowtide import pattern as stimulus
 
 EPSILON_0 = 8.8541878128e-12   # F/m
@@ -31,7 +31,6 @@ SUPPLIES       = ("VPWR", "VPB")
 SWEEP_POINTS  = 41        # phase levels from 0 to VDD
 THRESHOLD_RUN = 20        # fixed-point steps of the threshold
 CONVERGED     = 1e-3      # V, last threshold step
-TIMEOUT       = 900       # s for one ngspice run
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
             "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -339,13 +338,10 @@ class ModelFigures:
 
 
 def device_models():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise AdiabaticError("PDK_ROOT is not set, so the device models cannot be found")
-    path = Path(root) / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not path.is_file():
-        raise AdiabaticError(f"{path}: no device models")
-    return path
+    try:
+        return ngspice.device_models()
+    except ngspice.NgspiceError as error:
+        raise AdiabaticError(error.args[0]) from None
 
 
 def instance(device, prefix, nodes):
@@ -360,26 +356,10 @@ def _inner(prefix, device):
 
 
 def run_ngspice(folder, deck, name):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(deck)
-    log = folder / f"{name}.log"
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        with open(log, "w") as handle:
-            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
-                                    stderr=subprocess.STDOUT, env=environment, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise AdiabaticError(f"{log}: ngspice took more than {TIMEOUT} s") from None
-    except OSError as error:
-        raise AdiabaticError(f"ngspice could not start: {error}") from None
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if re.search(r"\berror\b|\bfatal\b|timestep too small|singular matrix|no such vector", line, re.I)]
-    if result.returncode != 0 or bad:
-        first = bad[0].strip() if bad else f"exit status {result.returncode}"
-        raise AdiabaticError(f"{log}: ngspice failed: {first}")
-    return log
+        return ngspice.run(folder, deck, name, f"{name}.log")
+    except ngspice.NgspiceError as error:
+        raise AdiabaticError(error.args[0]) from None
 
 
 def read_pairs(path):

@@ -189,12 +189,10 @@ def window(columns, start, end):
 
 def rising(time, value, level):
     """First time at which value rises through level, or None."""
-    above = value >= level
-    for index in range(1, len(time)):
-        if above[index] and not above[index - 1]:
-            before, after = index - 1, index
-            return time[before] + (level - value[before]) * (time[after] - time[before]) / (value[after] - value[before])
-    return None
+    try:
+        return measure.crossing(time, value, level, True)
+    except measure.MeasureError:
+        return None
 
 
 def judge_bit(columns, run, stages, number, bit):

@@ -5,8 +5,6 @@
 
 import argparse
 import os
-import re
-import subprocess
 import sys
 import time
 import tomllib
@@ -15,7 +13,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from lowtide import cells as registry
-from lowtide import liberty, measure, spice
+from lowtide import liberty, measure, ngspice, spice
 from lowtide import template as row
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -70,11 +68,10 @@ def corners(limits=LIMITS):
 
 
 def device_models():
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
-    path = root / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not path.is_file():
-        raise CharacteriseError(f"{path}: no device models")
-    return path
+    try:
+        return ngspice.device_models()
+    except ngspice.NgspiceError as error:
+        raise CharacteriseError(error.args[0]) from None
 
 
 def subckt_ports(netlist, cell):
@@ -236,22 +233,12 @@ def probes(model, ports, arc):
 
 def run_ngspice(folder, deck):
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     for stale in list(folder.glob("point_*")) + list(folder.glob("state_*")):
         stale.unlink()
-    (folder / "deck.sp").write_text(deck)
-    log = folder / "ngspice.log"
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, env=environment)
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if re.search(r"\berror\b|\bfatal\b|timestep too small|singular matrix", line, re.I)]
-    if result.returncode != 0 or bad:
-        first = bad[0].strip() if bad else f"exit status {result.returncode}"
-        raise CharacteriseError(f"{log}: ngspice failed: {first}")
-    return log
+    try:
+        return ngspice.run(folder, deck)
+    except ngspice.NgspiceError as error:
+        raise CharacteriseError(error.args[0]) from None
 
 
 # ==================================================================
