@@ -7,7 +7,7 @@
 * lowtide.chain reads chain.dat and prints the figures.
 * ------------------------------------------------------------------
 
-.param plant=0
+.param plant=0 couple=0
 .option method=gear reltol=1e-4
 
 * supplies and power-clocks: T/8 ramps, phi2 is phi1 half a period later.
@@ -70,6 +70,11 @@ cl5b l5b 0 2f
 * first judged stage's OUTb early in its first phase pulse, so that the
 * power-up race leaves OUTb high against the first 1 that arrives
 bplant 0 s1b i = {plant * 6u} * max(0, min(1, min((time - 0.2n) / 0.05n, (0.8n - time) / 0.05n)))
+
+* coupling probe (finding F3), set only where a row sets couple: a capacitor
+* from the second judged stage's INb, an output of phi1 that floats low while
+* phi2 is high, to phi2, which rises while it floats
+ccouple s1b phi2 {max(couple, 1e-21)}
 
 .control
 set wr_singlescale

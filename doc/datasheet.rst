@@ -13,8 +13,10 @@ reference. Four NMOS devices evaluate the dual-rail input in complementary
 pass-transistor logic, and a cross-coupled pair of transmission gates drives
 the outputs from the cell's power-clock (PHI), to which their charge returns on
 the falling ramp. The devices are re-sized for the sky130_fd_pr 1.8 V
-transistors, with nfet_01v8 for NMOS and pfet_01v8_hvt for PMOS at a gate
-length of 0.15 um. Cascaded CPAL stages run on two non-overlapping trapezoidal
+transistors at a gate length of 0.15 um. The static cells use nfet_01v8 and
+pfet_01v8_hvt, as the kit's own cells do. The CPAL buffer uses
+nfet_01v8_lvt for its pass devices N5 and N6, nfet_01v8 for its other NMOS
+and pfet_01v8 for P1 and P2, for the reason given in section 9. Cascaded CPAL stages run on two non-overlapping trapezoidal
 phases, phi1 and phi2, and each stage lags its input by half a period. The
 static cells that a CPAL block needs around it, such as the tap, the filler and
 the inverter, share the same row.
@@ -60,7 +62,11 @@ cell-local, with the origin at the lower left corner of an unflipped cell.
      - cell met1 at least 0.21 from the centre line of t1 and t5
    * - N-well
      - y = 1.19 to 2.57, extending 0.19 past each side, with hvtp over the
-       cell width
+       cell width in every cell but the CPAL buffer, whose PMOS are pfet_01v8
+   * - lvtn (CPAL buffer)
+     - over N5 and over N6, 0.255 past their outer gates and from the cell
+       edge at y = 0 to 0.835, so that it meets the lvtn of a CPAL cell in
+       the mirrored row instead of standing 0.11 from it (lvtn.2)
    * - Implants (logic cells)
      - nsdm below y = 0.975 and psdm above y = 1.245, each reaching 0.19 into
        the mirrored row (in the CPAL buffer, nsdm below 0.78 and psdm above
@@ -268,32 +274,34 @@ below, with x in um from the left cell edge.
      - 0.42 each
      - pair A, sources on IN at x = 0.69 and 1.80, drain X at 1.12
    * - N5
-     - 4 x 0.42
+     - 4 x 0.42, nfet_01v8_lvt
      - strip C, drains OUT at 2.62, 3.48 and 4.535, sources PHI at 3.05 and
        3.91
    * - N7, N8
      - 0.42 each
      - strip C, common source VGND at x = 5.225
    * - N6
-     - 4 x 0.42
+     - 4 x 0.42, nfet_01v8_lvt
      - strip C, mirror of N5, drains OUTb at 5.915, 6.97 and 7.83, sources
        PHI at 6.54 and 7.40
    * - N3, N4
      - 0.42 each
      - pair B, sources on INb at x = 8.78 and 9.89, drain Y at 9.46
    * - P1
-     - 0.42
+     - 0.42, pfet_01v8
      - over N5, source PHI, gate OUTb
    * - P2
-     - 0.42
+     - 0.42, pfet_01v8
      - over N6, source PHI, gate OUT
 
 The plan sized N5, N6, P1 and P2 at 0.84 um. With those sizes the extracted
 cell evaluated at tt but lost the race between N5 and P2 at ss, because X
 boots only to about 1.3 V at 1.6 V and the PMOS of the losing side pulls its
 output up as fast as N5 drives the winning one. N5 and N6 were doubled to 1.68
-um and P1 and P2 halved to 0.42 um. The schematic (cells/lowtide__cpal_buf_1.spice)
-carries these sizes.
+um and P1 and P2 halved to 0.42 um. With these sizes, nfet_01v8 pass devices
+and hvt PMOS, the chain bench still lost 16 of 32 bits at ss, and N5 and N6
+became nfet_01v8_lvt and P1 and P2 pfet_01v8 (section 9). The schematic
+(cells/lowtide__cpal_buf_1.spice) carries these sizes and flavours.
 
 The three drains of each output are joined by a poly jumper below the PHI
 columns, and the PHI sources by a met1 jumper on t2. IN crosses the cell on
@@ -307,7 +315,8 @@ Both corners are characterised by lowtide.characterise on the netlists that
 `signoff extract` writes, with the kit's libs.tech/combined models. Delays are
 taken at 50% and slews from 20% to 80%. The figures below are read from
 lib/lowtide__tt_025C_1v80.lib and lib/lowtide__ss_100C_1v60.lib as built at
-commit 5f3dc8a.
+commit 5f3dc8a for the inverter, and as built on 20 December 2026 for the
+CPAL buffer with nfet_01v8_lvt N5 and N6.
 
 The inverter is characterised as the kit's cells are, over input slews of 0.01
 to 1.5 ns and loads of 0.5 to 181 fF. Its figures at an input slew of 0.122 ns
@@ -340,12 +349,12 @@ load of 3 fF are given below.
    | Corner | Rise (ps) | Fall (ps) | Rise slew | Fall slew |
    |        |           |           | (ps)      | (ps)      |
    +========+===========+===========+===========+===========+
-   | tt     | 417       | 388       | 817       | 804       |
+   | tt     | 284       | 257       | 851       | 723       |
    +--------+-----------+-----------+-----------+-----------+
-   | ss     | 620       | 607       | 506       | 1128      |
+   | ss     | 446       | 465       | 542       | 914       |
    +--------+-----------+-----------+-----------+-----------+
 
-At this point OUTb is within 3% of OUT at both corners. The input and phase
+At this point OUTb is within 5% of OUT at both corners. The input and phase
 capacitances and the leakage of the buffer are given below.
 
 .. table:: lowtide__cpal_buf_1 pins and leakage
@@ -353,22 +362,21 @@ capacitances and the leakage of the buffer are given below.
    +--------+---------+----------+----------+----------------+
    | Corner | IN (fF) | INb (fF) | PHI (fF) | Leakage (nW)   |
    +========+=========+==========+==========+================+
-   | tt     | 4.11    | 3.86     | 8.34     | 0.012 to 0.024 |
+   | tt     | 4.11    | 3.86     | 7.97     | 0.012 to 0.024 |
    +--------+---------+----------+----------+----------------+
-   | ss     | 4.18    | 3.93     | 8.70     | 0.018 to 0.032 |
+   | ss     | 4.18    | 3.93     | 8.26     | 0.018 to 0.032 |
    +--------+---------+----------+----------+----------------+
 
 The internal energy in Liberty is the energy drawn from the supplies, as the
 kit defines it. A CPAL buffer draws its switching energy from PHI, not from
 VPWR, so its Liberty internal power is supply energy only. It is about
--5.2 fJ on the rising edge of PHI and +5.2 fJ on the falling edge at tt, and
+-5.3 fJ on the rising edge of PHI and +5.4 fJ on the falling edge at tt, and
 the two nearly cancel over a period. A power tool that reads this Liberty
 therefore reports almost nothing for the CPAL buffer. The energy drawn from
 the phases is not in Liberty at all, and Liberty-based power analysis does not
 cover the phase nets. That energy is a figure of the chain bench
 (benches/chain.sp, signoff run of 20 December 2026). With 2 fF on each output
-it is 16.9 fJ per judged stage and period at tt. At ss it is 40.8 fJ, in a
-chain whose stages do not work.
+it is 11.7 fJ per judged stage and period at tt and 15.8 fJ at ss.
 
 7 Operating conditions
 ======================

@@ -146,12 +146,12 @@ def rails(width):
     return shapes
 
 
-def wells(width):
-    """N-well and hvtp of a row cell."""
-    return [
-        shape("nwell", box(-row.NWELL_OVERHANG, row.NWELL_BOTTOM, width + row.NWELL_OVERHANG, row.NWELL_TOP)),
-        shape("hvtp", box(0, row.NWELL_BOTTOM, width, row.NWELL_TOP)),
-    ]
+def wells(width, hvt=True):
+    """N-well of a row cell, and hvtp over it unless its PMOS are pfet_01v8."""
+    shapes = [shape("nwell", box(-row.NWELL_OVERHANG, row.NWELL_BOTTOM, width + row.NWELL_OVERHANG, row.NWELL_TOP))]
+    if hvt:
+        shapes.append(shape("hvtp", box(0, row.NWELL_BOTTOM, width, row.NWELL_TOP)))
+    return shapes
 
 
 def implants(width, tap=False):

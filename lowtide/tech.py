@@ -23,6 +23,7 @@ LAYERS = {
     "psdm":     {"drawing": (94, 20)},
     "npc":      {"drawing": (95, 20)},
     "hvtp":     {"drawing": (78, 44)},
+    "lvtn":     {"drawing": (125, 44)},
     "areaid":   {"standardc": (81, 4)},
     "prBoundary": {"drawing": (235, 4)},
 }
@@ -77,6 +78,7 @@ MET1_MCON_ENCLOSURE = 30     # m1.4
 MET1_MCON_END = 60           # m1.5, on two opposite edges
 MET1_MIN_AREA = 83000        # m1.6, nm2
 
+LVTN_GATE_ENCLOSURE = 180    # lvtn.4b
 IMPLANT_ENCLOSURE = 125      # nsd.5a and psd.5a
 IMPLANT_WIDTH = 380          # nsd.1 and psd.1
 

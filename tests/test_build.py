@@ -46,7 +46,9 @@ def test_garbled_schematic_is_named(tmp_path):
 def test_truncated_schematic_is_named(tmp_path):
     root = copy_sources(tmp_path)
     path = root / "cells" / "lowtide__cpal_buf_1.spice"
-    path.write_text("\n".join(path.read_text().splitlines()[:6]) + "\n")
+    lines = path.read_text().splitlines()
+    opening = next(k for k, line in enumerate(lines) if line.startswith(".subckt"))
+    path.write_text("\n".join(lines[:opening + 2]) + "\n")
     with pytest.raises(build.BuildError, match=r"lowtide__cpal_buf_1\.spice: \.subckt lowtide__cpal_buf_1 is never closed"):
         build.build(["lowtide__cpal_buf_1"], tmp_path / "out", root)
 

@@ -7,8 +7,8 @@ from lowtide import template as row
 from lowtide.layout import Layout
 
 
-def row_cell(name, sites, implants="logic", body_pins=True, cell_class="CORE"):
-    """A cell with rails, n-well, hvtp, boundary and supply pins."""
+def row_cell(name, sites, implants="logic", body_pins=True, cell_class="CORE", hvt=True):
+    """A cell with rails, n-well, boundary and supply pins, and hvtp over the n-well where hvt."""
     templates = technology.load_templates()
     placement = technology.load_grids(templates)["placement"]
     layout = Layout(name, sites, cell_class=cell_class)
@@ -16,7 +16,7 @@ def row_cell(name, sites, implants="logic", body_pins=True, cell_class="CORE"):
 
     # frame
     frame = [templates["rails"].generate(name="RAILS", params={"width": width}),
-             templates["wells"].generate(name="WELLS", params={"width": width}),
+             templates["wells"].generate(name="WELLS", params={"width": width, "hvt": hvt}),
              templates["boundary"].generate(name="BOUNDARY", params={"width": width})]
     if implants:
         frame.append(templates["implants"].generate(name="IMPLANTS",

@@ -8,12 +8,17 @@ N7, N8, N6) and the CPL pair B (N3, N4), so X and Y reach the gates of N5 and
 N6 over a short path. N5 and N6 are four fingers each and P1 and P2 one
 finger each (sizes in cells/lowtide__cpal_buf_1.spice): with the plan's 0.84
 um pass devices the extracted cell lost the race between N5 and P2 at ss.
+N5 and N6 are nfet_01v8_lvt and P1 and P2 pfet_01v8, so the cell has lvtn
+over strip C's pass devices and no hvtp: at ss the hvt PMOS and standard N5
+left the output of the previous bit near 1 V when PHI fell, and that output
+won the next race (doc/datasheet.rst, section 9).
 IN crosses C on t3, INb on t4 and PHI joins its columns on t2, so OUT and
 OUTb have their pin bars at the cell ends, clear of those jumpers. The three
 drains of each output are joined by a poly jumper under the PHI columns.
 """
 
 from lowtide import primitives as prim
+from lowtide import tech
 from lowtide import template as row
 from lowtide.cells.common import row_cell
 from lowtide.models import ArcModel, CellModel
@@ -124,8 +129,15 @@ def _npc(layout, contacts):
 
 
 def generate(name="lowtide__cpal_buf_1"):
-    layout = row_cell(name, SITES, implants=None)
+    layout = row_cell(name, SITES, implants=None, hvt=False)
     width = layout.width
+
+    # N5 and N6 are nfet_01v8_lvt: lvtn encloses each group of four gates and
+    # runs down to the cell edge, where it meets the lvtn of a CPAL cell in the
+    # mirrored row (0.18 below the gates would leave 0.11 to it, against lvtn.2)
+    reach = tech.GATE_LENGTH // 2 + tech.LVTN_GATE_ENCLOSURE
+    for first, last in ((GX1, GX4), (GY4, GY1)):
+        layout.rect("lvtn", (first - reach, 0, last + reach, N_TOP + tech.LVTN_GATE_ENCLOSURE))
 
     # implants: nsdm band below the gate contacts, psdm band above the lower ones
     layout.rect("nsdm", (0, -row.IMPLANT_OVERHANG, width, N_TOP + 125))
