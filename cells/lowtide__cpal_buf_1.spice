@@ -6,6 +6,8 @@
 * N5 and N6 are nfet_01v8_lvt and P1 and P2 pfet_01v8: with the standard N5
 * and hvt PMOS the output of the previous bit stayed near 1 V at ss after PHI
 * fell and won the next race (doc/datasheet.rst, section 9).
+* MC1 and MC2 hold about 1 fF on X and Y, so that the settled peak of X under
+* constant data stays within 1.95 V at tt (doc/datasheet.rst, section 9).
 .subckt lowtide__cpal_buf_1 IN INb OUT OUTb PHI VGND VNB VPB VPWR
 MN1 X    IN   IN   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 MN2 X    INb  IN   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
@@ -17,4 +19,6 @@ MN7 OUT  OUTb VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 MN8 OUTb OUT  VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 MP1 OUT  OUTb PHI  VPB sky130_fd_pr__pfet_01v8     w=0.42 l=0.15
 MP2 OUTb OUT  PHI  VPB sky130_fd_pr__pfet_01v8     w=0.42 l=0.15
+MC1 VGND X    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.27
+MC2 VGND Y    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.27
 .ends

@@ -224,7 +224,7 @@ The cells drawn so far are listed below with their size. A site is 0.46 um
 wide and all cells are 2.38 um high. The figures come from the signoff run of
 the commit named in the table caption.
 
-.. table:: from signoff run signoff/lowtide.toml at commit 5f3dc8a, and at commit 89ff722 for lowtide__tie_1
+.. table:: from signoff run signoff/lowtide.toml at commit 5f3dc8a, at commit 89ff722 for lowtide__tie_1, and on 20 December 2026 for lowtide__cpal_buf_1
 
    +---------------------+---------------------+-------+------------+------------+
    | Cell                | Function            | Sites | Width (um) | Area (um2) |
@@ -238,14 +238,15 @@ the commit named in the table caption.
    +---------------------+---------------------+-------+------------+------------+
    | lowtide__tie_1      | constant HI and LO  | 3     | 1.38       | 3.2844     |
    +---------------------+---------------------+-------+------------+------------+
-   | lowtide__cpal_buf_1 | CPAL buffer         | 23    | 10.58      | 25.18      |
+   | lowtide__cpal_buf_1 | CPAL buffer         | 27    | 12.42      | 29.5596    |
    +---------------------+---------------------+-------+------------+------------+
 
 The kit's nearest cells set the area goals. lowtide__inv_1 comes in at
 3.2844 um2 against 3.7536 um2 for sky130_fd_sc_hd__inv_1. lowtide__cpal_buf_1
-misses its goal of 15.0144 um2 (sky130_fd_sc_hd__dlxtp_1) by 68%, because its
-pass devices are twice the planned width and its CPL pairs sit beside the
-pass devices, as section 5 explains. The goal stands in signoff/pending.
+misses its goal of 15.0144 um2 (sky130_fd_sc_hd__dlxtp_1) by 97%, because its
+pass devices are twice the planned width, its CPL pairs sit beside the pass
+devices, as section 5 explains, and its capacitors MC1 and MC2 take four
+sites (section 9). The goal stands in signoff/pending.
 
 lowtide__tie_1 gives HI and LO through devices and never straight from a
 rail. An NMOS with its gate on HI holds LO at VGND, and a PMOS with its gate
@@ -273,20 +274,28 @@ below, with x in um from the left cell edge.
    * - N1, N2
      - 0.42 each
      - pair A, sources on IN at x = 0.69 and 1.80, drain X at 1.12
+   * - MC1
+     - 0.42 by 0.27
+     - the riser of X at x = 2.67 over a VGND diffusion with contacts at
+       2.395 and 2.945
    * - N5
      - 4 x 0.42, nfet_01v8_lvt
-     - strip C, drains OUT at 2.62, 3.48 and 4.535, sources PHI at 3.05 and
-       3.91
+     - strip C, drains OUT at 3.54, 4.40 and 5.455, sources PHI at 3.97 and
+       4.83
    * - N7, N8
      - 0.42 each
-     - strip C, common source VGND at x = 5.225
+     - strip C, common source VGND at x = 6.145
    * - N6
      - 4 x 0.42, nfet_01v8_lvt
-     - strip C, mirror of N5, drains OUTb at 5.915, 6.97 and 7.83, sources
-       PHI at 6.54 and 7.40
+     - strip C, mirror of N5, drains OUTb at 6.835, 7.89 and 8.75, sources
+       PHI at 7.46 and 8.32
+   * - MC2
+     - 0.42 by 0.27
+     - the riser of Y at x = 9.62 over a VGND diffusion with contacts at
+       9.345 and 9.895
    * - N3, N4
      - 0.42 each
-     - pair B, sources on INb at x = 8.78 and 9.89, drain Y at 9.46
+     - pair B, sources on INb at x = 10.62 and 11.73, drain Y at 11.30
    * - P1
      - 0.42, pfet_01v8
      - over N5, source PHI, gate OUTb
@@ -316,7 +325,7 @@ Both corners are characterised by lowtide.characterise on the netlists that
 taken at 50% and slews from 20% to 80%. The figures below are read from
 lib/lowtide__tt_025C_1v80.lib and lib/lowtide__ss_100C_1v60.lib as built at
 commit 5f3dc8a for the inverter, and as built on 20 December 2026 for the
-CPAL buffer with nfet_01v8_lvt N5 and N6.
+CPAL buffer with nfet_01v8_lvt N5 and N6 and the capacitors MC1 and MC2.
 
 The inverter is characterised as the kit's cells are, over input slews of 0.01
 to 1.5 ns and loads of 0.5 to 181 fF. Its figures at an input slew of 0.122 ns
@@ -349,12 +358,12 @@ load of 3 fF are given below.
    | Corner | Rise (ps) | Fall (ps) | Rise slew | Fall slew |
    |        |           |           | (ps)      | (ps)      |
    +========+===========+===========+===========+===========+
-   | tt     | 284       | 257       | 851       | 723       |
+   | tt     | 313       | 312       | 848       | 750       |
    +--------+-----------+-----------+-----------+-----------+
-   | ss     | 446       | 465       | 542       | 914       |
+   | ss     | 454       | 499       | 501       | 932       |
    +--------+-----------+-----------+-----------+-----------+
 
-At this point OUTb is within 5% of OUT at both corners. The input and phase
+At this point OUTb is within 7% of OUT at both corners. The input and phase
 capacitances and the leakage of the buffer are given below.
 
 .. table:: lowtide__cpal_buf_1 pins and leakage
@@ -362,9 +371,9 @@ capacitances and the leakage of the buffer are given below.
    +--------+---------+----------+----------+----------------+
    | Corner | IN (fF) | INb (fF) | PHI (fF) | Leakage (nW)   |
    +========+=========+==========+==========+================+
-   | tt     | 4.11    | 3.86     | 7.97     | 0.012 to 0.024 |
+   | tt     | 4.49    | 4.17     | 8.30     | 0.012 to 0.024 |
    +--------+---------+----------+----------+----------------+
-   | ss     | 4.18    | 3.93     | 8.26     | 0.018 to 0.032 |
+   | ss     | 4.56    | 4.24     | 8.59     | 0.018 to 0.032 |
    +--------+---------+----------+----------+----------------+
 
 The internal energy in Liberty is the energy drawn from the supplies, as the
@@ -376,16 +385,19 @@ therefore reports almost nothing for the CPAL buffer. The energy drawn from
 the phases is not in Liberty at all, and Liberty-based power analysis does not
 cover the phase nets. That energy is a figure of the chain bench
 (benches/chain.sp, signoff run of 20 December 2026). With 2 fF on each output
-it is 11.7 fJ per judged stage and period at tt and 15.8 fJ at ss.
+it is 14.6 fJ per judged stage and period at tt and 17.9 fJ at ss.
 
 7 Operating conditions
 ======================
 
 A CPAL buffer takes its state from the input pulse while PHI is low. Once PHI
 has risen, the cross-coupled P1, P2, N7 and N8 hold the outputs. An input that
-rises while PHI is high lifts OUT to 0.19 V at tt, which is 10.6% of VDD and
-just outside the 10% band that counts as a clean low, while OUTb stays at
-1.75 V (tests/cases/late_input.sp, run by tests/test_review_cases.py). The
+rises while PHI is high lifts OUT to 0.26 V at tt, which is 14.4% of VDD and
+outside the 10% band that counts as a clean low, while OUTb stays at 1.77 V
+(tests/cases/late_input.sp, run by tests/test_review_cases.py, where the case
+is an expected failure against its 0.2 V bound). It was 0.19 V before N5 and
+N6 became nfet_01v8_lvt, whose lower threshold lets the late charge on X lift
+OUT further. The
 Verilog and Liberty latch therefore has the enable (IN | INb) & !PHI, not the
 IN | INb of the plan, and no arc runs from IN or INb to an output.
 
@@ -396,14 +408,14 @@ Signoff's re-simulation of the arcs replays each PHI edge after input pulses
 with 83 ps edges and a vector step taken from Liberty, with the input high
 from power-up. The characteriser plays a period of the opposite value and then
 a trapezoidal input pulse with 1.25 ns ramps, released 1.25 ns before the PHI
-edge. At tt the two agree within 5% at every item that signoff checks. At ss
-seven items differ by 5% to 83%, with the tables slower, because at ss the
-delay of the buffer depends on how long its input was high before PHI rose.
-With 12 fF on each output, PHI to OUT takes 685, 772, 941 and 1200 ps after
-the input was high for 2.69, 1.5, 0.75 and 0.4 ns (tests/cases/ss_history.sp,
-run by tests/test_review_cases.py). A shorter pulse leaves X lower before the
-bootstrap, 1.35 V against 1.07 V at the two ends of that range. These items
-stand in signoff/pending with their figures until the buffer is re-sized.
+edge. The two agree within 5% at every item that signoff checks, at tt and
+at ss (signoff run of 20 December 2026). The delay of the buffer depends on how long its input was high before PHI rose.
+At ss, with 12 fF on each output, PHI to OUT takes 414, 455, 530 and 654 ps
+after the input was high for 2.69, 1.5, 0.75 and 0.4 ns
+(tests/cases/ss_history.sp, run by tests/test_review_cases.py), and X stands
+at 1.26 V and 1.08 V before the bootstrap at the two ends of that range.
+Before N5 and N6 became nfet_01v8_lvt the same case gave 685 to 1200 ps, and
+seven items at ss differed by up to 83%.
 
 8 Power-clocks and the chain
 ============================
@@ -421,51 +433,211 @@ driver, four judged stages and a load stage on alternate phases at 100 MHz,
 with 2 fF on each output, and judges all 32 bits of the pattern at the fourth
 stage. benches/chain_oxide_constant.sp finds the settled levels of X and Y
 under constant data by bisection inside one ngspice process. The figures below
-are from signoff sim signoff/lowtide.toml chain hdchain at commit be1c534, and
-the constant-data figures from the signoff run of 20 December 2026 on the same
-cell.
+are from the signoff run of 20 December 2026 on the buffer of section 5
+(variant G of section 9), and the column "before" from signoff sim
+signoff/lowtide.toml chain hdchain at commit be1c534 on variant A.
 
 .. table:: Chain figures of lowtide__cpal_buf_1
 
-   +----------------------------------+-----------+------------+-----------+
-   | Figure                           | Limit     | tt         | ss        |
-   +==================================+===========+============+===========+
-   | chain.swing_pct                  | >= 95     | 99.8       | 2.5       |
-   +----------------------------------+-----------+------------+-----------+
-   | chain.low_pct                    | <= 5      | 7.4        | 99.9      |
-   +----------------------------------+-----------+------------+-----------+
-   | chain.lag_min_deg                | >= 170    | 178.8      | 167.3     |
-   +----------------------------------+-----------+------------+-----------+
-   | chain.lag_max_deg                | <= 190    | 180.5      | 190.6     |
-   +----------------------------------+-----------+------------+-----------+
-   | chain.errors                     | 0         | 0          | 16        |
-   +----------------------------------+-----------+------------+-----------+
-   | chain.recovery_periods           | <= 12     | 3          | none      |
-   +----------------------------------+-----------+------------+-----------+
-   | chain.oxide_max_v (V)            | <= 1.95   | 1.92       | 1.62      |
-   +----------------------------------+-----------+------------+-----------+
-   | chain_oxide_constant.oxide_max_v | <= 1.95   | 2.06       | 1.69      |
-   | (V)                              |           |            |           |
-   +----------------------------------+-----------+------------+-----------+
-   | chain.phase_delay_ps             | reported  | 455        | 633       |
-   +----------------------------------+-----------+------------+-----------+
-   | chain.energy_fj                  | reported  | 16.9       | 40.8      |
-   +----------------------------------+-----------+------------+-----------+
-   | hdchain.energy_fj                | reported  | 5.06       | 4.04      |
-   +----------------------------------+-----------+------------+-----------+
+   +----------------------------------+-----------+--------+--------+-----------+-----------+
+   | Figure                           | Limit     | tt     | ss     | before tt | before ss |
+   +==================================+===========+========+========+===========+===========+
+   | chain.swing_pct                  | >= 95     | 99.8   | 99.5   | 99.8      | 2.5       |
+   +----------------------------------+-----------+--------+--------+-----------+-----------+
+   | chain.low_pct                    | <= 5      | 7.8    | 10.6   | 7.4       | 99.9      |
+   +----------------------------------+-----------+--------+--------+-----------+-----------+
+   | chain.lag_min_deg                | >= 170    | 178.8  | 178.2  | 178.8     | 167.3     |
+   +----------------------------------+-----------+--------+--------+-----------+-----------+
+   | chain.lag_max_deg                | <= 190    | 180.4  | 180.6  | 180.5     | 190.6     |
+   +----------------------------------+-----------+--------+--------+-----------+-----------+
+   | chain.errors                     | 0         | 0      | 0      | 0         | 16        |
+   +----------------------------------+-----------+--------+--------+-----------+-----------+
+   | chain.recovery_periods           | <= 12     | 3      | 3      | 3         | none      |
+   +----------------------------------+-----------+--------+--------+-----------+-----------+
+   | chain.oxide_max_v (V)            | <= 1.95   | 1.89   | 1.66   | 1.92      | 1.62      |
+   +----------------------------------+-----------+--------+--------+-----------+-----------+
+   | chain_oxide_constant.oxide_max_v | <= 1.95   | 1.88   | 1.60   | 2.06      | 1.69      |
+   | (V)                              |           |        |        |           |           |
+   +----------------------------------+-----------+--------+--------+-----------+-----------+
+   | chain.phase_delay_ps             | reported  | 361    | 506    | 455       | 633       |
+   +----------------------------------+-----------+--------+--------+-----------+-----------+
+   | chain.boost_mv                   | reported  | 610    | 492    | 798       | 394       |
+   +----------------------------------+-----------+--------+--------+-----------+-----------+
+   | chain.energy_fj                  | reported  | 14.6   | 17.9   | 16.9      | 40.8      |
+   +----------------------------------+-----------+--------+--------+-----------+-----------+
+   | hdchain.energy_fj                | reported  | 5.06   | 4.04   | 5.06      | 4.04      |
+   +----------------------------------+-----------+--------+--------+-----------+-----------+
 
-At tt the chain carries every bit, but the output that must stay low reaches
-0.13 V near the end of its phase's rise, 7.4% of the phase. Under a constant
-1 the settled X peaks at 1.95 V while INb sits at -0.1 V, which puts 2.06 V
-across N2. At ss the first judged stage shows a 1 at only 5 of the pattern's
-17 ones, and the chain does not work. Every failing figure stands in
-signoff/pending. The buffer draws 3.3 times the energy of a kit inverter
-stage at tt, and equations (1) to (3) are set beside the measurements in
+The chain carries every bit at both corners and recovers within 3 periods,
+also with a stranded OUTb planted at power-up. Under a constant 1, X settles
+at 1.11 V before PHI rises and peaks at 1.77 V at tt, and N2 sees 1.88 V.
+The planted fault tests/faults/swap_in_inb.patch fails chain_errors. The
+output that must stay low still reaches 7.8% of its phase at tt and 10.6% at
+ss near the end of the phase's rise, and chain_low stands in
+signoff/pending. The buffer draws 2.9 times the energy of a kit inverter stage
+at tt, and equations (1) to (3) are set beside the measurements in
 doc/energy.rst.
 
 One chain period takes 0.52 s at tt and 0.58 s at ss on one idle core, and
-the constant-data bench about 100 s per corner. The chain benches, the
-stranded case and the planted fault add about 350 s of single-core time to
-each signoff run. Spread over the cores, that is about 1 minute on 8 cores and
-3 minutes on 2, inside the 6 and 24 minutes that the CI budget gives to
-signoff run.
+the constant-data bench about 100 s per corner (both timed on variant A). The
+chain benches, the stranded case, the two coupling cases and the planted
+fault add about 450 s of single-core time to each signoff run. Spread over the
+cores, that is about 1 minute on 8 cores and 4 minutes on 2, inside the 6 and
+24 minutes that the CI budget gives to signoff run.
+
+9 CPAL buffer design study
+==========================
+
+The buffer of sections 4 and 5 came out of a study on the chain bench of
+section 8, run on the extracted netlist of each variant at tt and ss. The
+study was made on 20 December 2026. Each drawn variant was built by
+lowtide.build, passed signoff's DRC and LVS, was extracted by signoff extract,
+and ran through benches/chain.sp with the deck and models that signoff sim
+writes. The figures of the chosen buffer come from the signoff run named in
+section 8. The other rows come from runs of the same deck made outside the
+repository, whose scripts and waveforms are not committed.
+
+What failed at ss
+-----------------
+
+At ss (1.6 V, 100 C) the chain lost its bits only where the data changed.
+After a 0, the output OUTb that had followed PHI up did not follow it back
+down. With nfet_01v8 pass devices and pfet_01v8_hvt P1 and P2 (variant A
+below), OUTb stayed near 0.96 V when PHI reached ground, and near 0.6 V when
+the next phase pulse began. P2 stops conducting at its threshold, about 1 V for the hvt device at
+ss. N6 stops conducting when Y, which falls back to its precharge of about
+0.55 V with PHI, is no longer a threshold above PHI. The stranded OUTb then
+held N7 on and P1 half off in the next period, and it won the race against an
+OUT that N5 was driving up. The driver stage's own stranded rail lifted the
+first judged stage's INb to 0.25 V in the same way.
+
+Variants drawn and extracted
+----------------------------
+
+.. table:: Variants of lowtide__cpal_buf_1 on the chain bench (2 fF per output, 100 MHz)
+
+   +---------------------------+-------+--------+------+-------+------+-------+------+--------+------+-------+
+   | Variant                   | Sites | Oxide  | tt   | tt    | tt   | ss    | ss   | ss     | ss   | tt    |
+   |                           |       | const. | low  | oxide | fJ   | wrong | low  | swing  | fJ   | const.|
+   |                           |       | tt (V) | (%)  | (V)   |      | bits  | (%)  | (%)    |      | peak  |
+   +===========================+=======+========+======+=======+======+=======+======+========+======+=======+
+   | A: 4 x 0.42 N5 and N6,    | 23    | 2.057  | 7.4  | 1.92  | 16.9 | 16    | 99.9 | 2.5    | 40.8 | 1.95  |
+   | nfet_01v8, P1 and P2 hvt  |       |        |      |       |      |       |      |        |      |       |
+   +---------------------------+-------+--------+------+-------+------+-------+------+--------+------+-------+
+   | B: A with 8 x 0.42 N5 and | 31    | 2.33   | 8.1  | 2.11  | 16.3 | 3     | 99.96| 3.3    | 21.4 | 2.21  |
+   | N6, P1 and P2 pfet_01v8   |       |        |      |       |      |       |      |        |      |       |
+   +---------------------------+-------+--------+------+-------+------+-------+------+--------+------+-------+
+   | C: B with 6 x 0.42        | 27    |        | 7.7  | 2.01  | 15.3 | 3     | 99.98| 3.3    | 19.7 |       |
+   +---------------------------+-------+--------+------+-------+------+-------+------+--------+------+-------+
+   | D: C with N1 and N4 in    | 33    | 2.06   | 4.6  | 1.88  | 22.9 | 3     | 99.9 | 2.9    | 29.1 | 1.95  |
+   | two fingers, N7 and N8 in |       |        |      |       |      |       |      |        |      |       |
+   | three                     |       |        |      |       |      |       |      |        |      |       |
+   +---------------------------+-------+--------+------+-------+------+-------+------+--------+------+-------+
+   | E: D with 8 x 0.42 N5 and | 37    | 2.19   | 4.1  | 1.97  | 23.3 | 3     | 99.8 | 3.0    | 30.4 | 2.07  |
+   | N6                        |       |        |      |       |      |       |      |        |      |       |
+   +---------------------------+-------+--------+------+-------+------+-------+------+--------+------+-------+
+   | F: A with N5 and N6       | 23    | 2.12   | 7.1  | 1.92  | 11.7 | 0     | 9.3  | 99.7   | 15.8 | 2.01  |
+   | nfet_01v8_lvt, P1 and P2  |       |        |      |       |      |       |      |        |      |       |
+   | pfet_01v8                 |       |        |      |       |      |       |      |        |      |       |
+   +---------------------------+-------+--------+------+-------+------+-------+------+--------+------+-------+
+   | G: F with MC1 and MC2     | 27    | 1.88   | 7.8  | 1.89  | 14.6 | 0     | 10.6 | 99.5   | 17.9 | 1.77  |
+   | (chosen)                  |       |        |      |       |      |       |      |        |      |       |
+   +---------------------------+-------+--------+------+-------+------+-------+------+--------+------+-------+
+
+"Oxide const." is chain_oxide_constant.oxide_max_v and "const. peak" the
+settled peak of X under constant 1, both at tt. An empty cell was not run.
+Every variant kept its bits at tt and met chain_swing there. B to E show
+that wider pass devices, wider N1 and N4 and wider latch devices in
+nfet_01v8 do not remove the stranded rail at ss: each lost three bits at the
+start of the alternating flush. B and E also raised the settled peak, since
+a larger N5 gate raises the bootstrap ratio of equation (1). F removes the
+stranded rail. Its pass devices conduct at a lower gate voltage, and its
+PMOS stop conducting nearer ground, so the output of the previous bit returns
+to ground with its phase. F keeps the size and floorplan of A and draws 31%
+less energy per stage at tt.
+
+The lvtn rules allow F. lvtn.9 keeps lvtn 0.38 from hvtp, and the CPAL cell
+has no hvtp, since its PMOS are pfet_01v8. lvtn.3a keeps it 0.18 from the
+gates of N1 to N4, N7 and N8, which the strip layout gives. lvtn.2 would have
+put the lvtn of two CPAL cells in mirrored rows 0.11 apart, so lvtn runs down
+to the cell edge, where it meets the lvtn of the mirrored cell (signoff's
+abutment check passes every pair and flip). The same rule still applies to
+two CPAL cells in mirrored rows whose lvtn does not overlap in x but lies
+within 0.38 of each other. The block flow must keep such cells aligned or
+0.38 apart, and signoff's routed check will judge that placement.
+
+The capacitance of X and Y
+--------------------------
+
+Capacitance on X and Y lowers the bootstrap at both corners (finding F2). It
+was swept by adding a capacitor from each of X and Y to ground in a copy of
+F's extracted netlist, with no other change.
+
+.. table:: Capacitance added to X and to Y in F's extracted netlist
+
+   +--------+----------------+--------+----------+--------+--------+--------+
+   | Added  | Oxide const.   | tt low | ss wrong | ss     | ss low | tt     |
+   | (fF)   | tt (V)         | (%)    | bits     | swing  | (%)    | energy |
+   |        |                |        |          | (%)    |        | (fJ)   |
+   +========+================+========+==========+========+========+========+
+   | 0      | 2.12           | 7.1    | 0        | 99.7   | 9.3    | 11.7   |
+   +--------+----------------+--------+----------+--------+--------+--------+
+   | 0.5    | 2.00           | 7.4    | 0        | 99.6   | 9.6    | 12.9   |
+   +--------+----------------+--------+----------+--------+--------+--------+
+   | 1      | 1.91           | 7.7    | 0        | 99.5   | 9.9    | 13.8   |
+   +--------+----------------+--------+----------+--------+--------+--------+
+   | 2      | 1.80           | 8.2    | 0        | 99.3   | 10.5   | 15.5   |
+   +--------+----------------+--------+----------+--------+--------+--------+
+   | 3      |                | 8.6    | 0        | 99.1   | 11.1   | 16.8   |
+   +--------+----------------+--------+----------+--------+--------+--------+
+   | 4      |                | 8.8    | 0        | 98.9   | 11.7   | 18.1   |
+   +--------+----------------+--------+----------+--------+--------+--------+
+
+An empty cell was not run.
+
+With F's pass devices, a window exists for every row but chain_low: from
+about 1 fF the settled peak stays within 1.95 V, and up to 4 fF the chain
+keeps its bits and its swing at ss. chain_low has no window. It fails at both
+corners without the capacitor and rises with it. In the nfet_01v8 variants
+the window did not exist, because 0.5 fF on X and Y of D raised its wrong
+bits at ss from 3 to 9.
+
+The chosen buffer G places a MOS capacitor under each riser: the riser poly
+of X (and of Y) crosses a VGND diffusion of its own, 0.42 wide, which makes
+an nfet_01v8 of 0.42 by 0.27 with both diffusions on VGND (MC1 and MC2 in the
+schematic). It holds about 1 fF while X is above its threshold, which is
+where the bootstrap happens, and it costs four sites, because each diffusion
+keeps 0.27 from pair A or B and from strip C, and strip C moves by whole
+sites so that the PHI pin bar stays on a vertical track.
+
+chain_low
+---------
+
+The output that must stay low rises with its phase until its partner has
+risen far enough for N8 to clamp it. In G at ss it starts near -0.11 V and
+reaches about 0.14 V near the end of PHI's rise, while OUT still lags PHI by
+about 0.7 V and P2 conducts. N7 and N8 in two fingers each, tried on the
+extracted netlist of G, gave 4.8% at tt and 10.3% at ss, and in three fingers
+on F 4.5% and 9.5%. No variant came below 7% at ss, and the row stands in
+signoff/pending.
+
+Couplings from outside the cell (finding F3)
+--------------------------------------------
+
+The chain bench takes a parameter couple, a capacitor from the second judged
+stage's INb to phi2. INb is an output of phi1 and floats low while phi2 is
+high, so the capacitor lifts it as phi2 rises. The stretch row
+chain_coupling_errors prints the wrong bits at 5 and 6 fF. On G, at ss, the
+chain kept every bit at 5 fF and lost 6 at 6 fF (signoff run of 20 December
+2026), as F did with 4 bits lost at 6 fF. chain_low is already above
+its limit at ss without the capacitor, so the bound comes from chain_errors
+alone. Half of 6 fF, 3 fF, is the coupling budget that a routed block must
+keep between a floating rail and a net of the other phase.
+
+Energy
+------
+
+At 100 MHz with 2 fF on each output, G draws 14.6 fJ per stage and period at
+tt, against 5.06 fJ for a stage of sky130_fd_sc_hd__inv_1 on the same load
+(hdchain), 2.9 times as much. The energy at 10 MHz was not run, because the
+chain bench's source and its post-processing are written for a 10 ns period.

@@ -100,7 +100,7 @@ periods. Equation (3) is counted once a period for the output that is active.
 chain.energy_eq2_fj is their sum per stage and period. The figures for the
 extracted lowtide__cpal_buf_1 are given below.
 
-.. table:: lowtide__cpal_buf_1, from python -m lowtide.adiabatic --inputs at each corner at commit 05118f8, with chain.energy_eq2_fj from signoff sim at commit be1c534
+.. table:: lowtide__cpal_buf_1 with nfet_01v8_lvt N5 and N6 and MC1 and MC2, from python -m lowtide.adiabatic --inputs at each corner on 20 December 2026
 
    +-------------------------+---------+---------+
    | Figure                  | tt      | ss      |
@@ -109,28 +109,33 @@ extracted lowtide__cpal_buf_1 are given below.
    +-------------------------+---------+---------+
    | C_D1, C_D2 (fF)         | 0.26    | 0.29    |
    +-------------------------+---------+---------+
-   | C_W (fF)                | 1.18    | 1.18    |
+   | C_W (fF)                | 1.36    | 1.36    |
+   +-------------------------+---------+---------+
+   | gate of MC1 (fF)        | 0.94    | 0.94    |
    +-------------------------+---------+---------+
    | V_TN (V)                | 0.912   | 0.909   |
    +-------------------------+---------+---------+
-   | dV, equation (1) (mV)   | 995     | 869     |
+   | dV, equation (1) (mV)   | 768     | 674     |
    +-------------------------+---------+---------+
-   | C_X (fF)                | 4.69    | 4.73    |
+   | C_X (fF)                | 6.00    | 6.04    |
    +-------------------------+---------+---------+
-   | E_X, equation (2) (fJ)  | 5.65    | 4.11    |
+   | E_X, equation (2) (fJ)  | 7.22    | 5.23    |
    +-------------------------+---------+---------+
-   | C_L of OUT (fF)         | 12.6    | 12.9    |
+   | C_L of OUT (fF)         | 12.97   | 13.23   |
    +-------------------------+---------+---------+
-   | R of OUT (kohm)         | 23.8    | 36.6    |
+   | R of OUT (kohm)         | 17.9    | 29.6    |
    +-------------------------+---------+---------+
-   | E_output, equation (3)  | 19.6    | 24.9    |
+   | E_output, equation (3)  | 15.7    | 21.2    |
    | for OUT (fJ)            |         |         |
    +-------------------------+---------+---------+
-   | chain.energy_eq2_fj     | 22.2    | 26.6    |
+   | chain.energy_eq2_fj     | 18.98   | 23.51   |
    +-------------------------+---------+---------+
 
-At the ramp current the drop across the OUT gate reaches 1.04 V at tt and
-1.34 V at ss near the foot of the falling ramp. There the gate of N5 has come
+The gate of MC1 counts with C_W in equation (1), and C_X includes it. At the ramp current the drop across the OUT gate reaches
+0.84 V at tt and 1.10 V at ss. On the buffer before the re-design (variant A
+of the datasheet's section 9, commit 05118f8) it reached 1.04 V at tt and
+1.34 V at ss near the foot of the falling ramp, and the rest of this
+paragraph and the next describe that buffer. There the gate of N5 has come
 back towards VDD - V_TN and N5 hardly conducts, so P1 alone returns the charge
 and OUT stays about one PMOS threshold above its phase. On the rising ramp the
 drop peaks at 0.56 V at tt and 0.77 V at ss. R is therefore taken at the load
@@ -150,30 +155,30 @@ charging in weak inversion during the 2.5 ns pulse.
 
 The chain bench prints its measured figures beside equations (1) to (3) for
 the extracted lowtide__cpal_buf_1, with 2 fF on each output at 100 MHz. The
-table below is from signoff sim signoff/lowtide.toml chain hdchain at commit
-be1c534.
+table below is from the signoff run of 20 December 2026.
 
 .. table:: Measured and calculated chain figures per judged stage and period
 
    +-------------------------------+---------+---------+
    | Figure                        | tt      | ss      |
    +===============================+=========+=========+
-   | chain.boost_mv (measured)     | 798     | 394     |
+   | chain.boost_mv (measured)     | 610     | 492     |
    +-------------------------------+---------+---------+
-   | chain.boost_eq1_mv            | 995     | 869     |
+   | chain.boost_eq1_mv            | 768     | 674     |
    +-------------------------------+---------+---------+
-   | chain.energy_fj (measured)    | 16.9    | 40.8    |
+   | chain.energy_fj (measured)    | 14.6    | 17.9    |
    +-------------------------------+---------+---------+
-   | chain.energy_eq2_fj           | 22.2    | 26.6    |
+   | chain.energy_eq2_fj           | 18.98   | 23.51   |
    +-------------------------------+---------+---------+
    | hdchain.energy_fj             | 5.06    | 4.04    |
    +-------------------------------+---------+---------+
 
-At tt the chain draws 3.3 times the energy of the kit inverter chain. The
-equations give 31% more than the bench, and equation (3) alone accounts for
-19.6 fJ of their 22.2 fJ. Equation (1) gives 25% more than the measured boost,
-and it leaves out X's wiring towards PHI and OUT. At ss the chain does not work (16 of
-32 bits wrong), and its measured energy and boost describe a stuck chain.
+At tt the chain draws 2.9 times the energy of the kit inverter chain. The
+equations give 30% more than the bench at tt and 31% more at ss, and
+equation (3) alone accounts for 15.7 fJ of their 18.98 fJ at tt. Equation (1)
+gives 26% more than the measured boost at tt and 37% more at ss, and it
+leaves out X's wiring towards PHI and OUT. Before the re-design the chain
+drew 16.9 fJ at tt and lost 16 of 32 bits at ss (commit be1c534).
 
 4 Not yet run
 =============

@@ -761,6 +761,7 @@ def figures(netlist, cell, vdd, period, pattern, *, process, temp, load=stimulus
         "c_d1_ff":        x.diffusion_1 * 1e15,
         "c_d2_ff":        x.diffusion_2 * 1e15,
         "c_wiring_ff":    x.wiring * 1e15,
+        "c_other_ff":     x.other_gates * 1e15,
         "c_overlap_ff":   x.overlap * 1e15,
         "c_x_ff":         x.total * 1e15,
         "c_y_ff":         y.total * 1e15,

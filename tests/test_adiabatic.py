@@ -352,7 +352,8 @@ def test_figures_add_up_per_period(extracted_tt):
     assert (f["x_charges"], f["y_charges"], f["periods"]) == (8, 8, 32)
     total = (8 * f["e_x_fj"] + 8 * f["e_y_fj"] + 17 * f["e_out_fj"] + 15 * f["e_outb_fj"]) / 32
     assert f["energy_eq2_fj"] == pytest.approx(total, rel=1e-9)
-    boost = f["c_gate_ff"] / (f["c_gate_ff"] + f["c_d1_ff"] + f["c_d2_ff"] + f["c_wiring_ff"]) * VDD
+    # gates of devices other than N5 on X (MC1) count with the wiring in C_W
+    boost = f["c_gate_ff"] / (f["c_gate_ff"] + f["c_d1_ff"] + f["c_d2_ff"] + f["c_wiring_ff"] + f["c_other_ff"]) * VDD
     assert f["boost_eq1_mv"] == pytest.approx(boost * 1e3, rel=1e-9)
 
 

@@ -23,8 +23,6 @@ from lowtide import template as row
 from lowtide.cells.common import row_cell
 from lowtide.models import ArcModel, CellModel
 
-SITES = 23
-
 # The outputs move only on the edges of PHI, while IN and INb rest low.
 # The state is taken while PHI is low: an input that rises while PHI is
 # high meets the output pair already held by its cross-coupled devices
@@ -65,20 +63,30 @@ P_LI_TOP = 2100
 OUT_BAR = row.column_x(0)
 # pair A: N1 (gate IN), N2 (gate INb)
 A0, GN1, A1, GN2, A2 = 690, 905, 1120, 1460, 1800
-X_RISER = 1940
+# X rises between pair A and strip C; below it the riser poly crosses a VGND
+# diffusion of its own, the capacitor MC1 (0.42 by 0.27). 0.795 from each
+# neighbour keeps difftap.3; 0.87 puts strip C two sites further right, so
+# that the PHI pin bar over C3 stays on a vertical track
+RISER_GAP = 870
+CAP_CONTACT = 275                     # VGND columns of MC1 and MC2 from their riser
+X_RISER = A2 + RISER_GAP
 # N5: four fingers, drains OUT at C0, C2, C4 and sources PHI at C1, C3
-C0, GX1, C1, GX2, C2, GX3, C3, GX4, C4 = 2620, 2835, 3050, 3265, 3480, 3695, 3910, 4125, 4535
+C0 = X_RISER + RISER_GAP
+C0, GX1, C1, GX2, C2, GX3, C3, GX4, C4 = (C0 + dx for dx in (0, 215, 430, 645, 860, 1075, 1290, 1505, 1915))
 # N7 and N8 on a shared VGND contact
-G23, C5, G34 = 4985, 5225, 5465
+G23, C5, G34 = C4 + 450, C4 + 690, C4 + 930
 # N6, mirrored: drains OUTb at D4, D2, D0 and sources PHI at D3, D1
-D4, GY4, D3, GY3, D2, GY2, D1, GY1, D0 = 5915, 6325, 6540, 6755, 6970, 7185, 7400, 7615, 7830
-Y_RISER = 8340
-# pair B: N3 (gate IN), N4 (gate INb)
-B0, GN3, B1, GN4, B2 = 8780, 9120, 9460, 9675, 9890
+D4, GY4, D3, GY3, D2, GY2, D1, GY1, D0 = (G34 + dx for dx in (450, 860, 1075, 1290, 1505, 1720, 1935, 2150, 2365))
+Y_RISER = D0 + RISER_GAP
+# pair B: N3 (gate IN), N4 (gate INb), against the OUTb pin bar; the slack of
+# the last site lengthens Y's poly line from B1 to its riser
+SITES = 27
+B2 = row.column_x(SITES - 2)
+B0, GN3, B1, GN4 = B2 - 1110, B2 - 770, B2 - 430, B2 - 215
 IN_BAR = A0
 PHI_BAR = C3
 INB_BAR = B2
-OUTB_BAR = row.column_x(22)
+OUTB_BAR = row.column_x(SITES - 1)
 
 OUTB_GATE_CONTACT = (G23 + 60, LOW)
 OUT_GATE_CONTACT = (G34 - 60, 1470)
@@ -157,6 +165,10 @@ def generate(name="lowtide__cpal_buf_1"):
     layout.place("mos_strip", columns=columns, nets=nets, gates=gates, y0=N_Y0, width=N_W, contacts=cuts)
     layout.place("mos_strip", columns=[B0, B1, B2], nets=["INb", "Y", "INb"],
                  gates=[(GN3, "IN"), (GN4, "INb")], y0=N_Y0, width=N_W)
+    # MC1 and MC2: the risers of X and Y cross a VGND diffusion each
+    for riser, net in ((X_RISER, "X"), (Y_RISER, "Y")):
+        layout.place("mos_strip", columns=[riser - CAP_CONTACT, riser + CAP_CONTACT], nets=["VGND", "VGND"],
+                     gates=[(riser, net)], y0=N_Y0, width=N_W, contacts=[LOW_CUT, LOW_CUT])
     layout.place("mos_strip", columns=[C3, C4], nets=["PHI", "OUT"], gates=[(GX4, "OUTb")],
                  y0=P_Y0, width=P_W)
     layout.place("mos_strip", columns=[D4, D3], nets=["OUTb", "PHI"], gates=[(GY4, "OUT")],
@@ -183,7 +195,7 @@ def generate(name="lowtide__cpal_buf_1"):
         layout.place("poly_contact", x=column, y=BOOT, net=net, poly="v", li="v", npc=False)
         contacts.append((column, BOOT))
         _poly(layout, min(column, riser - 135), line0, max(column, riser + 135), line1, net)
-        _poly(layout, riser - 135, low0, riser + 135, line1, net)
+        _poly(layout, riser - 135, N_Y0 - tech.POLY_ENDCAP, riser + 135, line1, net)
         _poly(layout, first, low0, last, low1, net)
 
     # ------------------------------------------------------------------
@@ -227,7 +239,8 @@ def generate(name="lowtide__cpal_buf_1"):
         _column(layout, x, n0, JUMPER_HIGH + 85, net)
     for x in (C1, D1):
         _column(layout, x, n0, row.track_y(2) + 85, "PHI")
-    _column(layout, C5, 0, LOW_CUT[1] + 20, "VGND")
+    for x in (C5, X_RISER - CAP_CONTACT, X_RISER + CAP_CONTACT, Y_RISER - CAP_CONTACT, Y_RISER + CAP_CONTACT):
+        _column(layout, x, 0, LOW_CUT[1] + 20, "VGND")
 
     x, y = OUTB_GATE_CONTACT
     _li(layout, x - 85, y - 85, D4 + 85, y + 85, "OUTb")
