@@ -563,8 +563,13 @@ put the lvtn of two CPAL cells in mirrored rows 0.11 apart, so lvtn runs down
 to the cell edge, where it meets the lvtn of the mirrored cell (signoff's
 abutment check passes every pair and flip). The same rule still applies to
 two CPAL cells in mirrored rows whose lvtn does not overlap in x but lies
-within 0.38 of each other. The block flow must keep such cells aligned or
-0.38 apart, and signoff's routed check will judge that placement.
+within 0.38 of each other. The lvtn over N5 runs from x = 3.50 to 5.30 and
+the one over N6 from 6.99 to 8.79, so two buffers in mirrored rows 4 sites
+apart leave 0.04 between them, and lvtn.2 fails. This was found by reading
+the coordinates and has not been run. A block must keep CPAL cells in
+mirrored rows aligned or clear of those offsets until the lvtn of the buffer
+is drawn so that any two cells meet or keep 0.38, and signoff's routed check
+will judge the placement.
 
 The capacitance of X and Y
 --------------------------

@@ -280,7 +280,7 @@ will cover each.
 The second round of findings came from the extracted lowtide__cpal_buf_1 in a
 six-cell chain. Each is listed below with what now covers it.
 
-.. list-table:: Findings F1 to F4
+.. list-table:: Findings F1 to F5
    :header-rows: 1
    :widths: 5 40 25 30
 
@@ -326,6 +326,17 @@ six-cell chain. Each is listed below with what now covers it.
      - Built. The fault entry runs only the chain bench. One chain period
        takes 0.52 s at tt and 0.58 s at ss on one idle core, and the
        constant-data bench about 100 s per corner.
+   * - F5
+     - Found in the re-design of 20 December 2026. The lvtn over N5 and N6
+       of the buffer reaches the cell's lower edge, so that it meets the lvtn
+       of a CPAL cell in the mirrored row. Where two such regions miss each
+       other by less than 0.38 um, lvtn.2 fails: two buffers 4 sites apart
+       leave 0.04 um, and lowtide__cpal_buf_2, drawn on the branch buf2,
+       failed lvtn.2 and lvtn.1a against buf_1 in signoff's abutment check.
+     - The block's placement and signoff's routed check.
+     - Open. Found by reading the coordinates; no committed case runs it.
+       The datasheet (section 9) asks a block to keep CPAL cells in mirrored
+       rows aligned or clear of those offsets. buf_2 is not landed.
 
 4 Template finding
 ==================
