@@ -15,8 +15,8 @@ the outputs from the cell's power-clock (PHI), to which their charge returns on
 the falling ramp. The devices are re-sized for the sky130_fd_pr 1.8 V
 transistors at a gate length of 0.15 um. The static cells use nfet_01v8 and
 pfet_01v8_hvt, as the kit's own cells do. The CPAL buffer uses
-nfet_01v8_lvt for its pass devices N5 and N6, nfet_01v8 for its other NMOS
-and pfet_01v8 for P1 and P2, for the reason given in section 9. Cascaded CPAL stages run on two non-overlapping trapezoidal
+nfet_01v8_lvt for all its NMOS and pfet_01v8 for P1 and P2, for the reasons
+given in section 9. Cascaded CPAL stages run on two non-overlapping trapezoidal
 phases, phi1 and phi2, and each stage lags its input by half a period. The
 static cells that a CPAL block needs around it, such as the tap, the filler and
 the inverter, share the same row.
@@ -64,9 +64,10 @@ cell-local, with the origin at the lower left corner of an unflipped cell.
      - y = 1.19 to 2.57, extending 0.19 past each side, with hvtp over the
        cell width in every cell but the CPAL buffer, whose PMOS are pfet_01v8
    * - lvtn (CPAL buffer)
-     - over N5 and over N6, 0.255 past their outer gates and from the cell
-       edge at y = 0 to 0.835, so that it meets the lvtn of a CPAL cell in
-       the mirrored row instead of standing 0.11 from it (lvtn.2)
+     - from y = 0 to 0.81 over the cell width, and to 0.835 (0.18 above the
+       gates) from 0.19 to the cell width less 0.19, so that it merges with
+       the lvtn of any CPAL cell beside it or in the mirrored row and keeps
+       0.38 from a neighbour's hvtp
    * - Implants (logic cells)
      - nsdm below y = 0.975 and psdm above y = 1.245, each reaching 0.19 into
        the mirrored row (in the CPAL buffer, nsdm below 0.78 and psdm above
@@ -238,14 +239,14 @@ the commit named in the table caption.
    +---------------------+---------------------+-------+------------+------------+
    | lowtide__tie_1      | constant HI and LO  | 3     | 1.38       | 3.2844     |
    +---------------------+---------------------+-------+------------+------------+
-   | lowtide__cpal_buf_1 | CPAL buffer         | 27    | 12.42      | 29.5596    |
+   | lowtide__cpal_buf_1 | CPAL buffer         | 29    | 13.34      | 31.7492    |
    +---------------------+---------------------+-------+------------+------------+
 
 The kit's nearest cells set the area goals. lowtide__inv_1 comes in at
 3.2844 um2 against 3.7536 um2 for sky130_fd_sc_hd__inv_1. lowtide__cpal_buf_1
-misses its goal of 15.0144 um2 (sky130_fd_sc_hd__dlxtp_1) by 97%, because its
-pass devices are twice the planned width, its CPL pairs sit beside the pass
-devices, as section 5 explains, and its capacitors MC1 and MC2 take four
+misses its goal of 15.0144 um2 (sky130_fd_sc_hd__dlxtp_1) by 111%, because
+its pass devices are twice the planned width, its CPL pairs sit beside the
+pass devices, as section 5 explains, and its capacitors MC1 and MC2 take six
 sites (section 9). The goal stands in signoff/pending.
 
 lowtide__tie_1 gives HI and LO through devices and never straight from a
@@ -275,27 +276,27 @@ below, with x in um from the left cell edge.
      - 0.42 each
      - pair A, sources on IN at x = 0.69 and 1.80, drain X at 1.12
    * - MC1
-     - 0.42 by 0.27
-     - the riser of X at x = 2.67 over a VGND diffusion with contacts at
-       2.395 and 2.945
+     - 0.42 by 0.81
+     - the riser of X at x = 2.90, widened to 0.81 over a VGND diffusion
+       with contacts at 2.355 and 3.445
    * - N5
-     - 4 x 0.42, nfet_01v8_lvt
-     - strip C, drains OUT at 3.54, 4.40 and 5.455, sources PHI at 3.97 and
-       4.83
+     - 4 x 0.42
+     - strip C, drains OUT at 4.00, 4.86 and 5.915, sources PHI at 4.43 and
+       5.29
    * - N7, N8
      - 0.42 each
-     - strip C, common source VGND at x = 6.145
+     - strip C, common source VGND at x = 6.605
    * - N6
-     - 4 x 0.42, nfet_01v8_lvt
-     - strip C, mirror of N5, drains OUTb at 6.835, 7.89 and 8.75, sources
-       PHI at 7.46 and 8.32
+     - 4 x 0.42
+     - strip C, mirror of N5, drains OUTb at 7.295, 8.35 and 9.21, sources
+       PHI at 7.92 and 8.78
    * - MC2
-     - 0.42 by 0.27
-     - the riser of Y at x = 9.62 over a VGND diffusion with contacts at
-       9.345 and 9.895
+     - 0.42 by 0.81
+     - the riser of Y at x = 10.31, widened to 0.81 over a VGND diffusion
+       with contacts at 9.765 and 10.855
    * - N3, N4
      - 0.42 each
-     - pair B, sources on INb at x = 10.62 and 11.73, drain Y at 11.30
+     - pair B, sources on INb at x = 11.54 and 12.65, drain Y at 12.22
    * - P1
      - 0.42, pfet_01v8
      - over N5, source PHI, gate OUTb
@@ -308,8 +309,9 @@ cell evaluated at tt but lost the race between N5 and P2 at ss, because X
 boots only to about 1.3 V at 1.6 V and the PMOS of the losing side pulls its
 output up as fast as N5 drives the winning one. N5 and N6 were doubled to 1.68
 um and P1 and P2 halved to 0.42 um. With these sizes, nfet_01v8 pass devices
-and hvt PMOS, the chain bench still lost 16 of 32 bits at ss, and N5 and N6
-became nfet_01v8_lvt and P1 and P2 pfet_01v8 (section 9). The schematic
+and hvt PMOS, the chain bench still lost 16 of 32 bits at ss, and the NMOS
+became nfet_01v8_lvt and P1 and P2 pfet_01v8 (section 9). Every NMOS is
+nfet_01v8_lvt under one lvtn band. The schematic
 (cells/lowtide__cpal_buf_1.spice) carries these sizes and flavours.
 
 The three drains of each output are joined by a poly jumper below the PHI
@@ -325,7 +327,7 @@ Both corners are characterised by lowtide.characterise on the netlists that
 taken at 50% and slews from 20% to 80%. The figures below are read from
 lib/lowtide__tt_025C_1v80.lib and lib/lowtide__ss_100C_1v60.lib as built at
 commit 5f3dc8a for the inverter, and as built on 20 December 2026 for the
-CPAL buffer with nfet_01v8_lvt N5 and N6 and the capacitors MC1 and MC2.
+CPAL buffer with nfet_01v8_lvt NMOS and the capacitors MC1 and MC2.
 
 The inverter is characterised as the kit's cells are, over input slews of 0.01
 to 1.5 ns and loads of 0.5 to 181 fF. Its figures at an input slew of 0.122 ns
@@ -358,12 +360,12 @@ load of 3 fF are given below.
    | Corner | Rise (ps) | Fall (ps) | Rise slew | Fall slew |
    |        |           |           | (ps)      | (ps)      |
    +========+===========+===========+===========+===========+
-   | tt     | 313       | 312       | 848       | 750       |
+   | tt     | 287       | 273       | 867       | 701       |
    +--------+-----------+-----------+-----------+-----------+
-   | ss     | 454       | 499       | 501       | 932       |
+   | ss     | 421       | 450       | 682       | 844       |
    +--------+-----------+-----------+-----------+-----------+
 
-At this point OUTb is within 7% of OUT at both corners. The input and phase
+At this point OUTb is within 5% of OUT at both corners. The input and phase
 capacitances and the leakage of the buffer are given below.
 
 .. table:: lowtide__cpal_buf_1 pins and leakage
@@ -371,9 +373,9 @@ capacitances and the leakage of the buffer are given below.
    +--------+---------+----------+----------+----------------+
    | Corner | IN (fF) | INb (fF) | PHI (fF) | Leakage (nW)   |
    +========+=========+==========+==========+================+
-   | tt     | 4.49    | 4.17     | 8.30     | 0.012 to 0.024 |
+   | tt     | 4.50    | 4.16     | 8.45     | 0.013 to 0.025 |
    +--------+---------+----------+----------+----------------+
-   | ss     | 4.56    | 4.24     | 8.59     | 0.018 to 0.032 |
+   | ss     | 4.56    | 4.21     | 8.68     | 0.018 to 0.033 |
    +--------+---------+----------+----------+----------------+
 
 The internal energy in Liberty is the energy drawn from the supplies, as the
@@ -385,19 +387,19 @@ therefore reports almost nothing for the CPAL buffer. The energy drawn from
 the phases is not in Liberty at all, and Liberty-based power analysis does not
 cover the phase nets. That energy is a figure of the chain bench
 (benches/chain.sp, signoff run of 20 December 2026). With 2 fF on each output
-it is 14.6 fJ per judged stage and period at tt and 17.9 fJ at ss.
+it is 14.8 fJ per judged stage and period at tt and 17.3 fJ at ss.
 
 7 Operating conditions
 ======================
 
 A CPAL buffer takes its state from the input pulse while PHI is low. Once PHI
 has risen, the cross-coupled P1, P2, N7 and N8 hold the outputs. An input that
-rises while PHI is high lifts OUT to 0.26 V at tt, which is 14.4% of VDD and
+rises while PHI is high lifts OUT to 0.31 V at tt, which is 17% of VDD and
 outside the 10% band that counts as a clean low, while OUTb stays at 1.77 V
 (tests/cases/late_input.sp, run by tests/test_review_cases.py, where the case
-is an expected failure against its 0.2 V bound). It was 0.19 V before N5 and
-N6 became nfet_01v8_lvt, whose lower threshold lets the late charge on X lift
-OUT further. The
+is an expected failure against its 0.2 V bound). It was 0.19 V before the
+NMOS became nfet_01v8_lvt, whose lower threshold lets the late charge on X
+lift OUT further. The
 Verilog and Liberty latch therefore has the enable (IN | INb) & !PHI, not the
 IN | INb of the plan, and no arc runs from IN or INb to an output.
 
@@ -408,14 +410,16 @@ Signoff's re-simulation of the arcs replays each PHI edge after input pulses
 with 83 ps edges and a vector step taken from Liberty, with the input high
 from power-up. The characteriser plays a period of the opposite value and then
 a trapezoidal input pulse with 1.25 ns ramps, released 1.25 ns before the PHI
-edge. The two agree within 5% at every item that signoff checks, at tt and
-at ss (signoff run of 20 December 2026). The delay of the buffer depends on how long its input was high before PHI rose.
-At ss, with 12 fF on each output, PHI to OUT takes 414, 455, 530 and 654 ps
-after the input was high for 2.69, 1.5, 0.75 and 0.4 ns
-(tests/cases/ss_history.sp, run by tests/test_review_cases.py), and X stands
-at 1.26 V and 1.08 V before the bootstrap at the two ends of that range.
-Before N5 and N6 became nfet_01v8_lvt the same case gave 685 to 1200 ps, and
-seven items at ss differed by up to 83%.
+edge. The two agree within 5% at all but four items, two at tt and two at
+ss, which differ by 5.2% to 9.4% (signoff run of 20 December 2026) and stand
+in signoff/pending. The delay of the buffer depends on how long its input
+was high before PHI rose. At ss, with 12 fF on each output, PHI to OUT takes
+341, 369, 414 and 486 ps after the input was high for 2.69, 1.5, 0.75 and
+0.4 ns (tests/cases/ss_history.sp, run by tests/test_review_cases.py), and X
+stands at 1.27 V and 1.11 V before the bootstrap at the two ends of that
+range. The case asserts that the delay moves by half, and with 42% it is an
+expected failure. Before the NMOS became nfet_01v8_lvt the same case gave
+685 to 1200 ps, and seven items at ss differed by up to 83%.
 
 8 Power-clocks and the chain
 ============================
@@ -434,7 +438,7 @@ with 2 fF on each output, and judges all 32 bits of the pattern at the fourth
 stage. benches/chain_oxide_constant.sp finds the settled levels of X and Y
 under constant data by bisection inside one ngspice process. The figures below
 are from the signoff run of 20 December 2026 on the buffer of section 5
-(variant G of section 9), and the column "before" from signoff sim
+(variant H of section 9), and the column "before" from signoff sim
 signoff/lowtide.toml chain hdchain at commit be1c534 on variant A.
 
 .. table:: Chain figures of lowtide__cpal_buf_1
@@ -442,37 +446,38 @@ signoff/lowtide.toml chain hdchain at commit be1c534 on variant A.
    +----------------------------------+-----------+--------+--------+-----------+-----------+
    | Figure                           | Limit     | tt     | ss     | before tt | before ss |
    +==================================+===========+========+========+===========+===========+
-   | chain.swing_pct                  | >= 95     | 99.8   | 99.5   | 99.8      | 2.5       |
+   | chain.swing_pct                  | >= 95     | 99.8   | 99.3   | 99.8      | 2.5       |
    +----------------------------------+-----------+--------+--------+-----------+-----------+
-   | chain.low_pct                    | <= 5      | 7.8    | 10.6   | 7.4       | 99.9      |
+   | chain.low_pct                    | <= 5      | 8.8    | 10.0   | 7.4       | 99.9      |
    +----------------------------------+-----------+--------+--------+-----------+-----------+
-   | chain.lag_min_deg                | >= 170    | 178.8  | 178.2  | 178.8     | 167.3     |
+   | chain.lag_min_deg                | >= 170    | 179.5  | 178.5  | 178.8     | 167.3     |
    +----------------------------------+-----------+--------+--------+-----------+-----------+
-   | chain.lag_max_deg                | <= 190    | 180.4  | 180.6  | 180.5     | 190.6     |
+   | chain.lag_max_deg                | <= 190    | 180.4  | 180.5  | 180.5     | 190.6     |
    +----------------------------------+-----------+--------+--------+-----------+-----------+
    | chain.errors                     | 0         | 0      | 0      | 0         | 16        |
    +----------------------------------+-----------+--------+--------+-----------+-----------+
-   | chain.recovery_periods           | <= 12     | 3      | 3      | 3         | none      |
+   | chain.recovery_periods           | <= 12     | 2      | 3      | 3         | none      |
    +----------------------------------+-----------+--------+--------+-----------+-----------+
-   | chain.oxide_max_v (V)            | <= 1.95   | 1.89   | 1.66   | 1.92      | 1.62      |
+   | chain.oxide_max_v (V)            | <= 1.95   | 1.88   | 1.68   | 1.92      | 1.62      |
    +----------------------------------+-----------+--------+--------+-----------+-----------+
-   | chain_oxide_constant.oxide_max_v | <= 1.95   | 1.88   | 1.60   | 2.06      | 1.69      |
+   | chain_oxide_constant.oxide_max_v | <= 1.95   | 1.90   | 1.65   | 2.06      | 1.69      |
    | (V)                              |           |        |        |           |           |
    +----------------------------------+-----------+--------+--------+-----------+-----------+
-   | chain.phase_delay_ps             | reported  | 361    | 506    | 455       | 633       |
+   | chain.phase_delay_ps             | reported  | 351    | 481    | 455       | 633       |
    +----------------------------------+-----------+--------+--------+-----------+-----------+
-   | chain.boost_mv                   | reported  | 610    | 492    | 798       | 394       |
+   | chain.boost_mv                   | reported  | 471    | 381    | 798       | 394       |
    +----------------------------------+-----------+--------+--------+-----------+-----------+
-   | chain.energy_fj                  | reported  | 14.6   | 17.9   | 16.9      | 40.8      |
+   | chain.energy_fj                  | reported  | 14.8   | 17.3   | 16.9      | 40.8      |
    +----------------------------------+-----------+--------+--------+-----------+-----------+
    | hdchain.energy_fj                | reported  | 5.06   | 4.04   | 5.06      | 4.04      |
    +----------------------------------+-----------+--------+--------+-----------+-----------+
 
 The chain carries every bit at both corners and recovers within 3 periods,
-also with a stranded OUTb planted at power-up. Under a constant 1, X settles
-at 1.11 V before PHI rises and peaks at 1.77 V at tt, and N2 sees 1.88 V.
+and within 4 with a stranded OUTb planted at power-up. Under a constant 1, X
+settles at 1.28 V before PHI rises and peaks at 1.79 V at tt, and N2 sees
+1.90 V.
 The planted fault tests/faults/swap_in_inb.patch fails chain_errors. The
-output that must stay low still reaches 7.8% of its phase at tt and 10.6% at
+output that must stay low still reaches 8.8% of its phase at tt and 10.0% at
 ss near the end of the phase's rise, and chain_low stands in
 signoff/pending. The buffer draws 2.9 times the energy of a kit inverter stage
 at tt, and equations (1) to (3) are set beside the measurements in
@@ -541,7 +546,12 @@ Variants drawn and extracted
    | pfet_01v8                 |       |        |      |       |      |       |      |        |      |       |
    +---------------------------+-------+--------+------+-------+------+-------+------+--------+------+-------+
    | G: F with MC1 and MC2     | 27    | 1.88   | 7.8  | 1.89  | 14.6 | 0     | 10.6 | 99.5   | 17.9 | 1.77  |
-   | (chosen)                  |       |        |      |       |      |       |      |        |      |       |
+   | (0.42 by 0.27)            |       |        |      |       |      |       |      |        |      |       |
+   +---------------------------+-------+--------+------+-------+------+-------+------+--------+------+-------+
+   | H: G with every NMOS      | 29    | 1.90   | 8.8  | 1.88  | 14.8 | 0     | 10.0 | 99.3   | 17.3 | 1.79  |
+   | nfet_01v8_lvt under one   |       |        |      |       |      |       |      |        |      |       |
+   | lvtn band, MC1 and MC2    |       |        |      |       |      |       |      |        |      |       |
+   | 0.81 long (chosen)        |       |        |      |       |      |       |      |        |      |       |
    +---------------------------+-------+--------+------+-------+------+-------+------+--------+------+-------+
 
 "Oxide const." is chain_oxide_constant.oxide_max_v and "const. peak" the
@@ -556,20 +566,26 @@ PMOS stop conducting nearer ground, so the output of the previous bit returns
 to ground with its phase. F keeps the size and floorplan of A and draws 31%
 less energy per stage at tt.
 
-The lvtn rules allow F. lvtn.9 keeps lvtn 0.38 from hvtp, and the CPAL cell
-has no hvtp, since its PMOS are pfet_01v8. lvtn.3a keeps it 0.18 from the
-gates of N1 to N4, N7 and N8, which the strip layout gives. lvtn.2 would have
-put the lvtn of two CPAL cells in mirrored rows 0.11 apart, so lvtn runs down
-to the cell edge, where it meets the lvtn of the mirrored cell (signoff's
-abutment check passes every pair and flip). The same rule still applies to
-two CPAL cells in mirrored rows whose lvtn does not overlap in x but lies
-within 0.38 of each other. The lvtn over N5 runs from x = 3.50 to 5.30 and
-the one over N6 from 6.99 to 8.79, so two buffers in mirrored rows 4 sites
-apart leave 0.04 between them, and lvtn.2 fails. This was found by reading
-the coordinates and has not been run. A block must keep CPAL cells in
-mirrored rows aligned or clear of those offsets until the lvtn of the buffer
-is drawn so that any two cells meet or keep 0.38, and signoff's routed check
-will judge the placement.
+F puts lvtn over N5 and N6 only. lvtn.9 keeps lvtn 0.38 from hvtp, which
+the CPAL cell lacks, and lvtn.3a keeps it 0.18 from the gates of N1 to N4, N7
+and N8. lvtn.4b makes it reach 0.18 below the gates, that is to 0.055 from
+the cell edge, so it runs down to the edge to meet the lvtn of a CPAL cell in
+the mirrored row. Two such regions that miss each other by less than 0.38
+break lvtn.2: the lvtn of F and G over N5 ran from x = 3.50 to 5.30, and two
+buffers 4 sites apart in mirrored rows would leave 0.04 between them. A
+second drive drawn with its own regions failed lvtn.2 and lvtn.1a against G
+in signoff's abutment check (finding F5 of doc/design_review.rst).
+
+H therefore makes every NMOS nfet_01v8_lvt and draws lvtn as one band over
+the NMOS row: from the lower edge to 0.81 across the whole width, and to
+0.835 from 0.19 to the width less 0.19. Any two CPAL cells, beside each
+other or in mirrored rows, now either merge where their bands overlap or keep
+at least a site apart, and the band keeps 0.38 from the hvtp of a static
+neighbour (lvtn.9). A CPAL cell in the mirrored row that only meets H at a
+corner, with no overlap in x, has not been run through the DRC deck.
+nfet_01v8_lvt N1 and N4 charge X and Y further, about 0.17 V higher at tt
+under constant data, so MC1 and MC2 grow from 0.27 to 0.81 long to hold the
+settled peak within 1.95 V, at two more sites.
 
 The capacitance of X and Y
 --------------------------
@@ -607,13 +623,15 @@ corners without the capacitor and rises with it. In the nfet_01v8 variants
 the window did not exist, because 0.5 fF on X and Y of D raised its wrong
 bits at ss from 3 to 9.
 
-The chosen buffer G places a MOS capacitor under each riser: the riser poly
-of X (and of Y) crosses a VGND diffusion of its own, 0.42 wide, which makes
-an nfet_01v8 of 0.42 by 0.27 with both diffusions on VGND (MC1 and MC2 in the
-schematic). It holds about 1 fF while X is above its threshold, which is
-where the bootstrap happens, and it costs four sites, because each diffusion
-keeps 0.27 from pair A or B and from strip C, and strip C moves by whole
-sites so that the PHI pin bar stays on a vertical track.
+G places a MOS capacitor under each riser: the riser poly of X (and of Y)
+crosses a VGND diffusion of its own, 0.42 wide, which makes an nfet of 0.42
+by 0.27 with both diffusions on VGND (MC1 and MC2 in the schematic). It holds
+about 1 fF while X is above its threshold, which is where the bootstrap
+happens, and it costs four sites, because each diffusion keeps 0.27 from pair
+A or B and from strip C, and strip C moves by whole sites so that the PHI pin
+bar stays on a vertical track. In H the riser widens to 0.81 over that
+diffusion, and the gates of MC1 and MC2 hold 2.8 fF on X and on Y
+(doc/energy.rst).
 
 chain_low
 ---------
@@ -624,7 +642,7 @@ reaches about 0.14 V near the end of PHI's rise, while OUT still lags PHI by
 about 0.7 V and P2 conducts. N7 and N8 in two fingers each, tried on the
 extracted netlist of G, gave 4.8% at tt and 10.3% at ss, and in three fingers
 on F 4.5% and 9.5%. No variant came below 7% at ss, and the row stands in
-signoff/pending.
+signoff/pending. H reaches 8.8% at tt and 10.0% at ss.
 
 Couplings from outside the cell (finding F3)
 --------------------------------------------
@@ -632,22 +650,22 @@ Couplings from outside the cell (finding F3)
 The chain bench takes a parameter couple, a capacitor from the second judged
 stage's INb to phi2. INb is an output of phi1 and floats low while phi2 is
 high, so the capacitor lifts it as phi2 rises. The stretch row
-chain_coupling_errors prints the wrong bits at 5 and 6 fF. On G, at ss, the
-chain kept every bit at 5 fF and lost 6 at 6 fF (signoff run of 20 December
-2026), as F did with 4 bits lost at 6 fF. chain_low is already above
+chain_coupling_errors prints the wrong bits at 9 and 10 fF. On H, at ss, the
+chain kept every bit at 9 fF and lost 8 at 10 fF (signoff run of 20 December
+2026). G kept every bit at 5 fF and lost 6 at 6 fF, and F lost 4 at 6 fF. chain_low is already above
 its limit at ss without the capacitor, so the bound comes from chain_errors
-alone. Half of 6 fF, 3 fF, is the coupling budget that a routed block must
+alone. Half of 10 fF, 5 fF, is the coupling budget that a routed block must
 keep between a floating rail and a net of the other phase.
 
 Energy
 ------
 
-At 100 MHz with 2 fF on each output, G draws 14.6 fJ per stage and period at
+At 100 MHz with 2 fF on each output, H draws 14.8 fJ per stage and period at
 tt, against 5.06 fJ for a stage of sky130_fd_sc_hd__inv_1 on the same load
-(hdchain), 2.9 times as much, and 17.9 fJ against 4.04 fJ at ss.
+(hdchain), 2.9 times as much, and 17.3 fJ against 4.04 fJ at ss.
 
-At 10 MHz the chain was run once at each corner as a probe outside the
-repository, on 20 December 2026: the decks that signoff sim wrote for chain
+At 10 MHz the chain of G was run once at each corner as a probe outside the
+repository, on 20 December 2026, and H was not run there: the decks that signoff sim wrote for chain
 and hdchain with the period set to 100 ns, the chain's data table stretched
 tenfold in time and its time step tenfold, and the chain's waveforms judged
 by lowtide.chain with a 100 ns period. The chain kept every bit at both

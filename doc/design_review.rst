@@ -54,10 +54,10 @@ test and present state.
        planted stranded OUTb reports how many periods recovery takes. A
        schematic-level rerun with a 4-period flush gave no errors at tt or ss.
      - Rows chain_errors and chain_recovery of the chain bench at tt and ss.
-     - Built. At tt and ss the chain has no error and recovers in 3 periods,
-       with a stranded OUTb planted at power-up too (signoff run of 20
-       December 2026, on the buffer with nfet_01v8_lvt N5 and N6). The
-       planted fault fails chain_errors.
+     - Built. At tt and ss the chain has no error and recovers within 3
+       periods, and within 4 with a stranded OUTb planted at power-up
+       (signoff run of 20 December 2026, on the buffer with nfet_01v8_lvt
+       NMOS). The planted fault fails chain_errors.
    * - R2
      - The ideal source has its 50% point on its phase, but a CPAL output
        trails its phase by 230 to 420 ps. The first judged stage lagged its
@@ -68,7 +68,7 @@ test and present state.
        four judged stages. The delay of an output behind its phase is
        reported as chain.phase_delay_ps.
      - Rows chain_lag_min and chain_lag_max at tt and ss.
-     - Built. The lag is 178.8 to 180.4 degrees at tt and 178.2 to 180.6
+     - Built. The lag is 179.5 to 180.4 degrees at tt and 178.5 to 180.5
        degrees at ss (signoff run of 20 December 2026).
    * - R3
      - While IN and INb rest at 0 V, the bootstrapped X sits across N1 and N2.
@@ -82,8 +82,8 @@ test and present state.
        keep the bootstrap ratio of buf_1.
      - Row chain_oxide at tt and ss, with buf_2 judged and buf_4 added once it
        is drawn. Cases 1 and 2 of section 2 widen this row.
-     - Built for buf_1, the only drive drawn. chain.oxide_max_v is 1.89 V at
-       tt and 1.66 V at ss in the pattern, and chain_oxide_constant 1.88 V at
+     - Built for buf_1, the only drive landed. chain.oxide_max_v is 1.88 V at
+       tt and 1.68 V at ss in the pattern, and chain_oxide_constant 1.90 V at
        tt, within their 1.95 V (signoff run of 20 December 2026). buf_2 and
        buf_4 are listed as release:cell:lowtide__cpal_buf_2 and
        release:cell:lowtide__cpal_buf_4.
@@ -99,11 +99,11 @@ test and present state.
      - signoff arcs on each CPAL cell, and a unit test of the ramp
        conversion.
      - Built. The ramp conversion is tested in tests/test_measure.py. signoff
-       arcs passes every PHI item at tt and ss (signoff run of 20 December
-       2026). The buffer's delay still depends on how long its input was high
-       before PHI rose, 414 to 654 ps at ss and 12 fF (tests/cases/ss_history.sp,
-       datasheet section 7), but within what arcs allows at the points it
-       checks.
+       arcs passes all but four PHI items, which differ by 5.2% to 9.4% (two
+       at tt, two at ss, signoff run of 20 December 2026) and stand in
+       signoff/pending. The buffer's delay depends on how long its input was
+       high before PHI rose, 341 to 486 ps at ss and 12 fF
+       (tests/cases/ss_history.sp, datasheet section 7).
    * - R5
      - Liberty and Verilog gave OUT = IQ, and OUT stayed at 1 after its phase
        fell. The next stage's enable then stayed high and a gate-level chain
@@ -141,11 +141,11 @@ test and present state.
        which adds gates to the PMOS row.
      - Goal lowtide__cpal_buf_1.area_um2, and the width that lowtide.build
        prints for each cell.
-     - Open. buf_1 is drawn at 27 sites (29.56 um2). At the planned sizes
+     - Open. buf_1 is drawn at 29 sites (31.75 um2). At the planned sizes
        the extracted cell lost its evaluation at ss, and N5 and N6 were
        doubled to 1.68 um with the CPL pairs placed beside them to keep X and
        Y short (datasheet, section 5). The capacitors MC1 and MC2 that hold
-       the settled peak of X within 1.95 V take four more sites (datasheet,
+       the settled peak of X within 1.95 V take six more sites (datasheet,
        section 9). Listed as lowtide:goals:lowtide__cpal_buf_1.area_um2.
    * - R8
      - The CI budget of 36 min on 8 cores becomes 72 min on 2 cores. Loading
@@ -229,15 +229,15 @@ will cover each.
      - covered
      - A constant 1 through one extracted buf_1 at tt with 3 fF loads
        (tests/cases/oxide_constant_one.sp) shows the growth. On the present
-       buffer X peaks at 1.54 V in the first period, 1.66 V after 10, 1.75 V
-       after 100 and 1.78 V after 200, within the 1.95 V of
+       buffer X peaks at 1.53 V in the first period, 1.64 V after 10, 1.74 V
+       after 100 and 1.77 V after 200, within the 1.95 V of
        chain.oxide_max_v, and tests/test_review_cases.py now expects the case
        to hold. Before MC1 and MC2 it reached 1.98 V after 200 periods.
        Constant-1 and constant-0 runs at tt and ss are judged by the row
        chain_oxide_constant, because signoff reads a row's figure from one
        bench only. benches/chain_oxide_constant.sp finds the settled level by
-       bisection. Under constant 1 at tt, X settles at 1.11 V before PHI
-       rises and peaks at 1.77 V, and N2 sees 1.88 V from gate to drain
+       bisection. Under constant 1 at tt, X settles at 1.28 V before PHI
+       rises and peaks at 1.79 V, and N2 sees 1.90 V from gate to drain
        (signoff run of 20 December 2026).
    * - 3
      - When the static input may change relative to PHI. With PHI high, D = 1
@@ -313,9 +313,9 @@ six-cell chain. Each is listed below with what now covers it.
      - A coupling sweep on the chain bench and the block's coupling row.
      - Partly built. The chain bench's parameter couple puts a capacitor from
        the second judged stage's INb to phi2, and the stretch row
-       chain_coupling_errors prints the wrong bits at 5 and 6 fF: none at
-       5 fF and 6 at 6 fF at ss (signoff run of 20 December 2026). The budget
-       for the block is half of 6 fF, 3 fF (datasheet, section 9). The
+       chain_coupling_errors prints the wrong bits at 9 and 10 fF: none at
+       9 fF and 8 at 10 fF at ss (signoff run of 20 December 2026). The
+       budget for the block is half of 10 fF, 5 fF (datasheet, section 9). The
        block's coupling row comes with the block, listed as
        release:block:lowtide_shift.
    * - F4
@@ -334,9 +334,12 @@ six-cell chain. Each is listed below with what now covers it.
        leave 0.04 um, and lowtide__cpal_buf_2, drawn on the branch buf2,
        failed lvtn.2 and lvtn.1a against buf_1 in signoff's abutment check.
      - The block's placement and signoff's routed check.
-     - Open. Found by reading the coordinates; no committed case runs it.
-       The datasheet (section 9) asks a block to keep CPAL cells in mirrored
-       rows aligned or clear of those offsets. buf_2 is not landed.
+     - Built. Every NMOS of the buffer is now nfet_01v8_lvt under one lvtn
+       band across the cell, which merges with the band of any CPAL cell it
+       overlaps and keeps a site from the others; signoff's abutment check
+       passes. Two CPAL cells in mirrored rows that meet only at a corner
+       have not been run. buf_2, drawn with regions of its own, is not
+       landed.
 
 4 Template finding
 ==================
@@ -463,5 +466,5 @@ listed below with the test that now covers it.
        input claim disagreed with its test.
      - The load sentence is removed. The late-input figure is the one
        measured by tests/cases/late_input.sp, whose test holds 0.2 V. It was
-       0.19 V, and is 0.26 V with nfet_01v8_lvt N5 and N6, so the test is now
-       an expected failure.
+       0.19 V, and is 0.31 V with nfet_01v8_lvt NMOS, so the test is now an
+       expected failure.

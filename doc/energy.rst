@@ -100,39 +100,39 @@ periods. Equation (3) is counted once a period for the output that is active.
 chain.energy_eq2_fj is their sum per stage and period. The figures for the
 extracted lowtide__cpal_buf_1 are given below.
 
-.. table:: lowtide__cpal_buf_1 with nfet_01v8_lvt N5 and N6 and MC1 and MC2, from python -m lowtide.adiabatic --inputs at each corner on 20 December 2026
+.. table:: lowtide__cpal_buf_1 with nfet_01v8_lvt NMOS and MC1 and MC2, from python -m lowtide.adiabatic --inputs at each corner on 20 December 2026
 
    +-------------------------+---------+---------+
    | Figure                  | tt      | ss      |
    +=========================+=========+=========+
    | C_G (fF)                | 2.10    | 2.10    |
    +-------------------------+---------+---------+
-   | C_D1, C_D2 (fF)         | 0.26    | 0.29    |
+   | C_D1, C_D2 (fF)         | 0.22    | 0.24    |
    +-------------------------+---------+---------+
-   | C_W (fF)                | 1.36    | 1.36    |
+   | C_W (fF)                | 1.51    | 1.51    |
    +-------------------------+---------+---------+
-   | gate of MC1 (fF)        | 0.94    | 0.94    |
+   | gate of MC1 (fF)        | 2.83    | 2.83    |
    +-------------------------+---------+---------+
-   | V_TN (V)                | 0.912   | 0.909   |
+   | V_TN (V)                | 0.704   | 0.711   |
    +-------------------------+---------+---------+
-   | dV, equation (1) (mV)   | 768     | 674     |
+   | dV, equation (1) (mV)   | 549     | 485     |
    +-------------------------+---------+---------+
-   | C_X (fF)                | 6.00    | 6.04    |
+   | C_X (fF)                | 7.95    | 7.97    |
    +-------------------------+---------+---------+
-   | E_X, equation (2) (fJ)  | 7.22    | 5.23    |
+   | E_X, equation (2) (fJ)  | 10.9    | 8.18    |
    +-------------------------+---------+---------+
-   | C_L of OUT (fF)         | 12.97   | 13.23   |
+   | C_L of OUT (fF)         | 13.10   | 13.33   |
    +-------------------------+---------+---------+
-   | R of OUT (kohm)         | 17.9    | 29.6    |
+   | R of OUT (kohm)         | 13.6    | 24.3    |
    +-------------------------+---------+---------+
-   | E_output, equation (3)  | 15.7    | 21.2    |
+   | E_output, equation (3)  | 12.1    | 17.7    |
    | for OUT (fJ)            |         |         |
    +-------------------------+---------+---------+
-   | chain.energy_eq2_fj     | 18.98   | 23.51   |
+   | chain.energy_eq2_fj     | 17.3    | 21.45   |
    +-------------------------+---------+---------+
 
 The gate of MC1 counts with C_W in equation (1), and C_X includes it. At the ramp current the drop across the OUT gate reaches
-0.84 V at tt and 1.10 V at ss. On the buffer before the re-design (variant A
+0.66 V at tt and 0.89 V at ss. On the buffer before the re-design (variant A
 of the datasheet's section 9, commit 05118f8) it reached 1.04 V at tt and
 1.34 V at ss near the foot of the falling ramp, and the rest of this
 paragraph and the next describe that buffer. There the gate of N5 has come
@@ -162,21 +162,21 @@ table below is from the signoff run of 20 December 2026.
    +-------------------------------+---------+---------+
    | Figure                        | tt      | ss      |
    +===============================+=========+=========+
-   | chain.boost_mv (measured)     | 610     | 492     |
+   | chain.boost_mv (measured)     | 471     | 381     |
    +-------------------------------+---------+---------+
-   | chain.boost_eq1_mv            | 768     | 674     |
+   | chain.boost_eq1_mv            | 549     | 485     |
    +-------------------------------+---------+---------+
-   | chain.energy_fj (measured)    | 14.6    | 17.9    |
+   | chain.energy_fj (measured)    | 14.8    | 17.3    |
    +-------------------------------+---------+---------+
-   | chain.energy_eq2_fj           | 18.98   | 23.51   |
+   | chain.energy_eq2_fj           | 17.3    | 21.45   |
    +-------------------------------+---------+---------+
    | hdchain.energy_fj             | 5.06    | 4.04    |
    +-------------------------------+---------+---------+
 
 At tt the chain draws 2.9 times the energy of the kit inverter chain. The
-equations give 30% more than the bench at tt and 31% more at ss, and
-equation (3) alone accounts for 15.7 fJ of their 18.98 fJ at tt. Equation (1)
-gives 26% more than the measured boost at tt and 37% more at ss, and it
+equations give 17% more than the bench at tt and 24% more at ss, and
+equation (3) alone accounts for 12.1 fJ of their 17.3 fJ at tt. Equation (1)
+gives 17% more than the measured boost at tt and 27% more at ss, and it
 leaves out X's wiring towards PHI and OUT. Before the re-design the chain
 drew 16.9 fJ at tt and lost 16 of 32 bits at ss (commit be1c534).
 

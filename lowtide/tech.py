@@ -79,6 +79,7 @@ MET1_MCON_END = 60           # m1.5, on two opposite edges
 MET1_MIN_AREA = 83000        # m1.6, nm2
 
 LVTN_GATE_ENCLOSURE = 180    # lvtn.4b
+LVTN_HVTP_SPACE = 380        # lvtn.9
 IMPLANT_ENCLOSURE = 125      # nsd.5a and psd.5a
 IMPLANT_WIDTH = 380          # nsd.1 and psd.1
 

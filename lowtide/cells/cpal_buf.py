@@ -8,10 +8,11 @@ N7, N8, N6) and the CPL pair B (N3, N4), so X and Y reach the gates of N5 and
 N6 over a short path. N5 and N6 are four fingers each and P1 and P2 one
 finger each (sizes in cells/lowtide__cpal_buf_1.spice): with the plan's 0.84
 um pass devices the extracted cell lost the race between N5 and P2 at ss.
-N5 and N6 are nfet_01v8_lvt and P1 and P2 pfet_01v8, so the cell has lvtn
-over strip C's pass devices and no hvtp: at ss the hvt PMOS and standard N5
+Every NMOS is nfet_01v8_lvt and P1 and P2 are pfet_01v8, so the cell has one
+lvtn band over its NMOS row and no hvtp: at ss the hvt PMOS and standard N5
 left the output of the previous bit near 1 V when PHI fell, and that output
-won the next race (doc/datasheet.rst, section 9).
+won the next race (doc/datasheet.rst, section 9). MC1 and MC2, under the
+risers of X and Y, hold the settled peak of X within 1.95 V.
 IN crosses C on t3, INb on t4 and PHI joins its columns on t2, so OUT and
 OUTb have their pin bars at the cell ends, clear of those jumpers. The three
 drains of each output are joined by a poly jumper under the PHI columns.
@@ -52,6 +53,7 @@ JUMPER_LINE = (1090, 1240)            # OUT and OUTb poly jumpers
 LOW = 930                             # gate contacts just above the NMOS row
 BOOT = 1470                           # X and Y contacts over the CPL pairs
 JUMPER_HIGH, JUMPER_LOW = 1225, 1150  # jumper contacts over and beside the X and Y joins
+LVTN_SIDE_INSET = 190                 # lvtn above 0.81 from a cell side: 0.38 to a neighbour's lvtn or hvtp
 LOW_CUT = (N_Y0, 525)                 # VGND contact kept low, clear of a gate contact
 N_LI = (280, 610)
 P_LI_TOP = 2100
@@ -63,12 +65,13 @@ P_LI_TOP = 2100
 OUT_BAR = row.column_x(0)
 # pair A: N1 (gate IN), N2 (gate INb)
 A0, GN1, A1, GN2, A2 = 690, 905, 1120, 1460, 1800
-# X rises between pair A and strip C; below it the riser poly crosses a VGND
-# diffusion of its own, the capacitor MC1 (0.42 by 0.27). 0.795 from each
-# neighbour keeps difftap.3; 0.87 puts strip C two sites further right, so
-# that the PHI pin bar over C3 stays on a vertical track
-RISER_GAP = 870
-CAP_CONTACT = 275                     # VGND columns of MC1 and MC2 from their riser
+# X rises between pair A and strip C; below it the riser poly widens to 0.81
+# where it crosses a VGND diffusion of its own, the capacitor MC1 (0.42 by
+# 0.81). 1.065 from each neighbour keeps difftap.3; 1.10 puts the PHI pin bar
+# over C3 on a vertical track
+RISER_GAP = 1100
+CAP_LENGTH = 810                      # gate length of MC1 and MC2
+CAP_CONTACT = CAP_LENGTH // 2 + 55 + 85   # VGND columns of MC1 and MC2 from their riser (licon.11)
 X_RISER = A2 + RISER_GAP
 # N5: four fingers, drains OUT at C0, C2, C4 and sources PHI at C1, C3
 C0 = X_RISER + RISER_GAP
@@ -80,7 +83,7 @@ D4, GY4, D3, GY3, D2, GY2, D1, GY1, D0 = (G34 + dx for dx in (450, 860, 1075, 12
 Y_RISER = D0 + RISER_GAP
 # pair B: N3 (gate IN), N4 (gate INb), against the OUTb pin bar; the slack of
 # the last site lengthens Y's poly line from B1 to its riser
-SITES = 27
+SITES = 29
 B2 = row.column_x(SITES - 2)
 B0, GN3, B1, GN4 = B2 - 1110, B2 - 770, B2 - 430, B2 - 215
 IN_BAR = A0
@@ -140,12 +143,17 @@ def generate(name="lowtide__cpal_buf_1"):
     layout = row_cell(name, SITES, implants=None, hvt=False)
     width = layout.width
 
-    # N5 and N6 are nfet_01v8_lvt: lvtn encloses each group of four gates and
-    # runs down to the cell edge, where it meets the lvtn of a CPAL cell in the
-    # mirrored row (0.18 below the gates would leave 0.11 to it, against lvtn.2)
-    reach = tech.GATE_LENGTH // 2 + tech.LVTN_GATE_ENCLOSURE
-    for first, last in ((GX1, GX4), (GY4, GY1)):
-        layout.rect("lvtn", (first - reach, 0, last + reach, N_TOP + tech.LVTN_GATE_ENCLOSURE))
+    # Every NMOS is nfet_01v8_lvt: lvtn covers the NMOS row over the whole
+    # width from the lower cell edge, so that it merges with the lvtn of any
+    # CPAL cell beside it or in the mirrored row where they overlap (a region
+    # of its own would stand within 0.38 of theirs at some offsets, against
+    # lvtn.2). It reaches 0.18 above the gates (lvtn.4b) only 0.19 in from
+    # the sides, so that it keeps 0.38 from a neighbour's hvtp (lvtn.9) and
+    # leaves 0.38 between its own top and that of a CPAL cell beside it.
+    top = N_TOP + tech.LVTN_GATE_ENCLOSURE
+    inset = LVTN_SIDE_INSET
+    layout.rect("lvtn", (0, 0, width, row.NWELL_BOTTOM - tech.LVTN_HVTP_SPACE))
+    layout.rect("lvtn", (inset, 0, width - inset, top))
 
     # implants: nsdm band below the gate contacts, psdm band above the lower ones
     layout.rect("nsdm", (0, -row.IMPLANT_OVERHANG, width, N_TOP + 125))
@@ -169,6 +177,8 @@ def generate(name="lowtide__cpal_buf_1"):
     for riser, net in ((X_RISER, "X"), (Y_RISER, "Y")):
         layout.place("mos_strip", columns=[riser - CAP_CONTACT, riser + CAP_CONTACT], nets=["VGND", "VGND"],
                      gates=[(riser, net)], y0=N_Y0, width=N_W, contacts=[LOW_CUT, LOW_CUT])
+        _poly(layout, riser - CAP_LENGTH // 2, N_Y0 - tech.POLY_ENDCAP, riser + CAP_LENGTH // 2,
+              N_TOP + tech.POLY_ENDCAP, net)
     layout.place("mos_strip", columns=[C3, C4], nets=["PHI", "OUT"], gates=[(GX4, "OUTb")],
                  y0=P_Y0, width=P_W)
     layout.place("mos_strip", columns=[D4, D3], nets=["OUTb", "PHI"], gates=[(GY4, "OUT")],
