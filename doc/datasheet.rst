@@ -664,14 +664,14 @@ At 100 MHz with 2 fF on each output, H draws 14.8 fJ per stage and period at
 tt, against 5.06 fJ for a stage of sky130_fd_sc_hd__inv_1 on the same load
 (hdchain), 2.9 times as much, and 17.3 fJ against 4.04 fJ at ss.
 
-At 10 MHz the chain of G was run once at each corner as a probe outside the
-repository, on 20 December 2026, and H was not run there: the decks that signoff sim wrote for chain
+At 10 MHz the chain was run once at each corner as a probe outside the
+repository, on 20 December 2026: the decks that signoff sim wrote for chain
 and hdchain with the period set to 100 ns, the chain's data table stretched
 tenfold in time and its time step tenfold, and the chain's waveforms judged
-by lowtide.chain with a 100 ns period. The chain kept every bit at both
-corners, with chain_low at 3.8% at tt and 5.0% at ss. It drew 5.21 fJ per
-stage and period at tt against 5.07 fJ for the kit's inverter chain (1.03
-times), and 6.31 fJ against 4.02 fJ at ss (1.6 times). The buffer is above
-the kit's inverter at both frequencies and both corners. The chain bench
-and its post-processing are written for a 10 ns period, so signoff does not
-run the 10 MHz point.
+by lowtide.chain with a 100 ns period. H kept every bit at both corners, with
+chain_low at 3.6% at tt and 5.8% at ss. It drew 6.06 fJ per stage and period
+at tt against 5.07 fJ for the kit's inverter chain (1.2 times), and 6.54 fJ
+against 4.02 fJ at ss (1.6 times). G, run the same way, drew 5.21 fJ and
+6.31 fJ. The buffer is above the kit's inverter at both frequencies and both
+corners. The chain bench and its post-processing are written for a 10 ns
+period, so signoff does not run the 10 MHz point.
