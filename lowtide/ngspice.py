@@ -15,7 +15,9 @@ class NgspiceError(Exception):
 
 
 def device_models():
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
+    if not os.environ.get("PDK_ROOT"):
+        raise NgspiceError("PDK_ROOT is not set, so the device models cannot be found")
+    root = Path(os.environ["PDK_ROOT"]) / os.environ.get("PDK", "sky130A")
     path = root / "libs.tech" / "combined" / "sky130.lib.spice"
     if not path.is_file():
         raise NgspiceError(f"{path}: no device models")

@@ -24,6 +24,12 @@ def test_failed_run_names_its_log(tmp_path, body):
         ngspice.run(tmp_path, f"* rejected deck\n{body}.end\n")
 
 
+def test_unset_kit_root_is_named(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(NgspiceError, match="PDK_ROOT is not set"):
+        ngspice.device_models()
+
+
 def test_missing_models_are_named(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(NgspiceError, match=re.escape(str(tmp_path)) + ".*: no device models"):

@@ -65,7 +65,7 @@ def test_constant_one_peak_grows(constant_one):
     assert peaks[-1] > peaks[0] + 0.1, peaks
 
 
-# MC1 holds X's bootstrap down: X peaks at 1.78 V after 200 periods at tt
+# MC1 holds X's bootstrap down: X peaks at 1.77 V after 200 periods at tt
 def test_constant_one_keeps_x_within_oxide_limit(constant_one):
     assert constant_one["peak_200"] <= OXIDE
 

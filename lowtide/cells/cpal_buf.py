@@ -71,11 +71,10 @@ A0, GN1, A1, GN2, A2 = 690, 905, 1120, 1460, 1800
 # over C3 on a vertical track
 RISER_GAP = 1100
 CAP_LENGTH = 810                      # gate length of MC1 and MC2
-CAP_CONTACT = CAP_LENGTH // 2 + 55 + 85   # VGND columns of MC1 and MC2 from their riser (licon.11)
+CAP_CONTACT = CAP_LENGTH // 2 + tech.LICON_GATE_SPACE + tech.CONTACT // 2   # VGND columns of MC1 and MC2 from their riser
 X_RISER = A2 + RISER_GAP
 # N5: four fingers, drains OUT at C0, C2, C4 and sources PHI at C1, C3
-C0 = X_RISER + RISER_GAP
-C0, GX1, C1, GX2, C2, GX3, C3, GX4, C4 = (C0 + dx for dx in (0, 215, 430, 645, 860, 1075, 1290, 1505, 1915))
+C0, GX1, C1, GX2, C2, GX3, C3, GX4, C4 = (X_RISER + RISER_GAP + dx for dx in (0, 215, 430, 645, 860, 1075, 1290, 1505, 1915))
 # N7 and N8 on a shared VGND contact
 G23, C5, G34 = C4 + 450, C4 + 690, C4 + 930
 # N6, mirrored: drains OUTb at D4, D2, D0 and sources PHI at D3, D1
