@@ -9,6 +9,8 @@
 
 .param plant=0 couple=0
 .option method=gear reltol=1e-4
+* one thread per run: ngspice 45 runs two unless told
+.option num_threads=1
 
 * supplies and power-clocks: T/8 ramps, phi2 is phi1 half a period later.
 * B sources set no breakpoint; with PWL or PULSE phases ngspice 45 stops
@@ -43,13 +45,13 @@ x3    s2  s2b  s3 s3b pj3  vgnd vnb vpb vpwr judged_odd
 x4    s3  s3b  s4 s4b pj4  vgnd vnb vpb vpwr judged_even
 xload s4  s4b  l5 l5b phi1 vgnd vnb vpb vpwr lowtide__cpal_buf_1
 
-* drives of the judged stages: stages 1 and 3 are the cell of judged_odd,
-* stages 2 and 4 that of judged_even
+* drives of the judged stages: stages 1 and 3 are buf_1, stages 2 and 4
+* buf_2, so that each drive is judged driving and driven by the other
 .subckt judged_odd in inb out outb phi vgnd vnb vpb vpwr
 xcell in inb out outb phi vgnd vnb vpb vpwr lowtide__cpal_buf_1
 .ends
 .subckt judged_even in inb out outb phi vgnd vnb vpb vpwr
-xcell in inb out outb phi vgnd vnb vpb vpwr lowtide__cpal_buf_1
+xcell in inb out outb phi vgnd vnb vpb vpwr lowtide__cpal_buf_2
 .ends
 
 * loads

@@ -225,7 +225,7 @@ The cells drawn so far are listed below with their size. A site is 0.46 um
 wide and all cells are 2.38 um high. The figures come from the signoff run of
 the commit named in the table caption.
 
-.. table:: from signoff run signoff/lowtide.toml at commit 5f3dc8a, at commit 89ff722 for lowtide__tie_1, and on 20 December 2026 for lowtide__cpal_buf_1
+.. table:: from signoff run signoff/lowtide.toml at commit 5f3dc8a, at commit 89ff722 for lowtide__tie_1, and on 20 December 2026 for lowtide__cpal_buf_1 and lowtide__cpal_buf_2
 
    +---------------------+---------------------+-------+------------+------------+
    | Cell                | Function            | Sites | Width (um) | Area (um2) |
@@ -241,13 +241,19 @@ the commit named in the table caption.
    +---------------------+---------------------+-------+------------+------------+
    | lowtide__cpal_buf_1 | CPAL buffer         | 29    | 13.34      | 31.7492    |
    +---------------------+---------------------+-------+------------+------------+
+   | lowtide__cpal_buf_2 | CPAL buffer, twice  | 43    | 19.78      | 47.0764    |
+   |                     | the drive           |       |            |            |
+   +---------------------+---------------------+-------+------------+------------+
 
 The kit's nearest cells set the area goals. lowtide__inv_1 comes in at
 3.2844 um2 against 3.7536 um2 for sky130_fd_sc_hd__inv_1. lowtide__cpal_buf_1
 misses its goal of 15.0144 um2 (sky130_fd_sc_hd__dlxtp_1) by 111%, because
 its pass devices are twice the planned width, its CPL pairs sit beside the
 pass devices, as section 5 explains, and its capacitors MC1 and MC2 take six
-sites (section 9). The goal stands in signoff/pending.
+sites (section 9). The goal stands in signoff/pending. lowtide__cpal_buf_2
+has no area goal in the specification. It is 1.48 times the area of buf_1
+for twice the pass devices, and its capacitors MC1 and MC2 are 2.16 long
+(section 9).
 
 lowtide__tie_1 gives HI and LO through devices and never straight from a
 rail. An NMOS with its gate on HI holds LO at VGND, and a PMOS with its gate
@@ -314,7 +320,17 @@ became nfet_01v8_lvt and P1 and P2 pfet_01v8 (section 9). Every NMOS is
 nfet_01v8_lvt under one lvtn band. The schematic
 (cells/lowtide__cpal_buf_1.spice) carries these sizes and flavours.
 
-The three drains of each output are joined by a poly jumper below the PHI
+lowtide__cpal_buf_2 comes from the same generator (lowtide/cells/cpal_buf.py,
+the function floorplan) with N5 and N6 in eight fingers of 0.42 (3.36 um
+each) and MC1 and MC2 0.42 by 2.16. N1 to N4, N7, N8, P1 and P2 keep buf_1's
+sizes. The floorplan is the same, wider: X's riser at x = 3.54, N5's drains OUT
+at 5.50, 6.36, 7.22, 8.08 and 9.135 and its sources PHI between them, N6
+mirrored from 10.515 to 14.15, Y's riser at 15.89 and pair B from 17.98 to
+19.09, beside the OUTb pin bar at 19.55. The PHI pin bar is on the source of
+N5 beside P1 at x = 8.51, and the slack that puts it on a
+vertical track goes into the gap between X's riser and strip C.
+
+The drains of each output are joined by a poly jumper below the PHI
 columns, and the PHI sources by a met1 jumper on t2. IN crosses the cell on
 t3 and INb on t4, so the output pin bars sit at the two cell ends, clear of
 those jumpers, and each crosses t2, t3 and t4.
@@ -327,7 +343,7 @@ Both corners are characterised by lowtide.characterise on the netlists that
 taken at 50% and slews from 20% to 80%. The figures below are read from
 lib/lowtide__tt_025C_1v80.lib and lib/lowtide__ss_100C_1v60.lib as built at
 commit 5f3dc8a for the inverter, and as built on 20 December 2026 for the
-CPAL buffer with nfet_01v8_lvt NMOS and the capacitors MC1 and MC2.
+CPAL buffers with nfet_01v8_lvt NMOS and the capacitors MC1 and MC2.
 
 The inverter is characterised as the kit's cells are, over input slews of 0.01
 to 1.5 ns and loads of 0.5 to 181 fF. Its figures at an input slew of 0.122 ns
@@ -377,6 +393,23 @@ capacitances and the leakage of the buffer are given below.
    +--------+---------+----------+----------+----------------+
    | ss     | 4.56    | 4.21     | 8.68     | 0.018 to 0.033 |
    +--------+---------+----------+----------+----------------+
+
+.. table:: lowtide__cpal_buf_2, PHI to OUT, PHI index 0.75 ns, load 3 fF, and pins
+
+   +--------+-----------+-----------+-----------+-----------+---------+----------+----------+----------------+
+   | Corner | Rise (ps) | Fall (ps) | Rise slew | Fall slew | IN (fF) | INb (fF) | PHI (fF) | Leakage (nW)   |
+   |        |           |           | (ps)      | (ps)      |         |          |          |                |
+   +========+===========+===========+===========+===========+=========+==========+==========+================+
+   | tt     | 288       | 264       | 897       | 667       | 5.91    | 5.28     | 12.69    | 0.013 to 0.025 |
+   +--------+-----------+-----------+-----------+-----------+---------+----------+----------+----------------+
+   | ss     | 421       | 444       | 771       | 799       | 5.96    | 5.33     | 13.01    | 0.018 to 0.033 |
+   +--------+-----------+-----------+-----------+-----------+---------+----------+----------+----------------+
+
+buf_2's figures are read from the Liberty files as built on 20 December 2026
+(second session). Its rising delay at the reference ramp is within 1 ps
+of buf_1's at 3 fF and 10 ps shorter at 12 fF (389 against 399 ps at tt):
+over the characterised loads the slope of the phase, not the pass device,
+sets the delay. Its PHI pin carries 1.5 times buf_1's capacitance.
 
 The internal energy in Liberty is the energy drawn from the supplies, as the
 kit defines it. A CPAL buffer draws its switching energy from PHI, not from
@@ -435,60 +468,67 @@ first, two for each cell of the chain.
 The chain bench (benches/chain.sp) places an unjudged lowtide__cpal_buf_1
 driver, four judged stages and a load stage on alternate phases at 100 MHz,
 with 2 fF on each output, and judges all 32 bits of the pattern at the fourth
-stage. benches/chain_oxide_constant.sp finds the settled levels of X and Y
-under constant data by bisection inside one ngspice process. The figures below
-are from the signoff run of 20 December 2026 on the buffer of section 5
-(variant H of section 9), and the column "before" from signoff sim
-signoff/lowtide.toml chain hdchain at commit be1c534 on variant A.
+stage. The judged stages 1 and 3 are lowtide__cpal_buf_1 and stages 2 and 4
+lowtide__cpal_buf_2, so that each drive is judged driving and driven by the
+other. benches/chain_oxide_constant.sp finds the settled levels of X and Y
+under constant data by bisection inside one ngspice process, for each drive
+between a buf_1 driver and a buf_1 load. The columns tt and ss below are from
+the signoff run of 20 December 2026 (second session) on the buffers of
+section 5, and the columns "buf_1" from the signoff run of main at commit
+1811686, with buf_1 on all four judged stages (variant H of section 9).
 
-.. table:: Chain figures of lowtide__cpal_buf_1
+.. table:: Chain figures, buf_1 on judged stages 1 and 3 and buf_2 on 2 and 4, and buf_1 on all four
 
-   +----------------------------------+-----------+--------+--------+-----------+-----------+
-   | Figure                           | Limit     | tt     | ss     | before tt | before ss |
-   +==================================+===========+========+========+===========+===========+
-   | chain.swing_pct                  | >= 95     | 99.8   | 99.3   | 99.8      | 2.5       |
-   +----------------------------------+-----------+--------+--------+-----------+-----------+
-   | chain.low_pct                    | <= 5      | 8.8    | 10.0   | 7.4       | 99.9      |
-   +----------------------------------+-----------+--------+--------+-----------+-----------+
-   | chain.lag_min_deg                | >= 170    | 179.5  | 178.5  | 178.8     | 167.3     |
-   +----------------------------------+-----------+--------+--------+-----------+-----------+
-   | chain.lag_max_deg                | <= 190    | 180.4  | 180.5  | 180.5     | 190.6     |
-   +----------------------------------+-----------+--------+--------+-----------+-----------+
-   | chain.errors                     | 0         | 0      | 0      | 0         | 16        |
-   +----------------------------------+-----------+--------+--------+-----------+-----------+
-   | chain.recovery_periods           | <= 12     | 2      | 3      | 3         | none      |
-   +----------------------------------+-----------+--------+--------+-----------+-----------+
-   | chain.oxide_max_v (V)            | <= 1.95   | 1.88   | 1.68   | 1.92      | 1.62      |
-   +----------------------------------+-----------+--------+--------+-----------+-----------+
-   | chain_oxide_constant.oxide_max_v | <= 1.95   | 1.90   | 1.65   | 2.06      | 1.69      |
-   | (V)                              |           |        |        |           |           |
-   +----------------------------------+-----------+--------+--------+-----------+-----------+
-   | chain.phase_delay_ps             | reported  | 351    | 481    | 455       | 633       |
-   +----------------------------------+-----------+--------+--------+-----------+-----------+
-   | chain.boost_mv                   | reported  | 471    | 381    | 798       | 394       |
-   +----------------------------------+-----------+--------+--------+-----------+-----------+
-   | chain.energy_fj                  | reported  | 14.8   | 17.3   | 16.9      | 40.8      |
-   +----------------------------------+-----------+--------+--------+-----------+-----------+
-   | hdchain.energy_fj                | reported  | 5.06   | 4.04   | 5.06      | 4.04      |
-   +----------------------------------+-----------+--------+--------+-----------+-----------+
+   +----------------------------------------+------------+--------+--------+----------+----------+
+   | Figure                                 | Limit      | tt     | ss     | buf_1 tt | buf_1 ss |
+   +========================================+============+========+========+==========+==========+
+   | chain.swing_pct                        | >= 95      | 99.2   | 97.6   | 99.8     | 99.3     |
+   +----------------------------------------+------------+--------+--------+----------+----------+
+   | chain.low_pct                          | <= 5       | 10.6   | 10.9   | 8.8      | 10.0     |
+   +----------------------------------------+------------+--------+--------+----------+----------+
+   | chain.lag_min_deg                      | >= 170     | 178.6  | 178.7  | 179.5    | 178.5    |
+   +----------------------------------------+------------+--------+--------+----------+----------+
+   | chain.lag_max_deg                      | <= 190     | 181.5  | 181.3  | 180.4    | 180.5    |
+   +----------------------------------------+------------+--------+--------+----------+----------+
+   | chain.errors                           | 0          | 0      | 0      | 0        | 0        |
+   +----------------------------------------+------------+--------+--------+----------+----------+
+   | chain.recovery_periods                 | <= 12      | 2      | 3      | 2        | 3        |
+   +----------------------------------------+------------+--------+--------+----------+----------+
+   | chain.oxide_max_v (V)                  | <= 1.95    | 1.86   | 1.65   | 1.88     | 1.68     |
+   +----------------------------------------+------------+--------+--------+----------+----------+
+   | chain_oxide_constant.oxide_max_v (V)   | <= 1.95    | 1.92   | 1.67   | 1.90     | 1.65     |
+   +----------------------------------------+------------+--------+--------+----------+----------+
+   | chain.phase_delay_ps                   | reported   | 365    | 500    | 351      | 481      |
+   +----------------------------------------+------------+--------+--------+----------+----------+
+   | chain.boost_mv                         | reported   | 470    | 379    | 471      | 381      |
+   +----------------------------------------+------------+--------+--------+----------+----------+
+   | chain.energy_fj                        | reported   | 18.9   | 21.1   | 14.8     | 17.3     |
+   +----------------------------------------+------------+--------+--------+----------+----------+
+   | hdchain.energy_fj                      | reported   | 5.06   | 4.04   | 5.06     | 4.04     |
+   +----------------------------------------+------------+--------+--------+----------+----------+
 
 The chain carries every bit at both corners and recovers within 3 periods,
 and within 4 with a stranded OUTb planted at power-up. Under a constant 1, X
-settles at 1.28 V before PHI rises and peaks at 1.79 V at tt, and N2 sees
-1.90 V.
+of buf_1 settles at 1.28 V before PHI rises and peaks at 1.79 V at tt, and
+its N2 sees 1.90 V; X of buf_2 settles at 1.29 V and peaks at 1.78 V, and its
+N2 sees 1.92 V. chain.boost_mv is taken on the first judged stage, a buf_1.
+chain.energy_fj is the mean of the four judged stages, two of each drive.
 The planted fault tests/faults/swap_in_inb.patch fails chain_errors. The
-output that must stay low still reaches 8.8% of its phase at tt and 10.0% at
-ss near the end of the phase's rise, and chain_low stands in
-signoff/pending. The buffer draws 2.9 times the energy of a kit inverter stage
-at tt, and equations (1) to (3) are set beside the measurements in
-doc/energy.rst.
+output that must stay low still reaches 10.6% of its phase at tt and 10.9% at
+ss near the end of the phase's rise, and chain_low stands in signoff/pending.
+A stage draws 3.7 times the energy of a kit inverter stage at tt, and
+equations (1) to (3) are set beside the measurements in doc/energy.rst.
 
-One chain period takes 0.52 s at tt and 0.58 s at ss on one idle core, and
-the constant-data bench about 100 s per corner (both timed on variant A). The
-chain benches, the stranded case, the two coupling cases and the planted
-fault add about 450 s of single-core time to each signoff run. Spread over the
-cores, that is about 1 minute on 8 cores and 4 minutes on 2, inside the 6 and
-24 minutes that the CI budget gives to signoff run.
+One chain period took 0.52 s at tt and 0.58 s at ss on one idle core when
+timed on variant A. On the machine of 20 December 2026 (second session),
+signoff sim chain_oxide_constant took 288 s at tt on one core with both
+drives, and the whole signoff run took 525 s on 8 cores, of which the spec
+check took 447 s. ngspice 45 runs two OpenMP threads per process unless told
+and ignores OMP_NUM_THREADS, so eight characterisation workers ran sixteen
+threads on eight cores and took 1118 s. Every deck of the project and every
+run of signoff's now sets num_threads to 1 (lowtide/ngspice.py, the benches'
+.option lines and [spice] init in signoff/lowtide.toml), and the same
+characterisation took 156 s.
 
 9 CPAL buffer design study
 ==========================
@@ -644,25 +684,69 @@ extracted netlist of G, gave 4.8% at tt and 10.3% at ss, and in three fingers
 on F 4.5% and 9.5%. No variant came below 7% at ss, and the row stands in
 signoff/pending. H reaches 8.8% at tt and 10.0% at ss.
 
+The second drive
+----------------
+
+lowtide__cpal_buf_2 doubles N5 and N6 to eight fingers. Their gates on X and
+Y double with them, and so does the bootstrap of equation (1) unless X and Y
+carry more capacitance. The length of MC1 and MC2 was swept with the rest of
+the cell fixed. Each variant was built by lowtide.build and extracted by
+signoff extract, and its constant-data figures come from the bench of
+section 8 with both drives: at 1.08 from a signoff run of the working tree,
+at 1.62 and 2.16 from signoff sim signoff/lowtide.toml chain_oxide_constant
+--corner tt in copies of the project outside the repository, all on
+20 December 2026 (second session).
+
+.. table:: MC1 and MC2 of lowtide__cpal_buf_2, constant 1 at tt
+
+   +-------------+-------+------------------+-----------------+----------------+
+   | MC length   | Sites | X settled (V)    | X peak (V)      | Oxide const.   |
+   | (um)        |       |                  |                 | tt (V)         |
+   +=============+=======+==================+=================+================+
+   | 1.08        | 38    | 1.277            | 1.970           | 2.092          |
+   +-------------+-------+------------------+-----------------+----------------+
+   | 1.62        | 41    | 1.284            | 1.858           | 1.990          |
+   +-------------+-------+------------------+-----------------+----------------+
+   | 2.16        | 43    | 1.291            | 1.781           | 1.920          |
+   | (chosen)    |       |                  |                 |                |
+   +-------------+-------+------------------+-----------------+----------------+
+
+The largest voltage is across N2 of buf_2, from its gate on INb, which dips
+to about -0.14 V, to X. At 2.16 the settled peak of buf_2 is that of buf_1
+within 0.01 V. The chain with buf_2 on stages 2 and 4 (section 8) keeps every
+bit at both corners, with a swing of 97.6% at ss against 99.3% with buf_1
+alone, and chain_low rises from 10.0% to 10.9% at ss. The 1.08 run also gave
+the chain at 1.08: no wrong bits, swing 98.5% and low 10.5% at ss.
+
 Couplings from outside the cell (finding F3)
 --------------------------------------------
 
 The chain bench takes a parameter couple, a capacitor from the second judged
 stage's INb to phi2. INb is an output of phi1 and floats low while phi2 is
 high, so the capacitor lifts it as phi2 rises. The stretch row
-chain_coupling_errors prints the wrong bits at 9 and 10 fF. On H, at ss, the
-chain kept every bit at 9 fF and lost 8 at 10 fF (signoff run of 20 December
-2026). G kept every bit at 5 fF and lost 6 at 6 fF, and F lost 4 at 6 fF. chain_low is already above
-its limit at ss without the capacitor, so the bound comes from chain_errors
-alone. Half of 10 fF, 5 fF, is the coupling budget that a routed block must
-keep between a floating rail and a net of the other phase.
+chain_coupling_errors prints the wrong bits at 9 and 10 fF. On H, with
+buf_1 on all four judged stages, at ss, the chain kept every bit at 9 fF and
+lost 8 at 10 fF (signoff run of 20 December 2026 at commit 1811686). G kept
+every bit at 5 fF and lost 6 at 6 fF, and F lost 4 at 6 fF. chain_low is
+already above its limit at ss without the capacitor, so the bound comes from
+chain_errors alone. Half of 10 fF, 5 fF, is the coupling budget that a routed
+block must keep between a floating rail and a net of the other phase. With
+buf_2 on the second judged stage, whose INb the capacitor lifts, the chain
+keeps every bit at 9 and 10 fF at both corners (signoff run of 20 December
+2026, second session); where it breaks was not searched. A floating rail
+into buf_1 breaks first, so the budget stays at 5 fF for every CPAL cell.
 
 Energy
 ------
 
 At 100 MHz with 2 fF on each output, H draws 14.8 fJ per stage and period at
 tt, against 5.06 fJ for a stage of sky130_fd_sc_hd__inv_1 on the same load
-(hdchain), 2.9 times as much, and 17.3 fJ against 4.04 fJ at ss.
+(hdchain), 2.9 times as much, and 17.3 fJ against 4.04 fJ at ss (buf_1 on
+all four judged stages, signoff run at commit 1811686). With buf_2 on stages
+2 and 4 the mean of the four stages is 18.9 fJ at tt and 21.1 fJ at ss, 3.7
+and 5.2 times the kit's inverter stage (signoff run of 20 December 2026,
+second session). buf_2 drives the same 2 fF as buf_1 in the chain, so its
+larger pass devices and capacitors only add charge there.
 
 At 10 MHz the chain was run once at each corner as a probe outside the
 repository, on 20 December 2026: the decks that signoff sim wrote for chain

@@ -21,7 +21,7 @@ access of each generated layout (lowtide/pin_access.py). The inverter and the CP
 lowtide.characterise, and Verilog specify blocks generated from it, which
 pass signoff's logic, liberty and rebuilt checks. The chain benches
 (benches/chain.sp and benches/chain_oxide_constant.sp) run in signoff on the
-extracted buf_1, and the figures below come from the signoff run of
+extracted buf_1 and buf_2, and the figures below come from the signoff runs of
 20 December 2026. There is no routed block yet, and several covering tests
 below are not built. Each missing or failing part is listed in
 signoff/pending under the key given in the last column.
@@ -82,11 +82,15 @@ test and present state.
        keep the bootstrap ratio of buf_1.
      - Row chain_oxide at tt and ss, with buf_2 judged and buf_4 added once it
        is drawn. Cases 1 and 2 of section 2 widen this row.
-     - Built for buf_1, the only drive landed. chain.oxide_max_v is 1.88 V at
-       tt and 1.68 V at ss in the pattern, and chain_oxide_constant 1.90 V at
-       tt, within their 1.95 V (signoff run of 20 December 2026). buf_2 and
-       buf_4 are listed as release:cell:lowtide__cpal_buf_2 and
-       release:cell:lowtide__cpal_buf_4.
+     - Built for buf_1 and buf_2. The chain bench judges buf_1 on stages 1
+       and 3 and buf_2 on stages 2 and 4, and benches/chain_oxide_constant.sp
+       settles both drives under constant 1 and constant 0. chain.oxide_max_v
+       is 1.86 V at tt and 1.65 V at ss, and chain_oxide_constant 1.92 V at
+       tt (N2 of buf_2 under constant 1) and 1.67 V at ss, within their
+       1.95 V (signoff run of 20 December 2026, second session). N1 to N4
+       were not grown with N5 and N6: buf_2 keeps its bootstrap ratio with
+       MC1 and MC2 2.16 long instead (datasheet, section 9). buf_4 is listed
+       as release:cell:lowtide__cpal_buf_4.
    * - R4
      - The PHI arc was indexed by the full 0 to VDD ramp, while Liberty's
        thresholds are 20% and 80%. At index 1.25 ns and 5 fF the planned table
@@ -147,6 +151,9 @@ test and present state.
        Y short (datasheet, section 5). The capacitors MC1 and MC2 that hold
        the settled peak of X within 1.95 V take six more sites (datasheet,
        section 9). Listed as lowtide:goals:lowtide__cpal_buf_1.area_um2.
+       buf_2 is drawn at 43 sites (47.08 um2) against the planned 18, with
+       N5 and N6 at 3.36 um and MC1 and MC2 2.16 long; the specification
+       sets no area goal for it.
    * - R8
      - The CI budget of 36 min on 8 cores becomes 72 min on 2 cores. Loading
        libs.tech/combined took 7.5 s a run, so 1,078 separate runs cost
@@ -236,9 +243,11 @@ will cover each.
        Constant-1 and constant-0 runs at tt and ss are judged by the row
        chain_oxide_constant, because signoff reads a row's figure from one
        bench only. benches/chain_oxide_constant.sp finds the settled level by
-       bisection. Under constant 1 at tt, X settles at 1.28 V before PHI
-       rises and peaks at 1.79 V, and N2 sees 1.90 V from gate to drain
-       (signoff run of 20 December 2026).
+       bisection, for buf_1 and buf_2 alike. Under constant 1 at tt, X of
+       buf_1 settles at 1.28 V before PHI rises and peaks at 1.79 V, and N2
+       sees 1.90 V from gate to drain; X of buf_2 settles at 1.29 V and peaks
+       at 1.78 V, and its N2 sees 1.92 V (signoff run of 20 December 2026,
+       second session).
    * - 3
      - When the static input may change relative to PHI. With PHI high, D = 1
        and OUT high, D falls. The circuit holds the 1 for this slot (N8 keeps
@@ -306,18 +315,23 @@ six-cell chain. Each is listed below with what now covers it.
        (datasheet, section 9) shows a window for every row but chain_low
        with nfet_01v8_lvt N5 and N6, and none with nfet_01v8. MC1 and MC2
        add about 1 fF each. chain_low, which rises with the capacitance,
-       stands in signoff/pending.
+       stands in signoff/pending. For buf_2, MC1 and MC2 were tried 1.08,
+       1.62 and 2.16 long: chain_oxide_constant read 2.09, 1.99 and 1.92 V
+       at tt, and at 2.16 the chain with buf_2 on stages 2 and 4 keeps every
+       bit at ss with a swing of 97.6% (datasheet, section 9).
    * - F3
      - Routed neighbours that rise with one phase can lift the floating rails
        of the other phase's stages.
      - A coupling sweep on the chain bench and the block's coupling row.
      - Partly built. The chain bench's parameter couple puts a capacitor from
        the second judged stage's INb to phi2, and the stretch row
-       chain_coupling_errors prints the wrong bits at 9 and 10 fF: none at
-       9 fF and 8 at 10 fF at ss (signoff run of 20 December 2026). The
-       budget for the block is half of 10 fF, 5 fF (datasheet, section 9). The
-       block's coupling row comes with the block, listed as
-       release:block:lowtide_shift.
+       chain_coupling_errors prints the wrong bits at 9 and 10 fF. With buf_1
+       on every stage it lost none at 9 fF and 8 at 10 fF at ss (signoff run
+       of 20 December 2026 at commit 1811686), and the budget for the block is
+       half of 10 fF, 5 fF (datasheet, section 9). With buf_2 on the second
+       stage, as the chain now stands, it loses none at either value, so the
+       budget keeps the buf_1 figure. The block's coupling row comes with the
+       block, listed as release:block:lowtide_shift.
    * - F4
      - The constant-data bisection, run as separate processes, would load the
        models hundreds of times and break the 2-core budget.

@@ -367,10 +367,13 @@ def pattern_report(path, run=RUN, stages=STAGES):
     return lines
 
 
-# constant-data bench: a driver, the cell under test and a load for each value
+# constant-data bench: a driver, the cell under test and a load for each
+# value and each drive; the first of each pair is buf_1
 CONSTANT = {
-    "one":  Stage(1, ("a1", "a1b"), ("b1", "b1b"), "phi1", "xdut1"),
-    "zero": Stage(1, ("a0", "a0b"), ("b0", "b0b"), "phi1", "xdut0"),
+    "one":        Stage(1, ("a1", "a1b"), ("b1", "b1b"), "phi1", "xdut1"),
+    "zero":       Stage(1, ("a0", "a0b"), ("b0", "b0b"), "phi1", "xdut0"),
+    "one buf_2":  Stage(1, ("e1", "e1b"), ("f1", "f1b"), "phi1", "xdut21"),
+    "zero buf_2": Stage(1, ("e0", "e0b"), ("f0", "f0b"), "phi1", "xdut20"),
 }
 SETTLED_FROM = 2          # periods into the final run at which the settled level is taken
 
@@ -392,6 +395,8 @@ def constant_report(path, run=RUN):
         f"oxide_max_v = {number(volts)}",
         f"peak_x_v = {number(float(columns[CONSTANT['one'].column('x')][mask].max()))}",
         f"peak_y_v = {number(float(columns[CONSTANT['zero'].column('y')][mask].max()))}",
+        f"peak_x2_v = {number(float(columns[CONSTANT['one buf_2'].column('x')][mask].max()))}",
+        f"peak_y2_v = {number(float(columns[CONSTANT['zero buf_2'].column('y')][mask].max()))}",
         f"largest oxide voltage on {device} under {cell}, {pair}",
     ]
 

@@ -7,6 +7,10 @@ import re
 import subprocess
 from pathlib import Path
 
+# ngspice 45 runs two OpenMP threads per process unless told otherwise, and
+# ignores OMP_NUM_THREADS; a .spiceinit in the run folder sets one
+SPICEINIT = "* .spiceinit : written by lowtide.ngspice, one thread per ngspice run\nset num_threads=1\n"
+
 FAILURE = re.compile(r"\berror\b|\bfatal\b|timestep too small|singular matrix|no such vector", re.I)
 
 
@@ -29,6 +33,7 @@ def run(folder, deck, name="deck", log="ngspice.log"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck)
+    (folder / ".spiceinit").write_text(SPICEINIT)
     log = folder / log
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:

@@ -428,7 +428,7 @@ def test_run_of_another_period_fails():
 # Constant-data report
 # ==================================================================
 
-def constant_columns(step=0.05e-9, x=2.1, y=1.9):
+def constant_columns(step=0.05e-9, x=2.1, y=1.9, x2=0.0, y2=0.0):
     run = chain.RUN
     time = np.arange(0.0, 6 * run.period + step / 2, step)
     columns = {name: np.zeros_like(time) for name in chain.constant_columns()}
@@ -436,6 +436,8 @@ def constant_columns(step=0.05e-9, x=2.1, y=1.9):
     columns["v(phi1)"] = sum(pulse(time, n * run.period, 0.0, VDD, run.period) for n in range(6))
     columns[chain.CONSTANT["one"].column("x")] = np.full_like(time, x)
     columns[chain.CONSTANT["zero"].column("y")] = np.full_like(time, y)
+    columns[chain.CONSTANT["one buf_2"].column("x")] = np.full_like(time, x2)
+    columns[chain.CONSTANT["zero buf_2"].column("y")] = np.full_like(time, y2)
     return columns
 
 
@@ -447,6 +449,20 @@ def test_constant_report_takes_the_largest(tmp_path, x, y):
     assert float(found["oxide_max_v"]) == pytest.approx(2.1)
     assert float(found["peak_x_v"]) == pytest.approx(x)
     assert float(found["peak_y_v"]) == pytest.approx(y)
+
+
+@pytest.mark.parametrize("x, x2", [(1.9, 2.2), (2.2, 1.9)])
+def test_constant_report_judges_both_drives(tmp_path, x, x2):
+    path = tmp_path / "constant.dat"
+    write_wrdata(path, constant_columns(x=x, y=0.5, x2=x2, y2=0.4), chain.constant_columns())
+    report = "\n".join(chain.constant_report(path))
+    found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", report))
+    assert float(found["oxide_max_v"]) == pytest.approx(2.2)
+    assert float(found["peak_x_v"]) == pytest.approx(x)
+    assert float(found["peak_x2_v"]) == pytest.approx(x2)
+    assert float(found["peak_y2_v"]) == pytest.approx(0.4)
+    worst = "constant one buf_2" if x2 > x else "constant one,"
+    assert worst in report
 
 
 def test_constant_report_needs_its_file(tmp_path):

@@ -15,6 +15,12 @@ def test_clean_run_returns_its_log(tmp_path):
     assert log == tmp_path / "divider.log" and (tmp_path / "divider.sp").is_file()
 
 
+def test_run_asks_for_one_thread(tmp_path):
+    deck = "* threads\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho threads=$num_threads\n.endc\n.end\n"
+    log = ngspice.run(tmp_path, deck, "threads", "threads.log")
+    assert re.search(r"(?m)^threads=1$", log.read_text())
+
+
 @pytest.mark.parametrize("body", [
     '.include "absent.spice"\nv1 a 0 1\nr1 a 0 1k\n.op\n',
     "v1 a 0 1\nr1 a 0 1k\n.control\nop\nlet doubled = absent * 2\n.endc\n",

@@ -24,6 +24,7 @@ LIBRARY = {entry.name: entry for entry in (
     Entry("lowtide__inv_1", inv.generate, inv.MODEL),
     Entry("lowtide__tie_1", tie.generate, tie.MODEL),
     Entry("lowtide__cpal_buf_1", cpal_buf.generate, cpal_buf.MODEL),
+    Entry("lowtide__cpal_buf_2", cpal_buf.generate, cpal_buf.MODEL),
 )}
 
 NAMES = list(LIBRARY)

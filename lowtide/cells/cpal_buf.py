@@ -1,22 +1,30 @@
 # ------------------------------------------------------------------
-# cpal_buf.py : lowtide__cpal_buf_1, two-phase CPAL buffer
+# cpal_buf.py : lowtide__cpal_buf_1 and _2, two-phase CPAL buffers
 # ------------------------------------------------------------------
 """CPAL buffer: CPL pairs N1-N4, pass devices N5 and N6, latch N7, N8, P1, P2.
 
+One generator draws both drives from a floorplan (the function floorplan)
+that places the columns from the number of fingers of N5 and N6 and the
+length of MC1 and MC2 (DRIVES): lowtide__cpal_buf_1 has four fingers and
+0.81, lowtide__cpal_buf_2 eight fingers and 2.16. N1 to N4 and the latch
+are the same in both.
+
 The NMOS row holds, left to right, the CPL pair A (N1, N2), the strip C (N5,
 N7, N8, N6) and the CPL pair B (N3, N4), so X and Y reach the gates of N5 and
-N6 over a short path. N5 and N6 are four fingers each and P1 and P2 one
-finger each (sizes in cells/lowtide__cpal_buf_1.spice): with the plan's 0.84
-um pass devices the extracted cell lost the race between N5 and P2 at ss.
-Every NMOS is nfet_01v8_lvt and P1 and P2 are pfet_01v8, so the cell has one
-lvtn band over its NMOS row and no hvtp: at ss the hvt PMOS and standard N5
-left the output of the previous bit near 1 V when PHI fell, and that output
-won the next race (doc/datasheet.rst, section 9). MC1 and MC2, under the
-risers of X and Y, hold the settled peak of X within 1.95 V.
+N6 over a short path. P1 and P2 are one finger each (sizes in
+cells/lowtide__cpal_buf_1.spice and cells/lowtide__cpal_buf_2.spice): with
+the plan's 0.84 um pass devices the extracted buf_1 lost the race between N5
+and P2 at ss. Every NMOS is nfet_01v8_lvt and P1 and P2 are pfet_01v8, so
+the cell has one lvtn band over its NMOS row and no hvtp: at ss the hvt PMOS
+and standard N5 left the output of the previous bit near 1 V when PHI fell,
+and that output won the next race (doc/datasheet.rst, section 9). MC1 and
+MC2, under the risers of X and Y, hold the settled peak of X within 1.95 V.
 IN crosses C on t3, INb on t4 and PHI joins its columns on t2, so OUT and
-OUTb have their pin bars at the cell ends, clear of those jumpers. The three
-drains of each output are joined by a poly jumper under the PHI columns.
+OUTb have their pin bars at the cell ends, clear of those jumpers. The drains
+of each output are joined by a poly jumper under the PHI columns.
 """
+
+from dataclasses import dataclass
 
 from lowtide import primitives as prim
 from lowtide import tech
@@ -65,35 +73,93 @@ P_LI_TOP = 2100
 OUT_BAR = row.column_x(0)
 # pair A: N1 (gate IN), N2 (gate INb)
 A0, GN1, A1, GN2, A2 = 690, 905, 1120, 1460, 1800
-# X rises between pair A and strip C; below it the riser poly widens to 0.81
-# where it crosses a VGND diffusion of its own, the capacitor MC1 (0.42 by
-# 0.81). 1.065 from each neighbour keeps difftap.3; 1.10 puts the PHI pin bar
-# over C3 on a vertical track
-RISER_GAP = 1100
-CAP_LENGTH = 810                      # gate length of MC1 and MC2
-CAP_CONTACT = CAP_LENGTH // 2 + tech.LICON_GATE_SPACE + tech.CONTACT // 2   # VGND columns of MC1 and MC2 from their riser
-X_RISER = A2 + RISER_GAP
-# N5: four fingers, drains OUT at C0, C2, C4 and sources PHI at C1, C3
-C0, GX1, C1, GX2, C2, GX3, C3, GX4, C4 = (X_RISER + RISER_GAP + dx for dx in (0, 215, 430, 645, 860, 1075, 1290, 1505, 1915))
-# N7 and N8 on a shared VGND contact
-G23, C5, G34 = C4 + 450, C4 + 690, C4 + 930
-# N6, mirrored: drains OUTb at D4, D2, D0 and sources PHI at D3, D1
-D4, GY4, D3, GY3, D2, GY2, D1, GY1, D0 = (G34 + dx for dx in (450, 860, 1075, 1290, 1505, 1720, 1935, 2150, 2365))
-Y_RISER = D0 + RISER_GAP
-# pair B: N3 (gate IN), N4 (gate INb), against the OUTb pin bar; the slack of
-# the last site lengthens Y's poly line from B1 to its riser
-SITES = 29
-B2 = row.column_x(SITES - 2)
-B0, GN3, B1, GN4 = B2 - 1110, B2 - 770, B2 - 430, B2 - 215
 IN_BAR = A0
-PHI_BAR = C3
-INB_BAR = B2
-OUTB_BAR = row.column_x(SITES - 1)
+# X rises between pair A and strip C; below it the riser poly widens to the
+# capacitor's length where it crosses a VGND diffusion of its own (MC1, and
+# MC2 under Y). 1.10 from each neighbour at buf_1's 0.81 keeps difftap.3
+# (1.065 would do) and puts the PHI pin bar on a vertical track.
+RISER_GAP = 1100
+PITCH = tech.CONTACTED_PITCH          # 430, contact to contact along a strip
+LAST_GAP = 625                        # last gate of N5 or N6 to its outer drain, beside P1 or P2
 
-OUTB_GATE_CONTACT = (G23 + 60, LOW)
-OUT_GATE_CONTACT = (G34 - 60, 1470)
-JUMPERS = {"OUT": ((C0, JUMPER_HIGH), (C2, JUMPER_HIGH), (C4, JUMPER_LOW)),
-           "OUTb": ((D4, JUMPER_LOW), (D2, JUMPER_HIGH), (D0, JUMPER_HIGH))}
+
+def _riser_gap(cap_length):
+    """Least distance from a riser to a neighbouring diffusion contact (difftap.3)."""
+    cap_diff_end = cap_length // 2 + tech.LICON_GATE_SPACE + tech.CONTACT + tech.LICON_DIFF_ENCLOSURE
+    return tech.DIFF_SPACE + tech.DIFF_END + cap_diff_end
+
+
+@dataclass(frozen=True)
+class Floorplan:
+    """Columns of one drive of the buffer, from the fingers of N5 and N6 and the length of MC1 and MC2."""
+    fingers: int
+    cap_length: int
+    sites: int
+    x_riser: int
+    c: tuple        # N5: drains OUT at the even columns, sources PHI at the odd ones
+    gx: tuple       # N5 gates, left to right
+    g23: int        # N7 (gate OUTb)
+    c5: int         # VGND of N7 and N8
+    g34: int        # N8 (gate OUT)
+    d: tuple        # N6, mirrored: d[k] mirrors c[k]
+    gy: tuple       # N6 gates, gy[j] mirrors gx[j]
+    y_riser: int
+    b0: int
+    gn3: int
+    b1: int
+    gn4: int
+    b2: int
+
+    @property
+    def cap_contact(self):
+        """VGND columns of MC1 and MC2 from their riser."""
+        return self.cap_length // 2 + tech.LICON_GATE_SPACE + tech.CONTACT // 2
+
+    @property
+    def phi_bar(self):
+        return self.c[-2]
+
+    @property
+    def outb_bar(self):
+        return row.column_x(self.sites - 1)
+
+    @property
+    def width(self):
+        return row.width_of(self.sites)
+
+
+def floorplan(fingers, cap_length):
+    """Place strip C and pair B for N5 and N6 in `fingers` fingers and MC1 and MC2 `cap_length` long."""
+    if fingers < 2 or fingers % 2:
+        raise ValueError(f"N5 and N6 need an even number of fingers, so that both outer columns are drains, not {fingers}")
+    gap = max(RISER_GAP, _riser_gap(cap_length))
+    x_riser = A2 + gap
+    # the PHI pin bar, on the source beside P1, must lie on a vertical track
+    phi_offset = PITCH * (fingers - 1)
+    c0 = x_riser + gap
+    while not row.is_column(c0 + phi_offset):
+        c0 += tech.GRID
+    c = tuple(c0 + PITCH * k for k in range(fingers)) + (c0 + phi_offset + LAST_GAP,)
+    gx = tuple(c0 + PITCH * k + PITCH // 2 for k in range(fingers))
+    g23, c5, g34 = c[-1] + 450, c[-1] + 690, c[-1] + 930
+    # N6 mirrors N5 about the latch: outer drain, last gate, then the pitch
+    d_outer = g34 + 450
+    d = tuple(d_outer + LAST_GAP + PITCH * (fingers - 1 - k) for k in range(fingers)) + (d_outer,)
+    gy = tuple(d_outer + LAST_GAP - PITCH // 2 + PITCH * (fingers - j) for j in range(1, fingers + 1))
+    y_riser = d[0] + gap
+    # pair B against the OUTb pin bar, in as few sites as keep difftap.3 from MC2
+    sites = 0
+    while True:
+        sites += 1
+        b2 = row.column_x(sites - 2)
+        if b2 - 1110 - y_riser >= _riser_gap(cap_length):
+            break
+    return Floorplan(fingers, cap_length, sites, x_riser, c, gx, g23, c5, g34, d, gy, y_riser,
+                     b2 - 1110, b2 - 770, b2 - 430, b2 - 215, b2)
+
+
+# the two drives: N5 and N6 fingers and the length of MC1 and MC2 (nm)
+DRIVES = {"lowtide__cpal_buf_1": (4, 810), "lowtide__cpal_buf_2": (8, 2160)}
 
 
 def _li(layout, x0, y0, x1, y1, net):
@@ -139,7 +205,14 @@ def _npc(layout, contacts):
 
 
 def generate(name="lowtide__cpal_buf_1"):
-    layout = row_cell(name, SITES, implants=None, hvt=False)
+    try:
+        fingers, cap_length = DRIVES[name]
+    except KeyError:
+        raise ValueError(f"no drive of the CPAL buffer is named {name}; "
+                         f"the drives are {', '.join(DRIVES)}") from None
+    plan = floorplan(fingers, cap_length)
+    c, d, gx, gy = plan.c, plan.d, plan.gx, plan.gy
+    layout = row_cell(name, plan.sites, implants=None, hvt=False)
     width = layout.width
 
     # Every NMOS is nfet_01v8_lvt: lvtn covers the NMOS row over the whole
@@ -163,24 +236,27 @@ def generate(name="lowtide__cpal_buf_1"):
     # ------------------------------------------------------------------
     layout.place("mos_strip", columns=[A0, A1, A2], nets=["IN", "X", "IN"],
                  gates=[(GN1, "IN"), (GN2, "INb")], y0=N_Y0, width=N_W)
-    columns = [C0, C1, C2, C3, C4, C5, D4, D3, D2, D1, D0]
-    nets = ["OUT", "PHI", "OUT", "PHI", "OUT", "VGND", "OUTb", "PHI", "OUTb", "PHI", "OUTb"]
-    gates = [(GX1, "X"), (GX2, "X"), (GX3, "X"), (GX4, "X"), (G23, "OUTb"), (G34, "OUT"),
-             (GY4, "Y"), (GY3, "Y"), (GY2, "Y"), (GY1, "Y")]
+    n5_nets = ["OUT" if k % 2 == 0 else "PHI" for k in range(len(c))]
+    columns = list(c) + [plan.c5] + list(d[::-1])
+    nets = n5_nets + ["VGND"] + [net.replace("OUT", "OUTb") for net in n5_nets[::-1]]
+    gates = ([(x, "X") for x in gx] + [(plan.g23, "OUTb"), (plan.g34, "OUT")]
+             + [(x, "Y") for x in gy[::-1]])
     cuts = [(N_Y0, N_TOP)] * len(columns)
-    cuts[5] = LOW_CUT
+    cuts[len(c)] = LOW_CUT
     layout.place("mos_strip", columns=columns, nets=nets, gates=gates, y0=N_Y0, width=N_W, contacts=cuts)
-    layout.place("mos_strip", columns=[B0, B1, B2], nets=["INb", "Y", "INb"],
-                 gates=[(GN3, "IN"), (GN4, "INb")], y0=N_Y0, width=N_W)
+    layout.place("mos_strip", columns=[plan.b0, plan.b1, plan.b2], nets=["INb", "Y", "INb"],
+                 gates=[(plan.gn3, "IN"), (plan.gn4, "INb")], y0=N_Y0, width=N_W)
     # MC1 and MC2: the risers of X and Y cross a VGND diffusion each
-    for riser, net in ((X_RISER, "X"), (Y_RISER, "Y")):
-        layout.place("mos_strip", columns=[riser - CAP_CONTACT, riser + CAP_CONTACT], nets=["VGND", "VGND"],
+    reach = plan.cap_contact
+    for riser, net in ((plan.x_riser, "X"), (plan.y_riser, "Y")):
+        layout.place("mos_strip", columns=[riser - reach, riser + reach], nets=["VGND", "VGND"],
                      gates=[(riser, net)], y0=N_Y0, width=N_W, contacts=[LOW_CUT, LOW_CUT])
-        _poly(layout, riser - CAP_LENGTH // 2, N_Y0 - tech.POLY_ENDCAP, riser + CAP_LENGTH // 2,
+        _poly(layout, riser - cap_length // 2, N_Y0 - tech.POLY_ENDCAP, riser + cap_length // 2,
               N_TOP + tech.POLY_ENDCAP, net)
-    layout.place("mos_strip", columns=[C3, C4], nets=["PHI", "OUT"], gates=[(GX4, "OUTb")],
+    # P1 and P2 beside the outer drains of N5 and N6
+    layout.place("mos_strip", columns=[c[-2], c[-1]], nets=["PHI", "OUT"], gates=[(gx[-1], "OUTb")],
                  y0=P_Y0, width=P_W)
-    layout.place("mos_strip", columns=[D4, D3], nets=["OUTb", "PHI"], gates=[(GY4, "OUT")],
+    layout.place("mos_strip", columns=[d[-1], d[-2]], nets=["OUTb", "PHI"], gates=[(gy[-1], "OUT")],
                  y0=P_Y0, width=P_W)
 
     # ------------------------------------------------------------------
@@ -189,18 +265,18 @@ def generate(name="lowtide__cpal_buf_1"):
     low0, low1 = BRIDGE_LOW
     high0, high1 = BRIDGE_HIGH
     contacts = []
-    for x, net in ((GN1 - 125, "IN"), (GN2, "INb"), (GN3, "IN"), (GN4 + 125, "INb")):
+    for x, net in ((GN1 - 125, "IN"), (GN2, "INb"), (plan.gn3, "IN"), (plan.gn4 + 125, "INb")):
         layout.place("poly_contact", x=x, y=LOW, net=net, poly="v", li="v", npc=False)
         contacts.append((x, LOW))
-    for x, net in ((GN1, "IN"), (GN4, "INb")):
+    for x, net in ((GN1, "IN"), (plan.gn4, "INb")):
         _poly(layout, x - 75, GATE_TOP_N - 10, x + 75, LOW, net)
 
     # ------------------------------------------------------------------
     # X and Y: contacts over their CPL columns, poly to the gaps beside strip C
     # ------------------------------------------------------------------
     line0, line1 = BOOT_LINE
-    for net, column, riser, first, last in (("X", A1, X_RISER, X_RISER - 135, GX4 + 75),
-                                            ("Y", B1, Y_RISER, GY4 - 75, Y_RISER + 135)):
+    for net, column, riser, first, last in (("X", A1, plan.x_riser, plan.x_riser - 135, gx[-1] + 75),
+                                            ("Y", plan.b1, plan.y_riser, gy[-1] - 75, plan.y_riser + 135)):
         layout.place("poly_contact", x=column, y=BOOT, net=net, poly="v", li="v", npc=False)
         contacts.append((column, BOOT))
         _poly(layout, min(column, riser - 135), line0, max(column, riser + 135), line1, net)
@@ -210,16 +286,22 @@ def generate(name="lowtide__cpal_buf_1"):
     # ------------------------------------------------------------------
     # Latch gates: OUTb on N7 and P1, OUT on N8 and P2, contacts in steps
     # ------------------------------------------------------------------
-    _poly(layout, G23 - 75, GATE_TOP_N - 10, G23 + 75, high1, "OUTb")
-    _poly(layout, GX4 - 75, high0, G23 + 75, high1, "OUTb")
-    _poly(layout, G34 - 75, GATE_TOP_N - 10, G34 + 75, high1, "OUT")
-    _poly(layout, G34 - 75, high0, GY4 + 75, high1, "OUT")
-    for net, (x, y) in (("OUTb", OUTB_GATE_CONTACT), ("OUT", OUT_GATE_CONTACT)):
+    g23, g34 = plan.g23, plan.g34
+    _poly(layout, g23 - 75, GATE_TOP_N - 10, g23 + 75, high1, "OUTb")
+    _poly(layout, gx[-1] - 75, high0, g23 + 75, high1, "OUTb")
+    _poly(layout, g34 - 75, GATE_TOP_N - 10, g34 + 75, high1, "OUT")
+    _poly(layout, g34 - 75, high0, gy[-1] + 75, high1, "OUT")
+    outb_gate_contact = (g23 + 60, LOW)
+    out_gate_contact = (g34 - 60, 1470)
+    for net, (x, y) in (("OUTb", outb_gate_contact), ("OUT", out_gate_contact)):
         layout.place("poly_contact", x=x, y=y, net=net, poly="v", li="v", npc=False)
         contacts.append((x, y))
 
-    # output jumpers in poly, under the PHI columns
-    for net, points in JUMPERS.items():
+    # output jumpers in poly, under the PHI columns: every drain of N5 (N6)
+    # but the outer one contacted high, the outer one low beside the latch
+    jumpers = {"OUT": [(x, JUMPER_HIGH) for x in c[:-1:2]] + [(c[-1], JUMPER_LOW)],
+               "OUTb": [(d[-1], JUMPER_LOW)] + [(x, JUMPER_HIGH) for x in d[-3::-2]]}
+    for net, points in jumpers.items():
         for x, y in points:
             layout.place("poly_contact", x=x, y=y, net=net, poly="h", li="h", npc=False)
             contacts.append((x, y))
@@ -235,50 +317,54 @@ def generate(name="lowtide__cpal_buf_1"):
     _column(layout, A1, n0, BOOT + 165, "X")
     _column(layout, GN2, 765, 1615, "INb")
     _column(layout, A2, n0, 1275, "IN")
-    _column(layout, B0, n0, 1615, "INb")
-    _column(layout, GN3, 765, 1275, "IN")
-    _column(layout, B1, n0, BOOT + 165, "Y")
-    _column(layout, B2, n0, 1615, "INb")
-    _column(layout, OUTB_BAR, 765, 1615, "OUTb")
+    _column(layout, plan.b0, n0, 1615, "INb")
+    _column(layout, plan.gn3, 765, 1275, "IN")
+    _column(layout, plan.b1, n0, BOOT + 165, "Y")
+    _column(layout, plan.b2, n0, 1615, "INb")
+    _column(layout, plan.outb_bar, 765, 1615, "OUTb")
 
     # output columns: walls under the PMOS, stubs to the jumper contacts elsewhere
-    for x, net in ((C3, "PHI"), (C4, "OUT"), (D4, "OUTb"), (D3, "PHI")):
+    for x, net in ((c[-2], "PHI"), (c[-1], "OUT"), (d[-1], "OUTb"), (d[-2], "PHI")):
         _column(layout, x, n0, P_LI_TOP, net)
-    for x, net in ((C0, "OUT"), (C2, "OUT"), (D2, "OUTb"), (D0, "OUTb")):
-        _column(layout, x, n0, JUMPER_HIGH + 85, net)
-    for x in (C1, D1):
+    for x in c[:-2:2]:
+        _column(layout, x, n0, JUMPER_HIGH + 85, "OUT")
+    for x in d[:-2:2]:
+        _column(layout, x, n0, JUMPER_HIGH + 85, "OUTb")
+    inner_phi = list(c[1:-2:2]) + list(d[1:-2:2])
+    for x in inner_phi:
         _column(layout, x, n0, row.track_y(2) + 85, "PHI")
-    for x in (C5, X_RISER - CAP_CONTACT, X_RISER + CAP_CONTACT, Y_RISER - CAP_CONTACT, Y_RISER + CAP_CONTACT):
+    for x in (plan.c5, plan.x_riser - reach, plan.x_riser + reach, plan.y_riser - reach, plan.y_riser + reach):
         _column(layout, x, 0, LOW_CUT[1] + 20, "VGND")
 
-    x, y = OUTB_GATE_CONTACT
-    _li(layout, x - 85, y - 85, D4 + 85, y + 85, "OUTb")
-    x, y = OUT_GATE_CONTACT
-    _li(layout, C4 - 85, y - 85, x + 85, y + 85, "OUT")
+    x, y = outb_gate_contact
+    _li(layout, x - 85, y - 85, d[-1] + 85, y + 85, "OUTb")
+    x, y = out_gate_contact
+    _li(layout, c[-1] - 85, y - 85, x + 85, y + 85, "OUT")
 
     # fill the notches between the jumper contacts and the latch segments
-    _li(layout, C4 - 85, JUMPER_LOW - 85, C4 + 165, OUT_GATE_CONTACT[1] + 85, "OUT")
-    _li(layout, D4 - 165, OUTB_GATE_CONTACT[1] - 85, D4 + 85, JUMPER_LOW + 85, "OUTb")
+    _li(layout, c[-1] - 85, JUMPER_LOW - 85, c[-1] + 165, out_gate_contact[1] + 85, "OUT")
+    _li(layout, d[-1] - 165, outb_gate_contact[1] - 85, d[-1] + 85, JUMPER_LOW + 85, "OUTb")
 
     # ------------------------------------------------------------------
     # met1 jumpers
     # ------------------------------------------------------------------
-    _jumper(layout, 2, [OUT_BAR, C0], "OUT")
-    _jumper(layout, 2, [C1, C3, D3, D1], "PHI")
-    _jumper(layout, 2, [D0, OUTB_BAR], "OUTb")
+    _jumper(layout, 2, [OUT_BAR, c[0]], "OUT")
+    _jumper(layout, 2, list(c[1:-1:2]) + list(d[-2::-2]), "PHI")
+    _jumper(layout, 2, [d[0], plan.outb_bar], "OUTb")
     # the input landings step aside, 0.14 from the other input's landing
-    a2_landing, b0_landing = A2 + 70, B0 - 70
+    a2_landing, b0_landing = A2 + 70, plan.b0 - 70
     _li(layout, A2 - 85, row.track_y(3) - 85, a2_landing + 85, row.track_y(3) + 85, "IN")
-    _li(layout, b0_landing - 85, row.track_y(4) - 85, B0 + 85, row.track_y(4) + 85, "INb")
-    _jumper(layout, 3, [IN_BAR, a2_landing, GN3], "IN")
-    _jumper(layout, 4, [GN2, b0_landing, INB_BAR], "INb")
+    _li(layout, b0_landing - 85, row.track_y(4) - 85, plan.b0 + 85, row.track_y(4) + 85, "INb")
+    _jumper(layout, 3, [IN_BAR, a2_landing, plan.gn3], "IN")
+    _jumper(layout, 4, [GN2, b0_landing, plan.b2], "INb")
 
     # ------------------------------------------------------------------
     # Pin bars
     # ------------------------------------------------------------------
     t2, t4 = row.track_y(2), row.track_y(4)
     for net, x, direction in (("OUT", OUT_BAR, "OUTPUT"), ("IN", IN_BAR, "INPUT"),
-                              ("INb", INB_BAR, "INPUT"), ("OUTb", OUTB_BAR, "OUTPUT")):
+                              ("INb", plan.b2, "INPUT"), ("OUTb", plan.outb_bar, "OUTPUT")):
         layout.pin(net, "li1", (x - 85, t2 - 85, x + 85, t4 + 85), direction)
-    layout.pin("PHI", "li1", (PHI_BAR - 85, row.track_y(1) - 85, PHI_BAR + 85, row.track_y(5) + 85), "INPUT")
+    phi = plan.phi_bar
+    layout.pin("PHI", "li1", (phi - 85, row.track_y(1) - 85, phi + 85, row.track_y(5) + 85), "INPUT")
     return layout
