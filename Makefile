@@ -7,10 +7,10 @@ VENV        := .venv
 PYTHON      := $(VENV)/bin/python
 CELLS       ?=
 
-.PHONY: all venv cells extract lib views test unit signoff clean
+.PHONY: all venv cells extract lib views block test unit signoff clean
 
 
-all: lib
+all: lib block
 
 # ==================================================================
 # Python environment
@@ -52,14 +52,23 @@ views: lib
 	cp build/verilog/*.v verilog/
 
 # ==================================================================
+# Routed block
+# ==================================================================
+
+# lowtide_shift placed and routed by OpenROAD and streamed by KLayout,
+# all in build/block
+block: lib
+	$(PYTHON) flow/run.py --block-dir build/block
+
+# ==================================================================
 # Tests and sign-off
 # ==================================================================
 
-unit: lib
+unit: lib block
 	$(PYTHON) -m pytest -q
 
 # the row-template check takes every cell of the registry from build/gds
-signoff: lib
+signoff: lib block
 	$(PYTHON) -m lowtide.check_template --gds build/gds
 	signoff run signoff/lowtide.toml
 

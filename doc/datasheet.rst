@@ -140,6 +140,17 @@ strap through the whole row and writes the straps, their feeds and the phase
 taps as special wiring of the nets phi1 and phi2, which the router does not
 treat as signals.
 
+The tap's mcon lies on the bar, 0.34 um from t2 and t4. A PHI bar therefore
+carries no mcon on t2 or t4, which would stand 0.17 um from the tap against
+the 0.19 um of ct.2. The strap widens from 0.14 to 0.23 um over the tap, so
+met1 beside a landing must keep 0.255 um from the centre of t1 or t5, not the
+0.21 um that the plain strap needs. Met1 of the cell on t2 or t4 over the
+landing meets this when it is 0.14 um tall, and an mcon pad there (0.23 um
+tall) does not. flow/phases.py checks the landing against the cell's met1 of
+other nets before it drops a tap, and tests/test_flow.py checks the tap's
+mcon against the mcons of both CPAL cells. lowtide_shift and its flow are described in
+doc/block.rst.
+
 Rows alternate in orientation. Because 2.38 um is a whole number of met1
 pitches, a flipped row has the same track set. phi1 is always on the
 cell-local track next to VGND, and the block flow places the phi1 strap on
@@ -482,9 +493,9 @@ section 5, and the columns "buf_1" from the signoff run of main at commit
    +----------------------------------------+------------+--------+--------+----------+----------+
    | Figure                                 | Limit      | tt     | ss     | buf_1 tt | buf_1 ss |
    +========================================+============+========+========+==========+==========+
-   | chain.swing_pct                        | >= 95      | 99.2   | 97.6   | 99.8     | 99.3     |
+   | chain.swing_pct                        | >= 95      | 99.1   | 97.6   | 99.8     | 99.3     |
    +----------------------------------------+------------+--------+--------+----------+----------+
-   | chain.low_pct                          | <= 5       | 10.6   | 10.9   | 8.8      | 10.0     |
+   | chain.low_pct                          | <= 5       | 10.6   | 10.8   | 8.8      | 10.0     |
    +----------------------------------------+------------+--------+--------+----------+----------+
    | chain.lag_min_deg                      | >= 170     | 178.6  | 178.7  | 179.5    | 178.5    |
    +----------------------------------------+------------+--------+--------+----------+----------+
@@ -496,11 +507,11 @@ section 5, and the columns "buf_1" from the signoff run of main at commit
    +----------------------------------------+------------+--------+--------+----------+----------+
    | chain.oxide_max_v (V)                  | <= 1.95    | 1.86   | 1.65   | 1.88     | 1.68     |
    +----------------------------------------+------------+--------+--------+----------+----------+
-   | chain_oxide_constant.oxide_max_v (V)   | <= 1.95    | 1.92   | 1.67   | 1.90     | 1.65     |
+   | chain_oxide_constant.oxide_max_v (V)   | <= 1.95    | 1.92   | 1.66   | 1.90     | 1.65     |
    +----------------------------------------+------------+--------+--------+----------+----------+
    | chain.phase_delay_ps                   | reported   | 365    | 500    | 351      | 481      |
    +----------------------------------------+------------+--------+--------+----------+----------+
-   | chain.boost_mv                         | reported   | 470    | 379    | 471      | 381      |
+   | chain.boost_mv                         | reported   | 471    | 380    | 471      | 381      |
    +----------------------------------------+------------+--------+--------+----------+----------+
    | chain.energy_fj                        | reported   | 18.9   | 21.1   | 14.8     | 17.3     |
    +----------------------------------------+------------+--------+--------+----------+----------+
@@ -514,7 +525,7 @@ its N2 sees 1.90 V; X of buf_2 settles at 1.29 V and peaks at 1.78 V, and its
 N2 sees 1.92 V. chain.boost_mv is taken on the first judged stage, a buf_1.
 chain.energy_fj is the mean of the four judged stages, two of each drive.
 The planted fault tests/faults/swap_in_inb.patch fails chain_errors. The
-output that must stay low still reaches 10.6% of its phase at tt and 10.9% at
+output that must stay low still reaches 10.6% of its phase at tt and 10.8% at
 ss near the end of the phase's rise, and chain_low stands in signoff/pending.
 A stage draws 3.7 times the energy of a kit inverter stage at tt, and
 equations (1) to (3) are set beside the measurements in doc/energy.rst.
@@ -715,7 +726,7 @@ The largest voltage is across N2 of buf_2, from its gate on INb, which dips
 to about -0.14 V, to X. At 2.16 the settled peak of buf_2 is that of buf_1
 within 0.01 V. The chain with buf_2 on stages 2 and 4 (section 8) keeps every
 bit at both corners, with a swing of 97.6% at ss against 99.3% with buf_1
-alone, and chain_low rises from 10.0% to 10.9% at ss. The 1.08 run also gave
+alone, and chain_low rises from 10.0% to 10.8% at ss. The 1.08 run also gave
 the chain at 1.08: no wrong bits, swing 98.5% and low 10.5% at ss.
 
 Couplings from outside the cell (finding F3)

@@ -22,8 +22,8 @@ lowtide.characterise, and Verilog specify blocks generated from it, which
 pass signoff's logic, liberty and rebuilt checks. The chain benches
 (benches/chain.sp and benches/chain_oxide_constant.sp) run in signoff on the
 extracted buf_1 and buf_2, and the figures below come from the signoff runs of
-20 December 2026. There is no routed block yet, and several covering tests
-below are not built. Each missing or failing part is listed in
+20 December 2026. The routed block lowtide_shift passes signoff's routed
+check (doc/block.rst). Several covering tests below are not built. Each missing or failing part is listed in
 signoff/pending under the key given in the last column.
 
 The findings are listed below with their failing case, severity, fix, covering
@@ -86,7 +86,7 @@ test and present state.
        and 3 and buf_2 on stages 2 and 4, and benches/chain_oxide_constant.sp
        settles both drives under constant 1 and constant 0. chain.oxide_max_v
        is 1.86 V at tt and 1.65 V at ss, and chain_oxide_constant 1.92 V at
-       tt (N2 of buf_2 under constant 1) and 1.67 V at ss, within their
+       tt (N2 of buf_2 under constant 1) and 1.66 V at ss, within their
        1.95 V (signoff run of 20 December 2026, second session). N1 to N4
        were not grown with N5 and N6: buf_2 keeps its bootstrap ratio with
        MC1 and MC2 2.16 long instead (datasheet, section 9). buf_4 is listed
@@ -118,11 +118,16 @@ test and present state.
        Verilog model of lowtide__cpal_buf_1 already has these functions.
      - signoff logic and liberty, and a gate-level simulation of the shift
        register that checks T/2 of latency per CPAL stage.
-     - Partly built. signoff logic and liberty pass on both cells at tt and
+     - Built. signoff logic and liberty pass on the CPAL cells at tt and
        ss. The latch enable is (IN | INb) & !PHI rather than the planned
        IN | INb, because the extracted cell holds its outputs once PHI has
-       risen (datasheet, section 7). The gate-level simulation comes with the
-       block, listed as release:block:gatesim.
+       risen (datasheet, section 7). tests/test_block.py simulates the
+       source and the routed netlist of lowtide_shift with the Verilog
+       models and checks every stage in every half period. A stage fed from
+       a stage of its own phase, which cannot evaluate in the circuit, is
+       still taken by the model, because the input falls 0.27 ns after PHI,
+       inside the latch's window; that case is an expected failure of
+       tests/test_block.py.
    * - R6
      - lowtide__buf_1 at 4 sites is 4.379 um2, above the locked goal of
        3.7536 um2.
@@ -168,8 +173,11 @@ test and present state.
        Characterising both cells at both corners took 56 s on 8 cores
        (make views at commit 5f3dc8a). .ci/run on a clean clone took 118 s
        on 8 cores at commit 37dcdb5, of which characterisation took 61 s. The
-       chain bench and the block are not built, so the budget as a whole has
-       not been timed, and no 2-core machine was tried.
+       chain bench and the block were not built then. On 20 December 2026
+       (second session) .ci/run took 852 s on 8 cores before the block
+       landed, with characterisation at 162 s; ngspice had run two threads
+       per process until then, which took characterisation to 1118 s when
+       eight workers shared eight cores. No 2-core machine was tried.
    * - R9
      - The bench judged 12 bits. A pattern that holds each run of one to four
        equal bits needs at least 20. The longest runs, where an upset lasts longest, were not
@@ -275,13 +283,17 @@ will cover each.
        shapes but not the block's special wiring, still reports on-grid
        points on t1, t4 and t5. access.min_ongrid reads 3, although t1 and t5
        lie under the straps and only one point can be used.
-     - not built yet
-     - The template check reads each cell's layout and requires every signal
-       pin to keep two of t2 to t4 where a landing clears the met1 of other
-       nets (tests/test_check_template.py). The block's access check will
-       count only on-grid points whose via clears the block's special wiring,
-       phase straps and widened landings included. Listed as
-       release:block:lowtide_shift and lowtide:spec:access_points.
+     - covered
+     - lowtide.access reads the routed database of lowtide_shift and counts
+       only on-grid points whose via keeps 0.14 um from the phase straps,
+       landings and taps and from the met1 of every cell on another net
+       (tests/test_access.py, with a planted strap over a pin). On the block
+       of 20 December 2026 (second session) the least pin, entry/A, keeps 2
+       points and the utilisation is 83.9%, so the rows access_points and
+       block_utilisation pass. The first routed block found a case that this
+       review missed: a cut on t2 in the PHI bar's own column lies 0.17 um
+       from the phi1 tap's cut. The CPAL buffer now joins its bar through li1
+       above t5 (doc/block.rst, section 3).
 
 3 Second round, after the first cells were extracted
 ====================================================
@@ -323,15 +335,20 @@ six-cell chain. Each is listed below with what now covers it.
      - Routed neighbours that rise with one phase can lift the floating rails
        of the other phase's stages.
      - A coupling sweep on the chain bench and the block's coupling row.
-     - Partly built. The chain bench's parameter couple puts a capacitor from
+     - Built, but for the straps. The chain bench's parameter couple puts a capacitor from
        the second judged stage's INb to phi2, and the stretch row
        chain_coupling_errors prints the wrong bits at 9 and 10 fF. With buf_1
        on every stage it lost none at 9 fF and 8 at 10 fF at ss (signoff run
        of 20 December 2026 at commit 1811686), and the budget for the block is
        half of 10 fF, 5 fF (datasheet, section 9). With buf_2 on the second
        stage, as the chain now stands, it loses none at either value, so the
-       budget keeps the buf_1 figure. The block's coupling row comes with the
-       block, listed as release:block:lowtide_shift.
+       budget keeps the buf_1 figure. lowtide_shift routes its dual-rail nets
+       with twice the spacing, and lowtide.coupling sums, from the OpenRCX
+       SPEF, the coupling of each CPAL rail to the rails of the other phase:
+       the largest is 0.059 fF, on q14, against the 5 fF of the row
+       block_coupling (doc/block.rst, section 4). OpenRCX extracts no
+       special net, so coupling to the straps is not counted, listed as
+       release:bench:block_coupling_straps.
    * - F4
      - The constant-data bisection, run as separate processes, would load the
        models hundreds of times and break the 2-core budget.
@@ -351,9 +368,10 @@ six-cell chain. Each is listed below with what now covers it.
      - Built. Every NMOS of the buffer is now nfet_01v8_lvt under one lvtn
        band across the cell, which merges with the band of any CPAL cell it
        overlaps and keeps a site from the others; signoff's abutment check
-       passes. Two CPAL cells in mirrored rows that meet only at a corner
-       have not been run. buf_2, drawn with regions of its own, is not
-       landed.
+       passes, with buf_1 and buf_2 drawn on one band, and so does signoff's
+       routed check on lowtide_shift, where both drives sit in mirrored
+       rows. Two CPAL cells in mirrored rows that meet only at a corner
+       have not been run on their own.
 
 4 Template finding
 ==================

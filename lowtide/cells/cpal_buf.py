@@ -65,6 +65,7 @@ LVTN_SIDE_INSET = 190                 # lvtn above 0.81 from a cell side: 0.38 t
 LOW_CUT = (N_Y0, 525)                 # VGND contact kept low, clear of a gate contact
 N_LI = (280, 610)
 P_LI_TOP = 2100
+PHI_BRIDGE = (1930, P_LI_TOP)         # li1 from the PHI pin bar to the next PHI column, above t5
 
 # ==================================================================
 # Columns (nm)
@@ -333,6 +334,8 @@ def generate(name="lowtide__cpal_buf_1"):
     inner_phi = list(c[1:-2:2]) + list(d[1:-2:2])
     for x in inner_phi:
         _column(layout, x, n0, row.track_y(2) + 85, "PHI")
+    _column(layout, c[-4], n0, PHI_BRIDGE[1], "PHI")
+    _li(layout, c[-4] - 85, PHI_BRIDGE[0], c[-2] + 85, PHI_BRIDGE[1], "PHI")
     for x in (plan.c5, plan.x_riser - reach, plan.x_riser + reach, plan.y_riser - reach, plan.y_riser + reach):
         _column(layout, x, 0, LOW_CUT[1] + 20, "VGND")
 
@@ -349,7 +352,10 @@ def generate(name="lowtide__cpal_buf_1"):
     # met1 jumpers
     # ------------------------------------------------------------------
     _jumper(layout, 2, [OUT_BAR, c[0]], "OUT")
-    _jumper(layout, 2, list(c[1:-1:2]) + list(d[-2::-2]), "PHI")
+    # The PHI pin bar carries no cut on t2: the block's phi1 tap drops an
+    # mcon on the bar at t1, 0.17 below, against the 0.19 of ct.2. The bar
+    # joins the t2 jumper through li1 to the next PHI column, above t5.
+    _jumper(layout, 2, list(c[1:-2:2]) + list(d[-2::-2]), "PHI")
     _jumper(layout, 2, [d[0], plan.outb_bar], "OUTb")
     # the input landings step aside, 0.14 from the other input's landing
     a2_landing, b0_landing = A2 + 70, plan.b0 - 70

@@ -8,7 +8,8 @@ Two commands do everything on a fresh machine:
 
 ```
 make        # Python environment in .venv, GDS and LEF of every cell, extraction,
-            # Liberty at tt and ss and Verilog with specify blocks, all in build/
+            # Liberty at tt and ss, Verilog with specify blocks, and the routed
+            # block lowtide_shift, all in build/
 make test   # unit tests, the row-template check, then signoff run signoff/lowtide.toml
 ```
 
@@ -44,6 +45,8 @@ The generators place laygo2 templates on a placement grid of the row (0.46 um si
 | `lowtide/pattern.py` | the chain's flush and data pattern, and the source block of a bench deck |
 | `lowtide/chain.py` | the chain figures from the benches' waveforms |
 | `lowtide/adiabatic.py` | equations (1) to (3) of the reference from an extracted CPAL netlist, also as a bench post step |
+| `lowtide/access.py`, `lowtide/coupling.py` | the routed block's pin-access check and its phase-to-phase coupling from OpenRCX |
+| `block/`, `flow/` | the shift register lowtide_shift and its OpenROAD flow (`make block`, doc/block.rst) |
 | `benches/` | sign-off benches: the four-stage chain, the constant-data chain and the kit inverter chain |
 | `cells/` | SPICE schematics, written from the device tables and never from the layout |
 | `lef/`, `lib/`, `verilog/` | committed views |
