@@ -9,8 +9,6 @@
 
 .param plant=0 couple=0
 .option method=gear reltol=1e-4
-* one thread per run: ngspice 45 runs two unless told
-.option num_threads=1
 
 * supplies and power-clocks: T/8 ramps, phi2 is phi1 half a period later.
 * B sources set no breakpoint; with PWL or PULSE phases ngspice 45 stops

@@ -13,8 +13,6 @@
 
 .param xs=1 ys=1 xs2=1 ys2=1
 .option method=gear reltol=1e-4
-* one thread per run: ngspice 45 runs two unless told
-.option num_threads=1
 
 * supplies and power-clocks: T/8 ramps, phi2 is phi1 half a period later.
 * B sources set no breakpoint; with PWL or PULSE phases ngspice 45 stops

@@ -107,7 +107,8 @@ the routed DEF by crossing the pin's li1 with the tracks.
 =========
 
 The figures below come from `make block` and `signoff run
-signoff/lowtide.toml` of 20 December 2026 (second session), on 8 cores.
+signoff/lowtide.toml` at commit 4ffc6af, on 8 cores; .ci/run repeated them at
+50f876c.
 
 .. table:: lowtide_shift after routing
 

@@ -353,8 +353,8 @@ Both corners are characterised by lowtide.characterise on the netlists that
 `signoff extract` writes, with the kit's libs.tech/combined models. Delays are
 taken at 50% and slews from 20% to 80%. The figures below are read from
 lib/lowtide__tt_025C_1v80.lib and lib/lowtide__ss_100C_1v60.lib as built at
-commit 5f3dc8a for the inverter, and as built on 20 December 2026 for the
-CPAL buffers with nfet_01v8_lvt NMOS and the capacitors MC1 and MC2.
+commit 5f3dc8a for the inverter, and as committed at 4ffc6af for the CPAL
+buffers with nfet_01v8_lvt NMOS and the capacitors MC1 and MC2.
 
 The inverter is characterised as the kit's cells are, over input slews of 0.01
 to 1.5 ns and loads of 0.5 to 181 fF. Its figures at an input slew of 0.122 ns
@@ -387,12 +387,14 @@ load of 3 fF are given below.
    | Corner | Rise (ps) | Fall (ps) | Rise slew | Fall slew |
    |        |           |           | (ps)      | (ps)      |
    +========+===========+===========+===========+===========+
-   | tt     | 287       | 273       | 867       | 701       |
+   | tt     | 286       | 272       | 867       | 701       |
    +--------+-----------+-----------+-----------+-----------+
-   | ss     | 421       | 450       | 682       | 844       |
+   | ss     | 420       | 448       | 688       | 845       |
    +--------+-----------+-----------+-----------+-----------+
 
-At this point OUTb is within 5% of OUT at both corners. The input and phase
+At this point OUTb rises 6% later than OUT at both corners (304 against
+286 ps at tt, 446 against 420 ps at ss), and its other figures are within 2%
+of OUT's. The input and phase
 capacitances and the leakage of the buffer are given below.
 
 .. table:: lowtide__cpal_buf_1 pins and leakage
@@ -400,9 +402,9 @@ capacitances and the leakage of the buffer are given below.
    +--------+---------+----------+----------+----------------+
    | Corner | IN (fF) | INb (fF) | PHI (fF) | Leakage (nW)   |
    +========+=========+==========+==========+================+
-   | tt     | 4.50    | 4.16     | 8.45     | 0.013 to 0.025 |
+   | tt     | 4.51    | 4.18     | 8.66     | 0.013 to 0.025 |
    +--------+---------+----------+----------+----------------+
-   | ss     | 4.56    | 4.21     | 8.68     | 0.018 to 0.033 |
+   | ss     | 4.56    | 4.23     | 8.89     | 0.018 to 0.033 |
    +--------+---------+----------+----------+----------------+
 
 .. table:: lowtide__cpal_buf_2, PHI to OUT, PHI index 0.75 ns, load 3 fF, and pins
@@ -411,14 +413,14 @@ capacitances and the leakage of the buffer are given below.
    | Corner | Rise (ps) | Fall (ps) | Rise slew | Fall slew | IN (fF) | INb (fF) | PHI (fF) | Leakage (nW)   |
    |        |           |           | (ps)      | (ps)      |         |          |          |                |
    +========+===========+===========+===========+===========+=========+==========+==========+================+
-   | tt     | 288       | 264       | 897       | 667       | 5.91    | 5.28     | 12.69    | 0.013 to 0.025 |
+   | tt     | 287       | 264       | 897       | 667       | 5.91    | 5.30     | 12.91    | 0.013 to 0.025 |
    +--------+-----------+-----------+-----------+-----------+---------+----------+----------+----------------+
-   | ss     | 421       | 444       | 771       | 799       | 5.96    | 5.33     | 13.01    | 0.018 to 0.033 |
+   | ss     | 420       | 443       | 775       | 799       | 5.96    | 5.35     | 13.24    | 0.018 to 0.033 |
    +--------+-----------+-----------+-----------+-----------+---------+----------+----------+----------------+
 
-buf_2's figures are read from the Liberty files as built on 20 December 2026
-(second session). Its rising delay at the reference ramp is within 1 ps
-of buf_1's at 3 fF and 10 ps shorter at 12 fF (389 against 399 ps at tt):
+The figures of both buffers are read from the Liberty files committed at
+4ffc6af. buf_2's rising delay at the reference ramp is within 1 ps of
+buf_1's at 3 fF and 10 ps shorter at 12 fF (388 against 398 ps at tt):
 over the characterised loads the slope of the phase, not the pass device,
 sets the delay. Its PHI pin carries 1.5 times buf_1's capacitance.
 
@@ -484,7 +486,7 @@ lowtide__cpal_buf_2, so that each drive is judged driving and driven by the
 other. benches/chain_oxide_constant.sp finds the settled levels of X and Y
 under constant data by bisection inside one ngspice process, for each drive
 between a buf_1 driver and a buf_1 load. The columns tt and ss below are from
-the signoff run of 20 December 2026 (second session) on the buffers of
+the signoff run at commit 4ffc6af on the buffers of
 section 5, and the columns "buf_1" from the signoff run of main at commit
 1811686, with buf_1 on all four judged stages (variant H of section 9).
 
@@ -531,14 +533,16 @@ A stage draws 3.7 times the energy of a kit inverter stage at tt, and
 equations (1) to (3) are set beside the measurements in doc/energy.rst.
 
 One chain period took 0.52 s at tt and 0.58 s at ss on one idle core when
-timed on variant A. On the machine of 20 December 2026 (second session),
-signoff sim chain_oxide_constant took 288 s at tt on one core with both
-drives, and the whole signoff run took 525 s on 8 cores, of which the spec
-check took 447 s. ngspice 45 runs two OpenMP threads per process unless told
+timed on variant A. On 20 December 2026 signoff sim chain_oxide_constant
+took 288 s at tt on one core with both drives, in the copy of the project
+with buf_2's capacitors 1.62 long, and the whole signoff run of the tree
+committed as 9ad5727 took 525 s on 8 cores, of which the spec check took
+447 s. ngspice 45 runs two OpenMP threads per process unless told
 and ignores OMP_NUM_THREADS, so eight characterisation workers ran sixteen
 threads on eight cores and took 1118 s. Every deck of the project and every
-run of signoff's now sets num_threads to 1 (lowtide/ngspice.py, the benches'
-.option lines and [spice] init in signoff/lowtide.toml), and the same
+run of signoff's now sets num_threads to 1 (a .spiceinit that lowtide/ngspice.py
+writes into each run folder, and [spice] init in signoff/lowtide.toml for the
+benches and signoff's own runs), and the same
 characterisation took 156 s.
 
 9 CPAL buffer design study
@@ -706,7 +710,7 @@ signoff extract, and its constant-data figures come from the bench of
 section 8 with both drives: at 1.08 from a signoff run of the working tree,
 at 1.62 and 2.16 from signoff sim signoff/lowtide.toml chain_oxide_constant
 --corner tt in copies of the project outside the repository, all on
-20 December 2026 (second session).
+20 December 2026 before commit 9ad5727.
 
 .. table:: MC1 and MC2 of lowtide__cpal_buf_2, constant 1 at tt
 
@@ -743,8 +747,8 @@ already above its limit at ss without the capacitor, so the bound comes from
 chain_errors alone. Half of 10 fF, 5 fF, is the coupling budget that a routed
 block must keep between a floating rail and a net of the other phase. With
 buf_2 on the second judged stage, whose INb the capacitor lifts, the chain
-keeps every bit at 9 and 10 fF at both corners (signoff run of 20 December
-2026, second session); where it breaks was not searched. A floating rail
+keeps every bit at 9 and 10 fF at both corners (signoff run at commit
+4ffc6af); where it breaks was not searched. A floating rail
 into buf_1 breaks first, so the budget stays at 5 fF for every CPAL cell.
 
 Energy
@@ -755,8 +759,8 @@ tt, against 5.06 fJ for a stage of sky130_fd_sc_hd__inv_1 on the same load
 (hdchain), 2.9 times as much, and 17.3 fJ against 4.04 fJ at ss (buf_1 on
 all four judged stages, signoff run at commit 1811686). With buf_2 on stages
 2 and 4 the mean of the four stages is 18.9 fJ at tt and 21.1 fJ at ss, 3.7
-and 5.2 times the kit's inverter stage (signoff run of 20 December 2026,
-second session). buf_2 drives the same 2 fF as buf_1 in the chain, so its
+and 5.2 times the kit's inverter stage (signoff run at commit 4ffc6af).
+buf_2 drives the same 2 fF as buf_1 in the chain, so its
 larger pass devices and capacitors only add charge there.
 
 At 10 MHz the chain was run once at each corner as a probe outside the

@@ -87,7 +87,7 @@ test and present state.
        settles both drives under constant 1 and constant 0. chain.oxide_max_v
        is 1.86 V at tt and 1.65 V at ss, and chain_oxide_constant 1.92 V at
        tt (N2 of buf_2 under constant 1) and 1.66 V at ss, within their
-       1.95 V (signoff run of 20 December 2026, second session). N1 to N4
+       1.95 V (signoff run at commit 4ffc6af). N1 to N4
        were not grown with N5 and N6: buf_2 keeps its bootstrap ratio with
        MC1 and MC2 2.16 long instead (datasheet, section 9). buf_4 is listed
        as release:cell:lowtide__cpal_buf_4.
@@ -173,10 +173,10 @@ test and present state.
        Characterising both cells at both corners took 56 s on 8 cores
        (make views at commit 5f3dc8a). .ci/run on a clean clone took 118 s
        on 8 cores at commit 37dcdb5, of which characterisation took 61 s. The
-       chain bench and the block were not built then. On 20 December 2026
-       (second session) .ci/run took 852 s on 8 cores before the block
-       landed, with characterisation at 162 s; ngspice had run two threads
-       per process until then, which took characterisation to 1118 s when
+       chain bench and the block were not built then. At commit 9ad5727
+       .ci/run took 852 s on 8 cores, with characterisation at 162 s, and
+       at 50f876c, with the block, 863 s. Until 9ad5727 ngspice ran two
+       threads per process, which took characterisation to 1118 s when
        eight workers shared eight cores. No 2-core machine was tried.
    * - R9
      - The bench judged 12 bits. A pattern that holds each run of one to four
@@ -253,9 +253,9 @@ will cover each.
        bench only. benches/chain_oxide_constant.sp finds the settled level by
        bisection, for buf_1 and buf_2 alike. Under constant 1 at tt, X of
        buf_1 settles at 1.28 V before PHI rises and peaks at 1.79 V, and N2
-       sees 1.90 V from gate to drain; X of buf_2 settles at 1.29 V and peaks
-       at 1.78 V, and its N2 sees 1.92 V (signoff run of 20 December 2026,
-       second session).
+       sees 1.90 V from gate to drain (signoff run at commit 1811686); X of
+       buf_2 settles at 1.29 V and peaks at 1.78 V, and its N2 sees 1.92 V
+       (signoff run at commit 4ffc6af).
    * - 3
      - When the static input may change relative to PHI. With PHI high, D = 1
        and OUT high, D falls. The circuit holds the 1 for this slot (N8 keeps
@@ -288,7 +288,7 @@ will cover each.
        only on-grid points whose via keeps 0.14 um from the phase straps,
        landings and taps and from the met1 of every cell on another net
        (tests/test_access.py, with a planted strap over a pin). On the block
-       of 20 December 2026 (second session) the least pin, entry/A, keeps 2
+       built at commit 4ffc6af the least pin, entry/A, keeps 2
        points and the utilisation is 83.9%, so the rows access_points and
        block_utilisation pass. The first routed block found a case that this
        review missed: a cut on t2 in the PHI bar's own column lies 0.17 um

@@ -124,10 +124,6 @@ class Floorplan:
     def outb_bar(self):
         return row.column_x(self.sites - 1)
 
-    @property
-    def width(self):
-        return row.width_of(self.sites)
-
 
 def floorplan(fingers, cap_length):
     """Place strip C and pair B for N5 and N6 in `fingers` fingers and MC1 and MC2 `cap_length` long."""
@@ -331,8 +327,7 @@ def generate(name="lowtide__cpal_buf_1"):
         _column(layout, x, n0, JUMPER_HIGH + 85, "OUT")
     for x in d[:-2:2]:
         _column(layout, x, n0, JUMPER_HIGH + 85, "OUTb")
-    inner_phi = list(c[1:-2:2]) + list(d[1:-2:2])
-    for x in inner_phi:
+    for x in list(c[1:-4:2]) + list(d[1:-2:2]):
         _column(layout, x, n0, row.track_y(2) + 85, "PHI")
     _column(layout, c[-4], n0, PHI_BRIDGE[1], "PHI")
     _li(layout, c[-4] - 85, PHI_BRIDGE[0], c[-2] + 85, PHI_BRIDGE[1], "PHI")
