@@ -69,12 +69,13 @@ cl5b l5b 0 2f
 * stranded OUTb, planted only where a row sets plant = 1: 3.3 fC into the
 * first judged stage's OUTb early in its first phase pulse, so that the
 * power-up race leaves OUTb high against the first 1 that arrives
-bplant 0 s1b i = {plant * 6u} * max(0, min(1, min((time - 0.2n) / 0.05n, (0.8n - time) / 0.05n)))
+bplant 0 s1b i = {plant} * 6u * max(0, min(1, min((time - 0.2n) / 0.05n, (0.8n - time) / 0.05n)))
 
 * coupling probe (finding F3), set only where a row sets couple: a capacitor
-* from the second judged stage's INb, an output of phi1 that floats low while
-* phi2 is high, to phi2, which rises while it floats
-ccouple s1b phi2 {max(couple, 1e-21)}
+* from the third judged stage's INb, an output of phi2 that floats low while
+* phi1 is high, to phi1, which rises while it floats. The third stage is
+* buf_1, the drive that a lifted input upsets first.
+ccouple s2b phi1 {max(couple, 1e-21)}
 
 .control
 set wr_singlescale

@@ -22,7 +22,7 @@ CELLS  = ["lowtide__tap_1", "lowtide__fill_1", "lowtide__inv_1", "lowtide__tie_1
 THREADS      = 2
 LOG_TAIL     = 30             # lines of a failed step shown on the terminal
 
-TOOLS = ["openroad", "klayout"]
+TOOLS = ["openroad", "klayout", "magic"]
 
 
 class FlowError(Exception):
@@ -48,7 +48,12 @@ def odb_python(script, *arguments):
     return ["openroad", "-python", "-no_splash", "-exit", str(FLOW / script), *map(str, arguments)]
 
 
-def steps(block):
+def magic(kit, script):
+    return ["magic", "-dnull", "-noconsole", "-rcfile", str(kit / "libs.tech/magic/sky130A.magicrc"),
+            str(FLOW / script)]
+
+
+def steps(block, kit):
     return [
         Step("floorplan", openroad("floorplan.tcl"), ["1_floorplan.odb"]),
         Step("straps",    odb_python("phases.py", "straps", block / "1_floorplan.odb", block / "2_phases.odb"),
@@ -61,6 +66,7 @@ def steps(block):
         Step("extract",   openroad("extract.tcl"), [f"{DESIGN}.spef"]),
         Step("write",     openroad("write.tcl"), [f"{DESIGN}.odb", f"{DESIGN}.def", f"{DESIGN}_routed.v"]),
         Step("stream",    ["klayout", "-b", "-r", str(FLOW / "stream.py")], [f"{DESIGN}.gds", f"{DESIGN}_row.png"]),
+        Step("coupling",  magic(kit, "coupling.tcl"), [f"magic/{name}.ext" for name in (DESIGN, *CELLS)]),
     ]
 
 
@@ -71,6 +77,7 @@ def inputs(environ):
         (kit / "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef", "technology LEF"),
         (kit / "libs.tech/klayout/tech/sky130A.map", "KLayout layer map"),
         (kit / "libs.tech/klayout/tech/sky130A.lyp", "KLayout layer properties"),
+        (kit / "libs.tech/magic/sky130A.magicrc", "Magic startup file"),
         (platform / "make_tracks.tcl", "track file"),
         (platform / "rcx_patterns.rules", "OpenRCX rule file"),
         (ROOT / "lef/lowtide7t_site.lef", "site LEF"),
@@ -102,8 +109,9 @@ def run_step(step, environ, log, block):
     log.write(f"\n# ---- {step.name}: {' '.join(step.command)}\n")
     log.flush()
     start = time.monotonic()
-    process = subprocess.Popen(step.command, cwd=ROOT, env=environ, stdout=subprocess.PIPE,
-                               stderr=subprocess.STDOUT, text=True)
+    # Magic falls back to its prompt after a script error, so no step may read the terminal
+    process = subprocess.Popen(step.command, cwd=ROOT, env=environ, stdin=subprocess.DEVNULL,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     output, _ = process.communicate()
     seconds = time.monotonic() - start
     log.write(output)
@@ -124,7 +132,7 @@ def flow(block):
     block.mkdir(parents=True, exist_ok=True)
 
     # nothing of an earlier run may pass for this run's result
-    everything = steps(block)
+    everything = steps(block, Path(environ["PDK_ROOT"]) / "sky130A")
     stale = [name for step in everything for name in step.outputs] + [f"{DESIGN}.log", f"{DESIGN}.rpt", "times.json"]
     for name in stale:
         (block / name).unlink(missing_ok=True)

@@ -16,6 +16,7 @@ CELLS  = ["lowtide__tap_1", "lowtide__fill_1", "lowtide__inv_1", "lowtide__tie_1
           "lowtide__cpal_buf_1", "lowtide__cpal_buf_2"]
 
 ROW_HEIGHT    = 2.38
+USE_ID        = 61            # GDS property that Magic reads as an instance's use id
 FRAME         = 0.5           # um of the neighbouring rows and margin around the pictured row
 PICTURE_WIDTH = 4800          # pixels across one row, about 80 to the um
 
@@ -88,6 +89,7 @@ def stream(files):
     config.macro_resolution_mode = 0
     config.macro_layout_files = files["gds"]
     config.paths_relative_to_cwd = True
+    config.instance_property_name = USE_ID
 
     layout = pya.Layout()
     layout.read(files["def"], options)

@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------
 # adiabatic.py : CPAL bootstrap and energy from the reference
 # ------------------------------------------------------------------
-"""python -m lowtide.adiabatic prints equations (1) to (3) of a CPAL cell as bench figures."""
+"""python -m lowtide.adiabatic prints equations (1) to (3) of each CPAL drive as bench figures."""
 
 import argparse
 import math
@@ -318,15 +318,8 @@ def transmission_gate(netlist, output):
 
 
 # ==================================================================
-# Device figures from ngspice at the corner
+# Node capacitances
 # ==================================================================
-
-@dataclass
-class Corner:
-    process: str
-    vdd: float
-    temp: float
-
 
 @dataclass
 class ModelFigures:
@@ -336,184 +329,6 @@ class ModelFigures:
     vtn: float            # V
     junction: dict        # (device name, side, 'low' or 'high') -> F
 
-
-def device_models():
-    try:
-        return ngspice.device_models()
-    except ngspice.NgspiceError as error:
-        raise AdiabaticError(error.args[0]) from None
-
-
-def instance(device, prefix, nodes):
-    """A copy of device on probe nodes, keeping its size and diffusion geometry."""
-    return (f"x{prefix} {nodes['d']} {nodes['g']} {nodes['s']} {nodes['b']} {device.model} "
-            f"w={device.w:.6g} l={device.l:.6g} ad={device.ad:.6g} pd={device.pd:.6g} "
-            f"as={device.as_:.6g} ps={device.ps:.6g} m={device.m:.6g}")
-
-
-def _inner(prefix, device):
-    return f"m.x{prefix}.m{device.model}"
-
-
-def run_ngspice(folder, deck, name):
-    try:
-        return ngspice.run(folder, deck, name, f"{name}.log")
-    except ngspice.NgspiceError as error:
-        raise AdiabaticError(error.args[0]) from None
-
-
-def read_pairs(path):
-    """'name value' lines written by a probe deck."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise AdiabaticError(f"{path}: probe results missing ({error.strerror})") from None
-    pairs = {}
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 2:
-            raise AdiabaticError(f"{path}:{number}: expected 'name value', got '{line}'")
-        try:
-            pairs[words[0]] = float(words[1])
-        except ValueError:
-            raise AdiabaticError(f"{path}:{number}: '{words[1]}' is not a number") from None
-        if not math.isfinite(pairs[words[0]]):
-            raise AdiabaticError(f"{path}:{number}: {words[0]} is {words[1]}")
-    return pairs
-
-
-def read_model_card(path, names):
-    """Parameters from an ngspice showmod listing."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise AdiabaticError(f"{path}: model listing missing ({error.strerror})") from None
-    found = {}
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) == 2 and words[0].lower() in names:
-            try:
-                found[words[0].lower()] = float(words[1])
-            except ValueError:
-                raise AdiabaticError(f"{path}: {words[0]} is '{words[1]}'") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise AdiabaticError(f"{path}: no {', '.join(missing)} in the model listing")
-    return found
-
-
-def model_deck(netlist, corner, models, threshold=True):
-    """Threshold of the charging device, model cards and junctions at two levels.
-
-    V_TN is the threshold that ngspice reports for N1 connected as a diode
-    from VDD, with its source at VDD - V_TN and its body at ground, found by
-    fixed-point steps, because X charges through N1 as a source follower and
-    its body effect at that level sets how far X falls short of VDD.
-    """
-    vdd = corner.vdd
-    lines = [f"* adiabatic model probes of {netlist.cell} at {corner.process}, {vdd:g} V, {corner.temp:g} C",
-             f'.lib "{models}" {corner.process}',
-             f".temp {corner.temp:g}",
-             ".option reltol=1e-4",
-             f"vvdd pvdd 0 {vdd:g}"]
-    if threshold:
-        diode = charging_device(netlist, NODE_X)
-        lines += [instance(diode, "vt", {"d": "pvdd", "g": "pvdd", "s": "pvts", "b": "0"}),
-                  f"vvts pvts 0 dc {vdd / 2:g}"]
-
-    # a copy of every device, gate at ground, each diffusion on a source of its own
-    devices = sorted(netlist.devices, key=lambda d: d.name)
-    names = {}
-    for index, device in enumerate(devices):
-        prefix = f"j{index}"
-        names[device.name] = prefix
-        body = "pvdd" if device.channel == "p" else "0"
-        lines.append(instance(device, prefix, {"d": f"{prefix}d", "g": "0", "s": f"{prefix}s", "b": body}))
-        lines.append(f"v{prefix}d {prefix}d 0 dc 0")
-        lines.append(f"v{prefix}s {prefix}s 0 dc 0")
-    cards = {}
-    for device in devices:
-        cards.setdefault(device.model, (names[device.name], device))
-
-    lines.append(".control")
-    if threshold:
-        lines += [f"let vx = {vdd / 2:g}",
-                  "let step = 1",
-                  "let k = 0",
-                  f"while k < {THRESHOLD_RUN}",
-                  "  alter vvts dc = $&vx",
-                  "  op",
-                  f"  let next = {vdd:g} - @{_inner('vt', diode)}[vth]",
-                  "  let step = abs(next - vx)",
-                  "  let vx = next",
-                  "  let k = k + 1",
-                  "end",
-                  f"let vtn = {vdd:g} - vx",
-                  "echo vtn $&vtn >> probes.txt",
-                  "echo vtn_step $&step >> probes.txt"]
-    for prefix, device in cards.values():
-        lines.append(f"showmod {_inner(prefix, device)} : toxe epsrox cgdo cgso > card_{prefix}.txt")
-
-    for level in ("low", "high"):
-        for device in devices:
-            prefix = names[device.name]
-            for side in ("d", "s"):
-                lines.append(f"alter v{prefix}{side} dc = {_level(device.diffusion(side), level, vdd)}")
-        lines.append("op")
-        for device in devices:
-            prefix = names[device.name]
-            for side, name in (("d", "capbd"), ("s", "capbs")):
-                lines.append(f"let c = @{_inner(prefix, device)}[{name}]")
-                lines.append(f"echo {prefix}_{side}_{level} $&c >> probes.txt")
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n", names, cards
-
-
-def _level(net, level, vdd):
-    """Deck text for a net's level: X and Y charge to VDD - V_TN, others swing the rail."""
-    if net in GROUNDS or level == "low":
-        return "0"
-    if net in (NODE_X, NODE_Y):
-        return "$&vx"
-    return f"{vdd:g}"
-
-
-def model_figures(netlist, corner, folder, threshold=True):
-    deck, names, cards = model_deck(netlist, corner, device_models(), threshold)
-    folder = Path(folder)
-    for stale in [folder / "probes.txt"] + list(folder.glob("card_*.txt")):
-        stale.unlink(missing_ok=True)
-    run_ngspice(folder, deck, "models")
-    results = folder / "probes.txt"
-    pairs = read_pairs(results)
-    wanted = [f"{p}_{s}_{l}" for p in names.values() for s in "ds" for l in ("low", "high")]
-    if threshold:
-        wanted += ["vtn", "vtn_step"]
-    for key in wanted:
-        if key not in pairs:
-            raise AdiabaticError(f"{results}: no {key}")
-    if threshold and pairs["vtn_step"] > CONVERGED:
-        raise AdiabaticError(f"{results}: V_TN did not settle (last step {pairs['vtn_step'] * 1e3:.2f} mV)")
-    cox, overlap = {}, {}
-    for model, (prefix, _) in cards.items():
-        card = read_model_card(folder / f"card_{prefix}.txt", ("toxe", "epsrox", "cgdo", "cgso"))
-        cox[model] = card["epsrox"] * EPSILON_0 / card["toxe"]
-        overlap[model] = (card["cgdo"], card["cgso"])
-    junction = {}
-    for name, prefix in names.items():
-        for side in "ds":
-            for level in ("low", "high"):
-                junction[(name, side, level)] = pairs[f"{prefix}_{side}_{level}"]
-    return ModelFigures(cox, overlap, pairs.get("vtn"), junction)
-
-
-# ==================================================================
-# Node capacitances
-# ==================================================================
 
 def gate_capacitance(devices, figures):
     """W L C_OX summed over devices, in F."""
@@ -590,6 +405,284 @@ def node(netlist, name, figures, load):
 # Transmission gate resistance
 # ==================================================================
 
+def mean_drop(levels, outputs, sense, where="sweep"):
+    """Drop from PHI to the output (sense +1) or back (-1), averaged over the levels."""
+    span = levels[-1] - levels[0]
+    if span <= 0 or any(b <= a for a, b in zip(levels, levels[1:])):
+        raise AdiabaticError(f"{where}: phase levels do not rise")
+    drops = [sense * (level - output) for level, output in zip(levels, outputs)]
+    if any(not math.isfinite(drop) or drop <= 0 for drop in drops):
+        raise AdiabaticError(f"{where}: the drop across the gate is not positive at every level")
+    area = sum(0.5 * (drops[i] + drops[i + 1]) * (levels[i + 1] - levels[i]) for i in range(len(levels) - 1))
+    return area / span
+
+
+def gate_resistance(rise, fall, current):
+    """R of equation (3): mean drop over the rising and the falling ramp, over the ramp current.
+
+    With PHI a straight ramp, the load draws a nearly constant current
+    C_L VDD / T and each ramp loses that current times the mean drop across
+    the gate. Taking the drop at this current, and not the small-signal
+    resistance, keeps R finite where the gate is off at small signal in
+    mid-ramp (the NMOS with its body effect and the high-threshold PMOS
+    both below threshold) and the output lags PHI instead.
+    """
+    if current <= 0:
+        raise AdiabaticError(f"ramp current {current:g} A is not positive")
+    return 0.5 * (rise + fall) / current
+
+
+# ==================================================================
+# Equations of one cell
+# ==================================================================
+
+@dataclass
+class Inputs:
+    """What the equations take for one cell at one corner."""
+    vdd: float            # V
+    vtn: float            # V, threshold of the charging device
+    nodes: dict           # 'x' and 'y' -> Node
+    resistance: dict      # 'x' and 'y' -> ohm, the gate that the node drives
+    drop: float           # V, largest drop across either gate at the ramp current
+
+
+def equations(inputs, period, pattern, previous=None):
+    """Equation (1) for X and equations (2) and (3) per period over pattern, with their inputs."""
+    x, y = inputs.nodes[NODE_X], inputs.nodes[NODE_Y]
+    vdd, transition = inputs.vdd, period / 8
+    boost = bootstrap(x.gate, x.diffusion_1, x.diffusion_2, x.wiring + x.other_gates, vdd)
+    e_internal = {name: internal_energy(n.total, vdd, inputs.vtn) for name, n in inputs.nodes.items()}
+    e_output = {name: output_energy(inputs.resistance[name], n.load, transition, vdd)
+                for name, n in inputs.nodes.items()}
+    energy = energy_per_period(e_internal[NODE_X], e_internal[NODE_Y], e_output[NODE_X], e_output[NODE_Y],
+                               pattern, previous)
+    x_charges, y_charges = charges(pattern, previous)
+    return {
+        "boost_eq1_mv":  boost * 1e3,
+        "energy_eq2_fj": energy * 1e15,
+        "vtn_v":         inputs.vtn,
+        "c_gate_ff":     x.gate * 1e15,
+        "c_d1_ff":       x.diffusion_1 * 1e15,
+        "c_d2_ff":       x.diffusion_2 * 1e15,
+        "c_wiring_ff":   x.wiring * 1e15,
+        "c_other_ff":    x.other_gates * 1e15,
+        "c_overlap_ff":  x.overlap * 1e15,
+        "c_x_ff":        x.total * 1e15,
+        "c_y_ff":        y.total * 1e15,
+        "c_out_ff":      x.load * 1e15,
+        "c_outb_ff":     y.load * 1e15,
+        "r_out_kohm":    inputs.resistance[NODE_X] / 1e3,
+        "r_outb_kohm":   inputs.resistance[NODE_Y] / 1e3,
+        "drop_max_v":    inputs.drop,
+        "e_x_fj":        e_internal[NODE_X] * 1e15,
+        "e_y_fj":        e_internal[NODE_Y] * 1e15,
+        "e_out_fj":      e_output[NODE_X] * 1e15,
+        "e_outb_fj":     e_output[NODE_Y] * 1e15,
+        "x_charges":     x_charges,
+        "y_charges":     y_charges,
+        "periods":       len(pattern),
+    }
+
+
+# ==================================================================
+# Probes in ngspice at the corner
+# ==================================================================
+
+@dataclass
+class Corner:
+    process: str
+    vdd: float
+    temp: float
+    header: object = None     # signoff's header file: models, temperature and vdd of its corner
+
+    @property
+    def label(self):
+        parts = [self.process] if self.process else []
+        parts.append(f"{self.vdd:g} V")
+        if math.isfinite(self.temp):
+            parts.append(f"{self.temp:g} C")
+        return ", ".join(parts)
+
+
+def preamble(corner):
+    """Deck lines that load the models and set the temperature."""
+    if corner.header is not None:
+        header = Path(corner.header)
+        if not header.is_file():
+            raise AdiabaticError(f"{header}: no simulation header")
+        return [f'.include "{header.resolve()}"']
+    try:
+        return [*ngspice.models(corner.process), f".temp {corner.temp:g}"]
+    except ngspice.NgspiceError as error:
+        raise AdiabaticError(error.args[0]) from None
+
+
+def instance(device, prefix, nodes):
+    """A copy of device on probe nodes, keeping its size and diffusion geometry."""
+    return (f"x{prefix} {nodes['d']} {nodes['g']} {nodes['s']} {nodes['b']} {device.model} "
+            f"w={device.w:.6g} l={device.l:.6g} ad={device.ad:.6g} pd={device.pd:.6g} "
+            f"as={device.as_:.6g} ps={device.ps:.6g} m={device.m:.6g}")
+
+
+def _inner(prefix, device):
+    return f"m.x{prefix}.m{device.model}"
+
+
+def run_ngspice(folder, deck, name):
+    try:
+        return ngspice.run(folder, deck, name, f"{name}.log")
+    except ngspice.NgspiceError as error:
+        raise AdiabaticError(error.args[0]) from None
+
+
+def read_pairs(path):
+    """'name value' lines written by a probe deck."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise AdiabaticError(f"{path}: probe results missing ({error.strerror})") from None
+    pairs = {}
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2:
+            raise AdiabaticError(f"{path}:{number}: expected 'name value', got '{line}'")
+        try:
+            pairs[words[0]] = float(words[1])
+        except ValueError:
+            raise AdiabaticError(f"{path}:{number}: '{words[1]}' is not a number") from None
+        if not math.isfinite(pairs[words[0]]):
+            raise AdiabaticError(f"{path}:{number}: {words[0]} is {words[1]}")
+    return pairs
+
+
+def read_model_card(path, names):
+    """Parameters from an ngspice showmod listing."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise AdiabaticError(f"{path}: model listing missing ({error.strerror})") from None
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() in names:
+            try:
+                found[words[0].lower()] = float(words[1])
+            except ValueError:
+                raise AdiabaticError(f"{path}: {words[0]} is '{words[1]}'") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise AdiabaticError(f"{path}: no {', '.join(missing)} in the model listing")
+    return found
+
+
+def model_deck(netlist, corner, threshold=True):
+    """Threshold of the charging device, model cards and junctions at two levels.
+
+    V_TN is the threshold that ngspice reports for N1 connected as a diode
+    from VDD, with its source at VDD - V_TN and its body at ground, found by
+    fixed-point steps, because X charges through N1 as a source follower and
+    its body effect at that level sets how far X falls short of VDD.
+    """
+    vdd = corner.vdd
+    lines = [f"* adiabatic model probes of {netlist.cell} at {corner.label}",
+             *preamble(corner),
+             ".option reltol=1e-4",
+             f"vvdd pvdd 0 {vdd:g}"]
+    if threshold:
+        diode = charging_device(netlist, NODE_X)
+        lines += [instance(diode, "vt", {"d": "pvdd", "g": "pvdd", "s": "pvts", "b": "0"}),
+                  f"vvts pvts 0 dc {vdd / 2:g}"]
+
+    # a copy of every device, gate at ground, each diffusion on a source of its own
+    devices = sorted(netlist.devices, key=lambda d: d.name)
+    names = {}
+    for index, device in enumerate(devices):
+        prefix = f"j{index}"
+        names[device.name] = prefix
+        body = "pvdd" if device.channel == "p" else "0"
+        lines.append(instance(device, prefix, {"d": f"{prefix}d", "g": "0", "s": f"{prefix}s", "b": body}))
+        lines.append(f"v{prefix}d {prefix}d 0 dc 0")
+        lines.append(f"v{prefix}s {prefix}s 0 dc 0")
+    cards = {}
+    for device in devices:
+        cards.setdefault(device.model, (names[device.name], device))
+
+    lines.append(".control")
+    if threshold:
+        lines += [f"let vx = {vdd / 2:g}",
+                  "let step = 1",
+                  "let k = 0",
+                  f"while k < {THRESHOLD_RUN}",
+                  "  alter vvts dc = $&vx",
+                  "  op",
+                  f"  let next = {vdd:g} - @{_inner('vt', diode)}[vth]",
+                  "  let step = abs(next - vx)",
+                  "  let vx = next",
+                  "  let k = k + 1",
+                  "end",
+                  f"let vtn = {vdd:g} - vx",
+                  "echo vtn $&vtn >> probes.txt",
+                  "echo vtn_step $&step >> probes.txt"]
+    for prefix, device in cards.values():
+        lines.append(f"showmod {_inner(prefix, device)} : toxe epsrox cgdo cgso > card_{prefix}.txt")
+
+    for level in ("low", "high"):
+        for device in devices:
+            prefix = names[device.name]
+            for side in ("d", "s"):
+                lines.append(f"alter v{prefix}{side} dc = {_level(device.diffusion(side), level, vdd)}")
+        lines.append("op")
+        for device in devices:
+            prefix = names[device.name]
+            for side, name in (("d", "capbd"), ("s", "capbs")):
+                lines.append(f"let c = @{_inner(prefix, device)}[{name}]")
+                lines.append(f"echo {prefix}_{side}_{level} $&c >> probes.txt")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", names, cards
+
+
+def _level(net, level, vdd):
+    """Deck text for a net's level: X and Y charge to VDD - V_TN, others swing the rail."""
+    if net in GROUNDS or level == "low":
+        return "0"
+    if net in (NODE_X, NODE_Y):
+        return "$&vx"
+    return f"{vdd:g}"
+
+
+def model_figures(netlist, corner, folder, threshold=True):
+    deck, names, cards = model_deck(netlist, corner, threshold)
+    folder = Path(folder)
+    for stale in [folder / "probes.txt"] + list(folder.glob("card_*.txt")):
+        stale.unlink(missing_ok=True)
+    run_ngspice(folder, deck, "models")
+    results = folder / "probes.txt"
+    pairs = read_pairs(results)
+    wanted = [f"{p}_{s}_{l}" for p in names.values() for s in "ds" for l in ("low", "high")]
+    if threshold:
+        wanted += ["vtn", "vtn_step"]
+    for key in wanted:
+        if key not in pairs:
+            raise AdiabaticError(f"{results}: no {key}")
+    if threshold and pairs["vtn_step"] > CONVERGED:
+        raise AdiabaticError(f"{results}: V_TN did not settle (last step {pairs['vtn_step'] * 1e3:.2f} mV)")
+    cox, overlap = {}, {}
+    for model, (prefix, _) in cards.items():
+        card = read_model_card(folder / f"card_{prefix}.txt", ("toxe", "epsrox", "cgdo", "cgso"))
+        cox[model] = card["epsrox"] * EPSILON_0 / card["toxe"]
+        overlap[model] = (card["cgdo"], card["cgso"])
+    junction = {}
+    for name, prefix in names.items():
+        for side in "ds":
+            for level in ("low", "high"):
+                junction[(name, side, level)] = pairs[f"{prefix}_{side}_{level}"]
+    return ModelFigures(cox, overlap, pairs.get("vtn"), junction)
+
+
 def gate_instances(netlist, name, phase, out, gate, prefix):
     """Copies of the transmission gate that X (or Y) drives, on the given nodes.
 
@@ -621,7 +714,7 @@ class Drive:
     current: float        # A, the load current C_L VDD / T
 
 
-def gate_deck(netlist, corner, models, drives):
+def gate_deck(netlist, corner, drives):
     """DC sweeps of PHI with each output's ramp current forced through its gate.
 
     The first sweep draws the current from PHI into the output, the second
@@ -629,9 +722,8 @@ def gate_deck(netlist, corner, models, drives):
     VDD - V_TN.
     """
     vdd = corner.vdd
-    lines = [f"* adiabatic transmission gates of {netlist.cell} at {corner.process}, {vdd:g} V, {corner.temp:g} C",
-             f'.lib "{models}" {corner.process}',
-             f".temp {corner.temp:g}",
+    lines = [f"* adiabatic transmission gates of {netlist.cell} at {corner.label}",
+             *preamble(corner),
              ".option reltol=1e-4",
              f"vvdd pvdd 0 {vdd:g}",
              "vphase tphase 0 dc 0"]
@@ -674,155 +766,117 @@ def read_sweep(path, columns):
     return [row[0] for row in rows], [[row[1 + i] for row in rows] for i in range(columns)]
 
 
-def mean_drop(levels, outputs, sense, where="sweep"):
-    """Drop from PHI to the output (sense +1) or back (-1), averaged over the levels."""
-    span = levels[-1] - levels[0]
-    if span <= 0 or any(b <= a for a, b in zip(levels, levels[1:])):
-        raise AdiabaticError(f"{where}: phase levels do not rise")
-    drops = [sense * (level - output) for level, output in zip(levels, outputs)]
-    if any(not math.isfinite(drop) or drop <= 0 for drop in drops):
-        raise AdiabaticError(f"{where}: the drop across the gate is not positive at every level")
-    area = sum(0.5 * (drops[i] + drops[i + 1]) * (levels[i + 1] - levels[i]) for i in range(len(levels) - 1))
-    return area / span
+def probe(netlist, corner, period, load, folder):
+    """The inputs of the equations for a parsed netlist, from two ngspice runs in folder."""
+    for net in (NODE_X, NODE_Y, PHASE) + tuple(INPUTS.values()) + tuple(OUTPUTS.values()):
+        netlist.require(net)
+    folder = Path(folder)
+    models = model_figures(netlist, corner, folder)
+    nodes = {name: node(netlist, name, models, load) for name in (NODE_X, NODE_Y)}
+    drives = {}
+    for name, n in nodes.items():
+        boost = bootstrap(n.gate, n.diffusion_1, n.diffusion_2, n.wiring + n.other_gates, corner.vdd)
+        drives[name] = Drive(corner.vdd - models.vtn, boost / corner.vdd, n.load * corner.vdd / (period / 8))
 
-
-def gate_resistance(rise, fall, current):
-    """R of equation (3): mean drop over the rising and the falling ramp, over the ramp current.
-
-    With PHI a straight ramp, the load draws a nearly constant current
-    C_L VDD / T and each ramp loses that current times the mean drop across
-    the gate. Taking the drop at this current, and not the small-signal
-    resistance, keeps R finite where the gate is off at small signal in
-    mid-ramp (the NMOS with its body effect and the high-threshold PMOS
-    both below threshold) and the output lags PHI instead.
-    """
-    if current <= 0:
-        raise AdiabaticError(f"ramp current {current:g} A is not positive")
-    return 0.5 * (rise + fall) / current
+    rise, fall = folder / "rise.txt", folder / "fall.txt"
+    for stale in (rise, fall):
+        stale.unlink(missing_ok=True)
+    run_ngspice(folder, gate_deck(netlist, corner, drives), "gates")
+    levels, rising = read_sweep(rise, len(OUTPUTS))
+    fall_levels, falling = read_sweep(fall, len(OUTPUTS))
+    if fall_levels != levels:
+        raise AdiabaticError(f"{fall}: phase levels differ from {rise}")
+    resistance, drops = {}, []
+    for index, name in enumerate(OUTPUTS):
+        up = mean_drop(levels, rising[index], +1, rise)
+        down = mean_drop(levels, falling[index], -1, fall)
+        resistance[name] = gate_resistance(up, down, drives[name].current)
+        drops += [level - out for level, out in zip(levels, rising[index])]
+        drops += [out - level for level, out in zip(levels, falling[index])]
+    return Inputs(corner.vdd, models.vtn, nodes, resistance, max(drops))
 
 
 # ==================================================================
 # Figures
 # ==================================================================
 
-def figures(netlist, cell, vdd, period, pattern, *, process, temp, load=stimulus.LOAD,
+def figures(netlist, cell, corner, *, period=stimulus.PERIOD, pattern=stimulus.PATTERN, load=stimulus.LOAD,
             previous=None, folder=None):
-    """Equation (1) for X and equations (2) and (3) per period over pattern.
-
-    Returns boost_eq1_mv and energy_eq2_fj, with the inputs of both.
-    """
+    """Equations (1) to (3) of one cell at one corner, with their inputs."""
     parsed = read_netlist(netlist, cell)
-    for net in (NODE_X, NODE_Y, PHASE) + tuple(INPUTS.values()) + tuple(OUTPUTS.values()):
-        parsed.require(net)
     charges(pattern, previous)
-    corner = Corner(process, float(vdd), float(temp))
-    transition = period / 8
-    owned = None
     if folder is None:
-        owned = tempfile.TemporaryDirectory(prefix="adiabatic_")
-        folder = owned.name
-    try:
-        models = model_figures(parsed, corner, folder)
-        nodes = {name: node(parsed, name, models, load) for name in (NODE_X, NODE_Y)}
-        boosts = {name: bootstrap(n.gate, n.diffusion_1, n.diffusion_2, n.wiring + n.other_gates, corner.vdd)
-                  for name, n in nodes.items()}
-        drives = {name: Drive(corner.vdd - models.vtn, boosts[name] / corner.vdd,
-                              n.load * corner.vdd / transition) for name, n in nodes.items()}
-        for stale in ("rise.txt", "fall.txt"):
-            (Path(folder) / stale).unlink(missing_ok=True)
-        run_ngspice(folder, gate_deck(parsed, corner, device_models(), drives), "gates")
-        levels, rising = read_sweep(Path(folder) / "rise.txt", len(OUTPUTS))
-        fall_levels, falling = read_sweep(Path(folder) / "fall.txt", len(OUTPUTS))
-        if fall_levels != levels:
-            raise AdiabaticError(f"{Path(folder) / 'fall.txt'}: phase levels differ from rise.txt")
-        resistance, drops = {}, {}
-        for index, name in enumerate(OUTPUTS):
-            where = Path(folder) / "rise.txt"
-            up = mean_drop(levels, rising[index], +1, where)
-            down = mean_drop(levels, falling[index], -1, Path(folder) / "fall.txt")
-            resistance[name] = gate_resistance(up, down, drives[name].current)
-            drops[name] = max(max(l - o for l, o in zip(levels, rising[index])),
-                              max(o - l for l, o in zip(levels, falling[index])))
-    finally:
-        if owned is not None:
-            owned.cleanup()
-
-    e_internal = {name: internal_energy(n.total, corner.vdd, models.vtn) for name, n in nodes.items()}
-    e_output = {name: output_energy(resistance[name], n.load, transition, corner.vdd) for name, n in nodes.items()}
-    energy = energy_per_period(e_internal[NODE_X], e_internal[NODE_Y], e_output[NODE_X], e_output[NODE_Y],
-                               pattern, previous)
-    x_charges, y_charges = charges(pattern, previous)
-    x, y = nodes[NODE_X], nodes[NODE_Y]
-    return {
-        "boost_eq1_mv":   boosts[NODE_X] * 1e3,
-        "energy_eq2_fj":  energy * 1e15,
-        "vtn_v":          models.vtn,
-        "c_gate_ff":      x.gate * 1e15,
-        "c_d1_ff":        x.diffusion_1 * 1e15,
-        "c_d2_ff":        x.diffusion_2 * 1e15,
-        "c_wiring_ff":    x.wiring * 1e15,
-        "c_other_ff":     x.other_gates * 1e15,
-        "c_overlap_ff":   x.overlap * 1e15,
-        "c_x_ff":         x.total * 1e15,
-        "c_y_ff":         y.total * 1e15,
-        "c_out_ff":       x.load * 1e15,
-        "c_outb_ff":      y.load * 1e15,
-        "r_out_ohm":      resistance[NODE_X],
-        "r_outb_ohm":     resistance[NODE_Y],
-        "drop_max_v":     max(drops.values()),
-        "e_x_fj":         e_internal[NODE_X] * 1e15,
-        "e_y_fj":         e_internal[NODE_Y] * 1e15,
-        "e_out_fj":       e_output[NODE_X] * 1e15,
-        "e_outb_fj":      e_output[NODE_Y] * 1e15,
-        "x_charges":      x_charges,
-        "y_charges":      y_charges,
-        "periods":        len(pattern),
-    }
+        with tempfile.TemporaryDirectory(prefix="adiabatic_") as scratch:
+            inputs = probe(parsed, corner, period, load, scratch)
+    else:
+        inputs = probe(parsed, corner, period, load, folder)
+    return equations(inputs, period, pattern, previous)
 
 
 # ==================================================================
 # Command line
 # ==================================================================
 
-def _environment(name, given):
+DRIVES  = ("lowtide__cpal_buf_1", "lowtide__cpal_buf_2")
+PRINTED = ("boost_eq1_mv", "energy_eq2_fj", "vtn_v", "c_gate_ff", "c_d1_ff", "c_d2_ff", "c_wiring_ff",
+           "c_other_ff", "c_x_ff", "c_y_ff", "c_out_ff", "c_outb_ff", "r_out_kohm", "r_outb_kohm",
+           "drop_max_v", "e_x_fj", "e_y_fj", "e_out_fj", "e_outb_fj")
+
+
+def drive(cell):
+    """buf_1 for lowtide__cpal_buf_1."""
+    return cell.split("__", 1)[-1].removeprefix("cpal_")
+
+
+def figure_name(key, cell):
+    """boost_eq1_mv of lowtide__cpal_buf_1 is boost_eq1_buf_1_mv."""
+    stem, _, unit = key.rpartition("_")
+    return f"{stem}_{drive(cell)}_{unit}"
+
+
+def _setting(name, given, required=True):
     if given is not None:
         return given
     found = os.environ.get(f"SIGNOFF_{name.upper()}")
-    if found is None:
+    if found is None and required:
         raise AdiabaticError(f"no --{name} given and SIGNOFF_{name.upper()} is not set")
     return found
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m lowtide.adiabatic")
-    parser.add_argument("--cell", default="lowtide__cpal_buf_1")
-    parser.add_argument("--netlist", help="default: $SIGNOFF_DIR/cells.spice, else build/extracted/CELL.spice")
+    parser.add_argument("--cell", action="append", help=f"repeatable (default: {', '.join(DRIVES)})")
+    parser.add_argument("--netlist", help="default: $SIGNOFF_NETLIST, else build/extracted/CELL.spice")
+    parser.add_argument("--header", help="models and temperature (default: $SIGNOFF_HEADER, else the kit's "
+                                         "library at --process and --temp)")
     parser.add_argument("--process")
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--temp", type=float)
     parser.add_argument("--period", type=float, default=stimulus.PERIOD, help="s")
     parser.add_argument("--load", type=float, default=stimulus.LOAD, help="F on each output")
-    parser.add_argument("--runs", help="folder for the probe decks (default: a temporary one)")
-    parser.add_argument("--inputs", action="store_true", help="also print the inputs of the equations")
+    parser.add_argument("--runs", help="folder for the probe decks (default: $SIGNOFF_DIR, else a temporary one)")
     args = parser.parse_args(argv)
+    cells = args.cell or list(DRIVES)
     try:
-        netlist = args.netlist
-        if netlist is None:
-            folder = os.environ.get("SIGNOFF_DIR")
-            netlist = Path(folder) / "cells.spice" if folder else Path("build") / "extracted" / f"{args.cell}.spice"
-        result = figures(netlist, args.cell, float(_environment("vdd", args.vdd)), args.period,
-                         stimulus.PATTERN, process=_environment("process", args.process),
-                         temp=float(_environment("temp", args.temp)), load=args.load,
-                         previous=stimulus.FLUSH[-1], folder=args.runs)
+        header = _setting("header", args.header, required=False)
+        process = _setting("process", args.process, required=header is None)
+        temp = _setting("temp", args.temp, required=header is None)
+        corner = Corner(process, float(_setting("vdd", args.vdd)), float(temp) if temp is not None else math.nan,
+                        header)
+        netlist = _setting("netlist", args.netlist, required=False)
+        runs = _setting("dir", args.runs, required=False)
+        results = {}
+        for cell in cells:
+            path = netlist if netlist is not None else Path("build") / "extracted" / f"{cell}.spice"
+            folder = Path(runs) / f"adiabatic_{drive(cell)}" if runs is not None else None
+            results[cell] = figures(path, cell, corner, period=args.period, load=args.load,
+                                    previous=stimulus.FLUSH[-1], folder=folder)
     except AdiabaticError as error:
         print(f"lowtide.adiabatic: error: {error}", file=sys.stderr)
         return 2
-    print(f"boost_eq1_mv = {result['boost_eq1_mv']:.4g}")
-    print(f"energy_eq2_fj = {result['energy_eq2_fj']:.4g}")
-    if args.inputs:
-        for key, number in result.items():
-            if key not in ("boost_eq1_mv", "energy_eq2_fj"):
-                print(f"  {key:14s} {number:.4g}")
+    for cell, result in results.items():
+        for key in PRINTED:
+            print(f"{figure_name(key, cell)} = {result[key]:.4g}")
     return 0
 
 

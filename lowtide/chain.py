@@ -109,6 +109,9 @@ def chain_stages(judged=JUDGED):
 
 STAGES = chain_stages()
 
+# drive of each judged stage, as benches/chain.sp's judged_odd and judged_even
+DRIVES = {"buf_1": (1, 3), "buf_2": (2, 4)}
+
 # drain, gate and source of N1 to N6, as in cells/lowtide__cpal_buf_1.spice
 DEVICES = {
     "N1": ("x",    "in",  "in"),
@@ -315,10 +318,15 @@ def boost_mv(columns, bits, stage, run=RUN):
     return 1e3 * float(np.mean(rises))
 
 
-def energy_fj(columns, run=RUN, stages=STAGES):
-    """Energy from the phases per judged stage and period, over the pattern."""
+def energy_fj(columns, run=RUN, stages=STAGES, numbers=None):
+    """Energy from the phases per judged stage and period, over the pattern.
+
+    numbers picks some judged stages, all of them where it is None.
+    """
     time, total = columns["time"], 0.0
-    judged = stages[1:]
+    judged = [stage for stage in stages[1:] if numbers is None or stage.number in numbers]
+    if not judged:
+        raise ChainError(f"no judged stage among {numbers}")
     for stage in judged:
         start = (run.flush + stage.number / 2) * run.period
         end = start + len(run.pattern) * run.period
@@ -357,6 +365,8 @@ def pattern_report(path, run=RUN, stages=STAGES):
         f"phase_delay_ps = {number(phase_delay_ps(bits))}",
         f"boost_mv = {number(boost_mv(columns, bits, stages[1], run))}",
         f"energy_fj = {number(energy_fj(columns, run, stages))}",
+        *(f"energy_{drive}_fj = {number(energy_fj(columns, run, stages, numbers))}"
+          for drive, numbers in DRIVES.items() if max(numbers) < len(stages)),
         f"source plays        {run.bits[:len(shown)]}",
         f"fourth stage shows  {''.join('?' if bit.read is None else str(bit.read) for bit in shown)}",
         f"largest oxide voltage on {device} of {cell}, {pair}",
@@ -367,22 +377,17 @@ def pattern_report(path, run=RUN, stages=STAGES):
     return lines
 
 
-# constant-data bench: a driver, the cell under test and a load for each
-# value and each drive; the first of each pair is buf_1
-CONSTANT = {
-    "one":        Stage(1, ("a1", "a1b"), ("b1", "b1b"), "phi1", "xdut1"),
-    "zero":       Stage(1, ("a0", "a0b"), ("b0", "b0b"), "phi1", "xdut0"),
-    "one buf_2":  Stage(1, ("e1", "e1b"), ("f1", "f1b"), "phi1", "xdut21"),
-    "zero buf_2": Stage(1, ("e0", "e0b"), ("f0", "f0b"), "phi1", "xdut20"),
-}
+# constant-data bench: a driver, the drive under test and a load, under
+# one constant value a run; charged is X under a 1 and Y under a 0
+CONSTANT     = Stage(1, ("a", "ab"), ("b", "bb"), "phi1", "xdut")
+CHARGED      = "charged"
 SETTLED_FROM = 2          # periods into the final run at which the settled level is taken
 
 
 def constant_columns():
     names = ["v(phi1)"]
-    for stage in CONSTANT.values():
-        names += [stage.column(role) for role in ROLES if stage.column(role) not in names]
-    return names
+    names += [CONSTANT.column(role) for role in ROLES if CONSTANT.column(role) not in names]
+    return names + [CHARGED]
 
 
 def constant_report(path, run=RUN):
@@ -390,14 +395,11 @@ def constant_report(path, run=RUN):
     start = SETTLED_FROM * run.period
     covers(columns, start + run.period)
     mask = window(columns, start, columns["time"][-1])
-    volts, cell, device, pair = oxide(columns, {f"constant {name}": stage for name, stage in CONSTANT.items()}, start)
+    volts, _, device, pair = oxide(columns, {"dut": CONSTANT}, start)
     return [
         f"oxide_max_v = {number(volts)}",
-        f"peak_x_v = {number(float(columns[CONSTANT['one'].column('x')][mask].max()))}",
-        f"peak_y_v = {number(float(columns[CONSTANT['zero'].column('y')][mask].max()))}",
-        f"peak_x2_v = {number(float(columns[CONSTANT['one buf_2'].column('x')][mask].max()))}",
-        f"peak_y2_v = {number(float(columns[CONSTANT['zero buf_2'].column('y')][mask].max()))}",
-        f"largest oxide voltage on {device} under {cell}, {pair}",
+        f"peak_v = {number(float(columns[CHARGED][mask].max()))}",
+        f"largest oxide voltage on {device}, {pair}",
     ]
 
 

@@ -67,9 +67,10 @@ def corners(limits=LIMITS):
     return found
 
 
-def device_models():
+def device_models(process):
+    """Deck lines that load the kit's section for process."""
     try:
-        return ngspice.device_models()
+        return ngspice.models(process)
     except ngspice.NgspiceError as error:
         raise CharacteriseError(error.args[0]) from None
 
@@ -145,7 +146,7 @@ def _header(job, models, ports):
     corner = job.corner
     lines = [
         f"* {job.cell} {job.name} at {corner.name}, {corner.vdd:g} V, {corner.temp:g} C",
-        f'.lib "{models}" {corner.process}',
+        *models,
         f'.include "{Path(job.netlist).resolve()}"',
         f".temp {corner.temp:g}",
         ".option method=gear reltol=1e-4",
@@ -294,7 +295,7 @@ def measure_phase(job, rise_columns, fall_columns):
 def run_arc(job):
     model = registry.model(job.cell)
     ports = subckt_ports(job.netlist, job.cell)
-    run_ngspice(job.folder, arc_deck(job, device_models(), ports, model))
+    run_ngspice(job.folder, arc_deck(job, device_models(job.corner.process), ports, model))
     names = probes(model, ports, job.arc)
     supplies = {name: (job.corner.vdd if name in ("VPWR", "VPB") else 0.0) for name in SUPPLIES if name in ports}
     grid = {}
@@ -360,7 +361,7 @@ def read_state(path, number, levels):
 def run_leakage(job):
     model = registry.model(job.cell)
     ports = subckt_ports(job.netlist, job.cell)
-    run_ngspice(job.folder, leakage_deck(job, device_models(), ports, model))
+    run_ngspice(job.folder, leakage_deck(job, device_models(job.corner.process), ports, model))
     vdd = job.corner.vdd
     states = []
     for number, (when, high) in enumerate(model.leakage):

@@ -2,15 +2,13 @@
 # test_adiabatic.py : equations (1) to (3) against hand counts
 # ------------------------------------------------------------------
 
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from lowtide import adiabatic, pattern
-from lowtide.adiabatic import AdiabaticError, ModelFigures
+from lowtide import adiabatic, ngspice, pattern
+from lowtide.adiabatic import AdiabaticError, Corner, Inputs, ModelFigures
 
 ROOT    = Path(__file__).resolve().parent.parent
 CASES   = ROOT / "tests" / "cases"
@@ -25,14 +23,11 @@ PFET = "sky130_fd_pr__pfet_01v8_hvt"
 
 
 def run_deck(folder, text, names):
-    (folder / "deck.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log
-    found = dict(re.findall(r"^(\w+)\s+=\s+([-+]?\d\S*)", log, re.M))
-    assert set(names) <= set(found), log
-    return {name: float(found[name]) for name in names}
+    return ngspice.figures(ngspice.run(folder, text), names)
+
+
+def case_deck(name, **fields):
+    return (CASES / name).read_text().format(models="\n".join(ngspice.models("tt")), **fields)
 
 
 # ==================================================================
@@ -242,8 +237,9 @@ def test_absent_net_fails(tmp_path):
     renamed = tmp_path / "no_y.spice"
     renamed.write_text(re.sub(r"\by\b", "ynode", BUFFER.read_text()))
     with pytest.raises(AdiabaticError, match="net y is not in") as raised:
-        adiabatic.figures(renamed, CELL, VDD, pattern.PERIOD, pattern.PATTERN, process="tt", temp=25)
+        adiabatic.figures(renamed, CELL, Corner("tt", VDD, 25), folder=tmp_path / "runs")
     assert str(renamed) in str(raised.value)
+    assert not (tmp_path / "runs").exists()
 
 
 def test_resistors_join_the_pieces_of_a_net(tmp_path):
@@ -320,6 +316,83 @@ def test_missing_or_garbled_probe_results_fail_with_their_name(tmp_path):
         adiabatic.read_model_card(card, ("toxe", "epsrox", "cgdo", "cgso"))
 
 
+
+
+# ==================================================================
+# Equations of one cell from round inputs
+# ==================================================================
+
+# The case netlist with round model figures, V_TN 0.9 V, R 20 kohm for OUT
+# and 30 kohm for OUTb, over the pattern 1 1 0 1 after a 0:
+#   C_X  = 4.486 fF, C_Y = 0.384 + 2.016 + 0.336 + 1.25 = 3.986 fF
+#   C_L of OUT  = OUT 4.504 + IN 2.56 + 2 fF     = 9.064 fF
+#   C_L of OUTb = OUTb 2.004 + INb 1.56 + 2 fF   = 5.564 fF
+#   E_X  = 4.486 fF * (0.81 + 0.405) V2          = 5.45049 fJ
+#   E_Y  = 3.986 fF * 1.215 V2                   = 4.84299 fJ
+#   E_OUT  = 2 * (20 kohm * 9.064 fF / 1.25 ns) * 9.064 fF * 3.24 V2 = 8.51794 fJ
+#   E_OUTb = 2 * (30 kohm * 5.564 fF / 1.25 ns) * 5.564 fF * 3.24 V2 = 4.81460 fJ
+#   per period (2 E_X + E_Y + 3 E_OUT + E_OUTb) / 4               = 11.52810 fJ
+def round_inputs():
+    netlist = adiabatic.read_netlist(BUFFER, CELL)
+    figures = round_figures(netlist)
+    nodes = {name: adiabatic.node(netlist, name, figures, pattern.LOAD) for name in ("x", "y")}
+    return Inputs(VDD, 0.9, nodes, {"x": 20e3, "y": 30e3}, 0.5)
+
+
+def test_equations_of_round_inputs_against_hand_calculation():
+    result = adiabatic.equations(round_inputs(), 10e-9, (1, 1, 0, 1), previous=0)
+    assert result["boost_eq1_mv"] == pytest.approx(896.0, abs=1e-3)
+    assert result["c_x_ff"] == pytest.approx(4.486)
+    assert result["c_y_ff"] == pytest.approx(3.986)
+    assert result["c_out_ff"] == pytest.approx(9.064)
+    assert result["c_outb_ff"] == pytest.approx(5.564)
+    assert result["e_x_fj"] == pytest.approx(5.45049, rel=1e-6)
+    assert result["e_y_fj"] == pytest.approx(4.84299, rel=1e-6)
+    assert result["e_out_fj"] == pytest.approx(8.51794, rel=1e-6)
+    assert result["e_outb_fj"] == pytest.approx(4.81460, rel=1e-6)
+    assert result["energy_eq2_fj"] == pytest.approx(11.52810, rel=1e-6)
+    assert (result["r_out_kohm"], result["r_outb_kohm"]) == (20, 30)
+
+
+# MC1's gate on X counts with C_W in equation (1): 0.504 fF more below the line
+def test_equations_count_other_gates_in_the_bootstrap():
+    inputs = round_inputs()
+    inputs.nodes["x"].other_gates = 0.504 * FF
+    boost = adiabatic.equations(inputs, 10e-9, (1, 1, 0, 1), previous=0)["boost_eq1_mv"]
+    assert boost == pytest.approx(2.016 / 4.554 * 1.8e3, rel=1e-9)
+
+
+def test_equations_of_a_threshold_above_supply_fail():
+    inputs = round_inputs()
+    inputs.vtn = VDD + 0.01
+    with pytest.raises(AdiabaticError, match="V_TN"):
+        adiabatic.equations(inputs, 10e-9, (1, 1, 0, 1), previous=0)
+
+
+# ==================================================================
+# Command line
+# ==================================================================
+
+def test_figure_names_carry_the_drive():
+    assert adiabatic.figure_name("boost_eq1_mv", "lowtide__cpal_buf_1") == "boost_eq1_buf_1_mv"
+    assert adiabatic.figure_name("energy_eq2_fj", "lowtide__cpal_buf_2") == "energy_eq2_buf_2_fj"
+    assert adiabatic.figure_name("r_out_kohm", "lowtide__cpal_buf_2") == "r_out_buf_2_kohm"
+
+
+def test_command_line_prints_both_drives(monkeypatch, capsys, tmp_path):
+    def fake(netlist, cell, corner, **options):
+        return {key: 1.0 if cell.endswith("_1") else 2.0 for key in adiabatic.PRINTED}
+
+    monkeypatch.setattr(adiabatic, "figures", fake)
+    code = adiabatic.main(["--netlist", str(BUFFER), "--process", "tt", "--vdd", "1.8", "--temp", "25",
+                           "--runs", str(tmp_path)])
+    assert code == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["boost_eq1_buf_1_mv"] == "1" and printed["energy_eq2_buf_1_fj"] == "1"
+    assert printed["boost_eq1_buf_2_mv"] == "2" and printed["energy_eq2_buf_2_fj"] == "2"
+    assert len(printed) == 2 * len(adiabatic.PRINTED)
+
+
 def test_command_line_names_a_missing_netlist(tmp_path, capsys):
     missing = tmp_path / "cells.spice"
     code = adiabatic.main(["--netlist", str(missing), "--process", "tt", "--vdd", "1.8", "--temp", "25"])
@@ -327,11 +400,46 @@ def test_command_line_names_a_missing_netlist(tmp_path, capsys):
     assert str(missing) in capsys.readouterr().err
 
 
+def test_command_line_names_a_missing_header(tmp_path, capsys):
+    missing = tmp_path / "header.spice"
+    code = adiabatic.main(["--cell", CELL, "--netlist", str(BUFFER), "--header", str(missing), "--vdd", "1.8",
+                           "--runs", str(tmp_path)])
+    assert code != 0
+    assert f"{missing}: no simulation header" in capsys.readouterr().err
+
+
+def test_command_line_fails_when_a_probe_fails(tmp_path, capsys):
+    header = tmp_path / "header.spice"
+    header.write_text(f'.include "{tmp_path / "absent.spice"}"\n.temp 25\n')
+    code = adiabatic.main(["--cell", CELL, "--netlist", str(BUFFER), "--header", str(header), "--vdd", "1.8",
+                           "--runs", str(tmp_path)])
+    assert code != 0
+    assert f"{tmp_path / 'adiabatic_buf_1' / 'models.log'}: ngspice failed" in capsys.readouterr().err
+
+
 def test_command_line_without_a_corner_fails(monkeypatch, capsys):
-    monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
+    for name in ("SIGNOFF_PROCESS", "SIGNOFF_HEADER"):
+        monkeypatch.delenv(name, raising=False)
     code = adiabatic.main(["--netlist", str(BUFFER), "--vdd", "1.8", "--temp", "25"])
     assert code != 0
     assert "SIGNOFF_PROCESS" in capsys.readouterr().err
+
+
+# As signoff runs the command bench: its header, netlist and run folder in
+# the environment, and the probe decks include the header for the models.
+def test_command_bench_takes_the_models_from_the_header(tmp_path, monkeypatch, capsys):
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join(["* tt, as signoff writes it", *ngspice.models("tt"), ".temp 25",
+                                 ".param vdd=1.8"]) + "\n")
+    for name, value in (("HEADER", header), ("NETLIST", BUFFER), ("DIR", tmp_path), ("PROCESS", "tt"),
+                        ("VDD", "1.8"), ("TEMP", "25")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    assert adiabatic.main(["--cell", CELL]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["boost_eq1_buf_1_mv"]) > 0 and float(printed["energy_eq2_buf_1_fj"]) > 0
+    for deck in ("models.sp", "gates.sp"):
+        text = (tmp_path / "adiabatic_buf_1" / deck).read_text()
+        assert f'.include "{header}"' in text and ".lib" not in text
 
 
 # ==================================================================
@@ -340,41 +448,28 @@ def test_command_line_without_a_corner_fails(monkeypatch, capsys):
 
 @pytest.fixture(scope="module")
 def extracted_tt(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("adiabatic_tt")
-    result = adiabatic.figures(NETLIST, CELL, VDD, pattern.PERIOD, pattern.PATTERN, process="tt", temp=25,
-                               previous=pattern.FLUSH[-1], folder=folder)
-    return result
-
-
-def test_figures_add_up_per_period(extracted_tt):
-    # 8 charges of X and 8 of Y, and 17 periods with OUT and 15 with OUTb active
-    f = extracted_tt
-    assert (f["x_charges"], f["y_charges"], f["periods"]) == (8, 8, 32)
-    total = (8 * f["e_x_fj"] + 8 * f["e_y_fj"] + 17 * f["e_out_fj"] + 15 * f["e_outb_fj"]) / 32
-    assert f["energy_eq2_fj"] == pytest.approx(total, rel=1e-9)
-    # gates of devices other than N5 on X (MC1) count with the wiring in C_W
-    boost = f["c_gate_ff"] / (f["c_gate_ff"] + f["c_d1_ff"] + f["c_d2_ff"] + f["c_wiring_ff"] + f["c_other_ff"]) * VDD
-    assert f["boost_eq1_mv"] == pytest.approx(boost * 1e3, rel=1e-9)
+    netlist = adiabatic.read_netlist(NETLIST, CELL)
+    inputs = adiabatic.probe(netlist, Corner("tt", VDD, 25), pattern.PERIOD, pattern.LOAD,
+                             tmp_path_factory.mktemp("adiabatic_tt"))
+    return netlist, inputs
 
 
 # V_TN is the model's threshold of N1 with its body effect. In the chain's
 # 2.5 ns input pulse X charges a little further in weak inversion, so the
 # drop that a transient leaves is within 20% of V_TN, not equal to it.
 def test_threshold_against_charge_of_x(tmp_path, extracted_tt):
-    deck = (CASES / "vtn_charge.sp").read_text().format(models=adiabatic.device_models(), netlist=NETLIST)
-    charged = run_deck(tmp_path, deck, ["x_charged"])["x_charged"]
-    drop = VDD - charged
-    assert drop == pytest.approx(extracted_tt["vtn_v"], rel=0.2)
+    _, inputs = extracted_tt
+    charged = run_deck(tmp_path, case_deck("vtn_charge.sp", netlist=NETLIST), ["x_charged"])["x_charged"]
+    assert VDD - charged == pytest.approx(inputs.vtn, rel=0.2)
 
 
 # Small-signal capacitance of X with every net held at the level where the
 # bootstrap starts (X at VDD - V_TN, the rest of the cell low), against the
 # sum that equation (1) and (2) use at that level.
 def test_capacitance_of_x_against_ac_analysis(tmp_path, extracted_tt):
-    netlist = adiabatic.read_netlist(NETLIST, CELL)
-    vx0 = VDD - extracted_tt["vtn_v"]
-    lines = ["* capacitance of x in the extracted buffer at tt",
-             f'.lib "{adiabatic.device_models()}" tt', ".temp 25"]
+    netlist, inputs = extracted_tt
+    vx0 = VDD - inputs.vtn
+    lines = ["* capacitance of x in the extracted buffer at tt", *ngspice.models("tt"), ".temp 25"]
     for device in netlist.devices:
         nodes = {"d": device.drain, "g": device.gate, "s": device.source, "b": device.bulk}
         lines.append(adiabatic.instance(device, device.name.lower(), nodes))
@@ -389,9 +484,9 @@ def test_capacitance_of_x_against_ac_analysis(tmp_path, extracted_tt):
     lines += [".control", "ac lin 1 1meg 1meg",
               "let cx = abs(imag(i(vnet_x))) / (2 * pi * 1e6)",
               "echo cx = $&cx", ".endc", ".end"]
-    simulated = run_deck(tmp_path, "\n".join(lines) + "\n", ["cx"])["cx"] * 1e15
-    f = extracted_tt
-    summed = f["c_gate_ff"] + f["c_d1_ff"] + f["c_d2_ff"] + f["c_wiring_ff"] + f["c_overlap_ff"]
+    simulated = run_deck(tmp_path, "\n".join(lines) + "\n", ["cx"])["cx"]
+    x = inputs.nodes["x"]
+    summed = x.gate + x.diffusion_1 + x.diffusion_2 + x.wiring + x.overlap
     assert summed == pytest.approx(simulated, rel=0.25)
 
 
@@ -399,13 +494,12 @@ def test_capacitance_of_x_against_ac_analysis(tmp_path, extracted_tt):
 # of the same gate, ramped by one PHI trapezoid into C_L with its NMOS gate
 # following equation (1), loses what equation (3) gives with that R.
 def test_resistance_against_transient_loss(tmp_path, extracted_tt):
-    netlist = adiabatic.read_netlist(NETLIST, CELL)
-    f = extracted_tt
+    netlist, inputs = extracted_tt
+    x = inputs.nodes["x"]
+    boost = adiabatic.bootstrap(x.gate, x.diffusion_1, x.diffusion_2, x.wiring + x.other_gates, VDD)
     gate = "\n".join(adiabatic.gate_instances(netlist, "x", "tphase", "tout", "tgate", "t"))
-    deck = (CASES / "gate_ramp.sp").read_text().format(
-        models=adiabatic.device_models(), gate=gate, load=f"{f['c_out_ff']:.6g}f",
-        start=f"{VDD - f['vtn_v']:.6g}", slope=f"{f['boost_eq1_mv'] / 1e3 / VDD:.6g}")
-    lost = run_deck(tmp_path, deck, ["lost"])["lost"] * 1e15
-    equation = adiabatic.output_energy(f["r_out_ohm"], f["c_out_ff"] * FF, pattern.PERIOD / 8, VDD) / FF
-    assert equation == pytest.approx(f["e_out_fj"], rel=1e-9)
+    deck = case_deck("gate_ramp.sp", gate=gate, load=f"{x.load / FF:.6g}f", start=f"{VDD - inputs.vtn:.6g}",
+                     slope=f"{boost / VDD:.6g}")
+    lost = run_deck(tmp_path, deck, ["lost"])["lost"]
+    equation = adiabatic.output_energy(inputs.resistance["x"], x.load, pattern.PERIOD / 8, VDD)
     assert equation == pytest.approx(lost, rel=0.2)

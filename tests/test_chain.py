@@ -137,7 +137,7 @@ def phase_lines(path):
 
 def test_benches_share_the_phases_and_the_period():
     chain_lines = phase_lines(ROOT / "benches" / "chain.sp")
-    assert chain_lines == phase_lines(ROOT / "benches" / "chain_oxide_constant.sp")
+    assert chain_lines == phase_lines(ROOT / "benches" / "chain_constant.sp")
     assert ".param period=10n ramp={period/8}" in chain_lines
     assert chain.PERIOD == pytest.approx(10e-9)
 
@@ -151,7 +151,7 @@ def test_deck_writes_the_columns_that_the_report_reads():
 
 
 def test_constant_deck_writes_the_columns_that_the_report_reads():
-    deck = (ROOT / "benches" / "chain_oxide_constant.sp").read_text().replace("\n+", " ")
+    deck = (ROOT / "benches" / "chain_constant.sp").read_text().replace("\n+", " ")
     written = re.search(r"(?m)^wrdata constant\.dat (.*)$", deck)[1].split()
     assert written == chain.constant_columns()
 
@@ -332,6 +332,31 @@ def test_energy_per_stage_and_period():
     assert chain.energy_fj(columns) == pytest.approx(18.0, rel=1e-6)
 
 
+@pytest.mark.parametrize("odd, even", [(1e-6, 3e-6), (3e-6, 1e-6)])
+def test_energy_of_each_drive(odd, even):
+    columns = synthetic()
+    # stages 1 and 3 draw odd and stages 2 and 4 even at 1.8 V for the whole run
+    columns["v(phi1)"] = columns["v(phi2)"] = np.full_like(columns["time"], VDD)
+    for stage in chain.STAGES[1:]:
+        columns[f"i({stage.meter})"] = np.full_like(columns["time"], odd if stage.number % 2 else even)
+    assert chain.energy_fj(columns, numbers=chain.DRIVES["buf_1"]) == pytest.approx(VDD * odd * 1e-8 * 1e15)
+    assert chain.energy_fj(columns, numbers=chain.DRIVES["buf_2"]) == pytest.approx(VDD * even * 1e-8 * 1e15)
+    assert chain.energy_fj(columns) == pytest.approx(VDD * (odd + even) / 2 * 1e-8 * 1e15)
+
+
+def test_energy_of_no_judged_stage_fails():
+    with pytest.raises(ChainError, match="no judged stage"):
+        chain.energy_fj(synthetic(), numbers=(7,))
+
+
+def test_drives_follow_the_chain_deck():
+    deck = (ROOT / "benches" / "chain.sp").read_text()
+    cells = dict(re.findall(r"(?m)^\.subckt (judged_\w+) [^\n]*\nxcell [^\n]* (\S+)\n\.ends", deck))
+    stages = dict(re.findall(r"(?m)^x(\d) .* (judged_\w+)$", deck))
+    for drive, numbers in chain.DRIVES.items():
+        assert {cells[stages[str(number)]] for number in numbers} == {f"lowtide__cpal_{drive}"}
+
+
 def test_energy_counts_the_pattern_only():
     columns = synthetic()
     time = columns["time"]
@@ -428,41 +453,62 @@ def test_run_of_another_period_fails():
 # Constant-data report
 # ==================================================================
 
-def constant_columns(step=0.05e-9, x=2.1, y=1.9, x2=0.0, y2=0.0):
+def constant_columns(step=0.05e-9, x=2.1, y=0.3, charged="x"):
     run = chain.RUN
     time = np.arange(0.0, 6 * run.period + step / 2, step)
     columns = {name: np.zeros_like(time) for name in chain.constant_columns()}
     columns["time"] = time
     columns["v(phi1)"] = sum(pulse(time, n * run.period, 0.0, VDD, run.period) for n in range(6))
-    columns[chain.CONSTANT["one"].column("x")] = np.full_like(time, x)
-    columns[chain.CONSTANT["zero"].column("y")] = np.full_like(time, y)
-    columns[chain.CONSTANT["one buf_2"].column("x")] = np.full_like(time, x2)
-    columns[chain.CONSTANT["zero buf_2"].column("y")] = np.full_like(time, y2)
+    columns[chain.CONSTANT.column("x")] = np.full_like(time, x)
+    columns[chain.CONSTANT.column("y")] = np.full_like(time, y)
+    columns[chain.CHARGED] = columns[chain.CONSTANT.column(charged)]
     return columns
+
+
+def constant_figures(path):
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$",
+                                                             "\n".join(chain.constant_report(path)))}
 
 
 @pytest.mark.parametrize("x, y", [(2.1, 1.9), (1.9, 2.1)])
 def test_constant_report_takes_the_largest(tmp_path, x, y):
     path = tmp_path / "constant.dat"
     write_wrdata(path, constant_columns(x=x, y=y), chain.constant_columns())
-    found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", "\n".join(chain.constant_report(path))))
-    assert float(found["oxide_max_v"]) == pytest.approx(2.1)
-    assert float(found["peak_x_v"]) == pytest.approx(x)
-    assert float(found["peak_y_v"]) == pytest.approx(y)
+    found = constant_figures(path)
+    assert found["oxide_max_v"] == pytest.approx(2.1)
+    assert found["peak_v"] == pytest.approx(x)
 
 
-@pytest.mark.parametrize("x, x2", [(1.9, 2.2), (2.2, 1.9)])
-def test_constant_report_judges_both_drives(tmp_path, x, x2):
+@pytest.mark.parametrize("charged, peak", [("x", 1.7), ("y", 0.4)])
+def test_constant_report_peak_is_the_charged_node(tmp_path, charged, peak):
     path = tmp_path / "constant.dat"
-    write_wrdata(path, constant_columns(x=x, y=0.5, x2=x2, y2=0.4), chain.constant_columns())
-    report = "\n".join(chain.constant_report(path))
-    found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", report))
-    assert float(found["oxide_max_v"]) == pytest.approx(2.2)
-    assert float(found["peak_x_v"]) == pytest.approx(x)
-    assert float(found["peak_x2_v"]) == pytest.approx(x2)
-    assert float(found["peak_y2_v"]) == pytest.approx(0.4)
-    worst = "constant one buf_2" if x2 > x else "constant one,"
-    assert worst in report
+    write_wrdata(path, constant_columns(x=1.7, y=0.4, charged=charged), chain.constant_columns())
+    assert constant_figures(path)["peak_v"] == pytest.approx(peak)
+
+
+def test_constant_oxide_just_over_limit(tmp_path):
+    bar = LIMITS["oxide_max_v"]["max"]
+    path = tmp_path / "constant.dat"
+    write_wrdata(path, constant_columns(x=bar + 0.005, y=0.0), chain.constant_columns())
+    assert constant_figures(path)["oxide_max_v"] > bar
+
+
+@pytest.mark.parametrize("deck, cell", [("chain_oxide_constant.sp", "lowtide__cpal_buf_1"),
+                                        ("chain_oxide_constant_2.sp", "lowtide__cpal_buf_2")])
+def test_constant_decks_place_each_drive(deck, cell):
+    text = (ROOT / "benches" / deck).read_text()
+    assert re.findall(r"(?m)^xdut .* (\S+)$", text) == [cell]
+    assert ".include chain_constant.sp" in text
+
+
+def test_braces_in_b_sources_hold_one_name():
+    # ngspice reads braces in a B source as parentheses, so {1 - constant} * v(n)
+    # would be 1 - constant * v(n)
+    for deck in sorted((ROOT / "benches").glob("*.sp")):
+        for line in deck.read_text().splitlines():
+            if re.match(r"(?i)^b\w+ ", line):
+                for inside in re.findall(r"\{([^}]*)\}", line):
+                    assert re.fullmatch(r"\s*\w+\s*", inside), f"{deck.name}: {line}"
 
 
 def test_constant_report_needs_its_file(tmp_path):

@@ -308,7 +308,7 @@ def test_tie_has_one_leakage_state_and_no_input_source(tmp_path):
     model = cells.model("lowtide__tie_1")
     ports = ["HI", "LO", "VGND", "VNB", "VPB", "VPWR"]
     job = Job("lowtide__tie_1", "leakage", CORNERS["tt"], str(tmp_path / "tie.spice"), str(tmp_path))
-    deck = characterise.leakage_deck(job, "models.lib", ports, model)
+    deck = characterise.leakage_deck(job, ['.include "models.spice"'], ports, model)
     assert deck.count("\nop\n") == 1
     assert "alter" not in deck
     assert characterise.leakage_sources(ports, model) == ["vvgnd", "vvnb", "vvpb", "vvpwr"]

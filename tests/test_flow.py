@@ -6,6 +6,7 @@ import importlib.util
 import json
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -327,6 +328,24 @@ def test_unset_flow_home_fails(tmp_path):
 def test_missing_tool_fails(tmp_path):
     with pytest.raises(runner.FlowError, match="openroad is not on PATH"):
         runner.check_inputs(environment(PATH=str(tmp_path)))
+
+
+def test_missing_magic_fails(tmp_path):
+    for tool in ("openroad", "klayout"):
+        (tmp_path / tool).symlink_to(shutil.which(tool))
+    with pytest.raises(runner.FlowError, match="magic is not on PATH"):
+        runner.check_inputs(environment(PATH=str(tmp_path)))
+
+
+def test_coupling_step_follows_the_stream(tmp_path):
+    kit = tmp_path / "sky130A"
+    everything = runner.steps(tmp_path, kit)
+    names = [step.name for step in everything]
+    assert names[-2:] == ["stream", "coupling"]
+    step = everything[-1]
+    assert step.command == ["magic", "-dnull", "-noconsole", "-rcfile", str(kit / "libs.tech/magic/sky130A.magicrc"),
+                            str(ROOT / "flow" / "coupling.tcl")]
+    assert set(step.outputs) == {f"magic/{name}.ext" for name in ["lowtide_shift", *runner.CELLS]}
 
 
 def test_failed_step_stops_the_flow(tmp_path):

@@ -2,21 +2,26 @@
 # test_hdchain.py : kit inverter chain bench and its stimulus
 # ------------------------------------------------------------------
 
-import os
 import re
-import subprocess
+import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from lowtide import adiabatic, pattern
+from lowtide import adiabatic, hdchain, pattern
+from lowtide.adiabatic import ModelFigures
+from lowtide.hdchain import HdchainError
 from lowtide.pattern import PatternError
 
 ROOT     = Path(__file__).resolve().parent.parent
+CASES    = ROOT / "tests" / "cases"
 DECK     = ROOT / "benches" / "hdchain.sp"
-KIT_CELL = "sky130_fd_sc_hd__inv_1"
-NETLIST  = ROOT / "build" / "extracted" / f"{KIT_CELL}.spice"
+INVERTER = CASES / "hdchain_inv.spice"
+OUTPUTS  = CASES / "hdchain_outputs.dat"
+LOG      = CASES / "hdchain_log.txt"
 VDD      = 1.8
+FF       = 1e-15
 
 
 # ==================================================================
@@ -76,43 +81,196 @@ def test_rewrite_of_missing_or_unmarked_deck_fails_with_its_name(tmp_path):
 
 
 # ==================================================================
-# Energy against the kit cell's capacitances
+# The deck and the count agree on the stimulus
 # ==================================================================
 
-def run_bench(folder):
-    """The bench deck with the header that signoff gives it at tt."""
-    title, _, body = DECK.read_text().partition("\n")
-    header = [f'.lib "{adiabatic.device_models()}" tt', ".temp 25", f".param vdd={VDD:g}",
-              f'.include "{NETLIST}"']
-    (folder / "deck.sp").write_text("\n".join([title] + header) + "\n" + body)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log
-    found = re.search(r"^energy_fj\s+=\s+([-+]?\d\S*)", log, re.M)
-    assert found, log
-    return float(found.group(1))
+def deck_parameter(name):
+    found = re.search(rf"^\.param\s+{name}\s*=\s*(\S+)", DECK.read_text(), re.M)
+    assert found, f"{DECK}: no .param {name}"
+    return found.group(1)
 
 
-# Rises of the four measured outputs in the 32 pattern periods. Stage k
-# inverts the source k times, so stages 2 and 4 rise where the source
-# rises (8 times after the flush's last 0) and stages 3 and 5 where it
-# falls (8 times): 32 rises in 4 * 32 stage periods. Each rise draws
-# C VDD^2 from the supply, with C the output net, the next input net and
-# the 2 fF load; short-circuit current and the Miller charge of A to Y
-# come on top, so the bench lies a little above this count.
-def test_energy_against_capacitance_count(tmp_path):
-    simulated = run_bench(tmp_path)
+def test_deck_parameters_are_the_count_ones():
+    assert deck_parameter("period") == "10n" and pattern.PERIOD == pytest.approx(10e-9)
+    assert deck_parameter("load") == "2f" and pattern.LOAD == pytest.approx(2e-15)
+    assert int(deck_parameter("flush")) == pattern.FLUSH_PERIODS
+    assert int(deck_parameter("bits")) == len(pattern.PATTERN)
+    assert int(deck_parameter("measured")) == len(hdchain.STAGES)
 
-    netlist = adiabatic.read_netlist(NETLIST, KIT_CELL)
-    corner = adiabatic.Corner("tt", VDD, 25)
-    figures = adiabatic.model_figures(netlist, corner, tmp_path / "models", threshold=False)
-    load = (adiabatic.net_capacitance(netlist, "Y", figures) + adiabatic.net_capacitance(netlist, "A", figures)
-            + pattern.LOAD)
-    bits = pattern.sequence()
-    rises = sum(1 for stage in (2, 3, 4, 5) for k in range(pattern.FLUSH_PERIODS, len(bits))
-                if bits[k] ^ stage % 2 and not bits[k - 1] ^ stage % 2)
-    assert rises == 32
-    counted = rises / (4 * len(pattern.PATTERN)) * load * VDD ** 2 * 1e15
 
-    assert simulated == pytest.approx(counted, rel=0.2)
+def test_deck_writes_the_outputs_that_the_count_reads():
+    text = DECK.read_text()
+    assert re.search(rf"^wrdata {hdchain.DATA} " + re.escape(" ".join(hdchain.COLUMNS)) + "$", text, re.M)
+    assert re.search(r"^set wr_singlescale$", text, re.M)
+    assert not re.search(r"^set wr_vecnames$", text, re.M)
+    for stage in hdchain.STAGES:
+        assert re.search(rf"^x{stage} a{stage - 1} 0 0 vstages vstages a{stage} {hdchain.KIT_CELL}$", text, re.M)
+
+
+# ==================================================================
+# Rises of the measured outputs
+# ==================================================================
+
+TIME = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+
+
+def test_rises_in_the_window_only():
+    value = np.array([0.0, 1.8, 0.0, 1.8, 0.0, 1.8])
+    assert hdchain.rises(TIME, value, 0.9, 0.0, 6.0) == 3
+    assert hdchain.rises(TIME, value, 0.9, 1.0, 5.0) == 2     # a rise at the start counts
+    assert hdchain.rises(TIME, value, 0.9, 1.5, 5.0) == 1     # one just before it does not
+    assert hdchain.rises(TIME, value, 0.9, 1.5, 5.0 + 1e-9) == 2
+    assert hdchain.rises(TIME, 1.8 - value, 0.9, 0.0, 6.0) == 2
+
+
+def test_level_just_missed_is_no_rise():
+    value = np.array([0.0, 0.8999, 0.0, 0.9, 0.0, 1.8])
+    assert hdchain.rises(TIME, value, 0.9, 0.0, 6.0) == 2
+
+
+# Rows of the case: a2 and a4 rise at 100 ns (before the window) and at
+# 200 ns, a3 and a5 at 125 ns and 300 ns: six rises from 120 to 440 ns.
+def test_rises_of_the_case_against_hand_count():
+    columns = hdchain.read_outputs(OUTPUTS)
+    assert hdchain.count_rises(columns, VDD, 120e-9, 440e-9, OUTPUTS) == 6
+    assert hdchain.count_rises(columns, VDD, 90e-9, 440e-9, OUTPUTS) == 8
+
+
+def test_run_short_of_the_window_fails_with_its_name():
+    columns = hdchain.read_outputs(OUTPUTS)
+    with pytest.raises(HdchainError, match=re.escape(f"{OUTPUTS}: the run covers")):
+        hdchain.count_rises(columns, VDD, 120e-9, 450e-9, OUTPUTS)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("2.0000000000e-07  1.8000000000e+00", "2.0000000000e-07  high", "not a row of numbers"),
+    ("3.0000000000e-07  1.8000000000e+00", "3.0000000000e-07", "expected 5 finite values"),
+    ("1.2500000000e-07", "0.5000000000e-07", "time runs backwards"),
+], ids=["word", "short-row", "backwards"])
+def test_garbled_outputs_fail_with_their_name(tmp_path, old, new, message):
+    text = OUTPUTS.read_text()
+    assert old in text
+    garbled = tmp_path / "hdchain.dat"
+    garbled.write_text(text.replace(old, new, 1))
+    with pytest.raises(HdchainError, match=re.escape(str(garbled)) + ".*" + message):
+        hdchain.read_outputs(garbled)
+
+
+def test_missing_outputs_fail_with_their_name(tmp_path):
+    with pytest.raises(HdchainError, match=re.escape(str(tmp_path / "hdchain.dat")) + ": no waveform file"):
+        hdchain.read_outputs(tmp_path / "hdchain.dat")
+
+
+# ==================================================================
+# Capacitance count
+# ==================================================================
+
+def round_figures(netlist):
+    """C_OX 8 fF/um2 (n) and 10 (p), overlap 0.1 fF/um a side, junctions 0.2 fF low and 0.1 fF high."""
+    junction = {}
+    for device in netlist.devices:
+        for side in "ds":
+            junction[(device.name, side, "low")] = 0.2 * FF
+            junction[(device.name, side, "high")] = 0.1 * FF
+    return ModelFigures(cox={"sky130_fd_pr__nfet_01v8": 8e-3, "sky130_fd_pr__pfet_01v8_hvt": 10e-3},
+                        overlap={"sky130_fd_pr__nfet_01v8": (1e-10, 1e-10),
+                                 "sky130_fd_pr__pfet_01v8_hvt": (1e-10, 1e-10)},
+                        vtn=None, junction=junction)
+
+
+# The case inverter with round model figures:
+#   A: gates 0.5 * 0.2 * 8 + 1 * 0.2 * 10 = 2.8 fF, overlap (0.5 + 1) * 0.2 = 0.3 fF,
+#      wiring 0.1 + 0.05 = 0.15 fF                                   3.25 fF
+#   Y: drains 0.15 + 0.05 (n) and 0.15 + 0.1 (p), wiring 0.25 fF      0.70 fF
+#   stage load with 2 fF                                              5.95 fF
+#   32 rises in 4 stages * 32 periods: 32 * 5.95 fF * 3.24 V2 / 128 = 4.8195 fJ
+def test_count_of_the_case_inverter_against_hand_calculation():
+    netlist = adiabatic.read_netlist(INVERTER, hdchain.KIT_CELL)
+    load = hdchain.stage_load(netlist, round_figures(netlist), pattern.LOAD)
+    assert load == pytest.approx(5.95 * FF, rel=1e-12)
+    assert hdchain.counted_energy(32, load, VDD, 4, 32) == pytest.approx(4.8195 * FF, rel=1e-12)
+
+
+def test_count_over_no_stage_fails():
+    with pytest.raises(HdchainError, match="nothing to count"):
+        hdchain.counted_energy(32, 5.95 * FF, VDD, 0, 32)
+
+
+def test_inverter_without_its_output_fails_with_its_name(tmp_path):
+    renamed = tmp_path / "inv.spice"
+    renamed.write_text(re.sub(r"\bY\b", "Z", INVERTER.read_text()))
+    netlist = adiabatic.read_netlist(renamed, hdchain.KIT_CELL)
+    with pytest.raises(adiabatic.AdiabaticError, match=re.escape(str(renamed)) + ": net Y is not in"):
+        hdchain.stage_load(netlist, round_figures(netlist), pattern.LOAD)
+
+
+# ==================================================================
+# The deck's own energy
+# ==================================================================
+
+def test_energy_of_the_case_log():
+    assert hdchain.bench_energy(LOG) == 5.0
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("5.00000e+00", "failed", "not a number"),
+    ("5.00000e+00", "-5.00000e+00", "not positive"),
+    ("energy_fj", "energy_pj", "no energy_fj"),
+], ids=["word", "negative", "absent"])
+def test_garbled_log_fails_with_its_name(tmp_path, old, new, message):
+    garbled = tmp_path / "run.log"
+    garbled.write_text(LOG.read_text().replace(old, new))
+    with pytest.raises(HdchainError, match=re.escape(str(garbled)) + ".*" + message):
+        hdchain.bench_energy(garbled)
+
+
+# ==================================================================
+# Post step on the case run folder
+# ==================================================================
+
+@pytest.fixture
+def run_folder(tmp_path):
+    shutil.copy(OUTPUTS, tmp_path / hdchain.DATA)
+    shutil.copy(LOG, tmp_path / hdchain.LOG)
+    shutil.copy(INVERTER, tmp_path / "cells.spice")
+    return tmp_path
+
+
+def post(folder, monkeypatch):
+    for name, value in (("DIR", folder), ("NETLIST", folder / "cells.spice"), ("PROCESS", "tt"),
+                        ("VDD", VDD), ("TEMP", 25)):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    return hdchain.main([])
+
+
+# The models at tt give the case inverter's nets; the figures must add up.
+def test_post_step_prints_the_count_beside_the_energy(run_folder, monkeypatch, capsys):
+    assert post(run_folder, monkeypatch) == 0
+    printed = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert set(printed) == {"rises", "c_stage_ff", "counted_fj", "energy_over_count"}
+    assert printed["rises"] == 6
+    assert 3 < printed["c_stage_ff"] < 10
+    assert printed["counted_fj"] == pytest.approx(6 * printed["c_stage_ff"] * VDD ** 2 / 128, rel=1e-3)
+    assert printed["energy_over_count"] == pytest.approx(5.0 / printed["counted_fj"], rel=1e-3)
+
+
+@pytest.mark.parametrize("name", [hdchain.DATA, hdchain.LOG, "cells.spice"])
+def test_post_step_names_a_missing_input(run_folder, monkeypatch, capsys, name):
+    (run_folder / name).unlink()
+    assert post(run_folder, monkeypatch) != 0
+    assert str(run_folder / name) in capsys.readouterr().err
+
+
+def test_post_step_names_a_garbled_netlist(run_folder, monkeypatch, capsys):
+    netlist = run_folder / "cells.spice"
+    netlist.write_text(INVERTER.read_text().replace("w=0.5 l=0.2", "w=0.5"))
+    assert post(run_folder, monkeypatch) != 0
+    assert f"{netlist}:3: device X0 has no w or l" in capsys.readouterr().err
+
+
+def test_post_step_without_a_corner_fails(run_folder, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
+    assert hdchain.main(["--dir", str(run_folder), "--netlist", str(run_folder / "cells.spice"),
+                         "--vdd", "1.8", "--temp", "25"]) != 0
+    assert "SIGNOFF_PROCESS" in capsys.readouterr().err

@@ -40,3 +40,78 @@ def test_missing_models_are_named(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(NgspiceError, match=re.escape(str(tmp_path)) + ".*: no device models"):
         ngspice.device_models()
+
+
+# ==================================================================
+# One section of the kit's library
+# ==================================================================
+
+def kit_library(root, text):
+    path = root / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+    return path
+
+
+def test_section_files_are_included_by_whole_paths(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setenv("PDK", "sky130A")
+    path = kit_library(tmp_path, "* library\n.lib tt\n.param corner_factor=1\n.include continuous/fet_tt.spice\n"
+                                 ".endl tt\n\n.lib ss\n.include continuous/fet_ss.spice\n.endl ss\n")
+    assert ngspice.models("ss") == [f'.include "{path.parent / "continuous" / "fet_ss.spice"}"']
+    assert ngspice.models("tt") == [".param corner_factor=1", f'.include "{path.parent / "continuous" / "fet_tt.spice"}"']
+
+
+def test_absent_section_is_named(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setenv("PDK", "sky130A")
+    path = kit_library(tmp_path, ".lib tt\n.include continuous/fet_tt.spice\n.endl tt\n")
+    with pytest.raises(NgspiceError, match=re.escape(str(path)) + ": no section nokit"):
+        ngspice.models("nokit")
+
+
+def test_unread_statement_in_a_section_is_named(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setenv("PDK", "sky130A")
+    path = kit_library(tmp_path, ".lib tt\n.lib other.lib ff\n.endl tt\n")
+    with pytest.raises(NgspiceError, match=re.escape(str(path)) + ":2: '.lib other.lib ff'"):
+        ngspice.models("tt")
+
+
+# The section that signoff's header writes out loads the same nfet as the
+# kit's .lib statement does, and is the one that test decks use.
+def test_kit_section_loads_a_transistor(tmp_path):
+    deck = "\n".join(["* one nfet at tt", *ngspice.models("tt"),
+                      "v1 d 0 1.8", "xn d d 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15",
+                      ".control", "op", "let id = -i(v1)", "echo id = $&id", ".endc", ".end"]) + "\n"
+    current = ngspice.figures(ngspice.run(tmp_path, deck), ["id"])["id"]
+    assert 1e-4 < current < 1e-3
+
+
+# ==================================================================
+# Figures in a log
+# ==================================================================
+
+def test_figures_of_meas_and_echo_lines(tmp_path):
+    log = tmp_path / "ngspice.log"
+    log.write_text("Doing analysis at TEMP = 25.000000\n"
+                   "energy_fj           =   5.06086e+00 from=  1.20000e-07 to=  4.40000e-07\n"
+                   "cx = 4.05e-15\n")
+    assert ngspice.figures(log, ["energy_fj", "cx"]) == {"energy_fj": 5.06086, "cx": 4.05e-15}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("cx = 4.05e-15\n", "no energy_fj"),
+    ("energy_fj = failed\n", "energy_fj is 'failed', not a number"),
+    ("energy_fj = nan\n", "energy_fj is 'nan', not a number"),
+], ids=["missing", "word", "nan"])
+def test_missing_or_garbled_figure_names_the_log(tmp_path, text, message):
+    log = tmp_path / "ngspice.log"
+    log.write_text(text)
+    with pytest.raises(NgspiceError, match=re.escape(f"{log}: {message}")):
+        ngspice.figures(log, ["energy_fj"])
+
+
+def test_missing_log_is_named(tmp_path):
+    with pytest.raises(NgspiceError, match=re.escape(str(tmp_path / "absent.log"))):
+        ngspice.figures(tmp_path / "absent.log", ["energy_fj"])

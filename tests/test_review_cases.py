@@ -2,14 +2,12 @@
 # test_review_cases.py : second-review cases on the extracted buffer
 # ------------------------------------------------------------------
 
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from lowtide import characterise
+from lowtide import ngspice
 
 ROOT    = Path(__file__).resolve().parent.parent
 CASES   = ROOT / "tests" / "cases"
@@ -17,57 +15,36 @@ NETLIST = ROOT / "build" / "extracted" / "lowtide__cpal_buf_1.spice"
 VDD     = 1.8
 OXIDE   = 1.95            # V, chain.oxide_max_v
 LATE    = 0.2             # V, the datasheet's bound on OUT after a late input
-PEAKS   = ("peak_1", "peak_10", "peak_100", "peak_200")
 
 
 class CaseError(Exception):
     """A case deck that did not run or did not print its figures."""
 
 
-def run_case(folder, name, names):
+def run_case(folder, name, process):
+    """Run the case deck name at process in folder and return its log."""
     if not NETLIST.is_file():
         raise CaseError(f"{NETLIST}: no extracted netlist (run make)")
-    deck = (CASES / name).read_text().format(models=characterise.device_models(), netlist=NETLIST)
-    (folder / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
-    if result.returncode != 0:
-        raise CaseError(f"{folder / 'ngspice.log'}: ngspice exit status {result.returncode}")
-    found = dict(re.findall(r"^(\w+)\s+=\s+([-+]?\d\S*)", log, re.M))
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise CaseError(f"{folder / 'ngspice.log'}: no {', '.join(missing)}")
-    return {name: float(found[name]) for name in names}
+    try:
+        models = "\n".join(ngspice.models(process))
+        deck = (CASES / name).read_text().format(models=models, netlist=NETLIST)
+        return ngspice.run(folder, deck)
+    except ngspice.NgspiceError as error:
+        raise CaseError(error.args[0]) from None
 
 
-@pytest.fixture(scope="module")
-def constant_one(tmp_path_factory):
-    return run_case(tmp_path_factory.mktemp("constant_one"), "oxide_constant_one.sp", PEAKS)
+def case_figures(folder, name, process, names):
+    log = run_case(folder, name, process)
+    try:
+        return ngspice.figures(log, names)
+    except ngspice.NgspiceError as error:
+        raise CaseError(error.args[0]) from None
 
 
 @pytest.fixture(scope="module")
 def held_high(tmp_path_factory):
-    return run_case(tmp_path_factory.mktemp("held_high"), "oxide_input_held_high.sp",
-                    ("peak_first", "peak_last"))
-
-
-# ==================================================================
-# Case 2: constant 1
-# ==================================================================
-
-# X is charged a little further by every IN pulse and leaks only picoamps
-# between them, so its bootstrapped peak keeps growing under constant data.
-def test_constant_one_peak_grows(constant_one):
-    peaks = [constant_one[name] for name in PEAKS]
-    assert peaks == sorted(peaks), peaks
-    assert peaks[-1] > peaks[0] + 0.1, peaks
-
-
-# MC1 holds X's bootstrap down: X peaks at 1.77 V after 200 periods at tt
-def test_constant_one_keeps_x_within_oxide_limit(constant_one):
-    assert constant_one["peak_200"] <= OXIDE
+    return case_figures(tmp_path_factory.mktemp("held_high"), "oxide_input_held_high.sp", "tt",
+                        ("peak_first", "peak_last"))
 
 
 # ==================================================================
@@ -95,7 +72,7 @@ def test_input_held_high_case_runs(held_high):
 @pytest.mark.xfail(strict=True, raises=AssertionError,
                    reason="a late input lifts OUT of buf_1 to 0.31 V at tt, above the 0.2 V of a latched low")
 def test_late_input_leaves_outputs_as_latched(tmp_path):
-    levels = run_case(tmp_path, "late_input.sp", ("out_high", "outb_low"))
+    levels = case_figures(tmp_path, "late_input.sp", "tt", ("out_high", "outb_low"))
     assert levels["out_high"] < LATE
     assert levels["outb_low"] > VDD - LATE
 
@@ -107,15 +84,20 @@ def test_late_input_leaves_outputs_as_latched(tmp_path):
 def test_missing_figure_is_an_error(tmp_path, monkeypatch):
     monkeypatch.setattr(__import__(__name__), "CASES", tmp_path)
     (tmp_path / "silent.sp").write_text("* silent\nv1 a 0 1\nr1 a 0 1k\n.op\n.end\n")
-    with pytest.raises(CaseError, match="no peak_1"):
-        run_case(tmp_path, "silent.sp", ("peak_1",))
+    with pytest.raises(CaseError, match=re.escape(str(tmp_path / "ngspice.log")) + ": no peak_1"):
+        case_figures(tmp_path, "silent.sp", "tt", ("peak_1",))
 
 
 def test_ngspice_failure_is_an_error(tmp_path, monkeypatch):
     monkeypatch.setattr(__import__(__name__), "CASES", tmp_path)
     (tmp_path / "broken.sp").write_text("* broken\n.include \"absent.spice\"\n.op\n.end\n")
-    with pytest.raises(CaseError, match="ngspice"):
-        run_case(tmp_path, "broken.sp", ("peak_1",))
+    with pytest.raises(CaseError, match=re.escape(str(tmp_path / "ngspice.log")) + ": ngspice failed"):
+        case_figures(tmp_path, "broken.sp", "tt", ("peak_1",))
+
+
+def test_unknown_process_is_an_error(tmp_path):
+    with pytest.raises(CaseError, match="no section nokit"):
+        run_case(tmp_path, "late_input.sp", "nokit")
 
 
 # ==================================================================
@@ -130,14 +112,10 @@ HISTORY = re.compile(r"^high_ns (\S+) delay (\S+) xpeak (\S+)", re.M)
 # moves the delay by far more than the 5% that arcs allows.
 @pytest.fixture(scope="module")
 def history(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("ss_history")
-    deck = (CASES / "ss_history.sp").read_text().format(models=characterise.device_models(), netlist=NETLIST)
-    (folder / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    rows = [tuple(float(v) for v in row) for row in HISTORY.findall(result.stdout)]
-    if result.returncode != 0 or len(rows) != 4:
-        raise CaseError(f"ss_history.sp: ngspice gave {len(rows)} of 4 rows\n{result.stdout}{result.stderr}")
+    log = run_case(tmp_path_factory.mktemp("ss_history"), "ss_history.sp", "ss")
+    rows = [tuple(float(v) for v in row) for row in HISTORY.findall(log.read_text())]
+    if len(rows) != 4:
+        raise CaseError(f"{log}: {len(rows)} of 4 history rows")
     return rows
 
 

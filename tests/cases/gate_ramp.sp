@@ -1,5 +1,5 @@
 * gate_ramp.sp : one PHI trapezoid through the OUT transmission gate at tt
-.lib "{models}" tt
+{models}
 .temp 25
 .option method=gear reltol=1e-4
 vvdd pvdd 0 1.8

@@ -1,5 +1,5 @@
 * late_input.sp : IN rises while PHI is high on one CPAL buffer at tt
-.lib "{models}" tt
+{models}
 .include "{netlist}"
 .temp 25
 .option method=gear reltol=1e-4

@@ -1,5 +1,5 @@
 * oxide_constant_one.sp : constant 1 through one CPAL buffer at tt
-.lib "{models}" tt
+{models}
 .include "{netlist}"
 .temp 25
 .option method=gear reltol=1e-4

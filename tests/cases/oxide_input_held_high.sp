@@ -1,5 +1,5 @@
 * oxide_input_held_high.sp : IN held high on one CPAL buffer at tt
-.lib "{models}" tt
+{models}
 .include "{netlist}"
 .temp 25
 .option method=gear reltol=1e-4

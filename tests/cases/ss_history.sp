@@ -1,5 +1,5 @@
 * ss_history.sp : PHI to OUT delay at ss after different input histories
-.lib "{models}" ss
+{models}
 .include "{netlist}"
 .temp 100
 .option method=gear reltol=1e-4

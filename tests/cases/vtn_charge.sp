@@ -1,5 +1,5 @@
 * vtn_charge.sp : one input pulse charges X through N1 at tt
-.lib "{models}" tt
+{models}
 .include "{netlist}"
 .temp 25
 .option method=gear reltol=1e-4

@@ -23,7 +23,8 @@ make test   # unit tests, the row-template check, then signoff run signoff/lowti
 |---|---|
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, models, benches and goals. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item stands in `signoff/pending` |
 | sky130A under `$PDK_ROOT` | layers, device models and rule decks |
-| Magic, Netgen, KLayout, ngspice | called by `signoff` |
+| Magic, Netgen, KLayout, ngspice | called by `signoff`; KLayout also streams the routed block, Magic extracts it for the coupling check, and the project's own simulations run in ngspice |
+| OpenROAD, with `$FLOW_HOME` holding the ORFS platform files | places and routes lowtide_shift (`make block`), which reads the sky130hd track file and OpenRCX rules from `$FLOW_HOME/platforms/sky130hd` |
 | Python 3.11 with venv | generators and tests |
 | OpenSTA (`sta`), Yosys | read the Liberty in the unit tests |
 | Icarus Verilog (`iverilog`) | compiles the Verilog models in the unit tests. `.ci/run` installs the distribution's package when it is missing |
@@ -44,10 +45,12 @@ The generators place laygo2 templates on a placement grid of the row (0.46 um si
 | `lowtide/specify.py` | Verilog specify blocks from Liberty, read with the `liberty-parser` package |
 | `lowtide/pattern.py` | the chain's flush and data pattern, and the source block of a bench deck |
 | `lowtide/chain.py` | the chain figures from the benches' waveforms |
-| `lowtide/adiabatic.py` | equations (1) to (3) of the reference from an extracted CPAL netlist, also as a bench post step |
-| `lowtide/access.py`, `lowtide/coupling.py` | the routed block's pin-access check and its phase-to-phase coupling from OpenRCX |
+| `lowtide/adiabatic.py` | equations (1) to (3) of the reference from an extracted CPAL netlist, run by signoff as the bench adiabatic |
+| `lowtide/hdchain.py` | the kit inverter chain's count of C VDD^2 per output rise, the post step of the bench hdchain |
+| `lowtide/ngspice.py` | every ngspice run of the project, on one thread, with the kit's section of models and a scan of the log |
+| `lowtide/access.py`, `lowtide/coupling.py` | the routed block's pin-access check, and its phase-to-phase coupling outside the cells from Magic's extraction of the routed GDS |
 | `block/`, `flow/` | the shift register lowtide_shift and its OpenROAD flow (`make block`, doc/block.rst) |
-| `benches/` | sign-off benches: the four-stage chain, the constant-data chain and the kit inverter chain |
+| `benches/` | sign-off benches: the four-stage chain, the constant-data benches of each drive and the kit inverter chain |
 | `cells/` | SPICE schematics, written from the device tables and never from the layout |
 | `lef/`, `lib/`, `verilog/` | committed views |
 | `signoff/` | configuration, locked limits and the pending list |
