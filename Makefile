@@ -38,12 +38,14 @@ cells: venv
 # of the kit inverter that the hdchain bench is counted against
 extract: cells
 	signoff extract signoff/lowtide.toml $$($(PYTHON) -m lowtide.cells --logic) sky130_fd_sc_hd__inv_1
+	@echo "make: extract done at $$(date +%T)"
 
 # Liberty at each corner of signoff/lowtide.limits.toml, then the Verilog
 # specify blocks from the tt corner's library
 lib: extract
 	$(PYTHON) -m lowtide.characterise
 	$(PYTHON) -m lowtide.specify --corner tt build/lib verilog build/verilog
+	@echo "make: lib done at $$(date +%T)"
 
 # refresh the committed views from the last build
 views: lib
@@ -59,6 +61,7 @@ views: lib
 # all in build/block
 block: lib
 	$(PYTHON) flow/run.py --block-dir build/block
+	@echo "make: block done at $$(date +%T)"
 
 # ==================================================================
 # Tests and sign-off
@@ -66,11 +69,13 @@ block: lib
 
 unit: lib block
 	$(PYTHON) -m pytest -q
+	@echo "make: unit done at $$(date +%T)"
 
 # the row-template check takes every cell of the registry from build/gds
 signoff: lib block
 	$(PYTHON) -m lowtide.check_template --gds build/gds
 	signoff run signoff/lowtide.toml
+	@echo "make: signoff done at $$(date +%T)"
 
 test: unit signoff
 

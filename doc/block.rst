@@ -80,14 +80,37 @@ buffer now joins its PHI bar to the t2 jumper through li1 above t5.
 The signal nets are routed on met1 to met5 by global and detailed routing. The
 34 dual-rail nets (din, dinb and every net on IN, INb, OUT or OUTb of a CPAL
 cell) take a non-default rule of twice the spacing, to keep the coupling
-between rails of opposite phases low. OpenRCX extracts the routed block with
-the kit's sky130hd rules, and lowtide.coupling reads its SPEF. For every
-output rail of a CPAL cell it sums the coupling to the output rails of the
-other phase, which rise while the rail floats low, and prints the largest sum.
-signoff holds it to the coupling budget of 5 fF (datasheet, section 9) in the
-row block_coupling of signoff/lowtide.toml. OpenRCX extracts no special net,
-so coupling to the straps themselves is not in the figure. That gap stands in
-signoff/pending as release:bench:block_coupling_straps.
+between rails of opposite phases low.
+
+While one phase is high, the output rails of the other phase's stages float
+low, and a wire that rises with the phase can lift them. The coupling is taken
+from Magic's hierarchical extraction of the streamed GDS with the kit's rules
+(flow/coupling.tcl, the last step of `make block`). In that GDS the straps,
+their landings and the phase taps are ordinary wires of phi1 and phi2, and
+each instance carries its DEF name as GDS property 61, which Magic reads as
+the name of the use. Magic writes each cell's own couplings into the cell's
+.ext file and the couplings between the cells and the routing, and between
+cells, into the top cell's file. Only the top cell's couplings count, because
+a cell's own couplings are already in its extracted netlist and so in the
+chain bench.
+
+lowtide.coupling reads the top cell's .ext with the routed netlist. For every
+CPAL output rail it sums the coupling to every node of the other phase: that
+phase's net (straps, landings, taps and the PHI pins), the output rails of the
+CPAL cells on that phase and their inner nodes. It prints the largest sum as
+coupling.max_ff, the largest part of a sum that goes to the phase net as
+coupling.strap_max_ff and the largest single rail-to-rail coupling as
+coupling.pair_max_ff. Before reading the figures it checks the extraction.
+Its device count must equal the count that LVS of the routed netlist finds
+(the devices of each instance's cell in signoff's extracted netlist), and one
+instance of each CPAL cell must show the IN-to-OUT coupling of that cell's
+extracted netlist within 20%. It also fails when the extraction holds no
+coupling between two rails. signoff holds coupling.max_ff to the budget of
+0.83 fF (datasheet, section 9) in the row block_coupling of
+signoff/lowtide.toml.
+
+OpenRCX still writes build/block/lowtide_shift.spef for timing. It extracts no
+special net, so it has no coupling to the straps.
 
 5 Pin access
 ============
@@ -107,8 +130,8 @@ the routed DEF by crossing the pin's li1 with the tracks.
 =========
 
 The figures below come from `make block` and `signoff run
-signoff/lowtide.toml` at commit 4ffc6af, on 8 cores; .ci/run repeated them at
-50f876c.
+signoff/lowtide.toml` in .ci/run on a clean clone of commit 5aa900f, on
+8 cores.
 
 .. table:: lowtide_shift after routing
 
@@ -127,11 +150,27 @@ signoff/lowtide.toml` at commit 4ffc6af, on 8 cores; .ci/run repeated them at
    +--------------------------------------+-----------------------------------+
    | signoff routed (DRC and LVS)         | pass                              |
    +--------------------------------------+-----------------------------------+
-   | largest rail coupling to the other   | 0.059 fF (budget 5 fF), rail q14  |
-   | phase                                | of phi2                           |
+   | devices in Magic's extraction        | 308, as LVS counts them           |
    +--------------------------------------+-----------------------------------+
-   | flow run time                        | 41 s, 33 s of it routing          |
+   | largest rail coupling to the other   | 1.89 fF (budget 0.83 fF), rail    |
+   | phase, outside the cells             | q15b of phi1                      |
    +--------------------------------------+-----------------------------------+
+   | of it to the phase net               | 1.88 fF                           |
+   +--------------------------------------+-----------------------------------+
+   | largest rail-to-rail coupling        | 0.22 fF, q2 and q3b               |
+   +--------------------------------------+-----------------------------------+
+   | flow run time                        | 48 s, 36 s of it routing          |
+   +--------------------------------------+-----------------------------------+
+
+The coupling is set by the straps. Each phi1 OUTb rail runs beside the phi2
+strap and takes 1.36 to 1.64 fF from the other phase on buf_1 (1.23 to 1.34 fF
+of it from the strap) and 1.89 fF on the buf_2 of stage 15. The phi2 rails
+take 0.57 to 1.16 fF and the phi1 OUT rails 0.32 to 0.88 fF. The row
+block_coupling fails and stands in signoff/pending. The limit stays, and the
+row template or the place of the straps must change. A flat extraction of the
+same GDS, less the couplings of the cells' own .ext files, gives the same
+1.894 fF on q15b, and every other rail agrees within 1e-5 fF (a script run
+once outside the repository).
 
 The flow writes a picture of one routed row to
 build/block/lowtide_shift_row.png with KLayout.

@@ -483,67 +483,78 @@ driver, four judged stages and a load stage on alternate phases at 100 MHz,
 with 2 fF on each output, and judges all 32 bits of the pattern at the fourth
 stage. The judged stages 1 and 3 are lowtide__cpal_buf_1 and stages 2 and 4
 lowtide__cpal_buf_2, so that each drive is judged driving and driven by the
-other. benches/chain_oxide_constant.sp finds the settled levels of X and Y
-under constant data by bisection inside one ngspice process, for each drive
-between a buf_1 driver and a buf_1 load. The columns tt and ss below are from
-the signoff run at commit 4ffc6af on the buffers of
-section 5, and the columns "buf_1" from the signoff run of main at commit
-1811686, with buf_1 on all four judged stages (variant H of section 9).
+other. benches/chain_oxide_constant.sp (buf_1) and chain_oxide_constant_2.sp
+(buf_2) find the settled levels of X and Y under constant data by bisection,
+with the drive under test between a buf_1 driver and a buf_1 load, in one
+ngspice run for each value and corner. The columns tt and ss below are from
+the signoff run in .ci/run at commit 5aa900f on the buffers of section 5, and
+the columns "buf_1" from the signoff run of main at commit 1811686, with buf_1
+on all four judged stages (variant H of section 9). An empty cell was not
+printed by that run.
 
 .. table:: Chain figures, buf_1 on judged stages 1 and 3 and buf_2 on 2 and 4, and buf_1 on all four
 
-   +----------------------------------------+------------+--------+--------+----------+----------+
-   | Figure                                 | Limit      | tt     | ss     | buf_1 tt | buf_1 ss |
-   +========================================+============+========+========+==========+==========+
-   | chain.swing_pct                        | >= 95      | 99.1   | 97.6   | 99.8     | 99.3     |
-   +----------------------------------------+------------+--------+--------+----------+----------+
-   | chain.low_pct                          | <= 5       | 10.6   | 10.8   | 8.8      | 10.0     |
-   +----------------------------------------+------------+--------+--------+----------+----------+
-   | chain.lag_min_deg                      | >= 170     | 178.6  | 178.7  | 179.5    | 178.5    |
-   +----------------------------------------+------------+--------+--------+----------+----------+
-   | chain.lag_max_deg                      | <= 190     | 181.5  | 181.3  | 180.4    | 180.5    |
-   +----------------------------------------+------------+--------+--------+----------+----------+
-   | chain.errors                           | 0          | 0      | 0      | 0        | 0        |
-   +----------------------------------------+------------+--------+--------+----------+----------+
-   | chain.recovery_periods                 | <= 12      | 2      | 3      | 2        | 3        |
-   +----------------------------------------+------------+--------+--------+----------+----------+
-   | chain.oxide_max_v (V)                  | <= 1.95    | 1.86   | 1.65   | 1.88     | 1.68     |
-   +----------------------------------------+------------+--------+--------+----------+----------+
-   | chain_oxide_constant.oxide_max_v (V)   | <= 1.95    | 1.92   | 1.66   | 1.90     | 1.65     |
-   +----------------------------------------+------------+--------+--------+----------+----------+
-   | chain.phase_delay_ps                   | reported   | 365    | 500    | 351      | 481      |
-   +----------------------------------------+------------+--------+--------+----------+----------+
-   | chain.boost_mv                         | reported   | 471    | 380    | 471      | 381      |
-   +----------------------------------------+------------+--------+--------+----------+----------+
-   | chain.energy_fj                        | reported   | 18.9   | 21.1   | 14.8     | 17.3     |
-   +----------------------------------------+------------+--------+--------+----------+----------+
-   | hdchain.energy_fj                      | reported   | 5.06   | 4.04   | 5.06     | 4.04     |
-   +----------------------------------------+------------+--------+--------+----------+----------+
+   +------------------------------------------+------------+--------+--------+----------+----------+
+   | Figure                                   | Limit      | tt     | ss     | buf_1 tt | buf_1 ss |
+   +==========================================+============+========+========+==========+==========+
+   | chain.swing_pct                          | >= 95      | 99.1   | 97.6   | 99.8     | 99.3     |
+   +------------------------------------------+------------+--------+--------+----------+----------+
+   | chain.low_pct                            | <= 5       | 10.6   | 10.8   | 8.8      | 10.0     |
+   +------------------------------------------+------------+--------+--------+----------+----------+
+   | chain.lag_min_deg                        | >= 170     | 178.6  | 178.7  | 179.5    | 178.5    |
+   +------------------------------------------+------------+--------+--------+----------+----------+
+   | chain.lag_max_deg                        | <= 190     | 181.5  | 181.3  | 180.4    | 180.5    |
+   +------------------------------------------+------------+--------+--------+----------+----------+
+   | chain.errors                             | 0          | 0      | 0      | 0        | 0        |
+   +------------------------------------------+------------+--------+--------+----------+----------+
+   | chain.recovery_periods                   | <= 12      | 2      | 3      | 2        | 3        |
+   +------------------------------------------+------------+--------+--------+----------+----------+
+   | chain.oxide_max_v (V)                    | <= 1.95    | 1.86   | 1.65   | 1.88     | 1.68     |
+   +------------------------------------------+------------+--------+--------+----------+----------+
+   | chain_oxide_constant.oxide_max_v (V)     | <= 1.95    | 1.90   | 1.64   | 1.90     | 1.65     |
+   +------------------------------------------+------------+--------+--------+----------+----------+
+   | chain_oxide_constant_2.oxide_max_v (V)   | <= 1.95    | 1.92   | 1.66   |          |          |
+   +------------------------------------------+------------+--------+--------+----------+----------+
+   | chain.phase_delay_ps                     | reported   | 365    | 500    | 351      | 481      |
+   +------------------------------------------+------------+--------+--------+----------+----------+
+   | chain.boost_mv                           | reported   | 471    | 380    | 471      | 381      |
+   +------------------------------------------+------------+--------+--------+----------+----------+
+   | chain.energy_fj                          | reported   | 18.9   | 21.1   | 14.8     | 17.3     |
+   +------------------------------------------+------------+--------+--------+----------+----------+
+   | chain.energy_buf_1_fj                    | reported   | 21.7   | 22.7   |          |          |
+   +------------------------------------------+------------+--------+--------+----------+----------+
+   | chain.energy_buf_2_fj                    | reported   | 16.0   | 19.5   |          |          |
+   +------------------------------------------+------------+--------+--------+----------+----------+
+   | hdchain.energy_fj                        | reported   | 5.06   | 4.04   | 5.06     | 4.04     |
+   +------------------------------------------+------------+--------+--------+----------+----------+
 
 The chain carries every bit at both corners and recovers within 3 periods,
 and within 4 with a stranded OUTb planted at power-up. Under a constant 1, X
 of buf_1 settles at 1.28 V before PHI rises and peaks at 1.79 V at tt, and
 its N2 sees 1.90 V; X of buf_2 settles at 1.29 V and peaks at 1.78 V, and its
-N2 sees 1.92 V. chain.boost_mv is taken on the first judged stage, a buf_1.
-chain.energy_fj is the mean of the four judged stages, two of each drive.
-The planted fault tests/faults/swap_in_inb.patch fails chain_errors. The
-output that must stay low still reaches 10.6% of its phase at tt and 10.8% at
-ss near the end of the phase's rise, and chain_low stands in signoff/pending.
-A stage draws 3.7 times the energy of a kit inverter stage at tt, and
-equations (1) to (3) are set beside the measurements in doc/energy.rst.
+N2 sees 1.92 V. Under a constant 0, Y settles at 1.27 V (buf_1) and 1.29 V
+(buf_2) at tt. chain.boost_mv is taken on the first judged stage, a buf_1.
+chain.energy_fj is the mean of the four judged stages, and
+chain.energy_buf_1_fj and chain.energy_buf_2_fj the mean of each drive's two.
+A buf_1 stage draws more than a buf_2 stage because it drives buf_2's larger
+input. The planted fault tests/faults/swap_in_inb.patch fails chain_errors.
+The output that must stay low still reaches 10.6% of its phase at tt and 10.8%
+at ss near the end of the phase's rise, and chain_low stands in
+signoff/pending. A stage draws 3.7 times the energy of a kit inverter stage
+at tt, and equations (1) to (3) are set beside the measurements in
+doc/energy.rst.
 
 One chain period took 0.52 s at tt and 0.58 s at ss on one idle core when
-timed on variant A. On 20 December 2026 signoff sim chain_oxide_constant
-took 288 s at tt on one core with both drives, in the copy of the project
-with buf_2's capacitors 1.62 long, and the whole signoff run of the tree
-committed as 9ad5727 took 525 s on 8 cores, of which the spec check took
-447 s. ngspice 45 runs two OpenMP threads per process unless told
-and ignores OMP_NUM_THREADS, so eight characterisation workers ran sixteen
-threads on eight cores and took 1118 s. Every deck of the project and every
-run of signoff's now sets num_threads to 1 (a .spiceinit that lowtide/ngspice.py
-writes into each run folder, and [spice] init in signoff/lowtide.toml for the
-benches and signoff's own runs), and the same
-characterisation took 156 s.
+timed on variant A. ngspice 45 runs two OpenMP threads per process unless
+told and ignores OMP_NUM_THREADS, so every run of the project and of signoff
+sets num_threads to 1 (a .spiceinit that lowtide/ngspice.py writes into each
+run folder, and [spice] init in signoff/lowtide.toml). A .lib statement makes
+ngspice read the files of every section of the kit's library, about 6 s a
+run, so the project's decks include the files of the corner's section only,
+as signoff's header does. The constant-data bisection, the longest serial job,
+runs as one ngspice run for each drive, value and corner, eight side by side.
+On a clean clone of commit 5aa900f, .ci/run took 522 s on 8 cores, with
+signoff's spec check at 157 s.
 
 9 CPAL buffer design study
 ==========================
@@ -736,20 +747,53 @@ the chain at 1.08: no wrong bits, swing 98.5% and low 10.5% at ss.
 Couplings from outside the cell (finding F3)
 --------------------------------------------
 
-The chain bench takes a parameter couple, a capacitor from the second judged
-stage's INb to phi2. INb is an output of phi1 and floats low while phi2 is
-high, so the capacitor lifts it as phi2 rises. The stretch row
-chain_coupling_errors prints the wrong bits at 9 and 10 fF. On H, with
-buf_1 on all four judged stages, at ss, the chain kept every bit at 9 fF and
-lost 8 at 10 fF (signoff run of 20 December 2026 at commit 1811686). G kept
-every bit at 5 fF and lost 6 at 6 fF, and F lost 4 at 6 fF. chain_low is
-already above its limit at ss without the capacitor, so the bound comes from
-chain_errors alone. Half of 10 fF, 5 fF, is the coupling budget that a routed
-block must keep between a floating rail and a net of the other phase. With
-buf_2 on the second judged stage, whose INb the capacitor lifts, the chain
-keeps every bit at 9 and 10 fF at both corners (signoff run at commit
-4ffc6af); where it breaks was not searched. A floating rail
-into buf_1 breaks first, so the budget stays at 5 fF for every CPAL cell.
+The chain bench takes a parameter couple, a capacitor from the third judged
+stage's INb to phi1. The third stage is a buf_1, and its INb is an output of
+phi2 that floats low while phi1 is high, so the capacitor lifts it as phi1
+rises. On H, with buf_1 on all four judged stages and the capacitor on the
+second stage's INb, the chain kept every bit at ss at 9 fF and lost 8 at
+10 fF (signoff run of 20 December 2026 at commit 1811686). G kept every bit at
+5 fF and lost 6 at 6 fF, and F lost 4 at 6 fF. With buf_2 on the second stage
+the chain kept every bit at 9 and 10 fF, so a floating rail into buf_1 is the
+victim that sets the budget.
+
+chain_low is above its limit at ss without the capacitor, so the budget is
+taken where the coupling raises chain_low by 2 points over its own figure, or
+where chain_errors fails, whichever comes first, at ss. The table below is
+from `signoff sim signoff/lowtide.toml chain --corner ss --at couple=...` on
+the tree committed as 5aa900f.
+
+.. table:: The chain at ss with a capacitor from the third judged stage's INb to phi1
+
+   +---------------+----------------+----------------+--------+
+   | Capacitor (fF)| chain.low_pct  | chain.swing_pct| errors |
+   +===============+================+================+========+
+   | 0             | 10.84          | 97.56          | 0      |
+   +---------------+----------------+----------------+--------+
+   | 0.5           | 10.86          | 97.51          | 0      |
+   +---------------+----------------+----------------+--------+
+   | 1             | 11.71          | 97.45          | 0      |
+   +---------------+----------------+----------------+--------+
+   | 1.5           | 12.58          | 97.39          | 0      |
+   +---------------+----------------+----------------+--------+
+   | 1.75          | 13.00          | 97.36          | 0      |
+   +---------------+----------------+----------------+--------+
+   | 2             | 13.40          | 97.33          | 0      |
+   +---------------+----------------+----------------+--------+
+   | 4             | 15.86          | 97.11          | 0      |
+   +---------------+----------------+----------------+--------+
+   | 6             | 17.63          | 96.92          | 0      |
+   +---------------+----------------+----------------+--------+
+   | 8             | 99.96          | 2.84           | 3      |
+   +---------------+----------------+----------------+--------+
+
+chain_low passes 12.84%, 2 points over 10.84%, at about 1.66 fF, between the
+runs at 1.5 and 1.75 fF, long before the first wrong bit at 8 fF. Half of it,
+0.83 fF, is the coupling budget that a routed block must keep between a
+floating rail and the nets of the other phase, outside the cells. The stretch
+row chain_coupling_errors prints the wrong bits at 6 and 8 fF. The routed
+lowtide_shift is over the budget on every phi1 OUTb rail, because the phase
+straps run beside the cells' met1 (doc/block.rst, section 6).
 
 Energy
 ------
@@ -759,9 +803,11 @@ tt, against 5.06 fJ for a stage of sky130_fd_sc_hd__inv_1 on the same load
 (hdchain), 2.9 times as much, and 17.3 fJ against 4.04 fJ at ss (buf_1 on
 all four judged stages, signoff run at commit 1811686). With buf_2 on stages
 2 and 4 the mean of the four stages is 18.9 fJ at tt and 21.1 fJ at ss, 3.7
-and 5.2 times the kit's inverter stage (signoff run at commit 4ffc6af).
-buf_2 drives the same 2 fF as buf_1 in the chain, so its
-larger pass devices and capacitors only add charge there.
+and 5.2 times the kit's inverter stage. The buf_1 stages, which drive buf_2,
+draw 21.7 and 22.7 fJ, and the buf_2 stages, which drive buf_1, 16.0 and
+19.5 fJ (signoff run in .ci/run at commit 5aa900f). buf_2 drives the same
+2 fF as buf_1 in the chain, so its larger pass devices and capacitors only
+add charge there.
 
 At 10 MHz the chain was run once at each corner as a probe outside the
 repository, on 20 December 2026: the decks that signoff sim wrote for chain

@@ -146,7 +146,7 @@ test and present state.
      - medium
      - The targets are 13, 18 and 28 sites for buf_1, buf_2 and buf_4. buf_1
        must use the contacted gate pitch, because 14 sites (15.3272 um2) would
-       exceed its goal. The template finding of section 3 also folds P1 and P2,
+       exceed its goal. The template finding of section 5 also folds P1 and P2,
        which adds gates to the PMOS row.
      - Goal lowtide__cpal_buf_1.area_um2, and the width that lowtide.build
        prints for each cell.
@@ -242,20 +242,19 @@ will cover each.
        1000 bits (10 us). The 32-bit pattern holds runs of four at most, and a
        stage that reads 1.90 V in the bench can reach about 2.1 V in use.
      - covered
-     - A constant 1 through one extracted buf_1 at tt with 3 fF loads
-       (tests/cases/oxide_constant_one.sp) shows the growth. On the present
-       buffer X peaks at 1.53 V in the first period, 1.64 V after 10, 1.74 V
-       after 100 and 1.77 V after 200, within the 1.95 V of
-       chain.oxide_max_v, and tests/test_review_cases.py now expects the case
-       to hold. Before MC1 and MC2 it reached 1.98 V after 200 periods.
-       Constant-1 and constant-0 runs at tt and ss are judged by the row
-       chain_oxide_constant, because signoff reads a row's figure from one
-       bench only. benches/chain_oxide_constant.sp finds the settled level by
-       bisection, for buf_1 and buf_2 alike. Under constant 1 at tt, X of
-       buf_1 settles at 1.28 V before PHI rises and peaks at 1.79 V, and N2
-       sees 1.90 V from gate to drain (signoff run at commit 1811686); X of
-       buf_2 settles at 1.29 V and peaks at 1.78 V, and its N2 sees 1.92 V
-       (signoff run at commit 4ffc6af).
+     - A constant 1 through one extracted buf_1 at tt with 3 fF loads showed
+       the growth, in a case of tests/test_review_cases.py that ran until
+       commit 5aa900f: on the present buffer X peaked at 1.53 V in the first
+       period, 1.64 V after 10, 1.74 V after 100 and 1.77 V after 200, within
+       the 1.95 V of chain.oxide_max_v. Before MC1 and MC2 it reached 1.98 V
+       after 200 periods. The case was dropped there because it measured what
+       the benches chain_oxide_constant and chain_oxide_constant_2 judge.
+       They find the settled level by bisection, for buf_1 and buf_2, under
+       a constant 1 and a constant 0 at tt and ss. Under a constant 1 at tt,
+       X of buf_1 settles at 1.28 V before PHI rises and peaks at 1.79 V, and
+       N2 sees 1.90 V from gate to drain; X of buf_2 settles at 1.29 V and
+       peaks at 1.78 V, and its N2 sees 1.92 V (signoff run in .ci/run at
+       commit 5aa900f).
    * - 3
      - When the static input may change relative to PHI. With PHI high, D = 1
        and OUT high, D falls. The circuit holds the 1 for this slot (N8 keeps
@@ -335,28 +334,29 @@ six-cell chain. Each is listed below with what now covers it.
      - Routed neighbours that rise with one phase can lift the floating rails
        of the other phase's stages.
      - A coupling sweep on the chain bench and the block's coupling row.
-     - Built, but for the straps. The chain bench's parameter couple puts a capacitor from
-       the second judged stage's INb to phi2, and the stretch row
-       chain_coupling_errors prints the wrong bits at 9 and 10 fF. With buf_1
-       on every stage it lost none at 9 fF and 8 at 10 fF at ss (signoff run
-       of 20 December 2026 at commit 1811686), and the budget for the block is
-       half of 10 fF, 5 fF (datasheet, section 9). With buf_2 on the second
-       stage, as the chain now stands, it loses none at either value, so the
-       budget keeps the buf_1 figure. lowtide_shift routes its dual-rail nets
-       with twice the spacing, and lowtide.coupling sums, from the OpenRCX
-       SPEF, the coupling of each CPAL rail to the rails of the other phase:
-       the largest is 0.059 fF, on q14, against the 5 fF of the row
-       block_coupling (doc/block.rst, section 4). OpenRCX extracts no
-       special net, so coupling to the straps is not counted, listed as
-       release:bench:block_coupling_straps.
+     - Built, and failing. The chain bench's parameter couple puts a
+       capacitor from the third judged stage's INb (a buf_1, the drive that a
+       lifted input upsets first) to phi1. At ss chain_low rises from 10.84%
+       without it to 12.58% at 1.5 fF and 13.00% at 1.75 fF, 2 points at
+       about 1.66 fF, and the fourth stage loses bits at 8 fF but none at
+       6 fF (signoff sim of the chain at ss on the tree committed as
+       5aa900f). Half of 1.66 fF, 0.83 fF, is the budget of the row
+       block_coupling (finding G3). Magic's extraction of the routed block
+       gives 1.89 fF outside the cells on q15b, 1.88 fF of it to the phi2
+       strap, and every phi1 OUTb rail is above the budget (doc/block.rst,
+       section 6). The row stands in signoff/pending.
    * - F4
      - The constant-data bisection, run as separate processes, would load the
        models hundreds of times and break the 2-core budget.
-     - benches/chain_oxide_constant.sp, a bench of its own that runs each
-       bisection inside one ngspice process, and the CI time of .ci/run.
-     - Built. The fault entry runs only the chain bench. One chain period
-       takes 0.52 s at tt and 0.58 s at ss on one idle core, and the
-       constant-data bench about 100 s per corner.
+     - benches/chain_oxide_constant.sp and chain_oxide_constant_2.sp, whose
+       bisection runs inside one ngspice process for each drive, value and
+       corner, and the CI time of .ci/run.
+     - Built. The fault entry runs only the chain bench. The model files of
+       the corner's section load in about 0.4 s, so eight runs a signoff run
+       cost little, and on 8 cores the eight runs took 83 s side by side
+       (signoff sim of both benches on the tree committed as 5aa900f),
+       against 355 to 367 s a corner for one run that held both drives and
+       both values.
    * - F5
      - Found in the re-design of 20 December 2026. The lvtn over N5 and N6
        of the buffer reaches the cell's lower edge, so that it meets the lvtn
@@ -373,7 +373,67 @@ six-cell chain. Each is listed below with what now covers it.
        rows. Two CPAL cells in mirrored rows that meet only at a corner
        have not been run on their own.
 
-4 Template finding
+4 Third round of findings
+=========================
+
+A review of the routed block and the second drive raised six more findings,
+G1 to G6. G3 to G5 are met by the coupling check, the tests and the CI
+layout below. G1 (clamps sized with the larger drives downstream), G2 (the
+entry cell's size) and G6 (the flip-flop's clock energy) belong to the
+buffer's re-sizing, the entry cell and the energy study, which are not built
+yet and stand in signoff/pending.
+
+.. list-table:: Third-round findings
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - G3
+     - The coupling budget, taken where chain_errors or chain_low fails, was
+       zero, because chain_low fails without any capacitor. A flat extraction
+       counts each cell's own couplings again, and a wrongly set-up
+       extraction can read 21 fF for a coupling of 0.41 fF and still pass a
+       check that some coupling exists.
+     - high
+     - The budget is half the coupling at which chain_errors fails or
+       chain_low rises 2 points at ss, with buf_1 as the victim. Only the
+       coupling outside the cells counts, and the extraction is checked
+       first.
+     - The row block_coupling (0.83 fF) and tests/test_coupling.py: an
+       extraction with no rail-to-rail coupling, a wrong device count and an
+       in-cell IN-to-OUT coupling just past 20% fail, and a rail just past
+       the budget reads over it. Built, and the row fails at 1.89 fF
+       (finding F3).
+   * - G4
+     - A test that reads signoff's report finds none in CI, because pytest
+       runs before signoff run, and on a working tree it reads another
+       build's.
+     - medium
+     - No test reads signoff's report or re-runs a bench. Post steps are
+       tested on small cases under tests/cases/.
+     - tests/test_hdchain.py (the post step lowtide.hdchain on
+       tests/cases/hdchain_outputs.dat and hdchain_log.txt),
+       tests/test_chain.py (lowtide.chain on synthetic waveforms) and the
+       cross-checks of tests/test_adiabatic.py, which run their own ngspice
+       decks through lowtide.ngspice. No test under tests/ names
+       build/signoff. pytest took 55.6 s on 8 cores on the tree committed as
+       5aa900f.
+   * - G5
+     - signoff's time is set by its longest serial job, the constant-data
+       bisection (355 to 367 s a corner), not by the core count, and the
+       2-core run took 1659 s.
+     - high
+     - The bisection is split into a bench per drive and a run per value,
+       listed first, and ngspice loads only the corner's section of the
+       models.
+     - The CI time of .ci/run on 8 cores and under taskset -c 0,1, quoted in
+       each closing note.
+
+5 Template finding
 ==================
 
 The lowtide plan bounded an NMOS finger at 0.71 um, from difftap.9 to the
@@ -408,7 +468,7 @@ device rows.
 The bounds are held in lowtide/template.py. signoff's drc check covers them in
 each drawn cell, and its abutment check in each pair and flip of cells.
 
-5 Repairs after the first cells
+6 Repairs after the first cells
 ===============================
 
 A reading of the code, tests, documents and pending list at commit 62ca4fc

@@ -20,25 +20,29 @@ capacitance. The kit's SPICE netlist (libs.ref/sky130_fd_sc_hd/spice), which
 has no parasitics and no diffusion areas, gives lower figures. The table
 gives both, with a count of C VDD^2 per output rise as a check.
 
-.. table:: hdchain.energy_fj per stage and period, from signoff sim signoff/lowtide.toml chain hdchain at commit be1c534
+.. table:: hdchain per stage and period at 100 MHz
 
-   +--------+----------+-----------+----------------+----------------+-------------+
-   | Corner | VDD (V)  | Temp (C)  | Extracted kit  | Kit SPICE      | Count       |
-   |        |          |           | cell (fJ)      | netlist (fJ)   | C VDD^2 (fJ)|
-   +========+==========+===========+================+================+=============+
-   | tt     | 1.80     | 25        | 5.06           | 4.04           | 4.67        |
-   +--------+----------+-----------+----------------+----------------+-------------+
-   | ss     | 1.60     | 100       | 4.04           | 3.19           | 3.76        |
-   +--------+----------+-----------+----------------+----------------+-------------+
+   +--------+----------+-----------+----------------+----------------+-------------+--------+
+   | Corner | VDD (V)  | Temp (C)  | Extracted kit  | Kit SPICE      | Count       | Ratio  |
+   |        |          |           | cell (fJ)      | netlist (fJ)   | C VDD^2 (fJ)|        |
+   +========+==========+===========+================+================+=============+========+
+   | tt     | 1.80     | 25        | 5.06           | 4.04           | 5.03        | 1.007  |
+   +--------+----------+-----------+----------------+----------------+-------------+--------+
+   | ss     | 1.60     | 100       | 4.04           | 3.19           | 4.03        | 1.004  |
+   +--------+----------+-----------+----------------+----------------+-------------+--------+
 
-The kit SPICE column is from `signoff sim signoff/lowtide.toml hdchain
---corner CORNER --schematic` at the same commit. The count takes the 32 output
-rises of the four measured stages in 128 stage periods, each drawing
-C VDD^2 from the supply, with C the sum of the extracted output net, the next
-stage's input net and the 2 fF load (5.77 fF at tt, 5.87 fF at ss). It leaves
-out the short-circuit current and the Miller charge between A and Y, and lies
-7 to 8% below the bench at both corners. tests/test_hdchain.py repeats the
-bench at tt in ngspice and holds it within 20% of the count.
+The extracted, count and ratio columns are from the signoff run in .ci/run at
+commit 5aa900f (hdchain.energy_fj, hdchain.counted_fj and
+hdchain.energy_over_count). The kit SPICE column is from `signoff sim
+signoff/lowtide.toml hdchain --corner CORNER --schematic` at commit be1c534.
+The count is the bench's post step (lowtide.hdchain). It reads the four
+measured outputs from the run's waveforms and finds 32 rises in 128 stage
+periods. Each rise draws C VDD^2 from the supply, with C the sum of the
+extracted output net, the next stage's input net and the 2 fF load (6.21 fF at
+tt, 6.29 fF at ss, with gate and diffusion capacitance from the kit's models
+at the corner). It leaves out the short-circuit current and the Miller charge
+between A and Y. signoff takes no binding row on a bench of kit cells alone,
+so the ratio is a reported row, hd_chain_count.
 
 2 Equations of the reference
 ============================
@@ -97,88 +101,108 @@ Equation (2) is counted once for each charge of X or Y, because only one of
 them charges in a period, and only when the data changes (finding R10). After
 the flush's last 0 the pattern charges X eight times and Y eight times in 32
 periods. Equation (3) is counted once a period for the output that is active.
-chain.energy_eq2_fj is their sum per stage and period. The figures for the
-extracted lowtide__cpal_buf_1 are given below.
+adiabatic.energy_eq2_buf_1_fj and energy_eq2_buf_2_fj are their sum per stage and period. The figures for the
+two drives are given below, from the bench adiabatic, which signoff runs
+once a corner (signoff run in .ci/run at commit 5aa900f). Each drive is taken
+in a chain of its own kind, so C_L holds the drive's own input net.
 
-.. table:: lowtide__cpal_buf_1 with nfet_01v8_lvt NMOS and MC1 and MC2, from python -m lowtide.adiabatic --inputs at each corner on 20 December 2026
+.. table:: Equations (1) to (3) for lowtide__cpal_buf_1 and lowtide__cpal_buf_2
 
-   +-------------------------+---------+---------+
-   | Figure                  | tt      | ss      |
-   +=========================+=========+=========+
-   | C_G (fF)                | 2.10    | 2.10    |
-   +-------------------------+---------+---------+
-   | C_D1, C_D2 (fF)         | 0.22    | 0.24    |
-   +-------------------------+---------+---------+
-   | C_W (fF)                | 1.51    | 1.51    |
-   +-------------------------+---------+---------+
-   | gate of MC1 (fF)        | 2.83    | 2.83    |
-   +-------------------------+---------+---------+
-   | V_TN (V)                | 0.704   | 0.711   |
-   +-------------------------+---------+---------+
-   | dV, equation (1) (mV)   | 549     | 485     |
-   +-------------------------+---------+---------+
-   | C_X (fF)                | 7.95    | 7.97    |
-   +-------------------------+---------+---------+
-   | E_X, equation (2) (fJ)  | 10.9    | 8.18    |
-   +-------------------------+---------+---------+
-   | C_L of OUT (fF)         | 13.10   | 13.33   |
-   +-------------------------+---------+---------+
-   | R of OUT (kohm)         | 13.6    | 24.3    |
-   +-------------------------+---------+---------+
-   | E_output, equation (3)  | 12.1    | 17.7    |
-   | for OUT (fJ)            |         |         |
-   +-------------------------+---------+---------+
-   | chain.energy_eq2_fj     | 17.3    | 21.45   |
-   +-------------------------+---------+---------+
+   +-------------------------+---------+---------+---------+---------+
+   | Figure                  | buf_1   | buf_1   | buf_2   | buf_2   |
+   |                         | tt      | ss      | tt      | ss      |
+   +=========================+=========+=========+=========+=========+
+   | C_G (fF)                | 2.10    | 2.10    | 4.20    | 4.20    |
+   +-------------------------+---------+---------+---------+---------+
+   | C_D1, C_D2 (fF)         | 0.22    | 0.24    | 0.22    | 0.24    |
+   +-------------------------+---------+---------+---------+---------+
+   | C_W (fF)                | 1.51    | 1.51    | 2.37    | 2.37    |
+   +-------------------------+---------+---------+---------+---------+
+   | gate of MC1 and other   | 2.83    | 2.83    | 7.55    | 7.55    |
+   | gates on X (fF)         |         |         |         |         |
+   +-------------------------+---------+---------+---------+---------+
+   | V_TN (V)                | 0.704   | 0.711   | 0.704   | 0.711   |
+   +-------------------------+---------+---------+---------+---------+
+   | dV, equation (1) (mV)   | 549     | 485     | 519     | 460     |
+   +-------------------------+---------+---------+---------+---------+
+   | C_X (fF)                | 7.95    | 7.97    | 16.4    | 16.4    |
+   +-------------------------+---------+---------+---------+---------+
+   | E_X, equation (2) (fJ)  | 10.9    | 8.18    | 22.5    | 16.9    |
+   +-------------------------+---------+---------+---------+---------+
+   | C_L of OUT (fF)         | 13.2    | 13.4    | 16.4    | 16.7    |
+   +-------------------------+---------+---------+---------+---------+
+   | R of OUT (kohm)         | 13.6    | 24.3    | 11.8    | 20.4    |
+   +-------------------------+---------+---------+---------+---------+
+   | E_output, equation (3)  | 12.2    | 17.8    | 16.4    | 23.3    |
+   | for OUT (fJ)            |         |         |         |         |
+   +-------------------------+---------+---------+---------+---------+
+   | energy_eq2 per period   | 17.4    | 21.5    | 27.1    | 31.0    |
+   | (fJ)                    |         |         |         |         |
+   +-------------------------+---------+---------+---------+---------+
 
-The gate of MC1 counts with C_W in equation (1), and C_X includes it. At the ramp current the drop across the OUT gate reaches
-0.66 V at tt and 0.89 V at ss. On the buffer before the re-design (variant A
-of the datasheet's section 9, commit 05118f8) it reached 1.04 V at tt and
-1.34 V at ss near the foot of the falling ramp, and the rest of this
-paragraph and the next describe that buffer. There the gate of N5 has come
-back towards VDD - V_TN and N5 hardly conducts, so P1 alone returns the charge
-and OUT stays about one PMOS threshold above its phase. On the rising ramp the
-drop peaks at 0.56 V at tt and 0.77 V at ss. R is therefore taken at the load
-current and not as a small-signal resistance.
+The gates of MC1 and of the next stage's devices on X count with C_W in
+equation (1), and C_X includes them. At the ramp current the drop across the
+OUT gate of buf_1 reaches 0.66 V at tt and 0.89 V at ss. On the buffer before
+the re-design (variant A of the datasheet's section 9, commit 05118f8) it
+reached 1.04 V at tt and 1.34 V at ss near the foot of the falling ramp, and
+the rest of this paragraph describes that buffer. There the gate of N5 had
+come back towards VDD - V_TN and N5 hardly conducted, so P1 alone returned the
+charge and OUT stayed about one PMOS threshold above its phase. On the rising
+ramp the drop peaked at 0.56 V at tt and 0.77 V at ss. R is therefore taken at
+the load current and not as a small-signal resistance.
 
-tests/test_adiabatic.py checks the inputs at tt against second simulations.
-The gate ramped by one trapezoid of the phase into C_L loses 20.6 fJ, against
-19.6 fJ from equation (3). The small-signal capacitance of X with the cell held
-where the bootstrap starts is 4.05 fF, against 4.62 fF for the sum of C_G,
-C_D1, C_D2, C_W and N5's overlap, mostly because N5 is only just on there and
-its gate capacitance stays below W L C_OX. One
-input pulse leaves X 0.758 V below VDD, 17% less than V_TN, because X goes on
-charging in weak inversion during the 2.5 ns pulse.
+tests/test_adiabatic.py checks the inputs of buf_1 at tt against second
+simulations, each run through lowtide.ngspice. The gate ramped by one
+trapezoid of the phase into C_L loses 13.9 fJ, against 12.2 fJ from equation
+(3), 12% apart. The small-signal capacitance of X with the cell held where the
+bootstrap starts is 6.47 fF, against 5.05 fF for the sum of C_G, C_D1, C_D2,
+C_W and N5's overlap. The sum leaves out the gate of MC1, which the AC
+analysis sees in part, and the test allows 25%. One input pulse leaves X
+0.664 V below VDD, 6% less than V_TN, because X goes on charging in weak
+inversion during the 2.5 ns pulse. These figures are from the tests' decks
+run at commit 5aa900f.
 
 3 Equations beside the chain
 ============================
 
-The chain bench prints its measured figures beside equations (1) to (3) for
-the extracted lowtide__cpal_buf_1, with 2 fF on each output at 100 MHz. The
-table below is from the signoff run of 20 December 2026.
+The chain bench prints the energy drawn by each drive's judged stages, and
+the bench adiabatic prints each drive's equations. The table below sets them
+side by side, with 2 fF on each output at 100 MHz, from the signoff run in
+.ci/run at commit 5aa900f. In the chain buf_1 drives buf_2 and buf_2 drives
+buf_1, while the equations take each drive in a chain of its own kind.
 
-.. table:: Measured and calculated chain figures per judged stage and period
+.. table:: Measured and calculated figures per stage and period
 
-   +-------------------------------+---------+---------+
-   | Figure                        | tt      | ss      |
-   +===============================+=========+=========+
-   | chain.boost_mv (measured)     | 471     | 381     |
-   +-------------------------------+---------+---------+
-   | chain.boost_eq1_mv            | 549     | 485     |
-   +-------------------------------+---------+---------+
-   | chain.energy_fj (measured)    | 14.8    | 17.3    |
-   +-------------------------------+---------+---------+
-   | chain.energy_eq2_fj           | 17.3    | 21.45   |
-   +-------------------------------+---------+---------+
-   | hdchain.energy_fj             | 5.06    | 4.04    |
-   +-------------------------------+---------+---------+
+   +-------------------------------------+---------+---------+
+   | Figure                              | tt      | ss      |
+   +=====================================+=========+=========+
+   | chain.boost_mv (measured, buf_1)    | 471     | 380     |
+   +-------------------------------------+---------+---------+
+   | adiabatic.boost_eq1_buf_1_mv        | 549     | 485     |
+   +-------------------------------------+---------+---------+
+   | chain.energy_buf_1_fj (measured)    | 21.7    | 22.7    |
+   +-------------------------------------+---------+---------+
+   | adiabatic.energy_eq2_buf_1_fj       | 17.4    | 21.5    |
+   +-------------------------------------+---------+---------+
+   | chain.energy_buf_2_fj (measured)    | 16.0    | 19.5    |
+   +-------------------------------------+---------+---------+
+   | adiabatic.energy_eq2_buf_2_fj       | 27.1    | 31.0    |
+   +-------------------------------------+---------+---------+
+   | chain.energy_fj (mean of four)      | 18.9    | 21.1    |
+   +-------------------------------------+---------+---------+
+   | hdchain.energy_fj                   | 5.06    | 4.04    |
+   +-------------------------------------+---------+---------+
 
-At tt the chain draws 2.9 times the energy of the kit inverter chain. The
-equations give 17% more than the bench at tt and 24% more at ss, and
-equation (3) alone accounts for 12.1 fJ of their 17.3 fJ at tt. Equation (1)
-gives 17% more than the measured boost at tt and 27% more at ss, and it
-leaves out X's wiring towards PHI and OUT. Before the re-design the chain
-drew 16.9 fJ at tt and lost 16 of 32 bits at ss (commit be1c534).
+A buf_1 stage draws more than a buf_2 stage in the chain, because it drives
+buf_2's larger input. The equations give 20% less than the bench for buf_1 at
+tt and 5% less at ss, because they take buf_1's own input as the load, and
+70% and 59% more for buf_2, whose load in the chain is buf_1. Equation (1)
+gives 17% more than the measured boost at tt and 28% more at ss, and it
+leaves out X's wiring towards PHI and OUT. The chain's mean is 3.7 times the
+kit inverter chain at tt and 5.2 times at ss. The locked rows chain_boost_eq1
+and chain_energy_eq2 name the chain bench, which no longer prints them, so
+signoff notes them as not measured; their figures are those of the bench
+adiabatic above.
 
 4 Not yet run
 =============
