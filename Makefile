@@ -32,19 +32,19 @@ venv: $(VENV)/.installed
 # ==================================================================
 
 cells: venv
-	$(PYTHON) -m lowtide.build $(CELLS)
+	$(PYTHON) -m lowtide.layout.build $(CELLS)
 
 # extracted netlists of the cells with signal pins (signoff extracts), and
 # of the kit inverter that the hdchain bench is counted against
 extract: cells
-	signoff extract signoff/lowtide.toml $$($(PYTHON) -m lowtide.cells --logic) sky130_fd_sc_hd__inv_1
+	signoff extract signoff/lowtide.toml $$($(PYTHON) -m lowtide.layout.cells --logic) sky130_fd_sc_hd__inv_1
 	@echo "make: extract done at $$(date +%T)"
 
 # Liberty at each corner of signoff/lowtide.limits.toml, then the Verilog
 # specify blocks from the tt corner's library
 lib: extract
-	$(PYTHON) -m lowtide.characterise
-	$(PYTHON) -m lowtide.specify --corner tt build/lib verilog build/verilog
+	$(PYTHON) -m lowtide.views.characterise
+	$(PYTHON) -m lowtide.views.specify --corner tt build/lib verilog build/verilog
 	@echo "make: lib done at $$(date +%T)"
 
 # refresh the committed views from the last build
@@ -73,7 +73,7 @@ unit: lib block
 
 # the row-template check takes every cell of the registry from build/gds
 signoff: lib block
-	$(PYTHON) -m lowtide.check_template --gds build/gds
+	$(PYTHON) -m lowtide.layout.check_template --gds build/gds
 	signoff run signoff/lowtide.toml
 	@echo "make: signoff done at $$(date +%T)"
 

@@ -4,7 +4,7 @@
 * load on phi1, all with 2 fF on each output. The source pulses on
 * phi1's timing, so the fourth stage shows each bit two periods later.
 * The run starts from power-up with no initial condition.
-* lowtide.chain reads chain.dat and prints the figures.
+* lowtide.benches.chain reads chain.dat and prints the figures.
 * ------------------------------------------------------------------
 
 .param plant=0 couple=0

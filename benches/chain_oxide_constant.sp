@@ -8,7 +8,7 @@
 * the charged node starts from an .ic level (start), and the level is
 * bisected on the sign of its drift from period 2 to period 22. A last
 * run from the settled level writes constant.dat, from which
-* lowtide.chain prints the peak and the largest oxide voltage. Each
+* lowtide.benches.chain prints the peak and the largest oxide voltage. Each
 * value is a run of its own, so that the bisections run side by side.
 * ------------------------------------------------------------------
 

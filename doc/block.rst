@@ -55,7 +55,7 @@ which carry the supply pins.
 =======================
 
 phi1 and phi2 are special nets, so the router never treats them as signals.
-flow/phases.py draws their wiring on OpenROAD's database, as special wiring
+lowtide/block/phases.py draws their wiring on OpenROAD's database, as special wiring
 of those nets:
 
 * a 0.14 um met1 strap centred on local t1 (phi1) and on local t5 (phi2) of
@@ -94,7 +94,7 @@ cells, into the top cell's file. Only the top cell's couplings count, because
 a cell's own couplings are already in its extracted netlist and so in the
 chain bench.
 
-lowtide.coupling reads the top cell's .ext with the routed netlist. For every
+lowtide.block.coupling reads the top cell's .ext with the routed netlist. For every
 CPAL output rail it sums the coupling to every node of the other phase: that
 phase's net (straps, landings, taps and the PHI pins), the output rails of the
 CPAL cells on that phase and their inner nodes. It prints the largest sum as
@@ -115,7 +115,7 @@ special net, so it has no coupling to the straps.
 5 Pin access
 ============
 
-lowtide.access reads the routed database in OpenROAD and counts, for every
+lowtide.block.access reads the routed database in OpenROAD and counts, for every
 signal pin of every instance, the access points of type OnGrid that OpenROAD's
 pin access stored. A point counts only where the met1 of its via keeps the
 kit's 0.14 um from the special wiring (straps, landings and phase taps) and

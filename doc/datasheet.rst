@@ -146,7 +146,7 @@ the 0.19 um of ct.2. The strap widens from 0.14 to 0.23 um over the tap, so
 met1 beside a landing must keep 0.255 um from the centre of t1 or t5, not the
 0.21 um that the plain strap needs. Met1 of the cell on t2 or t4 over the
 landing meets this when it is 0.14 um tall, and an mcon pad there (0.23 um
-tall) does not. flow/phases.py checks the landing against the cell's met1 of
+tall) does not. lowtide/block/phases.py checks the landing against the cell's met1 of
 other nets before it drops a tap, and tests/test_flow.py checks the tap's
 mcon against the mcons of both CPAL cells. lowtide_shift and its flow are described in
 doc/block.rst.
@@ -331,7 +331,7 @@ became nfet_01v8_lvt and P1 and P2 pfet_01v8 (section 9). Every NMOS is
 nfet_01v8_lvt under one lvtn band. The schematic
 (cells/lowtide__cpal_buf_1.spice) carries these sizes and flavours.
 
-lowtide__cpal_buf_2 comes from the same generator (lowtide/cells/cpal_buf.py,
+lowtide__cpal_buf_2 comes from the same generator (lowtide/layout/cells/cpal_buf.py,
 the function floorplan) with N5 and N6 in eight fingers of 0.42 (3.36 um
 each) and MC1 and MC2 0.42 by 2.16. N1 to N4, N7, N8, P1 and P2 keep buf_1's
 sizes. The floorplan is the same, wider: X's riser at x = 3.54, N5's drains OUT
@@ -349,7 +349,7 @@ those jumpers, and each crosses t2, t3 and t4.
 6 Timing and power
 ==================
 
-Both corners are characterised by lowtide.characterise on the netlists that
+Both corners are characterised by lowtide.views.characterise on the netlists that
 `signoff extract` writes, with the kit's libs.tech/combined models. Delays are
 taken at 50% and slews from 20% to 80%. The figures below are read from
 lib/lowtide__tt_025C_1v80.lib and lib/lowtide__ss_100C_1v60.lib as built at
@@ -547,7 +547,7 @@ doc/energy.rst.
 One chain period took 0.52 s at tt and 0.58 s at ss on one idle core when
 timed on variant A. ngspice 45 runs two OpenMP threads per process unless
 told and ignores OMP_NUM_THREADS, so every run of the project and of signoff
-sets num_threads to 1 (a .spiceinit that lowtide/ngspice.py writes into each
+sets num_threads to 1 (a .spiceinit that lowtide/views/ngspice.py writes into each
 run folder, and [spice] init in signoff/lowtide.toml). A .lib statement makes
 ngspice read the files of every section of the kit's library, about 6 s a
 run, so the project's decks include the files of the corner's section only,
@@ -562,7 +562,7 @@ signoff's spec check at 157 s.
 The buffer of sections 4 and 5 came out of a study on the chain bench of
 section 8, run on the extracted netlist of each variant at tt and ss. The
 study was made on 20 December 2026. Each drawn variant was built by
-lowtide.build, passed signoff's DRC and LVS, was extracted by signoff extract,
+lowtide.layout.build, passed signoff's DRC and LVS, was extracted by signoff extract,
 and ran through benches/chain.sp with the deck and models that signoff sim
 writes. The figures of the chosen buffer come from the signoff run named in
 section 8. The other rows come from runs of the same deck made outside the
@@ -716,7 +716,7 @@ The second drive
 lowtide__cpal_buf_2 doubles N5 and N6 to eight fingers. Their gates on X and
 Y double with them, and so does the bootstrap of equation (1) unless X and Y
 carry more capacitance. The length of MC1 and MC2 was swept with the rest of
-the cell fixed. Each variant was built by lowtide.build and extracted by
+the cell fixed. Each variant was built by lowtide.layout.build and extracted by
 signoff extract, and its constant-data figures come from the bench of
 section 8 with both drives: at 1.08 from a signoff run of the working tree,
 at 1.62 and 2.16 from signoff sim signoff/lowtide.toml chain_oxide_constant
@@ -813,7 +813,7 @@ At 10 MHz the chain was run once at each corner as a probe outside the
 repository, on 20 December 2026: the decks that signoff sim wrote for chain
 and hdchain with the period set to 100 ns, the chain's data table stretched
 tenfold in time and its time step tenfold, and the chain's waveforms judged
-by lowtide.chain with a 100 ns period. H kept every bit at both corners, with
+by lowtide.benches.chain with a 100 ns period. H kept every bit at both corners, with
 chain_low at 3.6% at tt and 5.8% at ss. It drew 6.06 fJ per stage and period
 at tt against 5.07 fJ for the kit's inverter chain (1.2 times), and 6.54 fJ
 against 4.02 fJ at ss (1.6 times). G, run the same way, drew 5.21 fJ and

@@ -14,11 +14,11 @@ ngspice runs on the kit's models with estimated wiring.
 
 The row template and the tap, fill, inverter and CPAL buffer layouts pass
 signoff's drc, abutment, lvs, pex, lef and original checks. The template check
-(lowtide/check_template.py, tested by tests/test_check_template.py) takes every
+(lowtide/layout/check_template.py, tested by tests/test_check_template.py) takes every
 cell of the registry. It compares the pin bars, labels and met1 of each built
-GDS with the row template (lowtide/template_rules.py) and checks the pin
-access of each generated layout (lowtide/pin_access.py). The inverter and the CPAL buffer have Liberty at tt and ss from
-lowtide.characterise, and Verilog specify blocks generated from it, which
+GDS with the row template (lowtide/layout/template_rules.py) and checks the pin
+access of each generated layout (lowtide/layout/pin_access.py). The inverter and the CPAL buffer have Liberty at tt and ss from
+lowtide.views.characterise, and Verilog specify blocks generated from it, which
 pass signoff's logic, liberty and rebuilt checks. The chain benches
 (benches/chain.sp and benches/chain_oxide_constant.sp) run in signoff on the
 extracted buf_1 and buf_2, and the figures below come from the signoff runs of
@@ -148,7 +148,7 @@ test and present state.
        must use the contacted gate pitch, because 14 sites (15.3272 um2) would
        exceed its goal. The template finding of section 5 also folds P1 and P2,
        which adds gates to the PMOS row.
-     - Goal lowtide__cpal_buf_1.area_um2, and the width that lowtide.build
+     - Goal lowtide__cpal_buf_1.area_um2, and the width that lowtide.layout.build
        prints for each cell.
      - Open. buf_1 is drawn at 29 sites (31.75 um2). At the planned sizes
        the extracted cell lost its evaluation at ss, and N5 and N6 were
@@ -196,7 +196,7 @@ test and present state.
        in the pattern, averages it per period and adds equation (3).
      - A unit test of the energy calculation against the expected count for a
        fixed 4-bit pattern.
-     - Built. lowtide/adiabatic.py counts each charge of X or Y once, and
+     - Built. lowtide/benches/adiabatic.py counts each charge of X or Y once, and
        tests/test_adiabatic.py compares it with a hand count on the 4-bit
        pattern 1101 and with the 8 charges of X and 8 of Y that the chain's
        pattern gives. The chain bench prints chain.energy_eq2_fj beside
@@ -283,7 +283,7 @@ will cover each.
        points on t1, t4 and t5. access.min_ongrid reads 3, although t1 and t5
        lie under the straps and only one point can be used.
      - covered
-     - lowtide.access reads the routed database of lowtide_shift and counts
+     - lowtide.block.access reads the routed database of lowtide_shift and counts
        only on-grid points whose via keeps 0.14 um from the phase straps,
        landings and taps and from the met1 of every cell on another net
        (tests/test_access.py, with a planted strap over a pin). On the block
@@ -415,11 +415,11 @@ yet and stand in signoff/pending.
      - medium
      - No test reads signoff's report or re-runs a bench. Post steps are
        tested on small cases under tests/cases/.
-     - tests/test_hdchain.py (the post step lowtide.hdchain on
+     - tests/test_hdchain.py (the post step lowtide.benches.hdchain on
        tests/cases/hdchain_outputs.dat and hdchain_log.txt),
-       tests/test_chain.py (lowtide.chain on synthetic waveforms) and the
+       tests/test_chain.py (lowtide.benches.chain on synthetic waveforms) and the
        cross-checks of tests/test_adiabatic.py, which run their own ngspice
-       decks through lowtide.ngspice. No test under tests/ names
+       decks through lowtide.views.ngspice. No test under tests/ names
        build/signoff. pytest took 55.6 s on 8 cores on the tree committed as
        5aa900f.
    * - G5
@@ -465,7 +465,7 @@ The largest NMOS finger falls from the planned 0.71 um to 0.615 um. N5 and N6
 of buf_1 already had two fingers in the plan, and at 1.68 um they now take
 four. P1 and P2 at 0.42 um fit one finger. Gate contacts of static cells sit at y = 1.085 um between the
 device rows.
-The bounds are held in lowtide/template.py. signoff's drc check covers them in
+The bounds are held in lowtide/layout/template.py. signoff's drc check covers them in
 each drawn cell, and its abutment check in each pair and flip of cells.
 
 6 Repairs after the first cells
@@ -510,7 +510,7 @@ listed below with the test that now covers it.
      - tests/test_characterise.py::test_bad_state_file_is_named.
    * - A5
      - Two SPICE subcircuit readers ignored '+' continuation lines.
-     - lowtide/spice.py, tested by tests/test_spice.py and
+     - lowtide/views/spice.py, tested by tests/test_spice.py and
        tests/test_characterise.py::test_extracted_ports_read_across_continuation.
    * - A6
      - tests/test_specify.py skipped without iverilog or a characterised
@@ -522,7 +522,7 @@ listed below with the test that now covers it.
      - tests/test_build.py compared the laygo2 path with itself when laygo2
        was absent, and the grids were never used.
      - The static cells are placed and routed on laygo2 grids
-       (lowtide/technology.py). tests/test_layout.py compares both paths,
+       (lowtide/layout/technology.py). tests/test_layout.py compares both paths,
        shows that the comparison catches a moved grid line, and fails when
        CI lacks laygo2.
    * - A8
@@ -546,13 +546,13 @@ listed below with the test that now covers it.
        tests/test_registry.py. The characteriser and the specify step read
        the corners from signoff/lowtide.limits.toml.
    * - A12
-     - lowtide/specify.py carried its own Liberty reader, and the template
+     - lowtide/views/specify.py carried its own Liberty reader, and the template
        check its own LEF reader.
      - specify reads Liberty with the liberty-parser package. Pin access runs
-       on the layout object (lowtide/pin_access.py).
+       on the layout object (lowtide/layout/pin_access.py).
    * - A13
      - Rule values were kept twice.
-     - lowtide/tech.py alone holds m1.2 and the mcon enclosures.
+     - lowtide/layout/tech.py alone holds m1.2 and the mcon enclosures.
    * - A14
      - The datasheet described the buffer at 16 fF and 32 fF, and the late
        input claim disagreed with its test.

@@ -8,7 +8,7 @@ lowtide energy figures
 The energy of the CPAL chain is set beside a chain of six
 sky130_fd_sc_hd__inv_1 in benches/hdchain.sp. The source plays the CPAL
 chain's stimulus one bit a period at 100 MHz, first the alternating flush of
-12 periods and then the 32-bit pattern of lowtide.pattern, and each output
+12 periods and then the 32-bit pattern of lowtide.benches.pattern, and each output
 carries 2 fF. The first inverter is the driver and the sixth the load. The
 four stages between them are fed from a supply of their own, and
 hdchain.energy_fj is the energy drawn from it over the 32 pattern periods,
@@ -35,7 +35,7 @@ The extracted, count and ratio columns are from the signoff run in .ci/run at
 commit 5aa900f (hdchain.energy_fj, hdchain.counted_fj and
 hdchain.energy_over_count). The kit SPICE column is from `signoff sim
 signoff/lowtide.toml hdchain --corner CORNER --schematic` at commit be1c534.
-The count is the bench's post step (lowtide.hdchain). It reads the four
+The count is the bench's post step (lowtide.benches.hdchain). It reads the four
 measured outputs from the run's waveforms and finds 32 rises in 128 stage
 periods. Each rise draws C VDD^2 from the supply, with C the sum of the
 extracted output net, the next stage's input net and the 2 fF load (6.21 fF at
@@ -59,7 +59,7 @@ adiabatic loss of an output over a rise and a fall of its phase in equation
    (2)  E_X      = C_X (VDD - V_TN) V_TN + 1/2 C_X (VDD - V_TN)^2
    (3)  E_output = 2 (R C_L / T) C_L VDD^2
 
-lowtide.adiabatic takes their inputs from the extracted netlist of a CPAL cell
+lowtide.benches.adiabatic takes their inputs from the extracted netlist of a CPAL cell
 and from the device models at the corner, in two ngspice runs. The inputs are
 obtained as listed below.
 
@@ -152,7 +152,7 @@ ramp the drop peaked at 0.56 V at tt and 0.77 V at ss. R is therefore taken at
 the load current and not as a small-signal resistance.
 
 tests/test_adiabatic.py checks the inputs of buf_1 at tt against second
-simulations, each run through lowtide.ngspice. The gate ramped by one
+simulations, each run through lowtide.views.ngspice. The gate ramped by one
 trapezoid of the phase into C_L loses 13.9 fJ, against 12.2 fJ from equation
 (3), 12% apart. The small-signal capacitance of X with the cell held where the
 bootstrap starts is 6.47 fF, against 5.05 fF for the sum of C_G, C_D1, C_D2,

@@ -59,7 +59,7 @@ proc extract_block {} {
     load $design
     select top cell
 
-    # use ids come from GDS property 61, written by flow/stream.py
+    # use ids come from GDS property 61, written by lowtide/block/stream.py
     set uses  [lsort [instance list children]]
     set names [components $def]
     if {$uses ne $names} {

@@ -15,6 +15,7 @@ from pathlib import Path
 
 ROOT   = Path(__file__).resolve().parent.parent
 FLOW   = ROOT / "flow"
+STEPS  = ROOT / "lowtide" / "block"      # the flow's steps in Python
 DESIGN = "lowtide_shift"
 CELLS  = ["lowtide__tap_1", "lowtide__fill_1", "lowtide__inv_1", "lowtide__tie_1",
           "lowtide__cpal_buf_1", "lowtide__cpal_buf_2"]
@@ -45,7 +46,7 @@ def openroad(script):
 
 
 def odb_python(script, *arguments):
-    return ["openroad", "-python", "-no_splash", "-exit", str(FLOW / script), *map(str, arguments)]
+    return ["openroad", "-python", "-no_splash", "-exit", str(STEPS / script), *map(str, arguments)]
 
 
 def magic(kit, script):
@@ -65,7 +66,7 @@ def steps(block, kit):
         Step("route",     openroad("route.tcl"), ["6_route.odb", "route_drc.rpt"]),
         Step("extract",   openroad("extract.tcl"), [f"{DESIGN}.spef"]),
         Step("write",     openroad("write.tcl"), [f"{DESIGN}.odb", f"{DESIGN}.def", f"{DESIGN}_routed.v"]),
-        Step("stream",    ["klayout", "-b", "-r", str(FLOW / "stream.py")], [f"{DESIGN}.gds", f"{DESIGN}_row.png"]),
+        Step("stream",    ["klayout", "-b", "-r", str(STEPS / "stream.py")], [f"{DESIGN}.gds", f"{DESIGN}_row.png"]),
         Step("coupling",  magic(kit, "coupling.tcl"), [f"magic/{name}.ext" for name in (DESIGN, *CELLS)]),
     ]
 

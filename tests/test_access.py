@@ -12,8 +12,10 @@ from pathlib import Path
 
 import pytest
 
-from lowtide import access, tech
-from lowtide.access import AccessError
+from lowtide.block import access
+
+from lowtide.layout import tech
+from lowtide.block.access import AccessError
 
 ROOT   = Path(__file__).resolve().parent.parent
 CASES  = ROOT / "tests" / "cases" / "access"
@@ -258,7 +260,7 @@ def test_dump_from_the_command_line(tmp_path, capsys):
 def test_missing_database_fails(tmp_path, capsys):
     missing = tmp_path / "none.odb"
     assert access.main([str(missing), "--run", str(tmp_path / "run")]) == 2
-    assert capsys.readouterr().err.strip() == f"lowtide.access: error: {missing}: no such database"
+    assert capsys.readouterr().err.strip() == f"lowtide.block.access: error: {missing}: no such database"
 
 
 # ==================================================================

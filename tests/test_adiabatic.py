@@ -7,8 +7,10 @@ from pathlib import Path
 
 import pytest
 
-from lowtide import adiabatic, ngspice, pattern
-from lowtide.adiabatic import AdiabaticError, Corner, Inputs, ModelFigures
+from lowtide.benches import adiabatic, pattern
+
+from lowtide.views import ngspice
+from lowtide.benches.adiabatic import AdiabaticError, Corner, Inputs, ModelFigures
 
 ROOT    = Path(__file__).resolve().parent.parent
 CASES   = ROOT / "tests" / "cases"

@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from lowtide import build
-from lowtide import template as row
+from lowtide.layout import build
+from lowtide.layout import template as row
 
 ROOT = Path(__file__).resolve().parent.parent
 

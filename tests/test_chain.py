@@ -10,8 +10,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lowtide import chain
-from lowtide.chain import ChainError, Run
+from lowtide.benches import chain
+from lowtide.benches.chain import ChainError, Run
 
 ROOT    = Path(__file__).resolve().parent.parent
 CASES   = ROOT / "tests" / "cases"

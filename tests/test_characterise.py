@@ -8,9 +8,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lowtide import cells, characterise, liberty
-from lowtide.characterise import CharacteriseError, Job
-from lowtide.measure import MeasureError
+from lowtide.layout import cells
+
+from lowtide.views import characterise, liberty
+from lowtide.views.characterise import CharacteriseError, Job
+from lowtide.views.measure import MeasureError
 
 HEAVIEST  = characterise.PHASE_LOADS[-1]
 ROOT      = Path(__file__).resolve().parent.parent

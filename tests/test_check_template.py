@@ -12,14 +12,14 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from lowtide import build, cells, gds, pin_access, tech, technology
-from lowtide import check_template as check
-from lowtide import template as row
-from lowtide import template_rules as rules
-from lowtide.cells import inv
-from lowtide.cells.common import row_cell
-from lowtide.layout import Layout, PinShape
-from lowtide.template_rules import TemplateError
+from lowtide.layout import build, cells, gds, pin_access, tech, technology
+from lowtide.layout import check_template as check
+from lowtide.layout import template as row
+from lowtide.layout import template_rules as rules
+from lowtide.layout.cells import inv
+from lowtide.layout.cells.common import row_cell
+from lowtide.layout.layout import Layout, PinShape
+from lowtide.layout.template_rules import TemplateError
 
 ROOT      = Path(__file__).resolve().parent.parent
 CASE_DIR  = Path(__file__).resolve().parent / "cases" / "template"
@@ -488,7 +488,7 @@ def test_main_fails_on_any_bad_cell(gds_copy, capsys, bad_first):
 
 
 def test_module_entry(gds_copy):
-    command = [sys.executable, "-m", "lowtide.check_template", "--gds", str(gds_copy)]
+    command = [sys.executable, "-m", "lowtide.layout.check_template", "--gds", str(gds_copy)]
     good = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert good.returncode == 0, good.stdout + good.stderr
     assert len(good.stdout.splitlines()) == len(cells.NAMES)

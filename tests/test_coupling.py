@@ -12,8 +12,8 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from lowtide import coupling
-from lowtide.coupling import CouplingError
+from lowtide.block import coupling
+from lowtide.block.coupling import CouplingError
 
 ROOT   = Path(__file__).resolve().parent.parent
 CASES  = ROOT / "tests" / "cases" / "coupling"

@@ -4,9 +4,9 @@
 
 import pytest
 
-from lowtide import tech
-from lowtide import template as row
-from lowtide.cells import cpal_buf
+from lowtide.layout import tech
+from lowtide.layout import template as row
+from lowtide.layout.cells import cpal_buf
 
 
 @pytest.mark.parametrize("name, sites", [("lowtide__cpal_buf_1", 29), ("lowtide__cpal_buf_2", 43)])

@@ -13,8 +13,9 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from lowtide import tech
-from lowtide import template as row
+from lowtide.block import phases, report
+from lowtide.layout import tech
+from lowtide.layout import template as row
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "flow"
@@ -27,7 +28,7 @@ def load(name):
     return module
 
 
-phases, report, runner = load("phases"), load("report"), load("run")
+runner = load("run")
 Box, PhaseError = phases.Box, phases.PhaseError
 
 # ==================================================================
@@ -370,7 +371,7 @@ def test_step_without_its_database_fails(tmp_path):
 
 
 def test_phase_step_without_its_database_fails(tmp_path):
-    done = run_tool(["openroad", "-python", "-no_splash", "-exit", "flow/phases.py", "taps",
+    done = run_tool(["openroad", "-python", "-no_splash", "-exit", "lowtide/block/phases.py", "taps",
                      str(tmp_path / "3_place.odb"), str(tmp_path / "4_taps.odb")], tmp_path)
     assert done.returncode != 0
     assert "3_place.odb is missing" in done.stderr
@@ -378,7 +379,7 @@ def test_phase_step_without_its_database_fails(tmp_path):
 
 
 def test_stream_without_the_routed_def_fails(tmp_path):
-    done = run_tool(["klayout", "-b", "-r", "flow/stream.py"], tmp_path)
+    done = run_tool(["klayout", "-b", "-r", "lowtide/block/stream.py"], tmp_path)
     assert done.returncode != 0
     assert "routed DEF" in done.stderr and "missing" in done.stderr
 

@@ -9,10 +9,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lowtide import adiabatic, hdchain, pattern
-from lowtide.adiabatic import ModelFigures
-from lowtide.hdchain import HdchainError
-from lowtide.pattern import PatternError
+from lowtide.benches import adiabatic, hdchain, pattern
+from lowtide.benches.adiabatic import ModelFigures
+from lowtide.benches.hdchain import HdchainError
+from lowtide.benches.pattern import PatternError
 
 ROOT     = Path(__file__).resolve().parent.parent
 CASES    = ROOT / "tests" / "cases"

@@ -7,8 +7,8 @@ import os
 
 import pytest
 
-from lowtide import cells, gds, layout, plain, tech, technology
-from lowtide import template as row
+from lowtide.layout import cells, gds, layout, plain, tech, technology
+from lowtide.layout import template as row
 
 
 def require_laygo2():

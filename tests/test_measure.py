@@ -7,8 +7,8 @@ import re
 import numpy as np
 import pytest
 
-from lowtide import measure
-from lowtide.measure import MeasureError
+from lowtide.views import measure
+from lowtide.views.measure import MeasureError
 
 VDD = 1.8
 NS  = 1e-9

@@ -6,8 +6,8 @@ import re
 
 import pytest
 
-from lowtide import ngspice
-from lowtide.ngspice import NgspiceError
+from lowtide.views import ngspice
+from lowtide.views.ngspice import NgspiceError
 
 
 def test_clean_run_returns_its_log(tmp_path):

@@ -6,7 +6,7 @@ import re
 import tomllib
 from pathlib import Path
 
-from lowtide import cells
+from lowtide.layout import cells
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = tomllib.loads((ROOT / "signoff" / "lowtide.toml").read_text())

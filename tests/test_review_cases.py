@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from lowtide import ngspice
+from lowtide.views import ngspice
 
 ROOT    = Path(__file__).resolve().parent.parent
 CASES   = ROOT / "tests" / "cases"

@@ -6,8 +6,8 @@ import re
 
 import pytest
 
-from lowtide import spice
-from lowtide.spice import SpiceError
+from lowtide.views import spice
+from lowtide.views.spice import SpiceError
 
 CONTINUED = """\
 * a buffer whose header runs over three lines

@@ -29,32 +29,25 @@ make test   # unit tests, the row-template check, then signoff run signoff/lowti
 | OpenSTA (`sta`), Yosys | read the Liberty in the unit tests |
 | Icarus Verilog (`iverilog`) | compiles the Verilog models in the unit tests. `.ci/run` installs the distribution's package when it is missing |
 
-The generators place laygo2 templates on a placement grid of the row (0.46 um sites, with the rail, NMOS, gate-contact and PMOS rows of `lowtide/template.py`) and route their pin bars on a routing grid of li1 columns and met1 tracks t0 to t6 joined by mcon. GDS is written with gdstk. laygo2 is installed from the package index. If it fails to install, the same generators draw through `lowtide/plain.py`, which repeats laygo2's grid arithmetic on the same numbers, and `tests/test_layout.py` compares the GDS of both paths. That comparison runs only where laygo2 is installed, and it fails in CI (where `CI` is set) if laygo2 did not import. The CPAL buffer is still drawn in cell coordinates and moves to the grids in its redesign.
+The generators place laygo2 templates on a placement grid of the row (0.46 um sites, with the rail, NMOS, gate-contact and PMOS rows of `lowtide/layout/template.py`) and route their pin bars on a routing grid of li1 columns and met1 tracks t0 to t6 joined by mcon. GDS is written with gdstk. laygo2 is installed from the package index. If it fails to install, the same generators draw through `lowtide/layout/plain.py`, which repeats laygo2's grid arithmetic on the same numbers, and `tests/test_layout.py` compares the GDS of both paths. That comparison runs only where laygo2 is installed, and it fails in CI (where `CI` is set) if laygo2 did not import. The CPAL buffer is still drawn in cell coordinates and moves to the grids in its redesign.
 
 ## Layout of the repository
 
+The Python package `lowtide` has four subpackages, one for each trade.
+
 | Path | Contents |
 |---|---|
-| `lowtide/template.py` | the row template in numbers |
-| `lowtide/tech.py`, `lowtide/primitives.py` | SKY130 layers and rules, device primitives |
-| `lowtide/technology.py`, `lowtide/plain.py`, `lowtide/layout.py` | laygo2 templates and grids, their plain stand-ins, the cell canvas |
-| `lowtide/cells/` | one generator per cell |
-| `lowtide/gds.py`, `lowtide/lef.py`, `lowtide/build.py` | GDS writer, LEF writer and the build command |
-| `lowtide/template_rules.py`, `lowtide/pin_access.py`, `lowtide/check_template.py` | the row-template rules on built GDS, pin access on each generated layout, and the command that runs both on every cell of the registry |
-| `lowtide/characterise.py`, `lowtide/measure.py`, `lowtide/liberty.py` | ngspice characterisation, waveform measurements and the Liberty writer |
-| `lowtide/specify.py` | Verilog specify blocks from Liberty, read with the `liberty-parser` package |
-| `lowtide/pattern.py` | the chain's flush and data pattern, and the source block of a bench deck |
-| `lowtide/chain.py` | the chain figures from the benches' waveforms |
-| `lowtide/adiabatic.py` | equations (1) to (3) of the reference from an extracted CPAL netlist, run by signoff as the bench adiabatic |
-| `lowtide/hdchain.py` | the kit inverter chain's count of C VDD^2 per output rise, the post step of the bench hdchain |
-| `lowtide/ngspice.py` | every ngspice run of the project, on one thread, with the kit's section of models and a scan of the log |
-| `lowtide/access.py`, `lowtide/coupling.py` | the routed block's pin-access check, and its phase-to-phase coupling outside the cells from Magic's extraction of the routed GDS |
-| `block/`, `flow/` | the shift register lowtide_shift and its OpenROAD flow (`make block`, doc/block.rst) |
+| `lowtide/layout/` | the row template in numbers (`template.py`), SKY130 layers and rules (`tech.py`), device primitives, laygo2 templates and grids and their plain stand-ins, the cell canvas, GDS and LEF writers, the build command (`python -m lowtide.layout.build`), the row-template rules and pin access of each generated layout (`python -m lowtide.layout.check_template`) |
+| `lowtide/layout/cells/` | one generator per cell, and the registry (`python -m lowtide.layout.cells`) |
+| `lowtide/views/` | every ngspice run of the project on one thread (`ngspice.py`), the SPICE reader, the cells' logic models, waveform measurements, characterisation (`python -m lowtide.views.characterise`), the Liberty writer and the Verilog specify blocks (`python -m lowtide.views.specify`) |
+| `lowtide/benches/` | the chain's flush and pattern, the chain figures (`python -m lowtide.benches.chain`), equations (1) to (3) of the reference (`python -m lowtide.benches.adiabatic`) and the kit chain's count (`python -m lowtide.benches.hdchain`), each the post step or command of a signoff bench |
+| `lowtide/block/` | the routed block's pin-access check (`python -m lowtide.block.access`) and phase coupling outside the cells (`python -m lowtide.block.coupling`), and the flow's steps in Python: the phase straps and taps, the run report and the GDS stream |
+| `block/`, `flow/` | the shift register lowtide_shift, and its OpenROAD and Magic Tcl steps with the driver `flow/run.py` (`make block`, doc/block.rst) |
 | `benches/` | sign-off benches: the four-stage chain, the constant-data benches of each drive and the kit inverter chain |
 | `cells/` | SPICE schematics, written from the device tables and never from the layout |
 | `lef/`, `lib/`, `verilog/` | committed views |
 | `signoff/` | configuration, locked limits and the pending list |
-| `doc/` | datasheet, energy figures and design review |
+| `doc/` | datasheet, energy figures, the routed block and design review |
 | `tests/` | unit tests, with case data in `tests/cases/` and planted faults in `tests/faults/` |
 
 A bad input (an unknown cell, a missing view, a garbled schematic) stops the build with an error that names the cell or file, before any built file is overwritten.
