@@ -71,7 +71,8 @@ of those nets:
 The other strap crosses the PHI bar without a cut. A PHI bar carries no mcon
 on t2 or t4 (datasheet, section 3), because a cut there lies 0.17 um from
 the tap on t1 or t5, against the 0.19 um of ct.2. The first routed block
-failed signoff's DRC at its eight phi1 taps for that reason, and the CPAL
+failed signoff's DRC at its eight phi1 taps for that reason (a signoff run of the
+working tree before commit 4ffc6af), and the CPAL
 buffer now joins its PHI bar to the t2 jumper through li1 above t5.
 
 4 Routing and extraction
@@ -115,16 +116,22 @@ special net, so it has no coupling to the straps.
 5 Pin access
 ============
 
-lowtide.block.access reads the routed database in OpenROAD and counts, for every
-signal pin of every instance, the access points of type OnGrid that OpenROAD's
-pin access stored. A point counts only where the met1 of its via keeps the
-kit's 0.14 um from the special wiring (straps, landings and phase taps) and
-from the met1 of every cell on another net. OpenROAD works out pin access
-against the cell's own shapes and would count points under a strap. The check
-prints access.min_ongrid and access.utilisation_pct, which the locked rows
-access_points (at least 2) and block_utilisation (at least 70%) judge.
-tests/test_access.py compares the count of the least pin with one read from
-the routed DEF by crossing the pin's li1 with the tracks.
+lowtide.block.access reads the routed database in OpenROAD
+(lowtide/block/access_dump.py under `openroad -python`) and counts, for every
+signal pin of every instance, the access points that OpenROAD's pin access
+stored. OpenROAD 26Q2 has no Python or Tcl wrapper for a pin's vector of
+access points, so the dump reads it from memory. It refuses any other
+OpenROAD version, and it checks every pin's preferred point, which OpenROAD
+does return, against the points it read. A point is on the grid when it lies
+on the tracks of its layer and of the layer above. A point counts only where
+the met1 of its via keeps the kit's 0.14 um from the special wiring (straps,
+landings and phase taps) and from the met1 of every cell on another net,
+because OpenROAD works out pin access against the cell's own shapes and would
+count points under a strap. The check prints access.min_ongrid and
+access.utilisation_pct, which the locked rows access_points (at least 2) and
+block_utilisation (at least 70%) judge. tests/test_access.py compares the
+count of the least pin with one read from the routed DEF and the LEFs through
+KLayout's LEF/DEF reader.
 
 6 Figures
 =========
@@ -170,7 +177,8 @@ block_coupling fails and stands in signoff/pending. The limit stays, and the
 row template or the place of the straps must change. A flat extraction of the
 same GDS, less the couplings of the cells' own .ext files, gives the same
 1.894 fF on q15b, and every other rail agrees within 1e-5 fF (a script run
-once outside the repository).
+once outside the repository on 20 December 2026, on the block as built for
+commit 5aa900f).
 
 The flow writes a picture of one routed row to
 build/block/lowtide_shift_row.png with KLayout.

@@ -233,10 +233,10 @@ below. Columns are numbered from 0 at x = 0.23.
 =======
 
 The cells drawn so far are listed below with their size. A site is 0.46 um
-wide and all cells are 2.38 um high. The figures come from the signoff run of
-the commit named in the table caption.
+wide and all cells are 2.38 um high. The areas are signoff's figures
+CELL.area_um2 from the run named in the table caption.
 
-.. table:: from signoff run signoff/lowtide.toml at commit 5f3dc8a, at commit 89ff722 for lowtide__tie_1, and on 20 December 2026 for lowtide__cpal_buf_1 and lowtide__cpal_buf_2
+.. table:: from the signoff run in .ci/run at commit 5aa900f
 
    +---------------------+---------------------+-------+------------+------------+
    | Cell                | Function            | Sites | Width (um) | Area (um2) |
@@ -352,9 +352,9 @@ those jumpers, and each crosses t2, t3 and t4.
 Both corners are characterised by lowtide.views.characterise on the netlists that
 `signoff extract` writes, with the kit's libs.tech/combined models. Delays are
 taken at 50% and slews from 20% to 80%. The figures below are read from
-lib/lowtide__tt_025C_1v80.lib and lib/lowtide__ss_100C_1v60.lib as built at
-commit 5f3dc8a for the inverter, and as committed at 4ffc6af for the CPAL
-buffers with nfet_01v8_lvt NMOS and the capacitors MC1 and MC2.
+lib/lowtide__tt_025C_1v80.lib and lib/lowtide__ss_100C_1v60.lib as
+characterised by make lib at commit 5aa900f, which rebuilt them identical to
+the files committed at 4ffc6af.
 
 The inverter is characterised as the kit's cells are, over input slews of 0.01
 to 1.5 ns and loads of 0.5 to 181 fF. Its figures at an input slew of 0.122 ns
@@ -432,8 +432,9 @@ the two nearly cancel over a period. A power tool that reads this Liberty
 therefore reports almost nothing for the CPAL buffer. The energy drawn from
 the phases is not in Liberty at all, and Liberty-based power analysis does not
 cover the phase nets. That energy is a figure of the chain bench
-(benches/chain.sp, signoff run of 20 December 2026). With 2 fF on each output
-it is 14.8 fJ per judged stage and period at tt and 17.3 fJ at ss.
+(benches/chain.sp, signoff run in .ci/run at commit 5aa900f). With 2 fF on
+each output it is 21.7 fJ per period for a buf_1 stage driving buf_2 and
+16.0 fJ for a buf_2 stage driving buf_1 at tt, and 22.7 and 19.5 fJ at ss.
 
 7 Operating conditions
 ======================
@@ -442,9 +443,10 @@ A CPAL buffer takes its state from the input pulse while PHI is low. Once PHI
 has risen, the cross-coupled P1, P2, N7 and N8 hold the outputs. An input that
 rises while PHI is high lifts OUT to 0.31 V at tt, which is 17% of VDD and
 outside the 10% band that counts as a clean low, while OUTb stays at 1.77 V
-(tests/cases/late_input.sp, run by tests/test_review_cases.py, where the case
-is an expected failure against its 0.2 V bound). It was 0.19 V before the
-NMOS became nfet_01v8_lvt, whose lower threshold lets the late charge on X
+(tests/cases/late_input.sp, run by tests/test_review_cases.py at commit
+6dc7e3e, where the case is an expected failure against its 0.2 V bound). It
+was 0.19 V in the same case before the NMOS became nfet_01v8_lvt (commit
+6ffc049), whose lower threshold lets the late charge on X
 lift OUT further. The
 Verilog and Liberty latch therefore has the enable (IN | INb) & !PHI, not the
 IN | INb of the plan, and no arc runs from IN or INb to an output.
@@ -456,16 +458,20 @@ Signoff's re-simulation of the arcs replays each PHI edge after input pulses
 with 83 ps edges and a vector step taken from Liberty, with the input high
 from power-up. The characteriser plays a period of the opposite value and then
 a trapezoidal input pulse with 1.25 ns ramps, released 1.25 ns before the PHI
-edge. The two agree within 5% at all but four items, two at tt and two at
-ss, which differ by 5.2% to 9.4% (signoff run of 20 December 2026) and stand
-in signoff/pending. The delay of the buffer depends on how long its input
-was high before PHI rose. At ss, with 12 fF on each output, PHI to OUT takes
-341, 369, 414 and 486 ps after the input was high for 2.69, 1.5, 0.75 and
-0.4 ns (tests/cases/ss_history.sp, run by tests/test_review_cases.py), and X
-stands at 1.27 V and 1.11 V before the bootstrap at the two ends of that
-range. The case asserts that the delay moves by half, and with 42% it is an
-expected failure. Before the NMOS became nfet_01v8_lvt the same case gave
-685 to 1200 ps, and seven items at ss differed by up to 83%.
+edge. Of the 84 items of the signoff run in .ci/run at commit 5aa900f, 71
+agree. Thirteen stand in signoff/pending: four PHI delays and slews of buf_1,
+two at tt and two at ss, which differ by 5.2% to 9.6%, seven of buf_2, which
+differ by 5.0% to 8.4%, and buf_2's sum of rise and fall energy at each
+corner, about 0.17 fJ against some 6 fJ on either edge. The delay of the
+buffer depends on how long its input was high before PHI rose. At ss, with
+12 fF on each output, PHI to OUT takes 340, 367, 412 and 482 ps after the
+input was high for 2.69, 1.5, 0.75 and 0.4 ns (tests/cases/ss_history.sp, run
+by tests/test_review_cases.py at commit 6dc7e3e), and X stands at 1.27 V and
+1.11 V before the bootstrap at the two ends of that range. The case asserts
+that the delay moves by half, and with 42% it is an expected failure. Before
+the NMOS became nfet_01v8_lvt (commit 6ffc049) the same case gave 685 to
+1200 ps, and seven arcs items at ss differed by up to 83% in the signoff runs
+of that buffer.
 
 8 Power-clocks and the chain
 ============================
@@ -528,8 +534,9 @@ printed by that run.
    | hdchain.energy_fj                        | reported   | 5.06   | 4.04   | 5.06     | 4.04     |
    +------------------------------------------+------------+--------+--------+----------+----------+
 
-The chain carries every bit at both corners and recovers within 3 periods,
-and within 4 with a stranded OUTb planted at power-up. Under a constant 1, X
+In the run of the tt and ss columns, the chain carries every bit at both
+corners and recovers within 3 periods, and within 4 at tt and 3 at ss with a
+stranded OUTb planted at power-up (chain_stranded_recovery). Under a constant 1, X
 of buf_1 settles at 1.28 V before PHI rises and peaks at 1.79 V at tt, and
 its N2 sees 1.90 V; X of buf_2 settles at 1.29 V and peaks at 1.78 V, and its
 N2 sees 1.92 V. Under a constant 0, Y settles at 1.27 V (buf_1) and 1.29 V
@@ -544,13 +551,13 @@ signoff/pending. A stage draws 3.7 times the energy of a kit inverter stage
 at tt, and equations (1) to (3) are set beside the measurements in
 doc/energy.rst.
 
-One chain period took 0.52 s at tt and 0.58 s at ss on one idle core when
-timed on variant A. ngspice 45 runs two OpenMP threads per process unless
+ngspice 45 runs two OpenMP threads per process unless
 told and ignores OMP_NUM_THREADS, so every run of the project and of signoff
 sets num_threads to 1 (a .spiceinit that lowtide/views/ngspice.py writes into each
 run folder, and [spice] init in signoff/lowtide.toml). A .lib statement makes
-ngspice read the files of every section of the kit's library, about 6 s a
-run, so the project's decks include the files of the corner's section only,
+ngspice read the files of every section of the kit's library, 6 to 10 s a
+run on this machine against 0.4 s for one section (timed while commit 5aa900f
+was prepared), so the project's decks include the files of the corner's section only,
 as signoff's header does. The constant-data bisection, the longest serial job,
 runs as one ngspice run for each drive, value and corner, eight side by side.
 On a clean clone of commit 5aa900f, .ci/run took 522 s on 8 cores, with
@@ -564,8 +571,9 @@ section 8, run on the extracted netlist of each variant at tt and ss. The
 study was made on 20 December 2026. Each drawn variant was built by
 lowtide.layout.build, passed signoff's DRC and LVS, was extracted by signoff extract,
 and ran through benches/chain.sp with the deck and models that signoff sim
-writes. The figures of the chosen buffer come from the signoff run named in
-section 8. The other rows come from runs of the same deck made outside the
+writes. The figures of the chosen buffer H come from the signoff run of main
+at commit 1811686, and those of the present chain, with buf_2 on stages 2 and
+4, from the signoff run in .ci/run at commit 5aa900f. The other rows come from runs of the same deck made outside the
 repository, whose scripts and waveforms are not committed.
 
 What failed at ss
@@ -708,7 +716,8 @@ reaches about 0.14 V near the end of PHI's rise, while OUT still lags PHI by
 about 0.7 V and P2 conducts. N7 and N8 in two fingers each, tried on the
 extracted netlist of G, gave 4.8% at tt and 10.3% at ss, and in three fingers
 on F 4.5% and 9.5%. No variant came below 7% at ss, and the row stands in
-signoff/pending. H reaches 8.8% at tt and 10.0% at ss.
+signoff/pending. H reaches 8.8% at tt and 10.0% at ss (signoff run at commit
+1811686).
 
 The second drive
 ----------------
@@ -739,9 +748,10 @@ at 1.62 and 2.16 from signoff sim signoff/lowtide.toml chain_oxide_constant
 
 The largest voltage is across N2 of buf_2, from its gate on INb, which dips
 to about -0.14 V, to X. At 2.16 the settled peak of buf_2 is that of buf_1
-within 0.01 V. The chain with buf_2 on stages 2 and 4 (section 8) keeps every
-bit at both corners, with a swing of 97.6% at ss against 99.3% with buf_1
-alone, and chain_low rises from 10.0% to 10.8% at ss. The 1.08 run also gave
+within 0.01 V. The chain with buf_2 on stages 2 and 4 keeps every bit at both
+corners, with a swing of 97.6% at ss (signoff run in .ci/run at commit
+5aa900f) against 99.3% with buf_1 alone (commit 1811686), and chain_low rises
+from 10.0% to 10.8% at ss. The 1.08 run also gave
 the chain at 1.08: no wrong bits, swing 98.5% and low 10.5% at ss.
 
 Couplings from outside the cell (finding F3)
@@ -753,8 +763,9 @@ phi2 that floats low while phi1 is high, so the capacitor lifts it as phi1
 rises. On H, with buf_1 on all four judged stages and the capacitor on the
 second stage's INb, the chain kept every bit at ss at 9 fF and lost 8 at
 10 fF (signoff run of 20 December 2026 at commit 1811686). G kept every bit at
-5 fF and lost 6 at 6 fF, and F lost 4 at 6 fF. With buf_2 on the second stage
-the chain kept every bit at 9 and 10 fF, so a floating rail into buf_1 is the
+5 fF and lost 6 at 6 fF, and F lost 4 at 6 fF, in the study's runs. With buf_2
+on the second stage the chain kept every bit at 9 and 10 fF (signoff run at
+commit 4ffc6af), so a floating rail into buf_1 is the
 victim that sets the budget.
 
 chain_low is above its limit at ss without the capacitor, so the budget is

@@ -20,9 +20,9 @@ GDS with the row template (lowtide/layout/template_rules.py) and checks the pin
 access of each generated layout (lowtide/layout/pin_access.py). The inverter and the CPAL buffer have Liberty at tt and ss from
 lowtide.views.characterise, and Verilog specify blocks generated from it, which
 pass signoff's logic, liberty and rebuilt checks. The chain benches
-(benches/chain.sp and benches/chain_oxide_constant.sp) run in signoff on the
-extracted buf_1 and buf_2, and the figures below come from the signoff runs of
-20 December 2026. The routed block lowtide_shift passes signoff's routed
+(benches/chain.sp, chain_oxide_constant.sp and chain_oxide_constant_2.sp) run
+in signoff on the extracted buf_1 and buf_2, and each figure below names the
+run that made it. The routed block lowtide_shift passes signoff's routed
 check (doc/block.rst). Several covering tests below are not built. Each missing or failing part is listed in
 signoff/pending under the key given in the last column.
 
@@ -54,10 +54,10 @@ test and present state.
        planted stranded OUTb reports how many periods recovery takes. A
        schematic-level rerun with a 4-period flush gave no errors at tt or ss.
      - Rows chain_errors and chain_recovery of the chain bench at tt and ss.
-     - Built. At tt and ss the chain has no error and recovers within 3
-       periods, and within 4 with a stranded OUTb planted at power-up
-       (signoff run of 20 December 2026, on the buffer with nfet_01v8_lvt
-       NMOS). The planted fault fails chain_errors.
+     - Built. At tt and ss the chain has no error and recovers within 2 and 3
+       periods, and within 4 and 3 with a stranded OUTb planted at power-up
+       (signoff run in .ci/run at commit 5aa900f). The planted fault fails
+       chain_errors.
    * - R2
      - The ideal source has its 50% point on its phase, but a CPAL output
        trails its phase by 230 to 420 ps. The first judged stage lagged its
@@ -68,8 +68,8 @@ test and present state.
        four judged stages. The delay of an output behind its phase is
        reported as chain.phase_delay_ps.
      - Rows chain_lag_min and chain_lag_max at tt and ss.
-     - Built. The lag is 179.5 to 180.4 degrees at tt and 178.5 to 180.5
-       degrees at ss (signoff run of 20 December 2026).
+     - Built. The lag is 178.6 to 181.5 degrees at tt and 178.7 to 181.3
+       degrees at ss (signoff run in .ci/run at commit 5aa900f).
    * - R3
      - While IN and INb rest at 0 V, the bootstrapped X sits across N1 and N2.
        X reached 2.27 V in buf_4 at tt, which gives 2.12 V (buf_2) and 2.41 V
@@ -84,10 +84,11 @@ test and present state.
        is drawn. Cases 1 and 2 of section 2 widen this row.
      - Built for buf_1 and buf_2. The chain bench judges buf_1 on stages 1
        and 3 and buf_2 on stages 2 and 4, and benches/chain_oxide_constant.sp
-       settles both drives under constant 1 and constant 0. chain.oxide_max_v
-       is 1.86 V at tt and 1.65 V at ss, and chain_oxide_constant 1.92 V at
-       tt (N2 of buf_2 under constant 1) and 1.66 V at ss, within their
-       1.95 V (signoff run at commit 4ffc6af). N1 to N4
+       and chain_oxide_constant_2.sp settle each drive under a constant 1 and
+       a constant 0. chain.oxide_max_v is 1.86 V at tt and 1.65 V at ss, and
+       the constant-data rows read 1.90 V (buf_1) and 1.92 V (buf_2, N2 under
+       a constant 1) at tt and 1.64 and 1.66 V at ss, within their 1.95 V
+       (signoff run in .ci/run at commit 5aa900f). N1 to N4
        were not grown with N5 and N6: buf_2 keeps its bootstrap ratio with
        MC1 and MC2 2.16 long instead (datasheet, section 9). buf_4 is listed
        as release:cell:lowtide__cpal_buf_4.
@@ -103,10 +104,11 @@ test and present state.
      - signoff arcs on each CPAL cell, and a unit test of the ramp
        conversion.
      - Built. The ramp conversion is tested in tests/test_measure.py. signoff
-       arcs passes all but four PHI items, which differ by 5.2% to 9.4% (two
-       at tt, two at ss, signoff run of 20 December 2026) and stand in
-       signoff/pending. The buffer's delay depends on how long its input was
-       high before PHI rose, 341 to 486 ps at ss and 12 fF
+       arcs passes 71 of 84 items in the signoff run in .ci/run at commit
+       5aa900f. Four PHI items of buf_1 differ by 5.2% to 9.6% and seven of
+       buf_2 by 5.0% to 8.4%, and two are buf_2's energy sums; all thirteen
+       stand in signoff/pending. The buffer's delay depends on how long its
+       input was high before PHI rose, 340 to 482 ps at ss and 12 fF
        (tests/cases/ss_history.sp, datasheet section 7).
    * - R5
      - Liberty and Verilog gave OUT = IQ, and OUT stayed at 1 after its phase
@@ -177,7 +179,9 @@ test and present state.
        .ci/run took 852 s on 8 cores, with characterisation at 162 s, and
        at 50f876c, with the block, 863 s. Until 9ad5727 ngspice ran two
        threads per process, which took characterisation to 1118 s when
-       eight workers shared eight cores. No 2-core machine was tried.
+       eight workers shared eight cores. At 5aa900f, with the constant-data
+       bisection split and the model files of one section loaded, .ci/run
+       took 522 s on 8 cores. The 2-core figures are in finding G5.
    * - R9
      - The bench judged 12 bits. A pattern that holds each run of one to four
        equal bits needs at least 20. The longest runs, where an upset lasts longest, were not
@@ -199,8 +203,9 @@ test and present state.
      - Built. lowtide/benches/adiabatic.py counts each charge of X or Y once, and
        tests/test_adiabatic.py compares it with a hand count on the 4-bit
        pattern 1101 and with the 8 charges of X and 8 of Y that the chain's
-       pattern gives. The chain bench prints chain.energy_eq2_fj beside
-       chain.energy_fj (doc/energy.rst).
+       pattern gives. The bench adiabatic prints the equations for each
+       drive, and the chain bench each drive's measured energy
+       (doc/energy.rst, section 3).
 
 2 Cases from the second review
 ==============================
@@ -227,8 +232,10 @@ will cover each.
      - not built yet
      - The mechanism holds for a buffer stage. One extracted buf_1 at tt with
        IN held at 1.8 V (tests/cases/oxide_input_held_high.sp) peaks at
-       2.10 V on X in every period (2.37 V before MC1 and MC2), kept as an
-       expected failure in tests/test_review_cases.py. The entry cell's description will require
+       2.10 V on X in every period, kept as an expected failure in
+       tests/test_review_cases.py (run at commit 6dc7e3e). It peaked at
+       2.37 V in the same case before MC1 and MC2 were added (commit
+       96f2571). The entry cell's description will require
        it to return both internal inputs to ground each period, as a CPAL
        driver does. Its N1 to N6 join
        chain.oxide_max_v in a case that holds D high until X settles. Listed as
@@ -243,11 +250,11 @@ will cover each.
        stage that reads 1.90 V in the bench can reach about 2.1 V in use.
      - covered
      - A constant 1 through one extracted buf_1 at tt with 3 fF loads showed
-       the growth, in a case of tests/test_review_cases.py that ran until
-       commit 5aa900f: on the present buffer X peaked at 1.53 V in the first
+       the growth, in a case of tests/test_review_cases.py as run at commit
+       a1cfd4c: X peaked at 1.53 V in the first
        period, 1.64 V after 10, 1.74 V after 100 and 1.77 V after 200, within
        the 1.95 V of chain.oxide_max_v. Before MC1 and MC2 it reached 1.98 V
-       after 200 periods. The case was dropped there because it measured what
+       after 200 periods (commit 6ffc049). The case was dropped at 5aa900f because it measured what
        the benches chain_oxide_constant and chain_oxide_constant_2 judge.
        They find the settled level by bisection, for buf_1 and buf_2, under
        a constant 1 and a constant 0 at tt and ss. Under a constant 1 at tt,
@@ -324,11 +331,12 @@ six-cell chain. Each is listed below with what now covers it.
        chain_swing, chain_oxide and chain_oxide_constant at tt and ss.
      - Built. The sweep of the capacitance of X and Y on the extracted chain
        (datasheet, section 9) shows a window for every row but chain_low
-       with nfet_01v8_lvt N5 and N6, and none with nfet_01v8. MC1 and MC2
-       add about 1 fF each. chain_low, which rises with the capacitance,
+       with nfet_01v8_lvt N5 and N6, and none with nfet_01v8. MC1 and MC2,
+       0.81 long in buf_1, give X 2.83 fF of gate with the other gates on it
+       (bench adiabatic, signoff run in .ci/run at commit 5aa900f). chain_low, which rises with the capacitance,
        stands in signoff/pending. For buf_2, MC1 and MC2 were tried 1.08,
        1.62 and 2.16 long: chain_oxide_constant read 2.09, 1.99 and 1.92 V
-       at tt, and at 2.16 the chain with buf_2 on stages 2 and 4 keeps every
+       at tt in the runs that the datasheet's section 9 names, and at 2.16 the chain with buf_2 on stages 2 and 4 keeps every
        bit at ss with a swing of 97.6% (datasheet, section 9).
    * - F3
      - Routed neighbours that rise with one phase can lift the floating rails
@@ -352,11 +360,12 @@ six-cell chain. Each is listed below with what now covers it.
        bisection runs inside one ngspice process for each drive, value and
        corner, and the CI time of .ci/run.
      - Built. The fault entry runs only the chain bench. The model files of
-       the corner's section load in about 0.4 s, so eight runs a signoff run
+       the corner's section load in about 0.4 s (timed while commit 5aa900f
+       was prepared), so eight runs a signoff run
        cost little, and on 8 cores the eight runs took 83 s side by side
        (signoff sim of both benches on the tree committed as 5aa900f),
        against 355 to 367 s a corner for one run that held both drives and
-       both values.
+       both values (clean clone of commit a1cfd4c, finding G5).
    * - F5
      - Found in the re-design of 20 December 2026. The lvtn over N5 and N6
        of the buffer reaches the cell's lower edge, so that it meets the lvtn
@@ -396,7 +405,8 @@ yet and stand in signoff/pending.
      - The coupling budget, taken where chain_errors or chain_low fails, was
        zero, because chain_low fails without any capacitor. A flat extraction
        counts each cell's own couplings again, and a wrongly set-up
-       extraction can read 21 fF for a coupling of 0.41 fF and still pass a
+       extraction can read 21 fF for a coupling of 0.41 fF (both figures from
+       the design review of the plan, finding G3) and still pass a
        check that some coupling exists.
      - high
      - The budget is half the coupling at which chain_errors fails or
@@ -425,13 +435,18 @@ yet and stand in signoff/pending.
    * - G5
      - signoff's time is set by its longest serial job, the constant-data
        bisection (355 to 367 s a corner), not by the core count, and the
-       2-core run took 1659 s.
+       2-core run took 1659 s (clean clones of commit a1cfd4c, from the design
+       review of the plan, finding G5).
      - high
      - The bisection is split into a bench per drive and a run per value,
        listed first, and ngspice loads only the corner's section of the
        models.
      - The CI time of .ci/run on 8 cores and under taskset -c 0,1, quoted in
-       each closing note.
+       each closing note. On clean clones, .ci/run took 522 s on 8 cores at
+       commit 5aa900f and 1038 s under taskset -c 0,1 at commit 1dbf95f,
+       which changed no bench (59 s for the environment, layout and
+       extraction, 359 s for characterisation, 36 s for the block, 53 s for
+       pytest and 531 s for signoff run, whose spec check took 468 s).
 
 5 Template finding
 ==================
@@ -558,5 +573,6 @@ listed below with the test that now covers it.
        input claim disagreed with its test.
      - The load sentence is removed. The late-input figure is the one
        measured by tests/cases/late_input.sp, whose test holds 0.2 V. It was
-       0.19 V, and is 0.31 V with nfet_01v8_lvt NMOS, so the test is now an
+       0.19 V before commit 6ffc049, and is 0.31 V with nfet_01v8_lvt NMOS
+       (tests/test_review_cases.py at commit 6dc7e3e), so the test is now an
        expected failure.

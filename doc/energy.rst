@@ -20,7 +20,7 @@ capacitance. The kit's SPICE netlist (libs.ref/sky130_fd_sc_hd/spice), which
 has no parasitics and no diffusion areas, gives lower figures. The table
 gives both, with a count of C VDD^2 per output rise as a check.
 
-.. table:: hdchain per stage and period at 100 MHz
+.. table:: hdchain per stage and period at 100 MHz, signoff run in .ci/run at commit 5aa900f and, for the kit SPICE column, signoff sim at commit be1c534
 
    +--------+----------+-----------+----------------+----------------+-------------+--------+
    | Corner | VDD (V)  | Temp (C)  | Extracted kit  | Kit SPICE      | Count       | Ratio  |
@@ -39,7 +39,7 @@ The count is the bench's post step (lowtide.benches.hdchain). It reads the four
 measured outputs from the run's waveforms and finds 32 rises in 128 stage
 periods. Each rise draws C VDD^2 from the supply, with C the sum of the
 extracted output net, the next stage's input net and the 2 fF load (6.21 fF at
-tt, 6.29 fF at ss, with gate and diffusion capacitance from the kit's models
+tt and 6.29 fF at ss in the run at 5aa900f, hdchain.c_stage_ff, with gate and diffusion capacitance from the kit's models
 at the corner). It leaves out the short-circuit current and the Miller charge
 between A and Y. signoff takes no binding row on a bench of kit cells alone,
 so the ratio is a reported row, hd_chain_count.
@@ -142,7 +142,8 @@ in a chain of its own kind, so C_L holds the drive's own input net.
 
 The gates of MC1 and of the next stage's devices on X count with C_W in
 equation (1), and C_X includes them. At the ramp current the drop across the
-OUT gate of buf_1 reaches 0.66 V at tt and 0.89 V at ss. On the buffer before
+OUT gate of buf_1 reaches 0.66 V at tt and 0.89 V at ss (drop_max_buf_1_v of
+the same run). On the buffer before
 the re-design (variant A of the datasheet's section 9, commit 05118f8) it
 reached 1.04 V at tt and 1.34 V at ss near the foot of the falling ramp, and
 the rest of this paragraph describes that buffer. There the gate of N5 had

@@ -13,13 +13,24 @@ foreach name {PDK_ROOT FLOW_HOME BLOCK_DIR} {
 set block_dir $::env(BLOCK_DIR)
 
 # ==================================================================
+# Library
+# ==================================================================
+
+# cells, site, rails and tracks, written by flow/run.py from the cell
+# registry and the row template
+set library [file join $block_dir library.tcl]
+if { ![file readable $library] } {
+    error "flow: $library is missing; flow/run.py writes it before the first step"
+}
+source $library
+
+# ==================================================================
 # Inputs
 # ==================================================================
 
 set design     lowtide_shift
-set cells      {lowtide__tap_1 lowtide__fill_1 lowtide__inv_1 lowtide__tie_1 lowtide__cpal_buf_1 lowtide__cpal_buf_2}
 set tech_lef   $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
-set site_lef   $root/lef/lowtide7t_site.lef
+set site_lef   $root/lef/${site}_site.lef
 set liberty    $root/lib/lowtide__tt_025C_1v80.lib
 set netlist    $root/block/$design.v
 set kit_tracks $::env(FLOW_HOME)/platforms/sky130hd/make_tracks.tcl
@@ -34,9 +45,6 @@ foreach cell $cells {
 # Floorplan
 # ==================================================================
 
-set site            lowtide7t
-set site_width      0.46
-set row_height      2.38
 set core_rows       5
 set core_sites      122
 set margin_sites    12        ;# left and right, each holds a phase spine
@@ -44,6 +52,12 @@ set margin_rows     1         ;# below and above
 set tap_cell        lowtide__tap_1
 set tap_distance    14
 set fill_cell       lowtide__fill_1
+
+foreach cell [list $tap_cell $fill_cell] {
+    if { $cell ni $cells } {
+        error "flow: $cell is not a cell of $library"
+    }
+}
 
 # ==================================================================
 # Placement
@@ -56,7 +70,6 @@ set place_seed      7
 # Supplies
 # ==================================================================
 
-set rail_width      0.48
 set stripe_layer    met4
 set stripe_width    1.6
 set stripe_pitch    27.14

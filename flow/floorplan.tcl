@@ -38,9 +38,10 @@ if { $rows != $core_rows } {
 # ==================================================================
 
 # li1, met1 and met2 on the row template, met3 to met5 from the kit
-make_tracks li1  -x_offset 0.23 -x_pitch 0.46 -y_offset 0.17 -y_pitch 0.34
-make_tracks met1 -x_offset 0.17 -x_pitch 0.34 -y_offset 0.17 -y_pitch 0.34
-make_tracks met2 -x_offset 0.23 -x_pitch 0.46 -y_offset 0.23 -y_pitch 0.46
+foreach layer {li1 met1 met2} {
+    lassign $tracks($layer) x_offset x_pitch y_offset y_pitch
+    make_tracks $layer -x_offset $x_offset -x_pitch $x_pitch -y_offset $y_offset -y_pitch $y_pitch
+}
 require $kit_tracks "track file"
 set kit [open $kit_tracks]
 set upper {}

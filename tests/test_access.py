@@ -4,22 +4,23 @@
 
 import importlib.util
 import json
-import re
+import os
 import shutil
 import subprocess
+import sys
 import tomllib
+import types
 from pathlib import Path
 
 import pytest
 
-from lowtide.block import access
-
-from lowtide.layout import tech
+from lowtide.block import access, access_dump
 from lowtide.block.access import AccessError
 
-ROOT   = Path(__file__).resolve().parent.parent
-CASES  = ROOT / "tests" / "cases" / "access"
-BLOCK  = ROOT / "build" / "block" / "lowtide_shift.odb"
+ROOT      = Path(__file__).resolve().parent.parent
+CASES     = ROOT / "tests" / "cases" / "access"
+BLOCK     = ROOT / "build" / "block" / "lowtide_shift.odb"
+BLOCK_DEF = ROOT / "build" / "block" / "lowtide_shift.def"
 
 
 def limit(figure):
@@ -58,8 +59,8 @@ VIAS = {"L1M1_PR_MR": [["mcon", -85, -85, 85, 85], ["li1", -85, -85, 85, 85], ["
 CORE = [0, 0, 20000, 4760]
 
 
-def point(y, x=X, low=0, high=0, via="L1M1_PR_MR", layer="li1"):
-    return {"x": x, "y": y, "layer": layer, "low": low, "high": high, "via": via}
+def point(y, x=X, via="L1M1_PR_MR", layer="li1"):
+    return {"x": x, "y": y, "layer": layer, "via": via}
 
 
 def pin(instance, ys, net=None, x=X, name="A", stored=True, points=None):
@@ -117,9 +118,13 @@ def test_positions_count_once():
     assert judged(data).min_ongrid == 2
 
 
-def test_only_on_grid_points_count():
-    points = [point(850), point(1020, high=1), point(1190, low=2)]
-    assert judged(dump([pin("u1", (), points=points)])).min_ongrid == 1
+# li1 columns at x = 0.23 + 0.46 k, met1 tracks at y = 0.17 + 0.34 k
+@pytest.mark.parametrize("x, y, counted", [(X, 1190, True), (X, 1191, False), (X, 1020, False),
+                                           (X + 1, 1190, False), (X + 40, 1190, False)],
+                         ids=["on_grid", "1nm_off_track", "half_track", "1nm_off_column", "off_column"])
+def test_only_points_on_both_grids_count(x, y, counted):
+    points = [point(850), point(y, x=x)]
+    assert judged(dump([pin("u1", (), points=points)])).min_ongrid == (2 if counted else 1)
 
 
 # ==================================================================
@@ -177,16 +182,24 @@ def garble(change):
 @pytest.mark.parametrize("change, message", [
     (lambda entry: entry.update(stored=False), "no pin access stored"),
     (lambda entry: entry["points"][0].update(x=X + 460), "is off the pin"),
-    (lambda entry: entry["points"][0].update(x=X + 40), "off the li1 tracks"),
-    (lambda entry: entry["points"][0].update(y=1020), "off the met1 tracks"),
     (lambda entry: entry["points"][0].update(via="L1M1_XX"), "has no shapes in the dump"),
     (lambda entry: entry["points"][0].update(via=None), "has no via"),
     (lambda entry: entry["points"][0].update(layer="poly"), "no routing layer"),
-], ids=["not_stored", "off_pin", "off_column", "off_track", "unknown_via", "no_via", "unknown_layer"])
+    (lambda entry: entry.update(shapes=[["met2", 0, 0, 2000, 2400]], points=[point(850, layer="met2")]),
+     "no routing layer above met2"),
+], ids=["not_stored", "off_pin", "unknown_via", "no_via", "unknown_layer", "top_layer"])
 def test_cannot_judge(change, message):
     with pytest.raises(AccessError, match=message) as error:
         judged(garble(change))
     assert str(error.value).startswith("case.odb: ")
+
+
+@pytest.mark.parametrize("layer", ["li1", "met1"])
+def test_point_without_tracks_cannot_be_judged(layer):
+    data = dump([pin("u1", (850, 1190))])
+    data["tracks"] = {name: grid for name, grid in TRACKS.items() if name != layer}
+    with pytest.raises(AccessError, match=f"no tracks on {layer}, so the point of u1/A at \\(0.69, 0.85\\)"):
+        judged(data)
 
 
 def test_unrouted_block_fails():
@@ -242,10 +255,10 @@ def test_garbled_dump_fails(tmp_path, text, message):
 
 def test_garbled_point_fails(tmp_path):
     data = dump([pin("u1", (850, 1190))])
-    data["pins"][0]["points"][1]["low"] = 7
+    data["pins"][0]["points"][1]["y"] = "1190"
     path = tmp_path / "access.json"
     path.write_text(json.dumps(data))
-    with pytest.raises(AccessError, match=r"pin u1/A point 1.low: 7 is not an access type"):
+    with pytest.raises(AccessError, match=r"pin u1/A point 1.y: '1190' is not int"):
         access.load(path)
 
 
@@ -269,7 +282,7 @@ def test_missing_database_fails(tmp_path, capsys):
 
 NETLIST = """* two cells
 .subckt lowtide__inv_1 A VGND VNB VPB
-+ VPWR Y
+  + VPWR Y
 .ends lowtide__inv_1
 .SUBCKT lowtide__tie_1 HI LO VGND VNB VPB VPWR w=1
 .ends
@@ -296,15 +309,59 @@ def test_block_pins_against_the_netlist(tmp_path, master, pin_name, message):
         assert str(error.value).startswith(str(netlist))
 
 
-@pytest.mark.parametrize("text, message", [(None, "no netlist"), ("* nothing\n", "no .subckt")],
-                         ids=["missing", "empty"])
+@pytest.mark.parametrize("text, message", [
+    (None, "no netlist"),
+    ("* nothing\n", "no .subckt"),
+    (".subckt lowtide__inv_1 A VGND VNB VPB VPWR Y\nX1 A Y inv\n", "never closed"),
+    ("+ A Y\n.subckt lowtide__inv_1 A VGND VNB VPB VPWR Y\n.ends\n", "continuation line with nothing"),
+], ids=["missing", "empty", "no_ends", "stray_continuation"])
 def test_garbled_netlist_fails(tmp_path, text, message):
     netlist = tmp_path / "cells.spice"
     if text is not None:
         netlist.write_text(text)
     result = judged(dump([pin("u1", (850, 1190))]))
-    with pytest.raises(AccessError, match=message):
+    with pytest.raises(AccessError, match=message) as error:
         access.check_netlist(result, netlist)
+    assert str(error.value).startswith(str(netlist))
+
+
+# ==================================================================
+# OpenROAD's output and version
+# ==================================================================
+
+LEAK = "swig/python detected a memory leak of type 'dbAccessType *', no destructor found."
+
+
+def test_leak_warnings_are_left_out_and_counted():
+    text = "\n".join([LEAK, "[INFO ORD-0030] Using 1 thread(s).", LEAK, LEAK,
+                      "Traceback (most recent call last):", "ctypes.ArgumentError: memory leak in the reader"])
+    assert access.without_leaks(text) == [
+        "# lowtide.block.access: 3 SWIG memory leak warnings left out", "[INFO ORD-0030] Using 1 thread(s).",
+        "Traceback (most recent call last):", "ctypes.ArgumentError: memory leak in the reader"]
+
+
+def test_output_without_leaks_counts_none():
+    assert access.without_leaks("access_dump: error: the database holds no block") == [
+        "# lowtide.block.access: 0 SWIG memory leak warnings left out",
+        "access_dump: error: the database holds no block"]
+
+
+def test_traceback_shows_through_the_leaks(tmp_path):
+    log = tmp_path / "openroad.log"
+    text = "\n".join(["Traceback (most recent call last):", '  File "access_dump.py", line 9, in <module>',
+                      "ctypes.ArgumentError: argument 1: wrong type", LEAK, LEAK])
+    log.write_text("\n".join(access.without_leaks(text)) + "\n")
+    assert access.failure(log, 1) == "the dump stopped with ctypes.ArgumentError: argument 1: wrong type"
+
+
+@pytest.mark.parametrize("reported, shown", [("26Q1", "26Q1"), ("", "of no version")], ids=["other", "none"])
+def test_other_openroad_is_refused(monkeypatch, tmp_path, capsys, reported, shown):
+    monkeypatch.setitem(sys.modules, "openroad", types.SimpleNamespace(openroad_version=lambda: reported))
+    assert access_dump.main(["access_dump.py", str(tmp_path / "block.odb"), str(tmp_path / "access.json")]) == 2
+    assert capsys.readouterr().err.strip() == (
+        f"access_dump: error: OpenROAD {shown} is not {access_dump.OPENROAD_VERSION}, the release whose access "
+        f"point vectors this dump reads from memory")
+    assert not (tmp_path / "access.json").exists()
 
 
 # ==================================================================
@@ -316,17 +373,22 @@ def small(tmp_path_factory):
     return load_design().build(tmp_path_factory.mktemp("access_small"))
 
 
-def test_small_block(small, tmp_path):
-    design = load_design()
-    result = access.run(small / "routed.odb", tmp_path)
+@pytest.fixture(scope="module")
+def small_run(small, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("access_small_run")
+    return folder, access.run(small / "routed.odb", folder)
+
+
+def test_small_block(small_run):
+    folder, result = small_run
     assert result.least.pin.name == "inv0/A"
     assert result.min_ongrid == 1
 
     # OpenROAD finds the point under the planted strap, and the check refuses it
-    x, y = 15640 + X, design.PLANTED[1]
-    found = json.loads((tmp_path / "access.json").read_text())
+    x, y = 15640 + X, load_design().PLANTED[1]
+    found = json.loads((folder / "access.json").read_text())
     points = next(entry["points"] for entry in found["pins"] if entry["instance"] == "inv0" and entry["pin"] == "A")
-    assert any(p["x"] == x and p["y"] == y and p["layer"] == "li1" and p["low"] == p["high"] == 0 for p in points)
+    assert any(p["x"] == x and p["y"] == y and p["layer"] == "li1" for p in points)
     assert result.least.refused == ["li1 (16.33, 1.19): special wiring of phi1 over it"]
 
     # two rows of 20.24 um, fills excluded: two buffers, two inverters and two taps
@@ -334,14 +396,27 @@ def test_small_block(small, tmp_path):
     assert result.utilisation == pytest.approx(100 * area / (20.24 * 4.76), abs=1e-9)
 
 
+def test_small_block_log_shows_no_leak_warnings(small_run):
+    lines = (small_run[0] / "openroad.log").read_text().splitlines()
+    count = int(lines[0].split()[2])
+    assert lines[0] == f"# lowtide.block.access: {count} SWIG memory leak warnings left out" and count > 0
+    assert not any("memory leak" in line for line in lines[1:])
+
+
 def test_small_block_before_routing_fails(small, tmp_path):
     with pytest.raises(AccessError, match=r"placed\.odb: no routed block: 8 signal nets"):
         access.run(small / "placed.odb", tmp_path)
 
 
-def test_database_without_block_fails(small, tmp_path):
-    with pytest.raises(AccessError, match=r"no_block\.odb: the database holds no block"):
-        access.run(small / "no_block.odb", tmp_path)
+@pytest.mark.parametrize("database, message", [
+    ("no_block", "the database holds no block"),
+    ("other_preferred", r"inv0/A: preferred access point \d+ at \(\d+, \d+\) is not among the 3 points read "
+                         "from its pin access"),
+    ("no_preferred", "inv0/A: net o0 is routed but the pin has no preferred access point"),
+], ids=["no_block", "other_preferred", "no_preferred"])
+def test_dump_refuses_database(small, tmp_path, database, message):
+    with pytest.raises(AccessError, match=f"{database}\\.odb: {message}; see "):
+        access.run(small / f"{database}.odb", tmp_path)
 
 
 def test_garbled_database_fails(tmp_path):
@@ -352,221 +427,48 @@ def test_garbled_database_fails(tmp_path):
     assert str(error.value).startswith(str(garbled))
 
 
-def test_small_block_against_its_def(small, tmp_path):
-    """The second route of the block test, on the small block."""
-    pins = both_routes(small / "routed.odb", tmp_path)
+def test_small_block_against_its_def(small, small_run, tmp_path):
+    """The second route of the block test, on the small block's own DEF."""
+    pins = both_routes(small_run[1], small / "access_small.def", tmp_path)
     assert next(iter(pins)) == "inv0/A"
     assert all(checked == read for checked, read in pins.values()), pins
 
 
 # ==================================================================
-# Second route: the DEF, the cells' LEF and the kit's vias
+# Second route: the DEF and LEF read by KLayout
 # ==================================================================
 
-def number(text, units):
-    return round(float(text) * units)
-
-
-def lef_blocks(path):
-    """Pins and obstructions of the macro in a cell LEF, in nm: {pin or None: [(layer, box)]}."""
-    shapes, owner, layer = {}, None, None
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0] == "PIN":
-            owner = words[1]
-        elif words[0] == "OBS":
-            owner = None
-        elif words[0] == "LAYER":
-            layer = words[1]
-        elif words[0] == "RECT":
-            box = tuple(number(word, 1000) for word in words[1:5])
-            shapes.setdefault(owner, []).append((layer, box))
-        elif words[0] == "SIZE":
-            size = (number(words[1], 1000), number(words[3], 1000))
-    return size, shapes
-
-
-def tech_vias(path):
-    vias, name, layer = {}, None, None
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0] == "VIA":
-            name, vias[words[1]] = words[1], []
-        elif words[:1] == ["END"] and name:
-            name = None
-        elif name and words[:1] == ["LAYER"]:
-            layer = words[1]
-        elif name and words[:1] == ["RECT"]:
-            vias[name].append((layer, tuple(number(word, 1000) for word in words[1:5])))
-    return vias
-
-
-def statements(text, section):
-    match = re.search(rf"(?ms)^{section} \d+ ;(.*?)^END {section}", text)
-    assert match, f"no {section} in the DEF"
-    return [part.strip() for part in re.split(r";\s*(?=-|$)", match[1]) if part.strip()]
-
-
-def place(box, orient, location, size):
-    (x, y), (width, height) = location, size
-    x0, y0, x1, y1 = box
-    if orient in ("FN", "S"):
-        x0, x1 = width - x1, width - x0
-    if orient in ("FS", "S"):
-        y0, y1 = height - y1, height - y0
-    assert orient in ("N", "FS", "FN", "S"), orient
-    return x + x0, y + y0, x + x1, y + y1
-
-
-def def_vias(text, units):
-    vias = {}
-    match = re.search(r"(?ms)^VIAS \d+ ;(.*?)^END VIAS", text)
-    for part in re.split(r";\s*(?=-|$)", match[1] if match else ""):
-        words = part.split()
-        if not words:
-            continue
-        name, shapes = words[1], []
-        for layer, x0, y0, x1, y1 in re.findall(r"\+ RECT (\S+) \( (\S+) (\S+) \) \( (\S+) (\S+) \)", part):
-            shapes.append((layer, tuple(number(value, 1) for value in (x0, y0, x1, y1))))
-        rule = dict(re.findall(r"\+ (CUTSIZE|CUTSPACING|ENCLOSURE|ROWCOL|LAYERS|ORIGIN|OFFSET) ([^+]*)", part))
-        if rule:
-            cut_x, cut_y = (int(value) for value in rule["CUTSIZE"].split())
-            space_x, space_y = (int(value) for value in rule["CUTSPACING"].split())
-            rows, columns = (int(value) for value in rule.get("ROWCOL", "1 1").split())
-            bottom, _, top = rule["LAYERS"].split()
-            enclosure = [int(value) for value in rule["ENCLOSURE"].split()]
-            width = columns * cut_x + (columns - 1) * space_x
-            height = rows * cut_y + (rows - 1) * space_y
-            ox, oy = (int(value) for value in rule.get("ORIGIN", "0 0").split())
-            offset = [int(value) for value in rule.get("OFFSET", "0 0 0 0").split()]
-            for layer, ex, ey, dx, dy in ((bottom, *enclosure[:2], *offset[:2]), (top, *enclosure[2:], *offset[2:])):
-                shapes.append((layer, (ox + dx - width // 2 - ex, oy + dy - height // 2 - ey,
-                                       ox + dx + width // 2 + ex, oy + dy + height // 2 + ey)))
-        vias[name] = shapes
-    return vias
-
-
-def special_met1(text, units, vias):
-    """met1 of SPECIALNETS: paths without end extension, rectangles and vias."""
-    boxes = []
-    for part in statements(text, "SPECIALNETS"):
-        assert "POLYGON" not in part, "special wiring with polygons is not read here"
-        for layer, x0, y0, x1, y1 in re.findall(r"\+ RECT (\S+) \( (\S+) (\S+) \) \( (\S+) (\S+) \)", part):
-            if layer == "met1":
-                boxes.append(tuple(number(value, 1) for value in (x0, y0, x1, y1)))
-        for segment in re.split(r"\bNEW\b|\+ (?:ROUTED|FIXED|COVER|SHIELD \S+)\b", part)[1:]:
-            words = segment.split()
-            layer, width = words[0], int(words[1])
-            points, last = [], None
-            for match in re.finditer(r"\( (\S+) (\S+)(?: \S+)? \)|([A-Za-z_]\w*)", " ".join(words[2:])):
-                if match[1]:
-                    x = last[0] if match[1] == "*" else int(match[1])
-                    y = last[1] if match[2] == "*" else int(match[2])
-                    last = (x, y)
-                    points.append(last)
-                elif match[3] in vias and last:
-                    boxes += [(last[0] + b[0], last[1] + b[1], last[0] + b[2], last[1] + b[3])
-                              for via_layer, b in vias[match[3]] if via_layer == "met1"]
-                elif match[3] not in ("SHAPE", "MASK", "STRIPE", "FOLLOWPIN", "RING", "COREWIRE", "BLOCKWIRE",
-                                      "PADRING", "IOWIRE", "BLOCKAGEWIRE", "FILLWIRE", "DRCFILL", "STYLE"):
-                    raise AssertionError(f"special wiring names {match[3]}, which is no known via")
-            if layer != "met1":
-                continue
-            half = width // 2
-            for (xa, ya), (xb, yb) in zip(points, points[1:]):
-                boxes.append((min(xa, xb) - half * (ya != yb), min(ya, yb) - half * (xa != xb),
-                              max(xa, xb) + half * (ya != yb), max(ya, yb) + half * (xa != xb)))
-    return boxes
-
-
-def read_def(path):
-    text = path.read_text()
-    units = int(re.search(r"UNITS DISTANCE MICRONS (\d+)", text)[1])
-    assert units == 1000, f"{path}: {units} units per micron"
-    tracks = {(axis, layer): (int(start), int(count), int(step)) for axis, start, count, step, layer in
-              re.findall(r"TRACKS ([XY]) (-?\d+) DO (\d+) STEP (\d+) LAYER (\S+)", text)}
-    components = {}
-    for part in statements(text, "COMPONENTS"):
-        match = re.match(r"- (\S+) (\S+) .*?\+ (?:PLACED|FIXED) \( (-?\d+) (-?\d+) \) (\S+)", part, re.S)
-        if match:
-            components[match[1]] = (match[2], (int(match[3]), int(match[4])), match[5])
-    nets = {}
-    for part in statements(text, "NETS"):
-        head = part.split(" + ")[0]
-        name = head.split()[1]
-        for owner, terminal in re.findall(r"\( (\S+) (\S+) \)", head):
-            nets[(owner, terminal)] = name
-    return text, units, tracks, components, nets
-
-
-def second_route(def_path, instance, terminal):
-    """Track crossings of a pin's li1 that take an mcon landing and keep the via's met1 clear."""
-    text, units, tracks, components, nets = read_def(def_path)
-    tlef = load_design().technology_lef()
-    vias = tech_vias(tlef)
-    vias.update(def_vias(text, units))
-    blockers = [(None, box) for box in special_met1(text, units, vias)]
-
-    for name, (master, location, orient) in components.items():
-        size, shapes = lef_blocks(ROOT / "lef" / f"{master}.lef")
-        for owner, found in shapes.items():
-            if name == instance and owner == terminal:
-                continue
-            net = nets.get((name, owner)) if owner else None
-            blockers += [(net, place(box, orient, location, size)) for layer, box in found if layer == "met1"]
-
-    master, location, orient = components[instance]
-    size, shapes = lef_blocks(ROOT / "lef" / f"{master}.lef")
-    bar = [place(box, orient, location, size) for layer, box in shapes[terminal] if layer == "li1"]
-    net = nets[(instance, terminal)]
-    via_met1 = next(box for layer, box in vias["L1M1_PR"] if layer == "met1")
-    half = tech.CONTACT // 2
-
-    def covered(landing):
-        xs = sorted({landing[0], landing[2], *(b[i] for b in bar for i in (0, 2) if landing[0] < b[i] < landing[2])})
-        ys = sorted({landing[1], landing[3], *(b[i] for b in bar for i in (1, 3) if landing[1] < b[i] < landing[3])})
-        return all(any(b[0] <= (xa + xb) / 2 <= b[2] and b[1] <= (ya + yb) / 2 <= b[3] for b in bar)
-                   for xa, xb in zip(xs, xs[1:]) for ya, yb in zip(ys, ys[1:]))
-
-    start_x, count_x, step_x = tracks[("X", "li1")]
-    start_y, count_y, step_y = tracks[("Y", "met1")]
-    found = []
-    for x in range(start_x, start_x + count_x * step_x, step_x):
-        for y in range(start_y, start_y + count_y * step_y, step_y):
-            if not covered((x - half, y - half, x + half, y + half)):
-                continue
-            box = (x + via_met1[0], y + via_met1[1], x + via_met1[2], y + via_met1[3])
-            if all(other == net or access.distance(blocker, box) >= tech.MET1_SPACE for other, blocker in blockers):
-                found.append((x, y))
-    return found
-
-
-def both_routes(database, folder):
-    """Each signal pin drawn in li1 alone, with its points from the check and from the routed DEF."""
-    result = access.run(database, folder)
-    written = folder / "routed.def"
-    script = folder / "write_def.tcl"
-    script.write_text(f"read_db {database}\nwrite_def {written}\n")
-    done = subprocess.run([shutil.which("openroad"), "-exit", "-no_init", "-no_splash", str(script)],
+def both_routes(result, def_path, folder):
+    """Each signal pin drawn in li1 alone, with its points from the check and from KLayout's reading."""
+    interpreter = os.environ.get("PYTHON_EXE") or shutil.which("python3")
+    assert interpreter, "neither PYTHON_EXE nor python3 names a Python with klayout.db"
+    request, answer = folder / "route_request.json", folder / "route.json"
+    request.write_text(json.dumps({
+        "def":  str(def_path),
+        "lefs": [str(path) for path in load_design().lef_files()],
+        "nets": [[entry.instance, entry.pin, entry.net] for entry in result.block.pins],
+        "pins": [[entry.pin.instance, entry.pin.pin] for entry in result.pins],
+    }))
+    done = subprocess.run([interpreter, str(CASES / "def_route.py"), str(request), str(answer)],
                           capture_output=True, text=True)
-    assert done.returncode == 0 and written.is_file(), done.stdout[-2000:]
+    assert done.returncode == 0, done.stderr[-2000:]
+    read = json.loads(answer.read_text())
+    assert read["cells"] == {cell["instance"]: cell["master"] for cell in result.block.cells}
 
-    masters = {name: master for name, (master, _, _) in read_def(written)[3].items()}
     pins = {}
     for entry in sorted(result.pins, key=lambda entry: (entry.count, entry.pin.name)):
-        _, shapes = lef_blocks(ROOT / "lef" / f"{masters[entry.pin.instance]}.lef")
-        if {layer for layer, _ in shapes[entry.pin.pin]} == {"li1"}:
-            pins[entry.pin.name] = (entry.clear, second_route(written, entry.pin.instance, entry.pin.pin))
+        if entry.pin.name in read["pins"]:
+            pins[entry.pin.name] = (entry.clear, [tuple(point) for point in read["pins"][entry.pin.name]])
     assert pins, "no signal pin of the block is drawn in li1 alone"
     return pins
 
 
 @pytest.fixture(scope="module")
 def block_routes(tmp_path_factory):
-    assert BLOCK.is_file(), f"{BLOCK.relative_to(ROOT)} is not built (make block)"
-    return both_routes(BLOCK, tmp_path_factory.mktemp("block"))
+    for path in (BLOCK, BLOCK_DEF):
+        assert path.is_file(), f"{path.relative_to(ROOT)} is not built (make block)"
+    folder = tmp_path_factory.mktemp("block")
+    return both_routes(access.run(BLOCK, folder), BLOCK_DEF, folder)
 
 
 def test_block_least_li1_pin_against_its_def(block_routes):

@@ -214,6 +214,10 @@ def test_missing_netlist_fails_with_its_name(tmp_path):
     ("w=1.68 l=0.15\nXN6", "w=1.68\nXN6", "no w or l"),
     (".ends lowtide__cpal_buf_1", "", "no .ends"),
     (".subckt lowtide__cpal_buf_1", ".subckt other_cell", "no .subckt"),
+    ("C1 x VGND 1f", "C1 x VGND 1f m=2", "two nets and a value"),
+    ("C1 x VGND 1f", "C1 x VGND 1f\nR1 x x__1 ohm", "not a number"),
+    ("w=1.68 l=0.15\nXN6", "w=1.68 l=0.15 W=2\nXN6", "parameter W is given twice"),
+    (".ends lowtide__cpal_buf_1", ".ends\n.subckt lowtide__cpal_buf_1 A\n.ends", "a second .subckt"),
 ])
 def test_garbled_netlist_fails_with_its_name(tmp_path, old, new, message):
     text = BUFFER.read_text()
@@ -253,10 +257,29 @@ def test_resistors_join_the_pieces_of_a_net(tmp_path):
     assert adiabatic.wiring(netlist, "x") == pytest.approx(1.75 * FF)
 
 
+# Magic's own output carries '$' comments and unit letters, and a netlist may
+# continue a device on a '+' line or put blanks around '='.
+def test_netlist_in_other_spellings_reads_as_the_case(tmp_path):
+    text = (BUFFER.read_text()
+            .replace(".subckt", ".SUBCKT").replace(".ends", ".ENDS")
+            .replace("C1 x VGND 1f", "C1 x VGND 1fF $ **FLOATING")
+            .replace("C4 y VGND 1e-15", "C4 y VGND 0.001p ; one femtofarad")
+            .replace("XN5 OUT x PHI VNB sky130_fd_pr__nfet_01v8 ad=0.4 pd=4",
+                     "XN5 OUT x PHI VNB\n  + sky130_fd_pr__nfet_01v8 AD = 0.4\n+pd= 4"))
+    spelled = tmp_path / "spelled.spice"
+    spelled.write_text(text)
+    plain, other = adiabatic.read_netlist(BUFFER, CELL), adiabatic.read_netlist(spelled, CELL)
+    assert other.ports == plain.ports
+    assert other.devices == plain.devices
+    assert [(a, b) for a, b, _ in other.capacitors] == [(a, b) for a, b, _ in plain.capacitors]
+    assert [c for _, _, c in other.capacitors] == pytest.approx([c for _, _, c in plain.capacitors])
+
+
 def test_values_with_suffixes():
     assert adiabatic.value("650000u", "n", 1) == pytest.approx(0.65)
     assert adiabatic.value("9.6424e-16", "n", 1) == pytest.approx(9.6424e-16)
     assert adiabatic.value("2meg", "n", 1) == pytest.approx(2e6)
+    assert adiabatic.value("2.5fF", "n", 1) == pytest.approx(2.5e-15)
     with pytest.raises(AdiabaticError, match="n:1"):
         adiabatic.value("e-16", "n", 1)
 

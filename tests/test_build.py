@@ -7,8 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from lowtide.layout import build
+from lowtide.layout import build, tech
 from lowtide.layout import template as row
+from lowtide.layout.cells import cpal_buf
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -86,3 +87,44 @@ def test_template_numbers():
         row.track_y(7)
     with pytest.raises(ValueError):
         row.sites_of(500)
+
+
+# ==================================================================
+# npc.2 between gate contacts
+# ==================================================================
+
+class Recorder:
+    def __init__(self):
+        self.rects = []
+
+    def rect(self, layer, box):
+        self.rects.append((layer, box))
+
+
+def npc_boxes(gap):
+    """npc drawn over two gate contacts whose npc boxes are gap nm apart."""
+    width = tech.CONTACT + 2 * tech.NPC_ENCLOSURE
+    layout = Recorder()
+    cpal_buf._npc(layout, [(1000, 1000), (1000 + width + gap, 1000)])
+    return layout.rects
+
+
+def test_npc_at_the_spacing_stays_apart():
+    assert tech.NPC_SPACE == 270
+    assert len(npc_boxes(tech.NPC_SPACE)) == 2
+
+
+def test_npc_closer_than_the_spacing_is_merged():
+    # one grid step closer, because npc boxes are drawn on the 5 nm grid
+    width = tech.CONTACT + 2 * tech.NPC_ENCLOSURE
+    gap = tech.NPC_SPACE - tech.GRID
+    assert npc_boxes(gap) == [("npc", (1000 - width // 2, 1000 - width // 2,
+                                       1000 + width + gap + width // 2, 1000 + width // 2))]
+
+
+def test_npc_diagonal_gap_is_euclidean():
+    # 200 across and 200 up is 283 nm corner to corner, past npc.2
+    width = tech.CONTACT + 2 * tech.NPC_ENCLOSURE
+    layout = Recorder()
+    cpal_buf._npc(layout, [(1000, 1000), (1000 + width + 200, 1000 + width + 200)])
+    assert len(layout.rects) == 2

@@ -135,10 +135,18 @@ def phase_lines(path):
             if line.startswith((".param period", ".func", "bphi", "vvp", "vvg", "vvn"))]
 
 
-def test_benches_share_the_phases_and_the_period():
-    chain_lines = phase_lines(ROOT / "benches" / "chain.sp")
-    assert chain_lines == phase_lines(ROOT / "benches" / "chain_constant.sp")
-    assert ".param period=10n ramp={period/8}" in chain_lines
+@pytest.mark.parametrize("deck", ["chain.sp", "chain_constant.sp"])
+def test_benches_include_the_phases_and_write_none(deck):
+    path = ROOT / "benches" / deck
+    assert ".include phases.sp" in path.read_text().splitlines()
+    assert phase_lines(path) == []
+
+
+def test_phase_deck_holds_the_period_and_both_phases():
+    lines = phase_lines(ROOT / "benches" / "phases.sp")
+    assert ".param period=10n ramp={period/8}" in lines
+    assert [line.split()[0] for line in lines if line.startswith("bphi")] == ["bphi1", "bphi2"]
+    assert [line.split()[0] for line in lines if line.startswith("vv")] == ["vvpwr", "vvpb", "vvgnd", "vvnb"]
     assert chain.PERIOD == pytest.approx(10e-9)
 
 

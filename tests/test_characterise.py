@@ -44,6 +44,19 @@ def test_netlist_without_cell_is_named(tmp_path):
         characterise.subckt_ports(path, "lowtide__inv_1")
 
 
+def test_ports_of_a_continued_header_leave_out_its_parameters(tmp_path):
+    path = tmp_path / "lowtide__inv_1.spice"
+    path.write_text("* Magic\n.SUBCKT lowtide__inv_1 A VGND\n  + VNB VPB $ body\n+ VPWR Y params: m=1\n.ENDS\n")
+    assert characterise.subckt_ports(path, "lowtide__inv_1") == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+
+
+def test_garbled_netlist_is_named(tmp_path):
+    path = tmp_path / "lowtide__inv_1.spice"
+    path.write_text(".subckt lowtide__inv_1 A VGND VNB VPB VPWR Y\nX0 Y A VGND VNB nfet w={0.5\n.ends\n")
+    with pytest.raises(CharacteriseError, match=re.escape(str(path)) + ":2: a quote or brace is never closed"):
+        characterise.subckt_ports(path, "lowtide__inv_1")
+
+
 def test_main_reports_missing_netlist(tmp_path, capsys):
     argv = ["lowtide__inv_1", "--netlists", str(tmp_path / "absent"),
             "--runs", str(tmp_path / "runs"), "--out", str(tmp_path / "lib")]

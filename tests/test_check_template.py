@@ -487,14 +487,15 @@ def test_main_fails_on_any_bad_cell(gds_copy, capsys, bad_first):
     assert "1 of 2 cells fail" in captured.err
 
 
+# one run of the command: the garbled cell fails and every other cell of the
+# registry still passes
 def test_module_entry(gds_copy):
     command = [sys.executable, "-m", "lowtide.layout.check_template", "--gds", str(gds_copy)]
-    good = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    assert good.returncode == 0, good.stdout + good.stderr
-    assert len(good.stdout.splitlines()) == len(cells.NAMES)
-
     garbled = gds_copy / "lowtide__fill_1.gds"
     garbled.write_bytes(random.Random(5).randbytes(512))
     bad = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert bad.returncode == 1
     assert "FAIL  lowtide__fill_1" in bad.stdout and str(garbled) in bad.stdout
+    lines = bad.stdout.splitlines()
+    assert len(lines) == len(cells.NAMES)
+    assert sum(line.startswith("PASS") for line in lines) == len(cells.NAMES) - 1

@@ -278,6 +278,37 @@ def test_garbled_cells_netlist_fails(tmp_path):
         run(folder)
 
 
+def test_cells_netlist_in_other_spellings_gives_the_same_report(tmp_path):
+    plain = run(case(tmp_path / "plain"))
+    folder = case(tmp_path / "spelled", [
+        (CELLS, ".subckt lowtide__cpal_buf_1 IN INb OUT", ".SUBCKT lowtide__cpal_buf_1 IN INb\n+ OUT"),
+        (CELLS, "Cw0 IN OUT 5e-16", "Cw0 IN OUT 0.5fF $ **FLOATING"),
+        (CELLS, "X2 OUT OUTb PHI VPB sky130_fd_pr__pfet_01v8", "X2 OUT OUTb PHI VPB\n   + sky130_fd_pr__pfet_01v8"),
+        (CELLS, ".ends", ".ENDS lowtide__cpal_buf_1")])
+    assert run(folder) == plain
+
+
+def test_subcircuit_names_ignore_case(tmp_path):
+    # PMOS is the .subckt pmos, so each buffer counts its two devices: 2 * 4 against Magic's 6
+    folder = case(tmp_path, [(CELLS, "sky130_fd_pr__pfet_01v8 w=0.42 l=0.15", "PMOS"),
+                             (CELLS, ".ends\n", ".ends\n.subckt pmos d g s b\n"
+                                               "X0 d g s b sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\n"
+                                               "X1 d g s b sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\n.ends\n")])
+    with pytest.raises(CouplingError, match=r"Magic finds 6 devices, .* needs 8"):
+        run(folder)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".ends\n", ".ends\n.subckt lowtide__cpal_buf_1 A\n.ends\n", r":9: a second \.subckt lowtide__cpal_buf_1"),
+    (".ends\n", "", r": \.subckt lowtide__cpal_buf_1 is never closed"),
+    ("X1 OUTb y PHI VNB", "X1 OUTb y PHI VNB w=1 W=2", r":4: parameter W is given twice"),
+], ids=["twice", "unclosed", "parameter-twice"])
+def test_garbled_cells_structure_fails(tmp_path, old, new, message):
+    folder = case(tmp_path, [(CELLS, old, new)])
+    with pytest.raises(CouplingError, match=re.escape(str(folder / CELLS)) + message):
+        run(folder)
+
+
 # ==================================================================
 # Magic on drawn cases
 # ==================================================================

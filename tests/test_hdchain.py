@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lowtide.benches import adiabatic, hdchain, pattern
+from lowtide.benches import adiabatic, chain, hdchain, pattern
 from lowtide.benches.adiabatic import ModelFigures
 from lowtide.benches.hdchain import HdchainError
 from lowtide.benches.pattern import PatternError
@@ -44,6 +44,29 @@ def test_runs_and_changes_of_a_short_pattern():
     assert pattern.runs((1, 1, 0, 1)) == [(1, 2), (0, 1), (1, 1)]
     assert pattern.changes((1, 1, 0, 1), previous=0) == 3
     assert pattern.changes((1, 1, 0, 1), previous=1) == 2
+
+
+def test_sequence_of_a_short_flush_pattern_and_tail():
+    assert pattern.sequence(2, "01", 1) == (1, 0, 0, 1, 0)
+    assert pattern.sequence(3, (1,), 0) == (1, 0, 1, 1)
+    assert pattern.sequence(0, "", 0) == ()
+
+
+@pytest.mark.parametrize("arguments", [(2, "012", 0), (2, "1x", 0), (2, (1, 2), 0), (-1, "1", 0), (2, "1", -1)])
+def test_sequence_of_other_than_bits_fails(arguments):
+    with pytest.raises(PatternError):
+        pattern.sequence(*arguments)
+
+
+def test_edges_of_a_short_pattern():
+    assert pattern.edges((1, 1, 0, 1)) == [(2, 1, 0), (3, 0, 1)]
+    assert pattern.edges((0, 1)) == [(1, 0, 1)]
+    assert pattern.edges((1, 1)) == pattern.edges(()) == []
+
+
+def test_chain_bench_plays_the_same_flush_and_pattern():
+    played = pattern.sequence() + (0,) * chain.TAIL_PERIODS
+    assert chain.RUN.bits == "".join(map(str, played))
 
 
 # ==================================================================
@@ -189,6 +212,17 @@ def test_count_of_the_case_inverter_against_hand_calculation():
     load = hdchain.stage_load(netlist, round_figures(netlist), pattern.LOAD)
     assert load == pytest.approx(5.95 * FF, rel=1e-12)
     assert hdchain.counted_energy(32, load, VDD, 4, 32) == pytest.approx(4.8195 * FF, rel=1e-12)
+
+
+# The kit writes sizes in u of metres (w=500000u is 0.5 um).
+def test_kit_sizes_count_as_the_case(tmp_path):
+    kit = tmp_path / "kit.spice"
+    kit.write_text(INVERTER.read_text().replace("w=0.5 l=0.2", "w=500000u l=200000u")
+                                       .replace("w=1 l=0.2", "w=1e+06u l=200000u"))
+    plain = adiabatic.read_netlist(INVERTER, hdchain.KIT_CELL)
+    other = adiabatic.read_netlist(kit, hdchain.KIT_CELL)
+    assert hdchain.stage_load(other, round_figures(other), pattern.LOAD) == \
+        pytest.approx(hdchain.stage_load(plain, round_figures(plain), pattern.LOAD))
 
 
 def test_count_over_no_stage_fails():

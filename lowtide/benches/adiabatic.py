@@ -6,13 +6,12 @@
 import argparse
 import math
 import os
-import re
 import sys
 import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from lowtide.views import ngspice
+from lowtide.views import ngspice, spice
 from lowtide.benches import pattern as stimulus
 
 EPSILON_0 = 8.8541878128e-12   # F/m
@@ -31,10 +30,6 @@ SUPPLIES       = ("VPWR", "VPB")
 SWEEP_POINTS  = 41        # phase levels from 0 to VDD
 THRESHOLD_RUN = 20        # fixed-point steps of the threshold
 CONVERGED     = 1e-3      # V, last threshold step
-
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
-            "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER   = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.I)
 
 
 class AdiabaticError(Exception):
@@ -149,72 +144,39 @@ class Netlist:
 
 
 def value(text, path, number):
-    match = NUMBER.match(text.strip())
-    if not match:
-        raise AdiabaticError(f"{path}:{number}: '{text}' is not a number")
-    scale = SUFFIXES[match.group(2).lower()] if match.group(2) else 1.0
-    return float(match.group(1)) * scale
-
-
-def _logical_lines(text):
-    """Lines with '+' continuations joined, as (line number, words)."""
-    joined = []
-    for number, line in enumerate(text.splitlines(), 1):
-        stripped = line.split("$")[0].strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not joined:
-                raise AdiabaticError(f"line {number}: continuation with nothing before it")
-            joined[-1][1].extend(stripped[1:].split())
-            continue
-        joined.append((number, stripped.split()))
-    return joined
+    try:
+        return spice.number(text)
+    except spice.SpiceError:
+        raise AdiabaticError(f"{path}:{number}: '{text}' is not a number") from None
 
 
 def read_netlist(path, cell):
     path = Path(path)
     try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise AdiabaticError(f"{path}: cannot read the netlist ({error})") from None
-    try:
-        lines = _logical_lines(text)
-    except AdiabaticError as error:
-        raise AdiabaticError(f"{path}: {error}") from None
+        subckt = spice.read_subckt(path, cell)
+    except spice.SpiceError as error:
+        raise AdiabaticError(error.args[0]) from None
 
-    netlist, resistors, inside = None, [], False
-    for number, words in lines:
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if len(words) > 1 and words[1] == cell:
-                if netlist is not None:
-                    raise AdiabaticError(f"{path}:{number}: a second .subckt {cell}")
-                netlist, inside = Netlist(path, cell, words[2:]), True
-            continue
-        if not inside:
-            continue
-        if keyword == ".ends":
-            inside = False
-            continue
-        kind = keyword[0]
-        if kind in "xm":
-            netlist.devices.append(_device(words, path, number))
-        elif kind == "c":
-            if len(words) < 4:
+    netlist, resistors = Netlist(path, cell, subckt.ports), []
+    for number, words in subckt.lines:
+        try:
+            line = spice.element(words, f"{path}:{number}")
+        except spice.SpiceError as error:
+            raise AdiabaticError(error.args[0]) from None
+        if line.kind in "xm":
+            netlist.devices.append(_device(line, path, number))
+        elif line.kind == "c":
+            if len(line.nodes) != 3 or line.parameters:
                 raise AdiabaticError(f"{path}:{number}: capacitor needs two nets and a value")
-            netlist.capacitors.append((words[1], words[2], value(words[3], path, number)))
-        elif kind == "r":
-            if len(words) < 4:
+            netlist.capacitors.append((line.nodes[0], line.nodes[1], value(line.nodes[2], path, number)))
+        elif line.kind == "r":
+            if len(line.nodes) != 3 or line.parameters:
                 raise AdiabaticError(f"{path}:{number}: resistor needs two nets and a value")
-            resistors.append((words[1], words[2]))
+            value(line.nodes[2], path, number)
+            resistors.append((line.nodes[0], line.nodes[1]))
         else:
-            raise AdiabaticError(f"{path}:{number}: element '{words[0]}' is not read here")
+            raise AdiabaticError(f"{path}:{number}: element '{line.name}' is not read here")
 
-    if netlist is None:
-        raise AdiabaticError(f"{path}: no .subckt {cell}")
-    if inside:
-        raise AdiabaticError(f"{path}: .subckt {cell} has no .ends")
     if not netlist.devices:
         raise AdiabaticError(f"{path}: .subckt {cell} holds no transistor")
     if resistors:
@@ -222,24 +184,20 @@ def read_netlist(path, cell):
     return netlist
 
 
-def _device(words, path, number):
+def _device(line, path, number):
     """A sky130 device line: name, drain, gate, source, bulk, model, key=value parameters."""
-    nodes = [word for word in words[1:] if "=" not in word]
-    params = [word for word in words[1:] if "=" in word]
-    if len(nodes) != 5:
-        raise AdiabaticError(f"{path}:{number}: device {words[0]} needs four nets and a model")
-    model = nodes[4]
+    if len(line.nodes) != 5:
+        raise AdiabaticError(f"{path}:{number}: device {line.name} needs four nets and a model")
+    model = line.nodes[4]
     if not model.startswith("sky130_fd_pr__") or "fet" not in model:
-        raise AdiabaticError(f"{path}:{number}: device {words[0]} has model {model}, not a sky130 transistor")
-    values = {}
-    for param in params:
-        key, _, text = param.partition("=")
-        values[key.lower()] = value(text, path, number)
+        raise AdiabaticError(f"{path}:{number}: device {line.name} has model {model}, not a sky130 transistor")
+    values = {key: value(text, path, number) for key, text in line.parameters.items()}
     if "w" not in values or "l" not in values:
-        raise AdiabaticError(f"{path}:{number}: device {words[0]} has no w or l")
+        raise AdiabaticError(f"{path}:{number}: device {line.name} has no w or l")
     if values.get("nf", 1) != 1:
-        raise AdiabaticError(f"{path}:{number}: device {words[0]} has nf, which is not read here")
-    return Device(words[0], nodes[0], nodes[1], nodes[2], nodes[3], model, values["w"], values["l"],
+        raise AdiabaticError(f"{path}:{number}: device {line.name} has nf, which is not read here")
+    drain, gate, source, bulk = line.nodes[:4]
+    return Device(line.name, drain, gate, source, bulk, model, values["w"], values["l"],
                   values.get("ad", 0.0), values.get("pd", 0.0), values.get("as", 0.0),
                   values.get("ps", 0.0), values.get("m", 1.0))
 

@@ -19,9 +19,6 @@ LOAD          = 2e-15     # F on each chain output
 PATTERN = (1, 0, 1, 1, 0, 0, 1, 1, 1, 0, 0, 0, 1, 1, 1, 1,
            0, 0, 0, 0, 1, 0, 1, 1, 0, 1, 1, 1, 0, 0, 1, 0)
 
-# alternating, so that every stage sees both values before the pattern
-FLUSH = tuple((period + 1) % 2 for period in range(FLUSH_PERIODS))
-
 
 class PatternError(Exception):
     pass
@@ -52,9 +49,31 @@ def changes(bits, previous):
     return count
 
 
-def sequence():
-    """Flush then pattern, one bit per period."""
-    return FLUSH + PATTERN
+def flush(periods=FLUSH_PERIODS):
+    """1 0 1 0 from power-up, so that every stage sees both values before the pattern."""
+    return tuple((period + 1) % 2 for period in range(periods))
+
+
+FLUSH = flush()
+
+
+def sequence(flush_periods=FLUSH_PERIODS, pattern=PATTERN, tail=0):
+    """Flush, pattern and tail zeros, one bit per period; the pattern may be a string of 0 and 1."""
+    try:
+        played = tuple(int(bit) for bit in pattern)
+    except ValueError:
+        raise PatternError(f"pattern {pattern!r} holds other than 0 and 1") from None
+    if any(bit not in (0, 1) for bit in played):
+        raise PatternError(f"pattern {pattern!r} holds other than 0 and 1")
+    if flush_periods < 0 or tail < 0:
+        raise PatternError(f"flush {flush_periods} and tail {tail} must not be negative")
+    return flush(flush_periods) + played + (0,) * tail
+
+
+def edges(bits):
+    """(period, bit before, bit after) at every change of the bits."""
+    return [(period, bits[period - 1], bits[period]) for period in range(1, len(bits))
+            if bits[period] != bits[period - 1]]
 
 
 # ==================================================================
@@ -72,9 +91,8 @@ def pwl_source(name, node, bits=None, ramp="period/8"):
         raise PatternError(f"source {name}: bits must be 0 or 1, got {bits!r}")
     level = {0: "0", 1: "{vdd}"}
     points = [f"+ 0 {level[bits[0]]}"]
-    for k in range(1, len(bits)):
-        if bits[k] != bits[k - 1]:
-            points.append(f"+ {{{k}*period}} {level[bits[k - 1]]} {{{k}*period+{ramp}}} {level[bits[k]]}")
+    for k, before, after in edges(bits):
+        points.append(f"+ {{{k}*period}} {level[before]} {{{k}*period+{ramp}}} {level[after]}")
     return "\n".join([f"{name} {node} 0 pwl("] + points + ["+ )"])
 
 

@@ -7,11 +7,14 @@ import argparse
 import json
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from lowtide.views.spice import SpiceError, logical_lines, read_subckt
 
 ROOT = Path(__file__).resolve().parents[2]
 DUMP = Path(__file__).with_name("access_dump.py")
@@ -20,12 +23,13 @@ DUMP = Path(__file__).with_name("access_dump.py")
 # Rules
 # ==================================================================
 
-PHASE_NETS   = ("phi1", "phi2")
-LAYER        = "met1"              # straps, landings, taps and cell met1
-ACCESS_TYPES = ("OnGrid", "HalfGrid", "Center", "EncOpt", "NearbyGrid")
-ON_GRID      = 0
-FILL_TYPE    = "CORE_SPACER"
-BUCKET_UM    = 5.0                 # side of a square of the blocker index
+PHASE_NETS = ("phi1", "phi2")
+LAYER      = "met1"              # straps, landings, taps and cell met1
+FILL_TYPE  = "CORE_SPACER"
+BUCKET_UM  = 5.0                 # side of a square of the blocker index
+
+# SWIG prints one of these for every unwrapped pointer that the dump reads
+LEAK = re.compile(r"swig/python detected a memory leak of type '.*', no destructor found\.")
 
 
 class AccessError(Exception):
@@ -41,13 +45,7 @@ class Point:
     x: int
     y: int
     layer: str
-    low: int
-    high: int
     via: object
-
-    @property
-    def on_grid(self):
-        return self.low == ON_GRID and self.high == ON_GRID
 
 
 @dataclass
@@ -126,13 +124,8 @@ class Reader:
         via = record.get("via") if isinstance(record, dict) else None
         if via is not None and not isinstance(via, str):
             self.fail(f"{where}.via", f"{via!r} is not a via name")
-        point = Point(self.get(record, "x", int, where), self.get(record, "y", int, where),
-                      self.get(record, "layer", str, where), self.get(record, "low", int, where),
-                      self.get(record, "high", int, where), via)
-        for side in ("low", "high"):
-            if not 0 <= getattr(point, side) < len(ACCESS_TYPES):
-                self.fail(f"{where}.{side}", f"{getattr(point, side)} is not an access type")
-        return point
+        return Point(self.get(record, "x", int, where), self.get(record, "y", int, where),
+                     self.get(record, "layer", str, where), via)
 
     def pin(self, record, where):
         pin = Pin(self.get(record, "instance", str, where), self.get(record, "pin", str, where),
@@ -213,13 +206,20 @@ def dump(database, folder):
     output.unlink(missing_ok=True)
     command = [openroad, "-python", "-exit", "-no_splash", "-threads", "1", str(DUMP),
                str(database.resolve()), str(output.resolve())]
-    with log.open("w") as handle:
-        done = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, cwd=folder)
+    done = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, cwd=folder)
+    log.write_text("\n".join(without_leaks(done.stdout.decode(errors="replace"))) + "\n")
     if done.returncode != 0:
         raise AccessError(f"{database}: {failure(log, done.returncode)}; see {log}")
     if not output.is_file():
         raise AccessError(f"{database}: OpenROAD wrote no {output.name}; see {log}")
     return output
+
+
+def without_leaks(text):
+    """OpenROAD's output without SWIG's leak warnings, headed by their count."""
+    lines = text.splitlines()
+    kept = [line for line in lines if not LEAK.fullmatch(line)]
+    return [f"# lowtide.block.access: {len(lines) - len(kept)} SWIG memory leak warnings left out"] + kept
 
 
 def failure(log, status):
@@ -231,7 +231,7 @@ def failure(log, status):
         if "what():" in line:
             return f"OpenROAD cannot read it ({line.split('what():', 1)[1].strip()})"
     if "Traceback (most recent call last):" in lines:
-        last = next(line for line in reversed(lines) if line.strip() and "memory leak" not in line)
+        last = next(line for line in reversed(lines) if line.strip())
         return f"the dump stopped with {last.strip()}"
     return f"OpenROAD stopped with exit status {status}"
 
@@ -339,25 +339,23 @@ class Judge:
     def fail(self, text):
         raise AccessError(f"{self.block.source}: {text}")
 
-    def check_grid(self, pin, point):
-        """An OnGrid point must sit on the tracks of its layer and of the layer above."""
-        layer = self.block.layers[point.layer]
-        upper = layer.get("upper")
+    def on_grid(self, pin, point):
+        """True for a point on the tracks of its layer and of the layer above."""
+        where = self.block.where(point.x, point.y)
+        upper = self.block.layers[point.layer].get("upper")
         if upper not in self.block.layers:
-            self.fail(f"{pin.name}: no routing layer above {point.layer} for the point at "
-                      f"{self.block.where(point.x, point.y)}")
+            self.fail(f"{pin.name}: no routing layer above {point.layer} for the point at {where}")
+        on = True
         for name in (point.layer, upper):
             if name not in self.block.tracks:
-                self.fail(f"no tracks on {name}, so the OnGrid point of {pin.name} at "
-                          f"{self.block.where(point.x, point.y)} cannot be judged")
+                self.fail(f"no tracks on {name}, so the point of {pin.name} at {where} cannot be judged")
             direction = self.block.layers[name]["direction"]
             if direction not in ("VERTICAL", "HORIZONTAL"):
-                self.fail(f"{name} has no preferred direction, so the OnGrid point of {pin.name} at "
-                          f"{self.block.where(point.x, point.y)} cannot be judged")
+                self.fail(f"{name} has no preferred direction, so the point of {pin.name} at {where} "
+                          f"cannot be judged")
             value, axis = (point.x, "x") if direction == "VERTICAL" else (point.y, "y")
-            if not on_tracks(value, self.block.tracks[name][axis]):
-                self.fail(f"{pin.name}: OnGrid point at {self.block.where(point.x, point.y)} on {point.layer} "
-                          f"is off the {name} tracks in {axis}")
+            on = on and on_tracks(value, self.block.tracks[name][axis])
+        return on
 
     def access_met1(self, pin, point):
         """met1 that the router draws to reach a point: its via's, or the wire end of planar access."""
@@ -400,9 +398,8 @@ class Judge:
             if not any(layer == point.layer and inside(point.x, point.y, box) for layer, box in pin.shapes):
                 self.fail(f"{pin.name}: the point at {self.block.where(point.x, point.y)} on {point.layer} "
                           f"is off the pin")
-            if not point.on_grid:
+            if not self.on_grid(pin, point):
                 continue
-            self.check_grid(pin, point)
             reason = self.refusal(pin, point)
             if reason:
                 entry.refused.append(f"{point.layer} {self.block.where(point.x, point.y)}: {reason}")
@@ -439,33 +436,26 @@ def judge(block):
 # Extracted cells
 # ==================================================================
 
-def subcircuits(path):
-    """Ports of each .subckt in a SPICE netlist."""
+def subcircuits(path, names):
+    """Ports of the named subcircuits of a SPICE netlist."""
     path = Path(path)
     if not path.is_file():
         raise AccessError(f"{path}: no netlist")
-    lines = []
-    for line in path.read_text(errors="replace").splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    found = {}
-    for line in lines:
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            if len(words) < 2:
-                raise AccessError(f"{path}: a .subckt line names no cell")
-            found[words[1]] = {word for word in words[2:] if "=" not in word}
-    if not found:
-        raise AccessError(f"{path}: no .subckt")
-    return found
+    try:
+        found = {words[1].lower() for _, words in logical_lines(path)
+                 if words[0].lower() == ".subckt" and len(words) > 1}
+        if not found:
+            raise AccessError(f"{path}: no .subckt")
+        return {name: {word for word in read_subckt(path, name).ports if "=" not in word}
+                for name in names if name.lower() in found}
+    except SpiceError as error:
+        raise AccessError(str(error)) from None
 
 
 def check_netlist(result, path):
     """Every cell of the block with a signal pin is an extracted cell that has that pin as a port."""
-    ports = subcircuits(path)
     masters = {cell["instance"]: cell["master"] for cell in result.block.cells}
+    ports = subcircuits(path, sorted({masters.get(entry.pin.instance) for entry in result.pins} - {None}))
     for entry in result.pins:
         master = masters.get(entry.pin.instance)
         if master not in ports:

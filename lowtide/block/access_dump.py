@@ -3,20 +3,23 @@
 # ------------------------------------------------------------------
 """openroad -python -exit lowtide/block/access_dump.py BLOCK.odb OUT.json (run by lowtide.block.access)."""
 
-# This file runs in OpenROAD's own Python and imports nothing from lowtide.
+# This file runs in OpenROAD's own Python, which has odb and openroad.
+# They are imported where used, so that the tests can load the file.
 
 import ctypes
 import json
 import sys
 from pathlib import Path
 
-import odb
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
 
-SUPPLY_TYPES = ("POWER", "GROUND")
-ORIENTS = ("R0", "MX", "MY", "R180")
-POINTER = ctypes.sizeof(ctypes.c_void_p)
-TYPE_COUNT = 5                 # OnGrid, HalfGrid, Center, EncOpt, NearbyGrid
-SANE_LENGTH = 1 << 20
+from lowtide.block import transform  # noqa: E402
+
+OPENROAD_VERSION = "26Q2"      # the release whose vector layout is read below
+SUPPLY_TYPES     = ("POWER", "GROUND")
+POINTER          = ctypes.sizeof(ctypes.c_void_p)
+SANE_LENGTH      = 1 << 20
 
 
 class DumpError(Exception):
@@ -27,12 +30,20 @@ class DumpError(Exception):
 # Unwrapped SWIG results
 # ==================================================================
 
-# OpenROAD 26Q2 leaves dbAccessType, dbAccessPoint::getVias() and
-# dbMPin::getPinAccess() without Python typemaps, so they come back as bare
-# pointers. They are read here as libstdc++ vectors and an int8 enum. Every
-# pointer read must match an object that the database lists, and lowtide.block.access
-# checks each point against its pin and the track grid, so a layout that
-# differs from this reading stops the check instead of passing it.
+# OpenROAD 26Q2 leaves dbAccessPoint::getVias() and dbMPin::getPinAccess()
+# without Python or Tcl wrappers, so they come back as bare pointers and are
+# read here as libstdc++ vectors. Any other release is refused, because the
+# layout of these vectors is not part of its interface. Every pointer read
+# must match an object that the database lists, the preferred point of every
+# routed pin must be among those read, and lowtide.block.access checks each
+# point against its pin, so a layout that differs from this reading stops the
+# check instead of passing it.
+
+def check_version(reported):
+    if reported != OPENROAD_VERSION:
+        raise DumpError(f"OpenROAD {reported or 'of no version'} is not {OPENROAD_VERSION}, the release whose "
+                        f"access point vectors this dump reads from memory")
+
 
 def address(swig):
     return int(swig.this) if hasattr(swig, "this") else int(swig)
@@ -60,13 +71,6 @@ def vector_of_vectors(where, what):
     return [pointer_vector(begin + n * size, f"{what}[{n}]") for n in range((end - begin) // size)]
 
 
-def access_type(swig, what):
-    value = ctypes.c_int8.from_address(address(swig)).value
-    if not 0 <= value < TYPE_COUNT:
-        raise DumpError(f"{what}: access type {value} is not a dbAccessType")
-    return value
-
-
 # ==================================================================
 # Geometry
 # ==================================================================
@@ -77,23 +81,12 @@ def box(shape):
 
 def placer(inst):
     """Master coordinates to block coordinates for an unrotated orientation."""
-    orient = inst.getOrient()
-    if orient not in ORIENTS:
-        raise DumpError(f"instance {inst.getName()}: orientation {orient} is not one of {', '.join(ORIENTS)}")
-    left, bottom = inst.getLocation()
-    master = inst.getMaster()
-    width, height = master.getWidth(), master.getHeight()
-    mirror_x = orient in ("MY", "R180")
-    mirror_y = orient in ("MX", "R180")
-
-    def place(rect):
-        x0, y0, x1, y1 = rect
-        if mirror_x:
-            x0, x1 = width - x1, width - x0
-        if mirror_y:
-            y0, y1 = height - y1, height - y0
-        return [left + x0, bottom + y0, left + x1, bottom + y1]
-    return place
+    orient, origin = inst.getOrient(), tuple(inst.getLocation())
+    size = inst.getMaster().getWidth(), inst.getMaster().getHeight()
+    if orient not in transform.ORIENTS:
+        raise DumpError(f"instance {inst.getName()}: orientation {orient} is not one of "
+                        f"{', '.join(transform.ORIENTS)}")
+    return lambda rect: list(transform.place(rect, orient, origin, size))
 
 
 def via_shapes(via):
@@ -193,7 +186,8 @@ class Catalogue:
         return via.getName()
 
     def pin_points(self, iterm, inst, index):
-        found = []
+        """Points of the instance's pin access, or None where none is stored."""
+        found, read = [], set()
         left, bottom = inst.getLocation()
         what = f"{inst.getName()}/{iterm.getMTerm().getName()}"
         for mpin in iterm.getMTerm().getMPins():
@@ -208,12 +202,24 @@ class Catalogue:
                     raise DumpError(f"{what}: access point {point.getId()} belongs to another pin")
                 # points are stored per class of instance, relative to the placed cell's lower left corner
                 x, y = point.getPoint()
-                label = f"{what} access point {point.getId()}"
+                read.add(where)
                 found.append({"x": left + x, "y": bottom + y, "layer": point.getLayer().getName(),
-                              "low": access_type(point.getLowType(), label),
-                              "high": access_type(point.getHighType(), label),
-                              "via": self.first_via(point, label)})
+                              "via": self.first_via(point, f"{what} access point {point.getId()}")})
+        check_preferred(iterm, what, read, (left, bottom))
         return found
+
+
+def check_preferred(iterm, what, read, origin):
+    """The router's preferred point of a routed pin must be one of the points read from memory."""
+    preferred = iterm.getPrefAccessPoints()
+    net = iterm.getNet()
+    if not preferred and not net.isSpecial() and net.getWire() is not None:
+        raise DumpError(f"{what}: net {net.getName()} is routed but the pin has no preferred access point")
+    for point in preferred:
+        if address(point) not in read:
+            x, y = (base + offset for base, offset in zip(origin, point.getPoint()))
+            raise DumpError(f"{what}: preferred access point {point.getId()} at ({x}, {y}) is not among "
+                            f"the {len(read)} points read from its pin access")
 
 
 def signal_pins(block, catalogue):
@@ -238,6 +244,9 @@ def signal_pins(block, catalogue):
 
 
 def dump(database, output):
+    import openroad
+    check_version(openroad.openroad_version())
+    import odb
     db = odb.dbDatabase.create()
     odb.read_db(db, str(database))
     chip = db.getChip()

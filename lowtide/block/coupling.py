@@ -20,10 +20,6 @@ IN_TO_OUT  = ("IN", "OUT")
 TOLERANCE  = 0.20             # in-cell IN-to-OUT coupling, Magic against the netlist
 PARTNERS   = 3                # largest partners of the worst rail that are printed
 
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
-            "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER   = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpfa])?f?$", re.I)
-
 
 class CouplingError(Exception):
     pass
@@ -383,83 +379,81 @@ def partners(result, rail, block):
 # Cross-checks against the extracted cells
 # ==================================================================
 
-def _value(word, where):
-    match = NUMBER.match(word)
-    if not match:
-        raise CouplingError(f"{where}: not a value: {word}")
-    return float(match.group(1)) * (SUFFIXES[match.group(2).lower()] if match.group(2) else 1.0)
-
-
-def _subckt(netlist, cell):
+def read_cells(netlist):
+    """Subcircuits of the extracted cells' netlist, by name in lower case."""
     try:
-        return spice.read_subckt(netlist, cell)
+        return spice.read_subckts(netlist)
     except spice.SpiceError as error:
         raise CouplingError(error.args[0]) from None
 
 
-def netlist_cells(netlist):
-    """Names of the subcircuits of a SPICE file."""
-    try:
-        lines = spice.logical_lines(netlist)
-    except spice.SpiceError as error:
-        raise CouplingError(error.args[0]) from None
-    return {words[1] for _, words in lines if words[0].lower() == ".subckt" and len(words) > 1}
+def _elements(netlist, subckt):
+    for number, words in subckt.lines:
+        try:
+            yield number, spice.element(words, f"{netlist}:{number}")
+        except spice.SpiceError as error:
+            raise CouplingError(error.args[0]) from None
 
 
-def netlist_devices(netlist, cell, names, seen=()):
+def netlist_devices(netlist, cells, cell, seen=()):
     """Devices that LVS finds in one cell: M, D and Q lines, and X lines of no subcircuit of the file."""
-    if cell in seen:
+    if cell.lower() in seen:
         raise CouplingError(f"{netlist}: .subckt {cell} instantiates itself")
     count = 0
-    for number, words in _subckt(netlist, cell).lines:
-        kind = words[0][0].lower()
-        if kind in "mdq":
+    for number, line in _elements(netlist, cells[cell.lower()]):
+        if line.kind in "mdq":
             count += 1
-        elif kind == "x":
-            model = [word for word in words[1:] if "=" not in word]
-            if not model:
-                raise CouplingError(f"{netlist}:{number}: instance without a subcircuit: {' '.join(words)}")
-            inner = model[-1]
-            count += netlist_devices(netlist, inner, names, (*seen, cell)) if inner in names else 1
+        elif line.kind == "x":
+            if not line.nodes:
+                raise CouplingError(f"{netlist}:{number}: instance without a subcircuit: {line.name}")
+            inner = line.nodes[-1]
+            if inner.lower() in cells:
+                count += netlist_devices(netlist, cells, inner, (*seen, cell.lower()))
+            else:
+                count += 1
     return count
 
 
-def device_counts(hierarchy, block, netlist):
+def device_counts(hierarchy, block, netlist, cells):
     """(Magic's devices, the devices that LVS of the routed block finds)."""
-    names = netlist_cells(netlist)
     wanted = 0
     for cell in sorted({cell for cell, _ in block.instances.values()}):
         count = sum(1 for each, _ in block.instances.values() if each == cell)
-        if cell in names:
-            wanted += count * netlist_devices(netlist, cell, names)
+        if cell.lower() in cells:
+            wanted += count * netlist_devices(netlist, cells, cell)
         elif hierarchy.devices(cell):
             raise CouplingError(f"{netlist}: no .subckt {cell}, in which Magic finds "
                                 f"{hierarchy.devices(cell)} devices ({hierarchy.cells[cell].path})")
     return hierarchy.devices(), wanted
 
 
-def netlist_pair(netlist, cell, first, second):
+def netlist_pair(netlist, cells, cell, first, second):
     """Capacitance in fF of the C lines between two nets of a subcircuit."""
+    if cell.lower() not in cells:
+        raise CouplingError(f"{netlist}: no .subckt {cell}")
     total, found = 0.0, False
-    for number, words in _subckt(netlist, cell).lines:
-        if words[0][0].lower() != "c" or len(words) < 4:
+    for number, line in _elements(netlist, cells[cell.lower()]):
+        if line.kind != "c" or len(line.nodes) < 3:
             continue
-        if {words[1], words[2]} == {first, second}:
-            total += _value(words[3], f"{netlist}:{number}") * 1e15
+        if {line.nodes[0], line.nodes[1]} == {first, second}:
+            try:
+                total += spice.number(line.nodes[2]) * 1e15
+            except spice.SpiceError:
+                raise CouplingError(f"{netlist}:{number}: not a value: {line.nodes[2]}") from None
             found = True
     if not found:
         raise CouplingError(f"{netlist}: .subckt {cell} holds no capacitor between {first} and {second}")
     return total
 
 
-def in_cell_check(hierarchy, block, netlist):
+def in_cell_check(hierarchy, block, netlist, cells):
     """(cell, Magic fF, netlist fF) of IN to OUT in each CPAL cell of the block."""
     rows = []
     for cell in sorted({block.instances[name][0] for name in block.phases}):
         if cell not in hierarchy.cells:
             raise CouplingError(f"{hierarchy.top.path}: no use of {cell}")
         magic = pair_total(hierarchy.cells[cell], *IN_TO_OUT)
-        wanted = netlist_pair(netlist, cell, *IN_TO_OUT)
+        wanted = netlist_pair(netlist, cells, cell, *IN_TO_OUT)
         if abs(magic - wanted) > TOLERANCE * wanted:
             raise CouplingError(f"{hierarchy.cells[cell].path}: IN to OUT {magic:.4g} fF is more than "
                                 f"{TOLERANCE:.0%} from {wanted:.4g} fF in {netlist}")
@@ -486,11 +480,12 @@ def report(ext, verilog, netlist):
     block = read_block(verilog)
     hierarchy = read_hierarchy(ext)
     check_uses(hierarchy, block)
-    magic, wanted = device_counts(hierarchy, block, netlist)
+    netlist_cells = read_cells(netlist)
+    magic, wanted = device_counts(hierarchy, block, netlist, netlist_cells)
     if magic != wanted:
         raise CouplingError(f"{hierarchy.top.path}: Magic finds {magic} devices, LVS of {block.path} "
                             f"against {netlist} needs {wanted}")
-    cells = in_cell_check(hierarchy, block, netlist)
+    cells = in_cell_check(hierarchy, block, netlist, netlist_cells)
 
     result = couplings(hierarchy, block)
     rail_pairs = [value for key, value in result.pairs.items()

@@ -11,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+from lowtide.block import transform  # noqa: E402
 from lowtide.layout import tech, template  # noqa: E402
 
 PHASES = {"phi1": template.PHI1_TRACK, "phi2": template.PHI2_TRACK}
@@ -69,16 +70,10 @@ def centred(x, y, length, width):
 
 def place(box, orient, origin, size):
     """A master's box as placed: origin is the lower left of the placed cell."""
-    (x, y), (width, height) = origin, size
-    if orient == "R0":
-        return Box(x + box.x0, y + box.y0, x + box.x1, y + box.y1)
-    if orient == "MX":
-        return Box(x + box.x0, y + height - box.y1, x + box.x1, y + height - box.y0)
-    if orient == "MY":
-        return Box(x + width - box.x1, y + box.y0, x + width - box.x0, y + box.y1)
-    if orient == "R180":
-        return Box(x + width - box.x1, y + height - box.y1, x + width - box.x0, y + height - box.y0)
-    raise PhaseError(f"orientation {orient} is not one of a row's")
+    try:
+        return Box(*transform.place(box.corners(), orient, origin, size))
+    except transform.OrientError:
+        raise PhaseError(f"orientation {orient} is not one of a row's") from None
 
 
 def strap_y(row_y, orient, phase):

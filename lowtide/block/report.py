@@ -6,10 +6,13 @@
 import json
 import re
 import sys
+import tomllib
 from pathlib import Path
 
-GENERATOR       = "lowtide/block/report.py (make block)"
-MIN_UTILISATION = 70.0        # %, cells and taps over the core area
+ROOT        = Path(__file__).resolve().parents[2]
+GENERATOR   = "lowtide/block/report.py (make block)"
+LIMITS      = ROOT / "signoff" / "lowtide.limits.toml"
+UTILISATION = "block_utilisation"     # locked row: least % of cells and taps over the core area
 
 
 class ReportError(Exception):
@@ -56,9 +59,26 @@ def utilisation(instances, core_area):
     return 100 * (cells + taps) / core_area, 100 * cells / core_area
 
 
-def check_utilisation(value):
-    if value < MIN_UTILISATION:
-        raise ReportError(f"utilisation {value:.1f}% is below {MIN_UTILISATION:.0f}%")
+def utilisation_limit(path=LIMITS):
+    """The min of the block_utilisation row of the locked limits."""
+    try:
+        limits = tomllib.loads(Path(path).read_text())
+    except OSError as error:
+        raise ReportError(f"{path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ReportError(f"{path} is not TOML: {error}") from None
+    rows = [spec for spec in limits.get("spec", []) if isinstance(spec, dict) and spec.get("name") == UTILISATION]
+    if len(rows) != 1:
+        raise ReportError(f"{path} has {len(rows)} {UTILISATION} rows, not one")
+    least = rows[0].get("min")
+    if isinstance(least, bool) or not isinstance(least, (int, float)):
+        raise ReportError(f"{path}: the {UTILISATION} row has no numeric min")
+    return float(least)
+
+
+def check_utilisation(value, limit):
+    if value < limit:
+        raise ReportError(f"utilisation {value:.1f}% is below {limit:g}%")
 
 
 def block_figures(path):
@@ -134,8 +154,9 @@ def main(argv):
     if len(argv) != 5:
         raise ReportError("usage: openroad -python lowtide/block/report.py BLOCK.odb ROUTE_DRC.rpt TIMES.json REPORT.txt")
     odb_path, drc, times, target = map(Path, argv[1:])
+    limit = utilisation_limit()
     figures = block_figures(odb_path)
-    check_utilisation(figures["utilisation"][0])
+    check_utilisation(figures["utilisation"][0], limit)
     markers = violations(drc)
     text = render(figures, markers, run_times(times), odb_path.name)
     for name, (taps, pins) in figures["special"].items():

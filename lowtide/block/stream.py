@@ -10,12 +10,11 @@ from pathlib import Path
 
 import pya
 
-ROOT   = Path(__file__).resolve().parents[2]
-DESIGN = "lowtide_shift"
-CELLS  = ["lowtide__tap_1", "lowtide__fill_1", "lowtide__inv_1", "lowtide__tie_1",
-          "lowtide__cpal_buf_1", "lowtide__cpal_buf_2"]
+ROOT = Path(__file__).resolve().parents[2]
 
-ROW_HEIGHT    = 2.38
+DESIGN  = "lowtide_shift"
+LIBRARY = "library.tcl"       # cells and row numbers, written by flow/run.py
+
 USE_ID        = 61            # GDS property that Magic reads as an instance's use id
 FRAME         = 0.5           # um of the neighbouring rows and margin around the pictured row
 PICTURE_WIDTH = 4800          # pixels across one row, about 80 to the um
@@ -42,14 +41,30 @@ def existing(path, what):
 # Inputs
 # ==================================================================
 
+def library(path):
+    """Cells, site and row height from the Tcl file that flow/run.py writes."""
+    found = {}
+    for line in Path(existing(path, "flow library file")).read_text().splitlines():
+        words = line.split(None, 2)
+        if len(words) == 3 and words[0] == "set":
+            found[words[1]] = words[2].strip()
+    try:
+        return found["cells"].strip("{}").split(), found["site"], float(found["row_height"])
+    except (KeyError, ValueError):
+        raise StreamError(f"{path}: no cells, site or row_height") from None
+
+
 def inputs():
     block, kit = environment("BLOCK_DIR"), environment("PDK_ROOT") / "sky130A"
+    cells, site, height = library(block / LIBRARY)
     return {
+        "cells": cells,
+        "height": height,
         "def":  existing(block / f"{DESIGN}.def", "routed DEF"),
         "lef":  [existing(kit / "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef", "technology LEF"),
-                 existing(ROOT / "lef/lowtide7t_site.lef", "site LEF")]
-                + [existing(ROOT / f"lef/{cell}.lef", "cell LEF") for cell in CELLS],
-        "gds":  [existing(ROOT / f"build/gds/{cell}.gds", "cell GDS") for cell in CELLS],
+                 existing(ROOT / f"lef/{site}_site.lef", "site LEF")]
+                + [existing(ROOT / f"lef/{cell}.lef", "cell LEF") for cell in cells],
+        "gds":  [existing(ROOT / f"build/gds/{cell}.gds", "cell GDS") for cell in cells],
         "map":  existing(kit / "libs.tech/klayout/tech/sky130A.map", "layer map"),
         "lyp":  existing(kit / "libs.tech/klayout/tech/sky130A.lyp", "layer properties"),
         "out":  block / f"{DESIGN}.gds",
@@ -98,7 +113,7 @@ def stream(files):
         raise StreamError(f"{files['def']} holds no design {DESIGN}")
 
     used = {layout.cell(index).name for index in top.called_cells()}
-    for cell, path in zip(CELLS, files["gds"]):
+    for cell, path in zip(files["cells"], files["gds"]):
         if cell not in used:
             raise StreamError(f"{DESIGN} does not use {cell}")
         changed = differs(layout, cell, path)
@@ -133,7 +148,7 @@ def picture(files):
     view.load_layout(str(files["out"]), True)
     view.load_layer_props(files["lyp"])
     view.max_hier()
-    frame = pya.DBox(x0 - FRAME, y0 - FRAME, x1 + FRAME, y0 + ROW_HEIGHT + FRAME)
+    frame = pya.DBox(x0 - FRAME, y0 - FRAME, x1 + FRAME, y0 + files["height"] + FRAME)
     view.zoom_box(frame)
     view.save_image(str(files["png"]), PICTURE_WIDTH, round(PICTURE_WIDTH * frame.height() / frame.width()))
     print(f"stream: wrote {files['png']}")

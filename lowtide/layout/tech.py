@@ -65,6 +65,7 @@ LICON_POLY_END = 80          # licon.8a, in one direction
 POLY_LICON_DIFF_SPACE = 190  # licon.14
 POLY_LICON_PDIFF_SPACE = 235 # licon.9 with psdm.5a
 NPC_ENCLOSURE = 100          # npc enclosure of a poly contact
+NPC_SPACE = 270              # npc.2
 
 LI_WIDTH = 170               # li.1
 LI_SPACE = 170               # li.3

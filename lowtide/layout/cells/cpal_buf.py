@@ -190,7 +190,7 @@ def _npc(layout, contacts):
                 a, b = boxes[i], boxes[j]
                 dx = max(b[0] - a[2], a[0] - b[2], 0)
                 dy = max(b[1] - a[3], a[1] - b[3], 0)
-                if dx * dx + dy * dy < 270 * 270:
+                if dx * dx + dy * dy < tech.NPC_SPACE * tech.NPC_SPACE:
                     boxes[i] = [min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3])]
                     del boxes[j]
                     merged = True
