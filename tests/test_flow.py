@@ -13,7 +13,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from lowtide.block import phases, report, transform
+from lowtide.block import library, phases, report, transform
 from lowtide.layout import cells, tech
 from lowtide.layout import template as row
 
@@ -463,11 +463,24 @@ def test_stream_without_the_routed_def_fails(tmp_path):
     assert "routed DEF" in done.stderr and "missing" in done.stderr
 
 
-def test_stream_with_a_garbled_library_tcl_fails(tmp_path):
-    (tmp_path / "library.tcl").write_text("set cells {lowtide__inv_1}\n")
-    done = run_tool(["klayout", "-b", "-r", "lowtide/block/stream.py"], tmp_path)
-    assert done.returncode != 0
-    assert "no cells, site or row_height" in done.stderr
+def test_library_tcl_read_back(tmp_path):
+    names, site, height = library.read(runner.write_library(tmp_path))
+    assert names == list(cells.NAMES) and site == row.SITE_NAME and height == pytest.approx(row.ROW_HEIGHT / 1000)
+
+
+@pytest.mark.parametrize("text, message", [("set cells {lowtide__inv_1}\n", "no cells, site or row_height"),
+                                           ("set cells {}\nset site s\nset row_height 2.38\n", "no cells"),
+                                           ("set cells {a}\nset site s\nset row_height tall\n", "no cells, site")])
+def test_garbled_library_tcl_fails(tmp_path, text, message):
+    path = tmp_path / "library.tcl"
+    path.write_text(text)
+    with pytest.raises(library.LibraryError, match=re.escape(f"{path}: {message}")):
+        library.read(path)
+
+
+def test_missing_library_tcl_fails(tmp_path):
+    with pytest.raises(library.LibraryError, match="is missing"):
+        library.read(tmp_path / "library.tcl")
 
 
 # ==================================================================

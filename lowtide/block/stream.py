@@ -11,6 +11,9 @@ from pathlib import Path
 import pya
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from lowtide.block import library  # noqa: E402
 
 DESIGN  = "lowtide_shift"
 LIBRARY = "library.tcl"       # cells and row numbers, written by flow/run.py
@@ -41,22 +44,12 @@ def existing(path, what):
 # Inputs
 # ==================================================================
 
-def library(path):
-    """Cells, site and row height from the Tcl file that flow/run.py writes."""
-    found = {}
-    for line in Path(existing(path, "flow library file")).read_text().splitlines():
-        words = line.split(None, 2)
-        if len(words) == 3 and words[0] == "set":
-            found[words[1]] = words[2].strip()
-    try:
-        return found["cells"].strip("{}").split(), found["site"], float(found["row_height"])
-    except (KeyError, ValueError):
-        raise StreamError(f"{path}: no cells, site or row_height") from None
-
-
 def inputs():
     block, kit = environment("BLOCK_DIR"), environment("PDK_ROOT") / "sky130A"
-    cells, site, height = library(block / LIBRARY)
+    try:
+        cells, site, height = library.read(block / LIBRARY)
+    except library.LibraryError as error:
+        raise StreamError(error.args[0]) from None
     return {
         "cells": cells,
         "height": height,
