@@ -3,7 +3,8 @@
 * A driver on phi2, four judged stages on phi1, phi2, phi1, phi2 and a
 * load on phi1, all with 2 fF on each output. The source pulses on
 * phi1's timing, so the fourth stage shows each bit two periods later.
-* The run starts from power-up with no initial condition.
+* The run starts from power-up with no initial condition. Every time in
+* it scales with the parameter period of phases.sp, which a row may set.
 * lowtide.benches.chain reads chain.dat and prints the figures.
 * ------------------------------------------------------------------
 
@@ -67,10 +68,21 @@ bplant 0 s1b i = {plant} * 6u * max(0, min(1, min((time - 0.2n) / 0.05n, (0.8n -
 * buf_1, the drive that a lifted input upsets first.
 ccouple s2b phi1 {max(couple, 1e-21)}
 
+* period as a source, for the control block
+vperiod nperiod 0 {period}
+
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p 460n 0 20p
+
+* 46 periods at a step of 1/1000 and a largest step of 1/500 of the
+* period, 10p and 20p at 10n, so that a run writes as many points at
+* any period
+let period = @vperiod[dc]
+let tstep  = period / 1000
+let tstop  = 46 * period
+let tmax   = period / 500
+tran $&tstep $&tstop 0 $&tmax
 wrdata chain.dat v(phi1) v(phi2) v(in0) v(in0b) v(d0) v(d0b)
 + v(s1) v(s1b) v(s2) v(s2b) v(s3) v(s3b) v(s4) v(s4b)
 + v(x1.xcell.x) v(x1.xcell.y) i(vj1) v(x2.xcell.x) v(x2.xcell.y) i(vj2)

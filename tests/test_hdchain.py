@@ -123,16 +123,55 @@ def test_deck_parameters_are_the_count_ones():
 
 def test_deck_writes_the_outputs_that_the_count_reads():
     text = DECK.read_text()
-    assert re.search(rf"^wrdata {hdchain.DATA} " + re.escape(" ".join(hdchain.COLUMNS)) + "$", text, re.M)
+    written = " ".join((*hdchain.COLUMNS, hdchain.PERIOD))
+    assert re.search(rf"^wrdata {hdchain.DATA} " + re.escape(written) + "$", text, re.M)
+    assert re.search(r"^vperiod nperiod 0 \{period\}$", text, re.M)
     assert re.search(r"^set wr_singlescale$", text, re.M)
     assert not re.search(r"^set wr_vecnames$", text, re.M)
     for stage in hdchain.STAGES:
         assert re.search(rf"^x{stage} a{stage - 1} 0 0 vstages vstages a{stage} {hdchain.KIT_CELL}$", text, re.M)
 
 
+def deck_tran(period):
+    """Step and stop of the deck's .tran line at period, with the deck's flush and bits."""
+    words = re.search(r"^\.tran (.*)$", DECK.read_text(), re.M)[1].split()
+    assert len(words) == 2, "a third word would set a start, a fourth a largest step"
+    names = {"period": period, "flush": int(deck_parameter("flush")), "bits": int(deck_parameter("bits"))}
+    values = []
+    for word in words:
+        expression = re.fullmatch(r"\{([\w()+*/]+)\}", word)
+        assert expression, word
+        values.append(eval(expression[1], {"__builtins__": {}}, names))
+    return tuple(values)
+
+
+# the step is also the largest step, being under a fiftieth of the run
+@pytest.mark.parametrize("period, expected", [(10e-9, (5e-12, 440e-9)), (100e-9, (50e-12, 4.4e-6))])
+def test_deck_tran_scales_with_the_period(period, expected):
+    assert deck_tran(period) == pytest.approx(expected, rel=1e-12)
+
+
 # ==================================================================
 # Rises of the measured outputs
 # ==================================================================
+
+@pytest.fixture(autouse=True)
+def no_signoff_period(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_PERIOD", raising=False)
+
+
+def slowed(path, factor, period=None):
+    """The case outputs with every time multiplied by factor, and the period column set to period."""
+    period = 10e-9 * factor if period is None else period
+    rows = []
+    for line in OUTPUTS.read_text().splitlines():
+        if line.startswith("#"):
+            rows.append(line)
+            continue
+        words = line.split()
+        rows.append(" ".join([f"{float(words[0]) * factor:.10e}", *words[1:-1], f"{period:.10e}"]))
+    path.write_text("\n".join(rows) + "\n")
+    return path
 
 TIME = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
 
@@ -159,6 +198,49 @@ def test_rises_of_the_case_against_hand_count():
     assert hdchain.count_rises(columns, VDD, 90e-9, 440e-9, OUTPUTS) == 8
 
 
+def test_period_of_the_case():
+    assert hdchain.run_period(hdchain.read_outputs(OUTPUTS), OUTPUTS) == 10e-9
+
+
+# The case at 100 ns counts the same six rises from 1.2 to 4.4 us; a count
+# at 10 ns would find none between 120 and 440 ns.
+def test_period_of_the_slow_case(tmp_path):
+    path = slowed(tmp_path / "hdchain.dat", 10)
+    columns = hdchain.read_outputs(path)
+    period = hdchain.run_period(columns, path)
+    assert period == 100e-9
+    start, end = 12 * period, 44 * period
+    assert hdchain.count_rises(columns, VDD, start, end, path) == 6
+    assert hdchain.count_rises(columns, VDD, 120e-9, 440e-9, path) == 0
+
+
+def test_period_column_of_two_values_fails_with_its_name(tmp_path):
+    path = tmp_path / "hdchain.dat"
+    path.write_text(OUTPUTS.read_text().replace("1.0000000000e-08\n", "1.0000000000e-07\n", 1))
+    with pytest.raises(HdchainError, match=re.escape(f"{path}: v(nperiod) runs from 1e-08 to 1e-07")):
+        hdchain.run_period(hdchain.read_outputs(path), path)
+
+
+@pytest.mark.parametrize("period", [0.0, -10e-9])
+def test_period_that_is_no_time_fails_with_its_name(tmp_path, period):
+    path = slowed(tmp_path / "hdchain.dat", 1, period)
+    with pytest.raises(HdchainError, match=re.escape(f"{path}: the run's period reads as")):
+        hdchain.run_period(hdchain.read_outputs(path), path)
+
+
+@pytest.mark.parametrize("given, agrees", [("10n", True), ("10.005n", True), ("9.995n", True),
+                                           ("10.02n", False), ("9.98n", False), ("100n", False)])
+def test_period_against_signoff_period(monkeypatch, given, agrees):
+    monkeypatch.setenv("SIGNOFF_PERIOD", given)
+    columns = hdchain.read_outputs(OUTPUTS)
+    if agrees:
+        assert hdchain.run_period(columns, OUTPUTS) == 10e-9
+    else:
+        with pytest.raises(HdchainError, match=re.escape(f"{OUTPUTS}: the run's period is 1e-08 s, "
+                                                         f"not SIGNOFF_PERIOD {given}")):
+            hdchain.run_period(columns, OUTPUTS)
+
+
 def test_run_short_of_the_window_fails_with_its_name():
     columns = hdchain.read_outputs(OUTPUTS)
     with pytest.raises(HdchainError, match=re.escape(f"{OUTPUTS}: the run covers")):
@@ -167,7 +249,7 @@ def test_run_short_of_the_window_fails_with_its_name():
 
 @pytest.mark.parametrize("old, new, message", [
     ("2.0000000000e-07  1.8000000000e+00", "2.0000000000e-07  high", "not a row of numbers"),
-    ("3.0000000000e-07  1.8000000000e+00", "3.0000000000e-07", "expected 5 finite values"),
+    ("3.0000000000e-07  1.8000000000e+00", "3.0000000000e-07", "expected 6 finite values"),
     ("1.2500000000e-07", "0.5000000000e-07", "time runs backwards"),
 ], ids=["word", "short-row", "backwards"])
 def test_garbled_outputs_fail_with_their_name(tmp_path, old, new, message):
@@ -287,6 +369,19 @@ def test_post_step_prints_the_count_beside_the_energy(run_folder, monkeypatch, c
     assert 3 < printed["c_stage_ff"] < 10
     assert printed["counted_fj"] == pytest.approx(6 * printed["c_stage_ff"] * VDD ** 2 / 128, rel=1e-3)
     assert printed["energy_over_count"] == pytest.approx(5.0 / printed["counted_fj"], rel=1e-3)
+
+
+def test_post_step_counts_at_the_period_of_the_run(run_folder, monkeypatch, capsys):
+    slowed(run_folder / hdchain.DATA, 10)
+    monkeypatch.setenv("SIGNOFF_PERIOD", "100n")
+    assert post(run_folder, monkeypatch) == 0
+    assert "rises = 6" in capsys.readouterr().out.splitlines()
+
+
+def test_post_step_names_a_run_at_another_period_than_signoff_set(run_folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_PERIOD", "100n")
+    assert post(run_folder, monkeypatch) != 0
+    assert f"{run_folder / hdchain.DATA}: the run's period is 1e-08 s" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("name", [hdchain.DATA, hdchain.LOG, "cells.spice"])

@@ -21,6 +21,7 @@ OUTPUT   = "Y"
 INPUT    = "A"
 STAGES   = (2, 3, 4, 5)        # measured stages, on the supply vstages
 COLUMNS  = tuple(f"v(a{stage})" for stage in STAGES)
+PERIOD   = "v(nperiod)"        # the deck's period, written as a column after the outputs
 DATA     = "hdchain.dat"
 LOG      = "run.log"
 
@@ -36,7 +37,7 @@ class HdchainError(Exception):
 # ==================================================================
 
 def read_outputs(path):
-    """Time and the measured stages' outputs from the deck's wrdata file."""
+    """Time, the measured stages' outputs and the period from the deck's wrdata file."""
     path = Path(path)
     try:
         text = path.read_text(errors="replace")
@@ -45,10 +46,22 @@ def read_outputs(path):
     # ngspice writes no comment; '#' lines head a hand-made case
     lines = [(number, line) for number, line in enumerate(text.splitlines(), 1) if not line.startswith("#")]
     try:
-        data = measure.numeric_rows(path, lines, len(COLUMNS) + 1)
+        data = measure.numeric_rows(path, lines, len(COLUMNS) + 2)
     except measure.MeasureError as error:
         raise HdchainError(error.args[0]) from None
-    return {"time": data[:, 0], **{name: data[:, index] for index, name in enumerate(COLUMNS, 1)}}
+    names = ("time", *COLUMNS, PERIOD)
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def run_period(columns, where):
+    """The run's period from its column, which holds one value, checked against SIGNOFF_PERIOD."""
+    column = columns[PERIOD]
+    if column.min() != column.max():
+        raise HdchainError(f"{where}: {PERIOD} runs from {column.min():.4g} to {column.max():.4g}, not one period")
+    try:
+        return pattern.run_period(float(column[0]), where)
+    except pattern.PatternError as error:
+        raise HdchainError(error.args[0]) from None
 
 
 def rises(time, value, level, start, end):
@@ -111,9 +124,10 @@ def bench_energy(path):
 def report(data, netlist, log, corner, folder):
     """Figures of the post step, from the run's files and the model probes in folder."""
     columns = read_outputs(data)
+    period = run_period(columns, data)
     periods = len(pattern.PATTERN)
-    start = pattern.FLUSH_PERIODS * pattern.PERIOD
-    count = count_rises(columns, corner.vdd, start, start + periods * pattern.PERIOD, data)
+    start = pattern.FLUSH_PERIODS * period
+    count = count_rises(columns, corner.vdd, start, start + periods * period, data)
     parsed = adiabatic.read_netlist(netlist, KIT_CELL)
     figures = adiabatic.model_figures(parsed, corner, folder, threshold=False)
     load = stage_load(parsed, figures, pattern.LOAD)
