@@ -3,18 +3,20 @@
 # ------------------------------------------------------------------
 """CPAL buffer: CPL pairs N1-N4, pass devices N5 and N6, latch N7, N8, P1, P2.
 
-One generator draws both drives from a floorplan (the function floorplan)
-that places the columns from the number of fingers of N5 and N6 and the
-length of MC1 and MC2 (DRIVES): lowtide__cpal_buf_1 has four fingers and
-0.81, lowtide__cpal_buf_2 eight fingers and 2.16. N1 to N4 and the latch
-are the same in both.
+One generator draws the buffer at any Sizes: the fingers of N5 and N6, of
+N7 and N8 and of P1 and P2, every one 0.42 wide, and the length of MC1 and
+MC2 (none at 0). The function floorplan places the columns from them, and
+the function schematic writes the matching subcircuit. DRIVES holds the two
+drives of the library: lowtide__cpal_buf_1 has four fingers of N5 and 0.81,
+lowtide__cpal_buf_2 eight fingers and 2.16, with one finger of N1 to N4 and
+of the latch in both.
 
 The NMOS row holds, left to right, the CPL pair A (N1, N2), the strip C (N5,
 N7, N8, N6) and the CPL pair B (N3, N4), so X and Y reach the gates of N5 and
-N6 over a short path. P1 and P2 are one finger each (sizes in
-cells/lowtide__cpal_buf_1.spice and cells/lowtide__cpal_buf_2.spice): with
-the plan's 0.84 um pass devices the extracted buf_1 lost the race between N5
-and P2 at ss. Every NMOS is nfet_01v8_lvt and P1 and P2 are pfet_01v8, so
+N6 over a short path. In the drives P1 and P2 are one finger each (sizes
+in cells/lowtide__cpal_buf_1.spice and cells/lowtide__cpal_buf_2.spice):
+with the plan's 0.84 um pass devices the extracted buf_1 lost the race
+between N5 and P2 at ss. Every NMOS is nfet_01v8_lvt and P1 and P2 are pfet_01v8, so
 the cell has one lvtn band over its NMOS row and no hvtp: at ss the hvt PMOS
 and standard N5 left the output of the previous bit near 1 V when PHI fell,
 and that output won the next race (doc/datasheet.rst, section 9). MC1 and
@@ -82,6 +84,67 @@ IN_BAR = A0
 RISER_GAP = 1100
 PITCH = tech.CONTACTED_PITCH          # 430, contact to contact along a strip
 LAST_GAP = 625                        # last gate of N5 or N6 to its outer drain, beside P1 or P2
+LATCH_GAP = 450                       # outer drain of N5 (N6) to the first gate of N7 (N8), beside its jumper contact
+LATCH_CENTRE = 240                    # innermost gate of N7 (N8) to their common VGND, one finger each
+LATCH_CENTRE_WIDE = 275               # the same beside an inner OUT drain, which pushes the OUTb contact over
+OUTB_CONTACT_SHIFT = (60, 125)        # OUTb gate contact right of the innermost N7 gate: one finger, more
+DIFF_BREAK = 2 * tech.DIFF_END + tech.DIFF_SPACE   # 520, column to column across a break in a strip
+# Without MC1 and MC2 the risers stop above the NMOS row: 0.335 from pair A
+# (B) keeps difftap.3 between the pair and strip C, and 0.51 from strip C
+# keeps poly.2 to the jumper contact on its outer drain.
+CAPLESS_GAPS = (335, 510)
+# With two fingers of P1 and P2, a PHI column in the PMOS row between them
+# drops to the t2 jumper, so OUT and OUTb cross it in poly: OUT high from a
+# contact left of it, OUTb low from one right of it.
+PHI_DROP_SIDE = 340                   # PHI drop to the OUT and OUTb contacts beside it
+CROSS_REACH = 450                     # cross-over contact to the nearest gate of the other net
+OUT_CROSS = 1350                      # OUT cross-over contact, OUTb's at LOW
+
+
+# ==================================================================
+# Sizes
+# ==================================================================
+
+N5_FINGERS = range(4, 17, 2)
+N7_FINGERS = range(1, 5)
+P1_FINGERS = range(1, 3)
+CAP_LENGTHS = (270, 2160)
+
+
+@dataclass(frozen=True)
+class Sizes:
+    """Fingers of N5 and N6, of N7 and N8 and of P1 and P2 (0.42 each), and the length of MC1 and MC2 in nm."""
+    n5_fingers: int
+    n7_fingers: int
+    p1_fingers: int
+    cap_length: int
+
+    def __post_init__(self):
+        for name, value in vars(self).items():
+            if not isinstance(value, int) or isinstance(value, bool):
+                raise ValueError(f"CPAL buffer sizes: {name} must be a whole number, not {value!r}")
+        if self.n5_fingers not in N5_FINGERS:
+            raise ValueError(f"CPAL buffer sizes: N5 and N6 take an even number of fingers from "
+                             f"{N5_FINGERS.start} to {N5_FINGERS.stop - 1}, not {self.n5_fingers}")
+        if self.n7_fingers not in N7_FINGERS:
+            raise ValueError(f"CPAL buffer sizes: N7 and N8 take 1 to {N7_FINGERS.stop - 1} fingers, "
+                             f"not {self.n7_fingers}")
+        if self.p1_fingers not in P1_FINGERS:
+            raise ValueError(f"CPAL buffer sizes: P1 and P2 take 1 or 2 fingers, not {self.p1_fingers}")
+        low, high = CAP_LENGTHS
+        on_grid = self.cap_length % (2 * tech.GRID) == 0
+        if self.cap_length and not (low <= self.cap_length <= high and on_grid):
+            raise ValueError(f"CPAL buffer sizes: MC1 and MC2 are 0 (none) or {low} to {high} nm long "
+                             f"in steps of {2 * tech.GRID} nm, not {self.cap_length}")
+
+    def __str__(self):
+        cap = f"0.42 x {self.cap_length / 1000:g}" if self.cap_length else "none"
+        return (f"N5 and N6 {self.n5_fingers} x 0.42, N7 and N8 {self.n7_fingers} x 0.42, "
+                f"P1 and P2 {self.p1_fingers} x 0.42, MC1 and MC2 {cap}")
+
+
+# the two drives of the library
+DRIVES = {"lowtide__cpal_buf_1": Sizes(4, 1, 1, 810), "lowtide__cpal_buf_2": Sizes(8, 1, 1, 2160)}
 
 
 def _riser_gap(cap_length):
@@ -90,18 +153,21 @@ def _riser_gap(cap_length):
     return tech.DIFF_SPACE + tech.DIFF_END + cap_diff_end
 
 
+# ==================================================================
+# Floorplan
+# ==================================================================
+
 @dataclass(frozen=True)
 class Floorplan:
-    """Columns of one drive of the buffer, from the fingers of N5 and N6 and the length of MC1 and MC2."""
-    fingers: int
-    cap_length: int
+    """Columns of one size of the buffer."""
+    sizes: Sizes
     sites: int
     x_riser: int
     c: tuple        # N5: drains OUT at the even columns, sources PHI at the odd ones
     gx: tuple       # N5 gates, left to right
-    g23: int        # N7 (gate OUTb)
-    c5: int         # VGND of N7 and N8
-    g34: int        # N8 (gate OUT)
+    n7: tuple       # N7 columns right of c[-1] as (x, net), left to right; the last is VGND
+    g7: tuple       # N7 gates, left to right
+    centre: int     # N8's and N6's columns mirror N7's and N5's about this axis
     d: tuple        # N6, mirrored: d[k] mirrors c[k]
     gy: tuple       # N6 gates, gy[j] mirrors gx[j]
     y_riser: int
@@ -110,6 +176,10 @@ class Floorplan:
     b1: int
     gn4: int
     b2: int
+
+    @property
+    def cap_length(self):
+        return self.sizes.cap_length
 
     @property
     def cap_contact(self):
@@ -124,39 +194,101 @@ class Floorplan:
     def outb_bar(self):
         return row.column_x(self.sites - 1)
 
+    @property
+    def shared(self):
+        """True when N7 and N8 share the VGND column on the axis."""
+        return self.n7[-1][0] == self.centre
 
-def floorplan(fingers, cap_length):
-    """Place strip C and pair B for N5 and N6 in `fingers` fingers and MC1 and MC2 `cap_length` long."""
-    if fingers < 2 or fingers % 2:
-        raise ValueError(f"N5 and N6 need an even number of fingers, so that both outer columns are drains, not {fingers}")
-    gap = max(RISER_GAP, _riser_gap(cap_length))
-    x_riser = A2 + gap
+    def mirror(self, x):
+        return 2 * self.centre - x
+
+    @property
+    def n8(self):
+        """N8 columns as (x, net), left to right."""
+        return tuple((self.mirror(x), net.replace("OUT", "OUTb")) for x, net in self.n7[::-1])
+
+    @property
+    def g8(self):
+        """N8 gates, left to right."""
+        return tuple(self.mirror(x) for x in self.g7[::-1])
+
+    def strips(self):
+        """NMOS strips of strip C as (columns, nets, gates), split wherever no gate lies between two columns."""
+        columns = [(x, "OUT" if k % 2 == 0 else "PHI") for k, x in enumerate(self.c)]
+        gates = [(x, "X") for x in self.gx]
+        even = self.sizes.n7_fingers % 2 == 0
+        if even:
+            gates.append(None)
+        columns += self.n7
+        gates += [(x, "OUTb") for x in self.g7]
+        if self.shared:
+            columns += self.n8[1:]
+        else:
+            gates.append(None)
+            columns += self.n8
+        gates += [(x, "OUT") for x in self.g8]
+        if even:
+            gates.append(None)
+        columns += [(x, "OUTb" if k % 2 == 0 else "PHI") for k, x in reversed(list(enumerate(self.d)))]
+        gates += [(x, "Y") for x in self.gy[::-1]]
+
+        strips, first = [], 0
+        for k, gate in enumerate(gates + [None]):
+            if gate is None:
+                strip = columns[first:k + 1]
+                strips.append(([x for x, _ in strip], [net for _, net in strip], gates[first:k]))
+                first = k + 1
+        return strips
+
+
+def floorplan(sizes):
+    """Place strip C and pair B for a Sizes."""
+    fingers, cap_length = sizes.n5_fingers, sizes.cap_length
+    if cap_length:
+        pair_gap = strip_gap = max(RISER_GAP, _riser_gap(cap_length))
+    else:
+        pair_gap, strip_gap = CAPLESS_GAPS
+    x_riser = A2 + pair_gap
     # the PHI pin bar, on the source beside P1, must lie on a vertical track
     phi_offset = PITCH * (fingers - 1)
-    c0 = x_riser + gap
+    c0 = x_riser + strip_gap
     while not row.is_column(c0 + phi_offset):
         c0 += tech.GRID
     c = tuple(c0 + PITCH * k for k in range(fingers)) + (c0 + phi_offset + LAST_GAP,)
     gx = tuple(c0 + PITCH * k + PITCH // 2 for k in range(fingers))
-    g23, c5, g34 = c[-1] + 450, c[-1] + 690, c[-1] + 930
+
+    # N7 shares the outer drain of N5 when its fingers are odd and starts on
+    # a VGND column of its own past a break when they are even, so that its
+    # innermost column is a VGND beside N8 either way
+    count = sizes.n7_fingers
+    if count % 2:
+        n7, first_gate = [], c[-1] + LATCH_GAP
+    else:
+        n7, first_gate = [(c[-1] + DIFF_BREAK, "VGND")], c[-1] + DIFF_BREAK + PITCH // 2
+    g7 = tuple(first_gate + PITCH * k for k in range(count))
+    for k, x in enumerate(g7[:-1]):
+        n7.append((x + PITCH // 2, "VGND" if (count - k) % 2 else "OUT"))
+    if sizes.p1_fingers == 1:
+        centre = g7[-1] + (LATCH_CENTRE if count == 1 else LATCH_CENTRE_WIDE)
+        n7.append((centre, "VGND"))
+    else:
+        n7.append((g7[-1] + PITCH // 2, "VGND"))
+        centre = g7[-1] + CROSS_REACH + PHI_DROP_SIDE
+
     # N6 mirrors N5 about the latch: outer drain, last gate, then the pitch
-    d_outer = g34 + 450
+    d_outer = 2 * centre - c[-1]
     d = tuple(d_outer + LAST_GAP + PITCH * (fingers - 1 - k) for k in range(fingers)) + (d_outer,)
     gy = tuple(d_outer + LAST_GAP - PITCH // 2 + PITCH * (fingers - j) for j in range(1, fingers + 1))
-    y_riser = d[0] + gap
+    y_riser = d[0] + strip_gap
     # pair B against the OUTb pin bar, in as few sites as keep difftap.3 from MC2
     sites = 0
     while True:
         sites += 1
         b2 = row.column_x(sites - 2)
-        if b2 - 1110 - y_riser >= _riser_gap(cap_length):
+        if b2 - 1110 - y_riser >= (_riser_gap(cap_length) if cap_length else pair_gap):
             break
-    return Floorplan(fingers, cap_length, sites, x_riser, c, gx, g23, c5, g34, d, gy, y_riser,
+    return Floorplan(sizes, sites, x_riser, c, gx, tuple(n7), g7, centre, d, gy, y_riser,
                      b2 - 1110, b2 - 770, b2 - 430, b2 - 215, b2)
-
-
-# the two drives: N5 and N6 fingers and the length of MC1 and MC2 (nm)
-DRIVES = {"lowtide__cpal_buf_1": (4, 810), "lowtide__cpal_buf_2": (8, 2160)}
 
 
 def _li(layout, x0, y0, x1, y1, net):
@@ -201,14 +333,18 @@ def _npc(layout, contacts):
         layout.rect("npc", tuple(b))
 
 
-def generate(name="lowtide__cpal_buf_1"):
-    try:
-        fingers, cap_length = DRIVES[name]
-    except KeyError:
-        raise ValueError(f"no drive of the CPAL buffer is named {name}; "
-                         f"the drives are {', '.join(DRIVES)}") from None
-    plan = floorplan(fingers, cap_length)
+def generate(name="lowtide__cpal_buf_1", sizes=None):
+    """Draw the buffer under a cell name, at the sizes given or at those of the drive of that name."""
+    if sizes is None:
+        try:
+            sizes = DRIVES[name]
+        except KeyError:
+            raise ValueError(f"no drive of the CPAL buffer is named {name}; "
+                             f"the drives are {', '.join(DRIVES)}") from None
+    plan = floorplan(sizes)
+    cap_length = sizes.cap_length
     c, d, gx, gy = plan.c, plan.d, plan.gx, plan.gy
+    g7, g8 = plan.g7, plan.g8
     layout = row_cell(name, plan.sites, implants=None, hvt=False)
     width = layout.width
 
@@ -233,28 +369,36 @@ def generate(name="lowtide__cpal_buf_1"):
     # ------------------------------------------------------------------
     layout.place("mos_strip", columns=[A0, A1, A2], nets=["IN", "X", "IN"],
                  gates=[(GN1, "IN"), (GN2, "INb")], y0=N_Y0, width=N_W)
-    n5_nets = ["OUT" if k % 2 == 0 else "PHI" for k in range(len(c))]
-    columns = list(c) + [plan.c5] + list(d[::-1])
-    nets = n5_nets + ["VGND"] + [net.replace("OUT", "OUTb") for net in n5_nets[::-1]]
-    gates = ([(x, "X") for x in gx] + [(plan.g23, "OUTb"), (plan.g34, "OUT")]
-             + [(x, "Y") for x in gy[::-1]])
-    cuts = [(N_Y0, N_TOP)] * len(columns)
-    cuts[len(c)] = LOW_CUT
-    layout.place("mos_strip", columns=columns, nets=nets, gates=gates, y0=N_Y0, width=N_W, contacts=cuts)
+    for columns, nets, gates in plan.strips():
+        cuts = [LOW_CUT if net == "VGND" else (N_Y0, N_TOP) for net in nets]
+        layout.place("mos_strip", columns=columns, nets=nets, gates=gates, y0=N_Y0, width=N_W, contacts=cuts)
     layout.place("mos_strip", columns=[plan.b0, plan.b1, plan.b2], nets=["INb", "Y", "INb"],
                  gates=[(plan.gn3, "IN"), (plan.gn4, "INb")], y0=N_Y0, width=N_W)
     # MC1 and MC2: the risers of X and Y cross a VGND diffusion each
     reach = plan.cap_contact
-    for riser, net in ((plan.x_riser, "X"), (plan.y_riser, "Y")):
-        layout.place("mos_strip", columns=[riser - reach, riser + reach], nets=["VGND", "VGND"],
-                     gates=[(riser, net)], y0=N_Y0, width=N_W, contacts=[LOW_CUT, LOW_CUT])
-        _poly(layout, riser - cap_length // 2, N_Y0 - tech.POLY_ENDCAP, riser + cap_length // 2,
-              N_TOP + tech.POLY_ENDCAP, net)
-    # P1 and P2 beside the outer drains of N5 and N6
-    layout.place("mos_strip", columns=[c[-2], c[-1]], nets=["PHI", "OUT"], gates=[(gx[-1], "OUTb")],
-                 y0=P_Y0, width=P_W)
-    layout.place("mos_strip", columns=[d[-1], d[-2]], nets=["OUTb", "PHI"], gates=[(gy[-1], "OUT")],
-                 y0=P_Y0, width=P_W)
+    if cap_length:
+        for riser, net in ((plan.x_riser, "X"), (plan.y_riser, "Y")):
+            layout.place("mos_strip", columns=[riser - reach, riser + reach], nets=["VGND", "VGND"],
+                         gates=[(riser, net)], y0=N_Y0, width=N_W, contacts=[LOW_CUT, LOW_CUT])
+            _poly(layout, riser - cap_length // 2, N_Y0 - tech.POLY_ENDCAP, riser + cap_length // 2,
+                  N_TOP + tech.POLY_ENDCAP, net)
+    # P1 and P2 beside the outer drains of N5 and N6. Their second fingers
+    # continue the innermost gates of N7 and N8 and share a PHI column on
+    # the axis, with their drains on the inner columns beside those gates.
+    if sizes.p1_fingers == 2 and sizes.n7_fingers == 1:
+        layout.place("mos_strip", columns=[c[-2], c[-1], plan.centre, d[-1], d[-2]],
+                     nets=["PHI", "OUT", "PHI", "OUTb", "PHI"],
+                     gates=[(gx[-1], "OUTb"), (g7[-1], "OUTb"), (g8[0], "OUT"), (gy[-1], "OUT")],
+                     y0=P_Y0, width=P_W)
+    else:
+        layout.place("mos_strip", columns=[c[-2], c[-1]], nets=["PHI", "OUT"], gates=[(gx[-1], "OUTb")],
+                     y0=P_Y0, width=P_W)
+        layout.place("mos_strip", columns=[d[-1], d[-2]], nets=["OUTb", "PHI"], gates=[(gy[-1], "OUT")],
+                     y0=P_Y0, width=P_W)
+    if sizes.p1_fingers == 2 and sizes.n7_fingers > 1:
+        layout.place("mos_strip", columns=[g7[-1] - PITCH // 2, plan.centre, g8[0] + PITCH // 2],
+                     nets=["OUT", "PHI", "OUTb"], gates=[(g7[-1], "OUTb"), (g8[0], "OUT")],
+                     y0=P_Y0, width=P_W)
 
     # ------------------------------------------------------------------
     # CPL pairs: each input gate contacted beside its own column or under its jumper
@@ -272,26 +416,39 @@ def generate(name="lowtide__cpal_buf_1"):
     # X and Y: contacts over their CPL columns, poly to the gaps beside strip C
     # ------------------------------------------------------------------
     line0, line1 = BOOT_LINE
+    riser_bottom = N_Y0 - tech.POLY_ENDCAP if cap_length else low0
     for net, column, riser, first, last in (("X", A1, plan.x_riser, plan.x_riser - 135, gx[-1] + 75),
                                             ("Y", plan.b1, plan.y_riser, gy[-1] - 75, plan.y_riser + 135)):
         layout.place("poly_contact", x=column, y=BOOT, net=net, poly="v", li="v", npc=False)
         contacts.append((column, BOOT))
         _poly(layout, min(column, riser - 135), line0, max(column, riser + 135), line1, net)
-        _poly(layout, riser - 135, N_Y0 - tech.POLY_ENDCAP, riser + 135, line1, net)
+        _poly(layout, riser - 135, riser_bottom, riser + 135, line1, net)
         _poly(layout, first, low0, last, low1, net)
 
     # ------------------------------------------------------------------
-    # Latch gates: OUTb on N7 and P1, OUT on N8 and P2, contacts in steps
+    # Latch gates: OUTb on N7 and P1, OUT on N8 and P2
     # ------------------------------------------------------------------
-    g23, g34 = plan.g23, plan.g34
-    _poly(layout, g23 - 75, GATE_TOP_N - 10, g23 + 75, high1, "OUTb")
-    _poly(layout, gx[-1] - 75, high0, g23 + 75, high1, "OUTb")
-    _poly(layout, g34 - 75, GATE_TOP_N - 10, g34 + 75, high1, "OUT")
-    _poly(layout, g34 - 75, high0, gy[-1] + 75, high1, "OUT")
-    outb_gate_contact = (g23 + 60, LOW)
-    out_gate_contact = (g34 - 60, 1470)
+    for x in g7:
+        _poly(layout, x - 75, GATE_TOP_N - 10, x + 75, high1, "OUTb")
+    _poly(layout, gx[-1] - 75, high0, g7[-1] + 75, high1, "OUTb")
+    for x in g8:
+        _poly(layout, x - 75, GATE_TOP_N - 10, x + 75, high1, "OUT")
+    _poly(layout, g8[0] - 75, high0, gy[-1] + 75, high1, "OUT")
+    if sizes.p1_fingers == 1:
+        # contacts in steps beside the common VGND: OUTb low, OUT high
+        shift = OUTB_CONTACT_SHIFT[0 if sizes.n7_fingers == 1 else 1]
+        outb_gate_contact = (g7[-1] + shift, LOW)
+        out_gate_contact = (g8[0] - 60, 1470)
+        poly_shape = "v"
+    else:
+        # cross-overs under the PHI drop on the axis
+        outb_gate_contact = (plan.centre + PHI_DROP_SIDE, LOW)
+        out_gate_contact = (plan.centre - PHI_DROP_SIDE, OUT_CROSS)
+        poly_shape = "h"
+        _poly(layout, g7[-1] - 75, LOW - 75, outb_gate_contact[0], LOW + 75, "OUTb")
+        _poly(layout, out_gate_contact[0], OUT_CROSS - 75, g8[0] + 75, OUT_CROSS + 75, "OUT")
     for net, (x, y) in (("OUTb", outb_gate_contact), ("OUT", out_gate_contact)):
-        layout.place("poly_contact", x=x, y=y, net=net, poly="v", li="v", npc=False)
+        layout.place("poly_contact", x=x, y=y, net=net, poly=poly_shape, li="v", npc=False)
         contacts.append((x, y))
 
     # output jumpers in poly, under the PHI columns: every drain of N5 (N6)
@@ -331,7 +488,10 @@ def generate(name="lowtide__cpal_buf_1"):
         _column(layout, x, n0, row.track_y(2) + 85, "PHI")
     _column(layout, c[-4], n0, PHI_BRIDGE[1], "PHI")
     _li(layout, c[-4] - 85, PHI_BRIDGE[0], c[-2] + 85, PHI_BRIDGE[1], "PHI")
-    for x in (plan.c5, plan.x_riser - reach, plan.x_riser + reach, plan.y_riser - reach, plan.y_riser + reach):
+    grounds = list(dict.fromkeys(x for x, net in plan.n7 + plan.n8 if net == "VGND"))
+    if cap_length:
+        grounds += [plan.x_riser - reach, plan.x_riser + reach, plan.y_riser - reach, plan.y_riser + reach]
+    for x in grounds:
         _column(layout, x, 0, LOW_CUT[1] + 20, "VGND")
 
     x, y = outb_gate_contact
@@ -343,6 +503,20 @@ def generate(name="lowtide__cpal_buf_1"):
     _li(layout, c[-1] - 85, JUMPER_LOW - 85, c[-1] + 165, out_gate_contact[1] + 85, "OUT")
     _li(layout, d[-1] - 165, outb_gate_contact[1] - 85, d[-1] + 85, JUMPER_LOW + 85, "OUTb")
 
+    # inner drains of N7 and N8 up to their own latch segments, or to the
+    # PMOS row beside the innermost gates under the second fingers of P1 and P2
+    walls = (g7[-1] - PITCH // 2, g8[0] + PITCH // 2) if sizes.p1_fingers == 2 else ()
+    for x, net in plan.n7:
+        if net == "OUT":
+            _column(layout, x, n0, P_LI_TOP if x in walls else out_gate_contact[1] + 85, "OUT")
+    for x, net in plan.n8:
+        if net == "OUTb":
+            _column(layout, x, n0, P_LI_TOP if x in walls else outb_gate_contact[1] + 85, "OUTb")
+    phi_drops = []
+    if sizes.p1_fingers == 2:
+        _column(layout, plan.centre, row.track_y(2) - 85, P_LI_TOP, "PHI")
+        phi_drops.append(plan.centre)
+
     # ------------------------------------------------------------------
     # met1 jumpers
     # ------------------------------------------------------------------
@@ -350,7 +524,7 @@ def generate(name="lowtide__cpal_buf_1"):
     # The PHI pin bar carries no cut on t2: the block's phi1 tap drops an
     # mcon on the bar at t1, 0.17 below, against the 0.19 of ct.2. The bar
     # joins the t2 jumper through li1 to the next PHI column, above t5.
-    _jumper(layout, 2, list(c[1:-2:2]) + list(d[-2::-2]), "PHI")
+    _jumper(layout, 2, list(c[1:-2:2]) + list(d[-2::-2]) + phi_drops, "PHI")
     _jumper(layout, 2, [d[0], plan.outb_bar], "OUTb")
     # the input landings step aside, 0.14 from the other input's landing
     a2_landing, b0_landing = A2 + 70, plan.b0 - 70
@@ -369,3 +543,39 @@ def generate(name="lowtide__cpal_buf_1"):
     phi = plan.phi_bar
     layout.pin("PHI", "li1", (phi - 85, row.track_y(1) - 85, phi + 85, row.track_y(5) + 85), "INPUT")
     return layout
+
+
+# ==================================================================
+# Schematic
+# ==================================================================
+
+NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
+PFET_STD = "sky130_fd_pr__pfet_01v8"
+PORTS = "IN INb OUT OUTb PHI VGND VNB VPB VPWR"
+
+
+def schematic(name, sizes):
+    """The .subckt of the buffer at a Sizes, one line per device with m for its fingers, as LVS merges them."""
+    devices = [
+        ("MN1", "X    IN   IN   VNB", NFET_LVT, 1, 150),
+        ("MN2", "X    INb  IN   VNB", NFET_LVT, 1, 150),
+        ("MN3", "Y    IN   INb  VNB", NFET_LVT, 1, 150),
+        ("MN4", "Y    INb  INb  VNB", NFET_LVT, 1, 150),
+        ("MN5", "OUT  X    PHI  VNB", NFET_LVT, sizes.n5_fingers, 150),
+        ("MN6", "OUTb Y    PHI  VNB", NFET_LVT, sizes.n5_fingers, 150),
+        ("MN7", "OUT  OUTb VGND VNB", NFET_LVT, sizes.n7_fingers, 150),
+        ("MN8", "OUTb OUT  VGND VNB", NFET_LVT, sizes.n7_fingers, 150),
+        ("MP1", "OUT  OUTb PHI  VPB", PFET_STD, sizes.p1_fingers, 150),
+        ("MP2", "OUTb OUT  PHI  VPB", PFET_STD, sizes.p1_fingers, 150),
+    ]
+    if sizes.cap_length:
+        devices += [("MC1", "VGND X    VGND VNB", NFET_LVT, 1, sizes.cap_length),
+                    ("MC2", "VGND Y    VGND VNB", NFET_LVT, 1, sizes.cap_length)]
+    lines = [f"* {name}: {sizes}",
+             "* Generated by lowtide.layout.cells.cpal_buf (schematic) from the sizes above.",
+             f".subckt {name} {PORTS}"]
+    for device, nodes, model, fingers, length in devices:
+        multiplier = f" m={fingers}" if fingers > 1 else ""
+        lines.append(f"{device} {nodes} {model:<27s} w={N_W / 1000:.2f} l={length / 1000:g}{multiplier}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
