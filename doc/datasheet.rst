@@ -551,6 +551,14 @@ signoff/pending. A stage draws 3.7 times the energy of a kit inverter stage
 at tt, and equations (1) to (3) are set beside the measurements in
 doc/energy.rst.
 
+A CPAL cell may drive at most the next drive up: buf_1 drives buf_1 or
+buf_2, and buf_2 drives buf_1 or buf_2. The inactive output rises with the
+cell downstream, because the next stage's N3 dumps the charge that its Y
+still holds into the output that must stay low, and N8 must sink it. In the
+chain the buf_1 stages, which drive buf_2, reach 10.8% at ss, and the buf_2
+stages, which drive buf_1, 9.3% (the chain waveforms of today's sizes in the
+sizing study of section 9, run at commit 4195b81).
+
 ngspice 45 runs two OpenMP threads per process unless
 told and ignores OMP_NUM_THREADS, so every run of the project and of signoff
 sets num_threads to 1 (a .spiceinit that lowtide/views/ngspice.py writes into each
@@ -754,6 +762,124 @@ corners, with a swing of 97.6% at ss (signoff run in .ci/run at commit
 from 10.0% to 10.8% at ss. The 1.08 run also gave
 the chain at 1.08: no wrong bits, swing 98.5% and low 10.5% at ss.
 
+Sizing study of the clamps
+--------------------------
+
+The buffer's generator takes its sizes (N5 and N6 fingers, N7 and N8
+fingers, P1 and P2 fingers, all 0.42 um wide, and the length of MC1 and MC2,
+or none), and python -m lowtide.benches.study draws each variant of
+benches/study_variants.toml in a tree of its own, extracts it and runs the
+plain chain at tt and ss. buf_2 takes twice buf_1's N5 and N6 and the same
+clamps, and its MC1 and MC2 keep today's ratio to buf_1's. The table below
+is from that study at commit 4195b81 (40 variants, 15 minutes on 8 cores).
+Sizes are buf_1's, sites are buf_1's and buf_2's, chain_low and swing are in
+%, the chain's own oxide figure in V, the energy is the mean per judged
+stage and period in fJ, and the spread is the range of the judged outputs'
+delay behind their phase over the pattern in ps, which is the history that
+moves the arcs.
+
+.. table:: Sizing study of lowtide__cpal_buf_1 and lowtide__cpal_buf_2, first row today's sizes
+
+   +-------+-------+-------+---------+-------+--------+--------+----------+----------+-----------+-----------+
+   | N5/N6 | N7/N8 | P1/P2 | MC (um) | Sites | Low tt | Low ss | Swing ss | Oxide tt | Energy tt | Spread tt |
+   +=======+=======+=======+=========+=======+========+========+==========+==========+===========+===========+
+   | 4     | 1     | 1     | 0.81    | 29/43 | 10.6   | 10.8   | 97.6     | 1.86     | 18.9      | 125       |
+   +-------+-------+-------+---------+-------+--------+--------+----------+----------+-----------+-----------+
+   | 4     | 1     | 2     | 0.81    | 32/45 | 11.5   | 12.4   | 99.5     | 1.84     | 16.9      | 105       |
+   +-------+-------+-------+---------+-------+--------+--------+----------+----------+-----------+-----------+
+   | 4     | 2     | 1     | 0.81    | 32/46 | 6.3    | 10.2   | 97.4     | 1.86     | 20.7      | 123       |
+   +-------+-------+-------+---------+-------+--------+--------+----------+----------+-----------+-----------+
+   | 4     | 2     | 2     | 0.81    | 35/48 | 6.8    | 9.4    | 99.5     | 1.83     | 18.5      | 102       |
+   +-------+-------+-------+---------+-------+--------+--------+----------+----------+-----------+-----------+
+   | 4     | 3     | 1     | 0.81    | 33/47 | 5.2    | 10.9   | 97.1     | 1.85     | 22.2      | 123       |
+   +-------+-------+-------+---------+-------+--------+--------+----------+----------+-----------+-----------+
+   | 4     | 3     | 2     | 0.81    | 35/49 | 5.9    | 9.9    | 99.5     | 1.83     | 19.5      | 104       |
+   +-------+-------+-------+---------+-------+--------+--------+----------+----------+-----------+-----------+
+   | 4     | 4     | 1     | 0.81    | 36/50 | 5.5    | 12.1   | 96.6     | 1.85     | 24.3      | 126       |
+   +-------+-------+-------+---------+-------+--------+--------+----------+----------+-----------+-----------+
+   | 4     | 4     | 2     | 0.81    | 38/52 | 6.1    | 10.4   | 99.4     | 1.84     | 21.2      | 106       |
+   +-------+-------+-------+---------+-------+--------+--------+----------+----------+-----------+-----------+
+   | 6     | 1     | 1     | 0.81    | 33/50 | 10.6   | 10.8   | 96.5     | 1.84     | 20.3      | 151       |
+   +-------+-------+-------+---------+-------+--------+--------+----------+----------+-----------+-----------+
+   | 6     | 1     | 2     | 0.81    | 35/53 | 11.7   | 12.4   | 99.3     | 1.84     | 18.1      | 125       |
+   +-------+-------+-------+---------+-------+--------+--------+----------+----------+-----------+-----------+
+   | 6     | 2     | 1     | 0.81    | 36/54 | 6.3    | 9.2    | 96.3     | 1.84     | 22.0      | 146       |
+   +-------+-------+-------+---------+-------+--------+--------+----------+----------+-----------+-----------+
+   | 6     | 2     | 2     | 0.81    | 39/56 | 6.8    | 8.4    | 99.3     | 1.83     | 19.6      | 116       |
+   +-------+-------+-------+---------+-------+--------+--------+----------+----------+-----------+-----------+
+   | 6     | 3     | 1     | 0.81    | 37/54 | 4.5    | 9.5    | 96.1     | 1.84     | 23.3      | 144       |
+   +-------+-------+-------+---------+-------+--------+--------+----------+----------+-----------+-----------+
+   | 6     | 3     | 2     | 0.81    | 39/57 | 4.8    | 8.7    | 99.3     | 1.83     | 20.5      | 115       |
+   +-------+-------+-------+---------+-------+--------+--------+----------+----------+-----------+-----------+
+   | 6     | 4     | 1     | 0.81    | 40/57 | 4.5    | 10.5   | 95.6     | 1.84     | 25.1      | 145       |
+   +-------+-------+-------+---------+-------+--------+--------+----------+----------+-----------+-----------+
+   | 6     | 4     | 2     | 0.81    | 42/60 | 4.9    | 9.1    | 99.2     | 1.84     | 21.9      | 115       |
+   +-------+-------+-------+---------+-------+--------+--------+----------+----------+-----------+-----------+
+   | 8     | 1     | 1     | 0.81    | 37/57 | 10.6   | 10.8   | 95.4     | 1.94     | 21.8      | 187       |
+   +-------+-------+-------+---------+-------+--------+--------+----------+----------+-----------+-----------+
+   | 8     | 1     | 2     | 0.81    | 39/60 | 11.8   | 12.4   | 99.1     | 1.95     | 19.5      | 147       |
+   +-------+-------+-------+---------+-------+--------+--------+----------+----------+-----------+-----------+
+   | 8     | 2     | 1     | 0.81    | 40/60 | 6.3    | 8.5    | 95.3     | 1.93     | 23.3      | 179       |
+   +-------+-------+-------+---------+-------+--------+--------+----------+----------+-----------+-----------+
+   | 8     | 2     | 2     | 0.81    | 42/63 | 6.8    | 8.1    | 99.1     | 1.95     | 20.7      | 138       |
+   +-------+-------+-------+---------+-------+--------+--------+----------+----------+-----------+-----------+
+   | 8     | 3     | 1     | 0.81    | 41/61 | 4.5    | 8.9    | 95.1     | 1.93     | 24.5      | 175       |
+   +-------+-------+-------+---------+-------+--------+--------+----------+----------+-----------+-----------+
+   | 8     | 3     | 2     | 0.81    | 43/63 | 4.8    | 7.9    | 99.1     | 1.95     | 21.5      | 134       |
+   +-------+-------+-------+---------+-------+--------+--------+----------+----------+-----------+-----------+
+   | 8     | 4     | 1     | 0.81    | 44/64 | 4.1    | 9.7    | 94.6     | 1.93     | 26.1      | 174       |
+   +-------+-------+-------+---------+-------+--------+--------+----------+----------+-----------+-----------+
+   | 8     | 4     | 2     | 0.81    | 46/66 | 4.2    | 8.1    | 99.0     | 1.95     | 22.8      | 133       |
+   +-------+-------+-------+---------+-------+--------+--------+----------+----------+-----------+-----------+
+   | 4     | 3     | 2     | 0.40    | 35/44 | 5.3    | 8.8    | 99.7     | 1.88     | 15.9      | 133       |
+   +-------+-------+-------+---------+-------+--------+--------+----------+----------+-----------+-----------+
+   | 4     | 3     | 2     | none    | 30/37 | 4.7    | 8.1    | 99.8     | 2.39     | 9.7       | 233       |
+   +-------+-------+-------+---------+-------+--------+--------+----------+----------+-----------+-----------+
+   | 4     | 4     | 2     | 0.40    | 38/48 | 5.6    | 9.5    | 99.6     | 1.88     | 17.5      | 135       |
+   +-------+-------+-------+---------+-------+--------+--------+----------+----------+-----------+-----------+
+   | 4     | 4     | 2     | none    | 34/40 | 4.9    | 8.3    | 99.8     | 2.39     | 10.8      | 239       |
+   +-------+-------+-------+---------+-------+--------+--------+----------+----------+-----------+-----------+
+   | 6     | 3     | 2     | 0.40    | 39/51 | 4.5    | 7.7    | 99.5     | 2.04     | 16.3      | 172       |
+   +-------+-------+-------+---------+-------+--------+--------+----------+----------+-----------+-----------+
+   | 6     | 3     | 2     | none    | 33/45 | 4.2    | 7.2    | 99.7     | 2.50     | 9.9       | 141       |
+   +-------+-------+-------+---------+-------+--------+--------+----------+----------+-----------+-----------+
+   | 6     | 4     | 1     | 0.40    | 40/52 | 4.1    | 8.6    | 96.9     | 2.02     | 20.3      | 220       |
+   +-------+-------+-------+---------+-------+--------+--------+----------+----------+-----------+-----------+
+   | 6     | 4     | 1     | none    | 34/46 | 4.2    | 7.1    | 98.2     | 2.48     | 11.9      | 179       |
+   +-------+-------+-------+---------+-------+--------+--------+----------+----------+-----------+-----------+
+   | 6     | 4     | 2     | 0.40    | 42/54 | 4.5    | 8.0    | 99.5     | 2.04     | 17.5      | 172       |
+   +-------+-------+-------+---------+-------+--------+--------+----------+----------+-----------+-----------+
+   | 6     | 4     | 2     | none    | 36/48 | 4.6    | 7.5    | 99.7     | 2.50     | 10.6      | 146       |
+   +-------+-------+-------+---------+-------+--------+--------+----------+----------+-----------+-----------+
+   | 8     | 3     | 2     | 0.40    | 43/59 | 4.4    | 7.2    | 99.3     | 2.15     | 17.2      | 189       |
+   +-------+-------+-------+---------+-------+--------+--------+----------+----------+-----------+-----------+
+   | 8     | 3     | 2     | none    | 37/53 | 4.1    | 6.8    | 99.6     | 2.55     | 10.8      | 80        |
+   +-------+-------+-------+---------+-------+--------+--------+----------+----------+-----------+-----------+
+   | 8     | 4     | 1     | 0.40    | 43/60 | 4.1    | 8.2    | 95.8     | 2.13     | 20.9      | 250       |
+   +-------+-------+-------+---------+-------+--------+--------+----------+----------+-----------+-----------+
+   | 8     | 4     | 1     | none    | 38/53 | 3.9    | 6.4    | 97.4     | 2.53     | 12.4      | 103       |
+   +-------+-------+-------+---------+-------+--------+--------+----------+----------+-----------+-----------+
+   | 8     | 4     | 2     | 0.40    | 46/62 | 4.3    | 7.4    | 99.3     | 2.16     | 18.2      | 190       |
+   +-------+-------+-------+---------+-------+--------+--------+----------+----------+-----------+-----------+
+   | 8     | 4     | 2     | none    | 40/56 | 4.3    | 7.0    | 99.6     | 2.55     | 11.4      | 84        |
+   +-------+-------+-------+---------+-------+--------+--------+----------+----------+-----------+-----------+
+
+No variant keeps chain_low within 5% at ss. Wider N7 and N8 bring it to
+about 4.5% at tt, and two fingers of P1 and P2 are needed with them at ss.
+Wider N5 and N6 help at ss and raise the energy and the chain's oxide. The
+stages that carry the figure are the buf_1 stages, which drive buf_2: with
+N5 and N6 in eight fingers, N7 and N8 in three and P1 and P2 in two they
+reach 7.9% at ss while the buf_2 stages reach 5.4%. Shorter MC1 and MC2
+lower the figure to 6.4% at ss and the energy to about 10 fJ, but every
+variant without them, and every variant with them at 0.40 and N5 and N6 in
+six or eight fingers, breaks the chain's own oxide row at tt. The finalists were run through the constant-data benches as well
+(benches/study_finalists.toml, the same commit's tree): the settled peak of
+X rises to 2.10 to 2.61 V at tt and the constant-data oxide to 2.21 to
+2.74 V, against 1.79 V and 1.90 to 1.92 V for today's sizes, which that run
+reproduced. So MC1 and MC2 cannot shrink until the oxide is held by other
+means, and the chain_low row stays in signoff/pending with the nearest
+variants. The sizes of sections 4 and 5 stay.
+
 Couplings from outside the cell (finding F3)
 --------------------------------------------
 
@@ -820,14 +946,34 @@ draw 21.7 and 22.7 fJ, and the buf_2 stages, which drive buf_1, 16.0 and
 2 fF as buf_1 in the chain, so its larger pass devices and capacitors only
 add charge there.
 
-At 10 MHz the chain was run once at each corner as a probe outside the
-repository, on 20 December 2026: the decks that signoff sim wrote for chain
-and hdchain with the period set to 100 ns, the chain's data table stretched
-tenfold in time and its time step tenfold, and the chain's waveforms judged
-by lowtide.benches.chain with a 100 ns period. H kept every bit at both corners, with
-chain_low at 3.6% at tt and 5.8% at ss. It drew 6.06 fJ per stage and period
-at tt against 5.07 fJ for the kit's inverter chain (1.2 times), and 6.54 fJ
-against 4.02 fJ at ss (1.6 times). G, run the same way, drew 5.21 fJ and
-6.31 fJ. The buffer is above the kit's inverter at both frequencies and both
-corners. The chain bench and its post-processing are written for a 10 ns
-period, so signoff does not run the 10 MHz point.
+The chain and the kit's inverter chain also run at 10 MHz, where the rows
+chain_energy_10mhz, chain_energy_buf_1_10mhz, chain_energy_buf_2_10mhz,
+chain_low_10mhz and hd_chain_energy_10mhz set the period to 100 ns. The
+decks take the data table in periods and scale the time step with the
+period, 200 ps at 100 ns. The table below is from signoff sim of both benches
+at both periods on the tree committed as 9d3f74f.
+
+.. table:: The chain with buf_1 on stages 1 and 3 and buf_2 on 2 and 4, and the kit chain, at 100 and 10 MHz (fJ per stage and period)
+
+   +-------------------------+------------+------------+-----------+-----------+
+   | Figure                  | 100 MHz tt | 100 MHz ss | 10 MHz tt | 10 MHz ss |
+   +=========================+============+============+===========+===========+
+   | chain.energy_fj         | 18.9       | 21.1       | 8.81      | 8.87      |
+   +-------------------------+------------+------------+-----------+-----------+
+   | chain.energy_buf_1_fj   | 21.7       | 22.7       | 11.5      | 11.0      |
+   +-------------------------+------------+------------+-----------+-----------+
+   | chain.energy_buf_2_fj   | 16.0       | 19.5       | 6.10      | 6.77      |
+   +-------------------------+------------+------------+-----------+-----------+
+   | chain.low_pct (%)       | 10.6       | 10.8       | 4.79      | 7.16      |
+   +-------------------------+------------+------------+-----------+-----------+
+   | hdchain.energy_fj       | 5.06       | 4.04       | 5.10      | 4.01      |
+   +-------------------------+------------+------------+-----------+-----------+
+
+The chain keeps every bit at 10 MHz at both corners. A stage draws 1.7 times
+the kit's inverter stage at tt and 2.2 times at ss, against 3.7 and 5.2 times
+at 100 MHz, and a buf_2 stage, which drives buf_1, 1.2 and 1.7 times. With
+the maximum step forced to 20 ps the 10 MHz chain at tt drew 8.80 fJ against
+8.81 fJ, and chain_low read 4.87% against 4.79% (one run by hand of the deck
+that signoff sim wrote). An earlier probe outside the repository on 20
+December 2026, with buf_1 on all four stages (H), drew 6.06 fJ at tt and
+6.54 fJ at ss.

@@ -307,7 +307,7 @@ will cover each.
 The second round of findings came from the extracted lowtide__cpal_buf_1 in a
 six-cell chain. Each is listed below with what now covers it.
 
-.. list-table:: Findings F1 to F5
+.. list-table:: Findings F1 to F6
    :header-rows: 1
    :widths: 5 40 25 30
 
@@ -381,16 +381,27 @@ six-cell chain. Each is listed below with what now covers it.
        routed check on lowtide_shift, where both drives sit in mirrored
        rows. Two CPAL cells in mirrored rows that meet only at a corner
        have not been run on their own.
+   * - F6
+     - Found by the sizing study. Every CPAL cell carries lvtn over its full
+       width from the VGND rail. Where a CPAL cell ends at the x at which
+       another begins in the mirrored row that shares the rail, their lvtn
+       bands touch corner to corner, and lvtn.1a and lvtn.2 fail. signoff's
+       abutment check met it with today's buf_2 drawn under buf_1's name and
+       with five of the study's sizes; the present two drives pass it, and
+       so does the routed block, but a placement can make the case.
+     - signoff's abutment check on cells drawn at the study's sizes (runs
+       of 20 December 2026 in a worktree of the tree committed as 22d233e).
+     - Open. The ends of the lvtn band must be drawn so that two bands in
+       mirrored rows overlap or keep their distance at any offset.
 
 4 Third round of findings
 =========================
 
 A review of the routed block and the second drive raised six more findings,
 G1 to G6. G3 to G5 are met by the coupling check, the tests and the CI
-layout below. G1 (clamps sized with the larger drives downstream), G2 (the
-entry cell's size) and G6 (the flip-flop's clock energy) belong to the
-buffer's re-sizing, the entry cell and the energy study, which are not built
-yet and stand in signoff/pending.
+layout below. G2 (the entry cell's size) and G6 (the flip-flop's clock
+energy) belong to the entry cell and the energy study, which are not built yet
+and stand in signoff/pending.
 
 .. list-table:: Third-round findings
    :header-rows: 1
@@ -401,6 +412,21 @@ yet and stand in signoff/pending.
      - Severity
      - Fix
      - Covered by, and state
+   * - G1
+     - The clamps were sized with buf_1 downstream, while a larger cell
+       downstream raises the lift: buf_2 after buf_1 took chain_low from 8.8%
+       to 10.6% at tt.
+     - high
+     - Each drive's N7 and N8 are sized against the largest cell it may
+       drive, and the datasheet states the drive-order rule.
+     - The sizing study (datasheet, section 9). In the chain the buf_1
+       stages, which drive buf_2, carry the highest inactive level: 10.8%
+       against 9.3% for the buf_2 stages at ss today, and 7.9% against 5.4%
+       with N5 and N6 in eight fingers, N7 and N8 in three and P1 and P2 in
+       two. No variant of the study keeps chain_low within 5% at ss without
+       breaking the oxide rows, so the sizes stay and chain_low stands in
+       signoff/pending. The rule that a CPAL cell drives at most the next
+       drive up is in the datasheet's section 8.
    * - G3
      - The coupling budget, taken where chain_errors or chain_low fails, was
        zero, because chain_low fails without any capacitor. A flat extraction
@@ -446,7 +472,10 @@ yet and stand in signoff/pending.
        commit 5aa900f and 1038 s under taskset -c 0,1 at commit 1dbf95f,
        which changed no bench (59 s for the environment, layout and
        extraction, 359 s for characterisation, 36 s for the block, 53 s for
-       pytest and 531 s for signoff run, whose spec check took 468 s).
+       pytest and 531 s for signoff run, whose spec check took 468 s). The
+       10 MHz chain scales its time step with the period (200 ps at 100 ns)
+       and was checked once against a 20 ps step: 8.80 against 8.81 fJ and
+       4.87% against 4.79% for chain_low at tt (datasheet, section 9).
 
 5 Template finding
 ==================
