@@ -391,8 +391,13 @@ six-cell chain. Each is listed below with what now covers it.
        so does the routed block, but a placement can make the case.
      - signoff's abutment check on cells drawn at the study's sizes (runs
        of 20 December 2026 in a worktree of the tree committed as 22d233e).
-     - Open. The ends of the lvtn band must be drawn so that two bands in
-       mirrored rows overlap or keep their distance at any offset.
+     - Open. A square of 0.42 left free at each lower corner of the band was
+       tried and failed lvtn.1a in signoff's abutment check, where two bands
+       in mirrored rows overlapped by 0.08 along the rail at an offset of two
+       sites. The site (0.46) is less than twice lvtn.2's 0.38, so no notch
+       of the band's ends keeps every offset clean; a placement rule for CPAL
+       cells in mirrored rows, or an lvtn scheme that does not reach the
+       rail, is needed.
 
 4 Third round of findings
 =========================
