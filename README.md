@@ -40,10 +40,10 @@ The Python package `lowtide` has four subpackages, one for each trade.
 | `lowtide/layout/` | the row template in numbers (`template.py`), SKY130 layers and rules (`tech.py`), device primitives, laygo2 templates and grids and their plain stand-ins, the cell canvas, GDS and LEF writers, the build command (`python -m lowtide.layout.build`), the row-template rules and pin access of each generated layout (`python -m lowtide.layout.check_template`) |
 | `lowtide/layout/cells/` | one generator per cell, and the registry (`python -m lowtide.layout.cells`) |
 | `lowtide/views/` | every ngspice run of the project on one thread (`ngspice.py`), the SPICE reader, the cells' logic models, waveform measurements, characterisation (`python -m lowtide.views.characterise`), the Liberty writer and the Verilog specify blocks (`python -m lowtide.views.specify`) |
-| `lowtide/benches/` | the chain's flush and pattern, the chain figures (`python -m lowtide.benches.chain`), equations (1) to (3) of the reference (`python -m lowtide.benches.adiabatic`) and the kit chain's count (`python -m lowtide.benches.hdchain`), each the post step or command of a signoff bench |
+| `lowtide/benches/` | the chain's flush and pattern, the chain figures (`python -m lowtide.benches.chain`), equations (1) to (3) of the reference (`python -m lowtide.benches.adiabatic`) and the kit chain's count (`python -m lowtide.benches.hdchain`), each the post step or command of a signoff bench, and the buffer's sizing study (`python -m lowtide.benches.study benches/study_variants.toml --out DIR`) |
 | `lowtide/block/` | the routed block's pin-access check (`python -m lowtide.block.access`) and phase coupling outside the cells (`python -m lowtide.block.coupling`), and the flow's steps in Python: the phase straps and taps, the run report and the GDS stream |
 | `block/`, `flow/` | the shift register lowtide_shift, and its OpenROAD and Magic Tcl steps with the driver `flow/run.py` (`make block`, doc/block.rst) |
-| `benches/` | sign-off benches: the four-stage chain, the constant-data benches of each drive and the kit inverter chain |
+| `benches/` | sign-off benches: the four-stage chain (at 100 and 10 MHz), the constant-data benches of each drive and the kit inverter chain, with the sizing study's variants |
 | `cells/` | SPICE schematics, written from the device tables and never from the layout |
 | `lef/`, `lib/`, `verilog/` | committed views |
 | `signoff/` | configuration, locked limits and the pending list |
