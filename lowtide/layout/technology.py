@@ -132,6 +132,41 @@ def mcon_via():
     return prim.mcon(0, 0, None)
 
 
+def _fingers(columns, nets, gates, width, bottom, cuts):
+    contacts = None if cuts is None else [(bottom + low, bottom + high) for low, high in cuts]
+    return prim.mos_strip(columns, nets, gates, bottom, width, contacts)
+
+
+def nmos_fingers(columns, nets, gates, width, drop, cuts=None):
+    """A strip of gates between contact columns, its diffusion ending drop below the NMOS row.
+
+    x is taken from the placement point, and cuts gives each column's contact
+    span up from the diffusion's lower edge (the whole width by default).
+    """
+    return _fingers(columns, nets, gates, width, -drop - width, cuts)
+
+
+def pmos_fingers(columns, nets, gates, width, lift, cuts=None):
+    """A strip of gates between contact columns, its diffusion starting lift above the PMOS row."""
+    return _fingers(columns, nets, gates, width, lift, cuts)
+
+
+def mos_cap(offset, length, reach, net, width, drop, cut):
+    """An NMOS capacitor: gate of the given length on net, both contacts on VGND, reach from the gate."""
+    bottom = -drop - width
+    shapes = _fingers([offset - reach, offset + reach], ["VGND", "VGND"], [(offset, net)], width, bottom,
+                      [cut, cut])
+    half = length // 2
+    shapes.append(prim.shape("poly", prim.box(offset - half, bottom - tech.POLY_ENDCAP,
+                                              offset + half, bottom + width + tech.POLY_ENDCAP), net))
+    return shapes
+
+
+def poly_landing(offset, lift, net, poly="v", li="v"):
+    """A gate contact offset and lift from the gate row, without npc of its own."""
+    return prim.poly_contact(offset, lift, net, poly=poly, li=li, npc=False)
+
+
 DRAWINGS = {
     # row frame, placed at the origin
     "rails":        prim.rails,
@@ -145,6 +180,10 @@ DRAWINGS = {
     "ptap":         ptap,
     "ntap":         ntap,
     "mcon_via":     mcon_via,
+    "nmos_fingers": nmos_fingers,
+    "pmos_fingers": pmos_fingers,
+    "mos_cap":      mos_cap,
+    "poly_landing": poly_landing,
     # primitives drawn in cell coordinates, for Layout.place(name, **params)
     "mos_strip":     prim.mos_strip,
     "diff_contacts": prim.diff_contacts,
@@ -181,28 +220,28 @@ def laygo2_templates():
     return {name: _laygo2_template(name, draw) for name, draw in DRAWINGS.items()}
 
 
+def _laygo2_grid(name, table, templates):
+    vertical, horizontal = table["vertical"], table["horizontal"]
+    columns = OneDimGrid(name=f"{name}_v", scope=vertical["scope"], elements=vertical["elements"])
+    lines = OneDimGrid(name=f"{name}_h", scope=horizontal["scope"], elements=horizontal["elements"])
+    if table["type"] == "placement":
+        return PlacementGrid(name=name, vgrid=columns, hgrid=lines)
+    viamap = [[templates[via] for via in vias] for vias in table["via"]]
+    return RoutingGrid(
+        name=name, vgrid=columns, hgrid=lines,
+        vwidth=CircularMapping(vertical["width"]), hwidth=CircularMapping(horizontal["width"]),
+        vextension=CircularMapping(vertical["extension"]),
+        hextension=CircularMapping(horizontal["extension"]),
+        vlayer=CircularMapping(vertical["layer"], dtype=object),
+        hlayer=CircularMapping(horizontal["layer"], dtype=object),
+        pin_vlayer=CircularMapping(vertical["pin_layer"], dtype=object),
+        pin_hlayer=CircularMapping(horizontal["pin_layer"], dtype=object),
+        viamap=CircularMappingArray(elements=viamap, dtype=object),
+        primary_grid=table["primary_grid"])
+
+
 def laygo2_grids(templates):
-    grids = {}
-    for name, table in GRIDS.items():
-        vertical, horizontal = table["vertical"], table["horizontal"]
-        columns = OneDimGrid(name=f"{name}_v", scope=vertical["scope"], elements=vertical["elements"])
-        lines = OneDimGrid(name=f"{name}_h", scope=horizontal["scope"], elements=horizontal["elements"])
-        if table["type"] == "placement":
-            grids[name] = PlacementGrid(name=name, vgrid=columns, hgrid=lines)
-            continue
-        viamap = [[templates[via] for via in vias] for vias in table["via"]]
-        grids[name] = RoutingGrid(
-            name=name, vgrid=columns, hgrid=lines,
-            vwidth=CircularMapping(vertical["width"]), hwidth=CircularMapping(horizontal["width"]),
-            vextension=CircularMapping(vertical["extension"]),
-            hextension=CircularMapping(horizontal["extension"]),
-            vlayer=CircularMapping(vertical["layer"], dtype=object),
-            hlayer=CircularMapping(horizontal["layer"], dtype=object),
-            pin_vlayer=CircularMapping(vertical["pin_layer"], dtype=object),
-            pin_hlayer=CircularMapping(horizontal["pin_layer"], dtype=object),
-            viamap=CircularMappingArray(elements=viamap, dtype=object),
-            primary_grid=table["primary_grid"])
-    return grids
+    return {name: _laygo2_grid(name, table, templates) for name, table in GRIDS.items()}
 
 
 # ==================================================================
@@ -223,24 +262,24 @@ def plain_templates():
     return {name: _plain_template(name, draw) for name, draw in DRAWINGS.items()}
 
 
+def _plain_grid(name, table, templates):
+    vertical, horizontal = table["vertical"], table["horizontal"]
+    columns = plain.OneDimGrid(f"{name}_v", vertical["scope"], vertical["elements"])
+    lines = plain.OneDimGrid(f"{name}_h", horizontal["scope"], horizontal["elements"])
+    if table["type"] == "placement":
+        return plain.PlacementGrid(name, columns, lines)
+    viamap = [[templates[via] for via in vias] for vias in table["via"]]
+    return plain.RoutingGrid(
+        name, columns, lines,
+        plain.CircularMapping(vertical["width"]), plain.CircularMapping(horizontal["width"]),
+        plain.CircularMapping(vertical["extension"]), plain.CircularMapping(horizontal["extension"]),
+        plain.CircularMapping(vertical["layer"]), plain.CircularMapping(horizontal["layer"]),
+        plain.CircularMapping(vertical["pin_layer"]), plain.CircularMapping(horizontal["pin_layer"]),
+        viamap, primary_grid=table["primary_grid"])
+
+
 def plain_grids(templates):
-    grids = {}
-    for name, table in GRIDS.items():
-        vertical, horizontal = table["vertical"], table["horizontal"]
-        columns = plain.OneDimGrid(f"{name}_v", vertical["scope"], vertical["elements"])
-        lines = plain.OneDimGrid(f"{name}_h", horizontal["scope"], horizontal["elements"])
-        if table["type"] == "placement":
-            grids[name] = plain.PlacementGrid(name, columns, lines)
-            continue
-        viamap = [[templates[via] for via in vias] for vias in table["via"]]
-        grids[name] = plain.RoutingGrid(
-            name, columns, lines,
-            plain.CircularMapping(vertical["width"]), plain.CircularMapping(horizontal["width"]),
-            plain.CircularMapping(vertical["extension"]), plain.CircularMapping(horizontal["extension"]),
-            plain.CircularMapping(vertical["layer"]), plain.CircularMapping(horizontal["layer"]),
-            plain.CircularMapping(vertical["pin_layer"]), plain.CircularMapping(horizontal["pin_layer"]),
-            viamap, primary_grid=table["primary_grid"])
-    return grids
+    return {name: _plain_grid(name, table, templates) for name, table in GRIDS.items()}
 
 
 # ==================================================================
@@ -253,6 +292,24 @@ def load_templates():
 
 def load_grids(templates):
     return laygo2_grids(templates) if HAVE_LAYGO2 else plain_grids(templates)
+
+
+def contact_grid(name, columns, width, templates):
+    """The routing grid's tracks with vertical lines at the given x, for met1 jumpers
+    between diffusion contacts on the contacted pitch (0.43), which misses the site columns."""
+    columns = sorted(set(columns))
+    if not columns or columns[0] < 0 or columns[-1] >= width:
+        raise ValueError(f"{name}: contact columns must lie in the cell, 0 to {width}, not {columns}")
+    count = len(columns)
+    table = dict(GRIDS["routing"])
+    table["vertical"] = {"scope":     [0, width],
+                         "elements":  columns,
+                         "width":     [tech.LI_WIDTH] * count,
+                         "extension": [LI1_END] * count,
+                         "layer":     [["li1", "drawing"]] * count,
+                         "pin_layer": [["li1", "pin"]] * count}
+    build = _laygo2_grid if HAVE_LAYGO2 else _plain_grid
+    return build(name, table, templates)
 
 
 def new_design(name):

@@ -21,15 +21,19 @@ the cell has one lvtn band over its NMOS row and no hvtp: at ss the hvt PMOS
 and standard N5 left the output of the previous bit near 1 V when PHI fell,
 and that output won the next race (doc/datasheet.rst, section 9). MC1 and
 MC2, under the risers of X and Y, hold the settled peak of X within 1.95 V.
+The devices are laygo2 templates on the placement grid, and the pin bars
+and met1 jumpers are routed on the routing grid and on a grid of the
+cell's own contact columns.
 IN crosses C on t3, INb on t4 and PHI joins its columns on t2, so OUT and
 OUTb have their pin bars at the cell ends, clear of those jumpers. The drains
 of each output are joined by a poly jumper under the PHI columns.
 """
 
 from dataclasses import dataclass
+from itertools import count
 
 from lowtide.layout import primitives as prim
-from lowtide.layout import tech
+from lowtide.layout import tech, technology
 from lowtide.layout import template as row
 from lowtide.layout.cells.common import row_cell
 from lowtide.views.models import ArcModel, CellModel
@@ -65,6 +69,7 @@ BOOT = 1470                           # X and Y contacts over the CPL pairs
 JUMPER_HIGH, JUMPER_LOW = 1225, 1150  # jumper contacts over and beside the X and Y joins
 LVTN_SIDE_INSET = 190                 # lvtn above 0.81 from a cell side: 0.38 to a neighbour's lvtn or hvtp
 LOW_CUT = (N_Y0, 525)                 # VGND contact kept low, clear of a gate contact
+GROUND_CUT = (0, LOW_CUT[1] - N_Y0)   # the same from the diffusion's lower edge
 N_LI = (280, 610)
 P_LI_TOP = 2100
 PHI_BRIDGE = (1930, P_LI_TOP)         # li1 from the PHI pin bar to the next PHI column, above t5
@@ -303,12 +308,70 @@ def _poly(layout, x0, y0, x1, y1, net):
     layout.rect("poly", (x0, y0, x1, y1), net)
 
 
-def _jumper(layout, track, xs, net):
-    """A met1 jumper on track t<track> with an mcon at each x."""
-    y = row.track_y(track)
-    for x in xs:
-        layout.place("mcon", x=x, y=y, net=net)
-    layout.rect("met1", (min(xs) - 145, y - 70, max(xs) + 145, y + 70), net)
+# ==================================================================
+# Devices on the placement grid, wires on the routing grids
+# ==================================================================
+
+class _Drawing:
+    """The buffer's layout with its templates and grids.
+
+    Each device is placed at the site that holds its first column, its
+    columns given from there, because the contacted pitch (0.43) and the
+    riser gaps do not fall on whole sites.
+    """
+
+    def __init__(self, layout, contacts):
+        self.layout = layout
+        self.templates = technology.load_templates()
+        grids = technology.load_grids(self.templates)
+        self.placement, self.routing = grids["placement"], grids["routing"]
+        self.columns = sorted(set(contacts))
+        self.contacts = technology.contact_grid(f"{layout.name}_contacts", self.columns, layout.width,
+                                                self.templates)
+        self._serial = count(1)
+
+    def _place(self, template, name, site, row_index, params):
+        instance = self.templates[template].generate(name=name, params=params)
+        self.layout.place(instance, self.placement, [site, row_index])
+
+    def strip(self, name, columns, nets, gates, pmos=False, cuts=None):
+        site = columns[0] // row.SITE_WIDTH
+        origin = site * row.SITE_WIDTH
+        params = {"columns": [x - origin for x in columns], "nets": list(nets),
+                  "gates": [(x - origin, net) for x, net in gates], "width": P_W if pmos else N_W, "cuts": cuts}
+        if pmos:
+            params["lift"] = P_Y0 - row.PMOS_BOTTOM_CONTACTED
+            self._place("pmos_fingers", name, site, technology.PMOS_ROW, params)
+        else:
+            params["drop"] = row.NMOS_TOP_CONTACTED - N_TOP
+            self._place("nmos_fingers", name, site, technology.NMOS_ROW, params)
+
+    def capacitor(self, name, riser, length, reach, net):
+        site = riser // row.SITE_WIDTH
+        params = {"offset": riser - site * row.SITE_WIDTH, "length": length, "reach": reach, "net": net,
+                  "width": N_W, "drop": row.NMOS_TOP_CONTACTED - N_TOP, "cut": GROUND_CUT}
+        self._place("mos_cap", name, site, technology.NMOS_ROW, params)
+
+    def gate_contact(self, x, y, net, poly="v", li="v"):
+        site = x // row.SITE_WIDTH
+        params = {"offset": x - site * row.SITE_WIDTH, "lift": y - row.POLY_CONTACT_Y, "net": net,
+                  "poly": poly, "li": li}
+        self._place("poly_landing", f"G{next(self._serial)}", site, technology.GATE_ROW, params)
+
+    def jumper(self, track, xs, net):
+        """A met1 jumper on t<track> from the first contact to the last, with an mcon on each."""
+        first, last = (self.columns.index(x) for x in (min(xs), max(xs)))
+        self.layout.route(self.contacts, [[first, track], [last, track]], net=net, via_tag=[True, True])
+        for x in xs:
+            if x not in (min(xs), max(xs)):
+                self.layout.via(self.contacts, [self.columns.index(x), track], net=net)
+
+    def pin_bar(self, net, x, tracks, direction):
+        if not row.is_column(x):
+            raise ValueError(f"{self.layout.name}: pin {net} at x = {x} is off the vertical tracks")
+        column = (x - row.COLUMN_OFFSET) // row.COLUMN_PITCH
+        bar = self.layout.route(self.routing, [[column, tracks[0]], [column, tracks[1]]], net=net)
+        self.layout.pin(net, bar, direction=direction)
 
 
 def _npc(layout, contacts):
@@ -348,6 +411,20 @@ def generate(name="lowtide__cpal_buf_1", sizes=None):
     layout = row_cell(name, plan.sites, implants=None, hvt=False)
     width = layout.width
 
+    # met1 jumpers and the contacts each joins. The PHI pin bar carries no
+    # cut on t2: the block's phi1 tap drops an mcon on the bar at t1, 0.17
+    # below, against the 0.19 of ct.2. The bar joins the t2 jumper through
+    # li1 to the next PHI column, above t5. The input landings step aside,
+    # 0.14 from the other input's landing.
+    phi_drops = [plan.centre] if sizes.p1_fingers == 2 else []
+    a2_landing, b0_landing = A2 + 70, plan.b0 - 70
+    jumpers = [(2, [OUT_BAR, c[0]], "OUT"),
+               (2, list(c[1:-2:2]) + list(d[-2::-2]) + phi_drops, "PHI"),
+               (2, [d[0], plan.outb_bar], "OUTb"),
+               (3, [IN_BAR, a2_landing, plan.gn3], "IN"),
+               (4, [GN2, b0_landing, plan.b2], "INb")]
+    drawing = _Drawing(layout, [x for _, xs, _ in jumpers for x in xs])
+
     # Every NMOS is nfet_01v8_lvt: lvtn covers the NMOS row over the whole
     # width from the lower cell edge, so that it merges with the lvtn of any
     # CPAL cell beside it or in the mirrored row where they overlap (a region
@@ -367,38 +444,29 @@ def generate(name="lowtide__cpal_buf_1", sizes=None):
     # ------------------------------------------------------------------
     # Transistors
     # ------------------------------------------------------------------
-    layout.place("mos_strip", columns=[A0, A1, A2], nets=["IN", "X", "IN"],
-                 gates=[(GN1, "IN"), (GN2, "INb")], y0=N_Y0, width=N_W)
-    for columns, nets, gates in plan.strips():
-        cuts = [LOW_CUT if net == "VGND" else (N_Y0, N_TOP) for net in nets]
-        layout.place("mos_strip", columns=columns, nets=nets, gates=gates, y0=N_Y0, width=N_W, contacts=cuts)
-    layout.place("mos_strip", columns=[plan.b0, plan.b1, plan.b2], nets=["INb", "Y", "INb"],
-                 gates=[(plan.gn3, "IN"), (plan.gn4, "INb")], y0=N_Y0, width=N_W)
+    drawing.strip("NA", [A0, A1, A2], ["IN", "X", "IN"], [(GN1, "IN"), (GN2, "INb")])
+    for k, (columns, nets, gates) in enumerate(plan.strips()):
+        cuts = [GROUND_CUT if net == "VGND" else (0, N_W) for net in nets]
+        drawing.strip(f"NC{k}", columns, nets, gates, cuts=cuts)
+    drawing.strip("NB", [plan.b0, plan.b1, plan.b2], ["INb", "Y", "INb"], [(plan.gn3, "IN"), (plan.gn4, "INb")])
+
     # MC1 and MC2: the risers of X and Y cross a VGND diffusion each
     reach = plan.cap_contact
     if cap_length:
-        for riser, net in ((plan.x_riser, "X"), (plan.y_riser, "Y")):
-            layout.place("mos_strip", columns=[riser - reach, riser + reach], nets=["VGND", "VGND"],
-                         gates=[(riser, net)], y0=N_Y0, width=N_W, contacts=[LOW_CUT, LOW_CUT])
-            _poly(layout, riser - cap_length // 2, N_Y0 - tech.POLY_ENDCAP, riser + cap_length // 2,
-                  N_TOP + tech.POLY_ENDCAP, net)
+        for device, riser, net in (("MC1", plan.x_riser, "X"), ("MC2", plan.y_riser, "Y")):
+            drawing.capacitor(device, riser, cap_length, reach, net)
     # P1 and P2 beside the outer drains of N5 and N6. Their second fingers
     # continue the innermost gates of N7 and N8 and share a PHI column on
     # the axis, with their drains on the inner columns beside those gates.
     if sizes.p1_fingers == 2 and sizes.n7_fingers == 1:
-        layout.place("mos_strip", columns=[c[-2], c[-1], plan.centre, d[-1], d[-2]],
-                     nets=["PHI", "OUT", "PHI", "OUTb", "PHI"],
-                     gates=[(gx[-1], "OUTb"), (g7[-1], "OUTb"), (g8[0], "OUT"), (gy[-1], "OUT")],
-                     y0=P_Y0, width=P_W)
+        drawing.strip("P12", [c[-2], c[-1], plan.centre, d[-1], d[-2]], ["PHI", "OUT", "PHI", "OUTb", "PHI"],
+                      [(gx[-1], "OUTb"), (g7[-1], "OUTb"), (g8[0], "OUT"), (gy[-1], "OUT")], pmos=True)
     else:
-        layout.place("mos_strip", columns=[c[-2], c[-1]], nets=["PHI", "OUT"], gates=[(gx[-1], "OUTb")],
-                     y0=P_Y0, width=P_W)
-        layout.place("mos_strip", columns=[d[-1], d[-2]], nets=["OUTb", "PHI"], gates=[(gy[-1], "OUT")],
-                     y0=P_Y0, width=P_W)
+        drawing.strip("P1", [c[-2], c[-1]], ["PHI", "OUT"], [(gx[-1], "OUTb")], pmos=True)
+        drawing.strip("P2", [d[-1], d[-2]], ["OUTb", "PHI"], [(gy[-1], "OUT")], pmos=True)
     if sizes.p1_fingers == 2 and sizes.n7_fingers > 1:
-        layout.place("mos_strip", columns=[g7[-1] - PITCH // 2, plan.centre, g8[0] + PITCH // 2],
-                     nets=["OUT", "PHI", "OUTb"], gates=[(g7[-1], "OUTb"), (g8[0], "OUT")],
-                     y0=P_Y0, width=P_W)
+        drawing.strip("P12", [g7[-1] - PITCH // 2, plan.centre, g8[0] + PITCH // 2], ["OUT", "PHI", "OUTb"],
+                      [(g7[-1], "OUTb"), (g8[0], "OUT")], pmos=True)
 
     # ------------------------------------------------------------------
     # CPL pairs: each input gate contacted beside its own column or under its jumper
@@ -407,7 +475,7 @@ def generate(name="lowtide__cpal_buf_1", sizes=None):
     high0, high1 = BRIDGE_HIGH
     contacts = []
     for x, net in ((GN1 - 125, "IN"), (GN2, "INb"), (plan.gn3, "IN"), (plan.gn4 + 125, "INb")):
-        layout.place("poly_contact", x=x, y=LOW, net=net, poly="v", li="v", npc=False)
+        drawing.gate_contact(x, LOW, net)
         contacts.append((x, LOW))
     for x, net in ((GN1, "IN"), (plan.gn4, "INb")):
         _poly(layout, x - 75, GATE_TOP_N - 10, x + 75, LOW, net)
@@ -419,7 +487,7 @@ def generate(name="lowtide__cpal_buf_1", sizes=None):
     riser_bottom = N_Y0 - tech.POLY_ENDCAP if cap_length else low0
     for net, column, riser, first, last in (("X", A1, plan.x_riser, plan.x_riser - 135, gx[-1] + 75),
                                             ("Y", plan.b1, plan.y_riser, gy[-1] - 75, plan.y_riser + 135)):
-        layout.place("poly_contact", x=column, y=BOOT, net=net, poly="v", li="v", npc=False)
+        drawing.gate_contact(column, BOOT, net)
         contacts.append((column, BOOT))
         _poly(layout, min(column, riser - 135), line0, max(column, riser + 135), line1, net)
         _poly(layout, riser - 135, riser_bottom, riser + 135, line1, net)
@@ -448,16 +516,16 @@ def generate(name="lowtide__cpal_buf_1", sizes=None):
         _poly(layout, g7[-1] - 75, LOW - 75, outb_gate_contact[0], LOW + 75, "OUTb")
         _poly(layout, out_gate_contact[0], OUT_CROSS - 75, g8[0] + 75, OUT_CROSS + 75, "OUT")
     for net, (x, y) in (("OUTb", outb_gate_contact), ("OUT", out_gate_contact)):
-        layout.place("poly_contact", x=x, y=y, net=net, poly=poly_shape, li="v", npc=False)
+        drawing.gate_contact(x, y, net, poly=poly_shape)
         contacts.append((x, y))
 
     # output jumpers in poly, under the PHI columns: every drain of N5 (N6)
     # but the outer one contacted high, the outer one low beside the latch
-    jumpers = {"OUT": [(x, JUMPER_HIGH) for x in c[:-1:2]] + [(c[-1], JUMPER_LOW)],
-               "OUTb": [(d[-1], JUMPER_LOW)] + [(x, JUMPER_HIGH) for x in d[-3::-2]]}
-    for net, points in jumpers.items():
+    poly_jumpers = {"OUT": [(x, JUMPER_HIGH) for x in c[:-1:2]] + [(c[-1], JUMPER_LOW)],
+                    "OUTb": [(d[-1], JUMPER_LOW)] + [(x, JUMPER_HIGH) for x in d[-3::-2]]}
+    for net, points in poly_jumpers.items():
         for x, y in points:
-            layout.place("poly_contact", x=x, y=y, net=net, poly="h", li="h", npc=False)
+            drawing.gate_contact(x, y, net, poly="h", li="h")
             contacts.append((x, y))
         _poly(layout, points[0][0], JUMPER_LINE[0], points[-1][0], JUMPER_LINE[1], net)
     _npc(layout, contacts)
@@ -512,36 +580,24 @@ def generate(name="lowtide__cpal_buf_1", sizes=None):
     for x, net in plan.n8:
         if net == "OUTb":
             _column(layout, x, n0, P_LI_TOP if x in walls else outb_gate_contact[1] + 85, "OUTb")
-    phi_drops = []
-    if sizes.p1_fingers == 2:
-        _column(layout, plan.centre, row.track_y(2) - 85, P_LI_TOP, "PHI")
-        phi_drops.append(plan.centre)
+    for x in phi_drops:
+        _column(layout, x, row.track_y(2) - 85, P_LI_TOP, "PHI")
 
     # ------------------------------------------------------------------
     # met1 jumpers
     # ------------------------------------------------------------------
-    _jumper(layout, 2, [OUT_BAR, c[0]], "OUT")
-    # The PHI pin bar carries no cut on t2: the block's phi1 tap drops an
-    # mcon on the bar at t1, 0.17 below, against the 0.19 of ct.2. The bar
-    # joins the t2 jumper through li1 to the next PHI column, above t5.
-    _jumper(layout, 2, list(c[1:-2:2]) + list(d[-2::-2]) + phi_drops, "PHI")
-    _jumper(layout, 2, [d[0], plan.outb_bar], "OUTb")
-    # the input landings step aside, 0.14 from the other input's landing
-    a2_landing, b0_landing = A2 + 70, plan.b0 - 70
     _li(layout, A2 - 85, row.track_y(3) - 85, a2_landing + 85, row.track_y(3) + 85, "IN")
     _li(layout, b0_landing - 85, row.track_y(4) - 85, plan.b0 + 85, row.track_y(4) + 85, "INb")
-    _jumper(layout, 3, [IN_BAR, a2_landing, plan.gn3], "IN")
-    _jumper(layout, 4, [GN2, b0_landing, plan.b2], "INb")
+    for track, xs, net in jumpers:
+        drawing.jumper(track, xs, net)
 
     # ------------------------------------------------------------------
     # Pin bars
     # ------------------------------------------------------------------
-    t2, t4 = row.track_y(2), row.track_y(4)
     for net, x, direction in (("OUT", OUT_BAR, "OUTPUT"), ("IN", IN_BAR, "INPUT"),
                               ("INb", plan.b2, "INPUT"), ("OUTb", plan.outb_bar, "OUTPUT")):
-        layout.pin(net, "li1", (x - 85, t2 - 85, x + 85, t4 + 85), direction)
-    phi = plan.phi_bar
-    layout.pin("PHI", "li1", (phi - 85, row.track_y(1) - 85, phi + 85, row.track_y(5) + 85), "INPUT")
+        drawing.pin_bar(net, x, (2, 4), direction)
+    drawing.pin_bar("PHI", plan.phi_bar, (1, 5), "INPUT")
     return layout
 
 
