@@ -216,17 +216,17 @@ below. Columns are numbered from 0 at x = 0.23.
    * - lowtide__cpal_buf_1
      - PHI
      - input
-     - 8 (3.91)
+     - 11 (5.29)
      - t1 to t5
    * - lowtide__cpal_buf_1
      - INb
      - input
-     - 21 (9.89)
+     - 27 (12.65)
      - t3, t4
    * - lowtide__cpal_buf_1
      - OUTb
      - output
-     - 22 (10.35)
+     - 28 (13.11)
      - t2, t3, t4
 
 4 Cells
@@ -281,6 +281,15 @@ N2) charges X, strip C holds N5, the latch pair N7 and N8, and N6, and pair B
 which matters because every femtofarad on them lowers the bootstrap of
 equation (1) of the reference. The devices and their placement are listed
 below, with x in um from the left cell edge.
+
+One generator (lowtide/layout/cells/cpal_buf.py) draws both drives from their
+sizes: the fingers of N5 and N6, of N7 and N8 and of P1 and P2, each 0.42 um
+wide, and the length of MC1 and MC2 (section 9 sweeps them). Its NMOS and
+PMOS finger strips, MOS capacitors and gate contacts are laygo2 templates
+placed on the row's placement grid. The strips keep the contacted pitch of
+0.43 um, so each template carries its devices at an offset from the site on
+which it stands. The pin bars are routed on the row's routing grid, and the
+met1 jumpers on a second grid whose columns are the cell's contact columns.
 
 .. list-table:: CPAL buffer devices
    :header-rows: 1

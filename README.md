@@ -29,7 +29,7 @@ make test   # unit tests, the row-template check, then signoff run signoff/lowti
 | OpenSTA (`sta`), Yosys | read the Liberty in the unit tests |
 | Icarus Verilog (`iverilog`) | compiles the Verilog models in the unit tests. `.ci/run` installs the distribution's package when it is missing |
 
-The generators place laygo2 templates on a placement grid of the row (0.46 um sites, with the rail, NMOS, gate-contact and PMOS rows of `lowtide/layout/template.py`) and route their pin bars on a routing grid of li1 columns and met1 tracks t0 to t6 joined by mcon. GDS is written with gdstk. laygo2 is installed from the package index. If it fails to install, the same generators draw through `lowtide/layout/plain.py`, which repeats laygo2's grid arithmetic on the same numbers, and `tests/test_layout.py` compares the GDS of both paths. That comparison runs only where laygo2 is installed, and it fails in CI (where `CI` is set) if laygo2 did not import. The CPAL buffer is still drawn in cell coordinates and moves to the grids in its redesign.
+The generators place laygo2 templates on a placement grid of the row (0.46 um sites, with the rail, NMOS, gate-contact and PMOS rows of `lowtide/layout/template.py`) and route their pin bars on a routing grid of li1 columns and met1 tracks t0 to t6 joined by mcon. GDS is written with gdstk. laygo2 is installed from the package index. If it fails to install, the same generators draw through `lowtide/layout/plain.py`, which repeats laygo2's grid arithmetic on the same numbers, and `tests/test_layout.py` compares the GDS of both paths. That comparison runs only where laygo2 is installed, and it fails in CI (where `CI` is set) if laygo2 did not import. The CPAL buffer's templates carry their devices at the contacted pitch of 0.43 um, offset inside the template from the site on which it is placed, and its met1 jumpers run on a second grid whose columns are its contact columns.
 
 ## Layout of the repository
 
