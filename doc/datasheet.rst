@@ -889,6 +889,16 @@ reproduced. So MC1 and MC2 cannot shrink until the oxide is held by other
 means, and the chain_low row stays in signoff/pending with the nearest
 variants. The sizes of sections 4 and 5 stay.
 
+The flavour of N1 to N4 was tried as such a means in a probe outside the
+repository on 20 December 2026: the study's extracted netlists of two
+variants without MC1 and MC2, and of today's sizes, with N1 to N4 of both
+drives changed to nfet_01v8 and the chain deck run again by hand. Without
+MC1 and MC2 (N5 and N6 in eight fingers, N7 and N8 in three, P1 and P2 in
+two) the chain's oxide still reached 2.39 V at tt, and chain_low rose from
+6.8% to 7.8% at ss. With today's sizes chain_low rose from 10.8% to 14.1% at
+ss. The layout would also need lvtn to stop short of N1 to N4, which finding
+F6 of the design review makes hard, so the flavour was not drawn.
+
 Couplings from outside the cell (finding F3)
 --------------------------------------------
 
