@@ -892,7 +892,7 @@ variants. The sizes of sections 4 and 5 stay.
 The flavour of N1 to N4 was tried as such a means in a probe outside the
 repository on 20 December 2026: the study's extracted netlists of two
 variants without MC1 and MC2, and of today's sizes, with N1 to N4 of both
-drives changed to nfet_01v8 and the chain deck run again by hand. Without
+drives changed to nfet_01v8 and the chain deck run again in ngspice outside signoff. Without
 MC1 and MC2 (N5 and N6 in eight fingers, N7 and N8 in three, P1 and P2 in
 two) the chain's oxide still reached 2.39 V at tt, and chain_low rose from
 6.8% to 7.8% at ss. With today's sizes chain_low rose from 10.8% to 14.1% at
@@ -992,7 +992,7 @@ The chain keeps every bit at 10 MHz at both corners. A stage draws 1.7 times
 the kit's inverter stage at tt and 2.2 times at ss, against 3.7 and 5.2 times
 at 100 MHz, and a buf_2 stage, which drives buf_1, 1.2 and 1.7 times. With
 the maximum step forced to 20 ps the 10 MHz chain at tt drew 8.80 fJ against
-8.81 fJ, and chain_low read 4.87% against 4.79% (one run by hand of the deck
+8.81 fJ, and chain_low read 4.87% against 4.79% (one ngspice run, outside signoff, of the deck
 that signoff sim wrote). An earlier probe outside the repository on 20
 December 2026, with buf_1 on all four stages (H), drew 6.06 fJ at tt and
 6.54 fJ at ss.

@@ -304,7 +304,7 @@ def trapezoid(time, start, delay, run):
 
 def spread_case_text(run=SPREAD_RUN, delays=SPREAD_DELAYS):
     time = np.arange(0.0, run.periods * run.period + SPREAD_STEP / 2, SPREAD_STEP)
-    columns = {name: np.zeros_like(time) for name in study.rail_columns()}
+    columns = {name: np.zeros_like(time) for name in chain.rail_columns()}
     for period in range(run.periods):
         columns["v(phi1)"] += trapezoid(time, period * run.period, 0.0, run)
         columns["v(phi2)"] += trapezoid(time, (period + 0.5) * run.period, 0.0, run)

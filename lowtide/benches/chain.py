@@ -124,10 +124,16 @@ DEVICES = {
 ROLES = ("in", "inb", "out", "outb", "phi", "x", "y")
 
 
-def pattern_columns(stages=STAGES):
+def rail_columns(stages=STAGES):
+    """The phases and every stage's input and output rails."""
     names = ["v(phi1)", "v(phi2)"]
     for stage in stages:
         names += [f"v({node})" for node in stage.inputs + stage.outputs if f"v({node})" not in names]
+    return names
+
+
+def pattern_columns(stages=STAGES):
+    names = rail_columns(stages)
     for stage in stages[1:]:
         names += [stage.column("x"), stage.column("y"), f"i({stage.meter})"]
     return names

@@ -5,7 +5,6 @@
 
 import argparse
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -13,7 +12,7 @@ import numpy as np
 
 from lowtide.benches import adiabatic, pattern
 
-from lowtide.views import measure
+from lowtide.views import measure, ngspice
 from lowtide.benches.adiabatic import AdiabaticError
 
 KIT_CELL = "sky130_fd_sc_hd__inv_1"
@@ -25,7 +24,6 @@ PERIOD   = "v(nperiod)"        # the deck's period, written as a column after th
 DATA     = "hdchain.dat"
 LOG      = "run.log"
 
-ENERGY = re.compile(r"^\s*energy_fj\s*=\s*(\S+)", re.M)
 
 
 class HdchainError(Exception):
@@ -100,20 +98,12 @@ def counted_energy(count, capacitance, vdd, stages, periods):
 
 def bench_energy(path):
     """energy_fj as the deck's log prints it."""
-    path = Path(path)
     try:
-        text = path.read_text(errors="replace")
-    except OSError as error:
-        raise HdchainError(f"{path}: no log of the deck ({error.strerror})") from None
-    found = ENERGY.findall(text)
-    if not found:
-        raise HdchainError(f"{path}: no energy_fj")
-    try:
-        energy = float(found[-1])
-    except ValueError:
-        raise HdchainError(f"{path}: energy_fj is '{found[-1]}', not a number") from None
+        energy = ngspice.figures(path, ["energy_fj"])["energy_fj"]
+    except ngspice.NgspiceError as error:
+        raise HdchainError(error.args[0]) from None
     if not energy > 0:
-        raise HdchainError(f"{path}: energy_fj is {found[-1]}, not positive")
+        raise HdchainError(f"{path}: energy_fj is {energy:g}, not positive")
     return energy
 
 

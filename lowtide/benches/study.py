@@ -263,13 +263,6 @@ def run_faults(text, benches):
 # Phase delay spread
 # ==================================================================
 
-def rail_columns(stages=chain.STAGES):
-    names = ["v(phi1)", "v(phi2)"]
-    for stage in stages:
-        names += [f"v({node})" for node in stage.inputs + stage.outputs if f"v({node})" not in names]
-    return names
-
-
 def delay_spread_ps(bits):
     """Greatest minus least delay of a judged output behind its own phase."""
     found = [bit.delay for bit in bits if bit.delay is not None]
@@ -280,7 +273,7 @@ def delay_spread_ps(bits):
 
 def waveform_spread_ps(path, run=chain.RUN, stages=chain.STAGES):
     try:
-        columns = chain.read_waveforms(path, rail_columns(stages))
+        columns = chain.read_waveforms(path, chain.rail_columns(stages))
         bits, _ = chain.judge(columns, run, stages)
     except chain.ChainError as error:
         raise StudyError(error.args[0]) from None
