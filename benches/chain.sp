@@ -1,14 +1,15 @@
 * chain.sp : four-stage CPAL chain on two-phase power-clocks
 * ------------------------------------------------------------------
 * A driver on phi2, four judged stages on phi1, phi2, phi1, phi2 and a
-* load on phi1, all with 2 fF on each output. The source pulses on
+* load on phi1, all with the capacitance load on each output (2 fF unless
+* a row sets it) besides the next stage's input. The source pulses on
 * phi1's timing, so the fourth stage shows each bit two periods later.
 * The run starts from power-up with no initial condition. Every time in
 * it scales with the parameter period of phases.sp, which a row may set.
 * lowtide.benches.chain reads chain.dat and prints the figures.
 * ------------------------------------------------------------------
 
-.param plant=0 couple=0
+.param plant=0 couple=0 load=2f
 .option method=gear reltol=1e-4
 
 * supplies and power-clocks
@@ -43,19 +44,19 @@ xcell in inb out outb phi vgnd vnb vpb vpwr lowtide__cpal_buf_1
 xcell in inb out outb phi vgnd vnb vpb vpwr lowtide__cpal_buf_2
 .ends
 
-* loads
-cd0  d0  0 2f
-cd0b d0b 0 2f
-cs1  s1  0 2f
-cs1b s1b 0 2f
-cs2  s2  0 2f
-cs2b s2b 0 2f
-cs3  s3  0 2f
-cs3b s3b 0 2f
-cs4  s4  0 2f
-cs4b s4b 0 2f
-cl5  l5  0 2f
-cl5b l5b 0 2f
+* output loads besides the next stage's input
+cd0  d0  0 {load}
+cd0b d0b 0 {load}
+cs1  s1  0 {load}
+cs1b s1b 0 {load}
+cs2  s2  0 {load}
+cs2b s2b 0 {load}
+cs3  s3  0 {load}
+cs3b s3b 0 {load}
+cs4  s4  0 {load}
+cs4b s4b 0 {load}
+cl5  l5  0 {load}
+cl5b l5b 0 {load}
 
 * stranded OUTb, planted only where a row sets plant = 1: 3.3 fC into the
 * first judged stage's OUTb early in its first phase pulse, so that the

@@ -461,7 +461,24 @@ Verilog and Liberty latch therefore has the enable (IN | INb) & !PHI, not the
 IN | INb of the plan, and no arc runs from IN or INb to an output.
 
 Each output must be loaded with at most 12 fF, the largest load in Liberty.
-No committed case runs the buffer above that load.
+No committed case runs the buffer above that load. Within that load the
+chain fails at 100 MHz at the slow process with 1.6 V and 25 C. With 6 fF on
+each output besides the next stage's input (11.9 fF in all on a buf_1 that
+drives buf_2) and 0.83 fF from the third judged stage's INb to phi1, the
+fourth stage loses 3 bits and the lowest active peak is 3.4% of the phase.
+Without that capacitor the chain keeps every bit with 2 and 4 fF and loses
+1, 3 and 1 bits with 3, 5 and 6 fF. With it, it keeps every bit only with
+2 fF. At 10 MHz it keeps every bit with 2 to 6 fF, with and without the
+capacitor (signoff sim signoff/lowtide.toml chain --corner ss --at temp=25
+--at load=2f,3f,4f,5f,6f --at couple=0,0.83f, on the cells of commit
+132eecd). At ss with 100 C, and at tt with 25 and 100 C, the chain keeps
+every bit with 6 fF and the capacitor, with the lowest active peak at 96.0%,
+98.8% and 98.8% (rows chain_errors_loaded and chain_swing_loaded, signoff run
+on the tree of the commit that adds them). At 1.6 V and 25 C, X of a 1 stands near 0.75 V once PHI
+has fallen, so N5 and P1 leave OUT near 0.2 V, and that OUT wins the race of
+a following 0. P1 and P2 in two fingers remove the fault, but buf_1 then
+takes 32 sites and no longer fits the gaps that the block's taps leave (29
+sites in the first and last rows, 59 in the others).
 
 Signoff's re-simulation of the arcs replays each PHI edge after input pulses
 with 83 ps edges and a vector step taken from Liberty, with the input high
@@ -778,7 +795,9 @@ The buffer's generator takes its sizes (N5 and N6 fingers, N7 and N8
 fingers, P1 and P2 fingers, all 0.42 um wide, and the length of MC1 and MC2,
 or none), and python -m lowtide.benches.study draws each variant of
 benches/study_variants.toml in a tree of its own, extracts it and runs the
-plain chain at tt and ss. buf_2 takes twice buf_1's N5 and N6 and the same
+plain chain at tt and ss, and the loaded chain of section 7 at 25 and
+100 C at each (since the rows chain_errors_loaded and chain_swing_loaded,
+which the table below predates). buf_2 takes twice buf_1's N5 and N6 and the same
 clamps, and its MC1 and MC2 keep today's ratio to buf_1's. The table below
 is from that study at commit 4195b81 (40 variants, 15 minutes on 8 cores).
 Sizes are buf_1's, sites are buf_1's and buf_2's, chain_low and swing are in

@@ -610,3 +610,19 @@ listed below with the test that now covers it.
        0.19 V before commit 6ffc049, and is 0.31 V with nfet_01v8_lvt NMOS
        (tests/test_review_cases.py at commit 6dc7e3e), so the test is now an
        expected failure.
+
+7 Cases filed on the built library
+==================================
+
+.. list-table:: Cases filed on the built library
+   :header-rows: 1
+   :widths: 5 50 45
+
+   * - No.
+     - Case
+     - Covered by, and state
+   * - S1
+     - At ss with 1.6 V and 25 C, 6 fF per output and 0.83 fF coupling, the
+       chain loses 3 bits and swings 3.4%.
+     - Rows chain_errors_loaded and chain_swing_loaded at 25 and 100 C;
+       unmet, in signoff/pending.

@@ -407,6 +407,16 @@ def test_drives_follow_the_chain_deck():
         assert {cells[stages[str(number)]] for number in numbers} == {f"lowtide__cpal_{drive}"}
 
 
+def test_deck_loads_every_output_with_the_load_parameter():
+    """Each output rail takes {load} besides the next stage's input, 2 fF unless a row sets it."""
+    deck = (ROOT / "benches" / "chain.sp").read_text()
+    assert re.findall(r"(?m)^\.param .*\bload=(\S+)", deck) == ["2f"]
+    loads = dict(re.findall(r"(?m)^c(?!couple)\w+\s+(\w+)\s+0\s+(\S+)$", deck))
+    outputs = {node for stage in chain.STAGES for node in stage.outputs} | {"l5", "l5b"}
+    assert set(loads) == outputs
+    assert set(loads.values()) == {"{load}"}
+
+
 def test_energy_counts_the_pattern_only():
     columns = synthetic()
     time = columns["time"]

@@ -156,7 +156,7 @@ def test_just_past_a_limit_misses(name, side, corner):
     inside = bound + step(bound) if side == "min" else bound - step(bound)
     entries = passing(["chain"])
     for value, missed in ((outside, True), (inside, False)):
-        changed = [(row, where, value if (row, where) == (name, corner) else number)
+        changed = [(row, where, value if (row, where.split()[0]) == (name, corner) else number)
                    for row, where, number in entries]
         found = study.misses(values_of(changed), SPEC, ["chain"])
         assert found == ([f"{name} at {corner}: {value:.4g}"] if missed else [])
@@ -212,6 +212,24 @@ def test_values_without_header_fail(tmp_path):
 # Tables from the hand-made case
 # ==================================================================
 
+# the case's values were written by signoff sim before the loaded chain rows
+# existed, so the case is judged by the rows of that time
+LOADED = ("chain_errors_loaded", "chain_swing_loaded")
+CASE_SPEC = [entry for entry in SPEC if entry["name"] not in LOADED]
+
+
+def test_case_spec_leaves_out_only_the_loaded_rows():
+    assert len(CASE_SPEC) == len(SPEC) - len(LOADED)
+
+
+def test_case_without_the_loaded_rows_misses_them(tmp_path):
+    variant = study.read_variants(VARIANTS)[1]
+    runs = {group: study.read_values(CASES / variant.name / group / "spec" / "values.csv") for group in variant.groups}
+    outcome = Outcome(variant, tmp_path)
+    study.tabulate(outcome, runs, SPEC)
+    assert outcome.misses == [f"{name} at {corner}: not measured" for name in LOADED for corner in study.CORNERS]
+
+
 def case_outcomes(out):
     """The case's variants tabulated from their values, and a third that failed to draw."""
     outcomes = []
@@ -219,7 +237,7 @@ def case_outcomes(out):
         folder = CASES / variant.name
         runs = {group: study.read_values(folder / group / "spec" / "values.csv") for group in variant.groups}
         outcome = Outcome(variant, folder, sites={"buf_1": 29, "buf_2": 41}, log=folder / "chain.log")
-        study.tabulate(outcome, runs, SPEC)
+        study.tabulate(outcome, runs, CASE_SPEC)
         outcomes.append(outcome)
     broken = Outcome(replace(outcomes[0].variant, name="broken"), out / "broken")
     broken.fail("drawing failed: no room for N7", out / "broken" / "draw.log")
@@ -500,8 +518,10 @@ def test_plain_chain_rows_drop_the_chain_rows_with_conditions(tmp_path):
                       '# reported only\n[[spec]]\nname = "chain_energy"\nfigure = "chain.energy_fj"\nstretch = true\n\n'
                       '[[spec]]\nname = "chain_energy_10mhz"\nfigure = "chain.energy_fj"\nat = {period = ["100n"]}\n'
                       'stretch = true\n\n'
+                      '[[spec]]\nname = "chain_errors_loaded"\nfigure = "chain.errors"\n'
+                      'at = {temp = [25, 100], load = ["6f"]}\nmax = 0\n\n'
                       '[[spec]]\nname = "constant"\nfigure = "chain_oxide_constant.oxide_max_v"\n'
                       'at = {constant = [0, 1]}\nmax = 1.95\n')
     study.plain_chain_rows(config)
     names = [entry["name"] for entry in tomllib.loads(config.read_text())["spec"]]
-    assert names == ["chain_energy", "constant"]
+    assert names == ["chain_energy", "chain_errors_loaded", "constant"]

@@ -363,17 +363,19 @@ def draw(variant, tree):
 
 
 def plain_chain_rows(config):
-    """Drop the chain rows that set their own conditions, so that signoff sim runs the chain once a corner.
+    """Drop the reported-only chain rows that set their own conditions.
 
     The stranded-OUTb, coupling and 10 MHz rows would add eight runs a
-    variant, and the study tabulates only the plain run.
+    variant, and the study tabulates only the plain run. Binding rows with
+    conditions (the loaded chain at 25 and 100 C) stay, so that a variant's
+    mark covers every binding row of the chain.
     """
     blocks = re.split(r"(?m)^(?=\[\[)", Path(config).read_text())
     kept = []
     for block in blocks:
         if block.startswith("[[spec]]"):
             entry = tomllib.loads(block.replace("[[spec]]", "", 1))
-            if entry.get("figure", "").startswith(f"{CHAIN}.") and "at" in entry:
+            if entry.get("figure", "").startswith(f"{CHAIN}.") and "at" in entry and entry.get("stretch"):
                 continue
         kept.append(block)
     Path(config).write_text("".join(kept))
