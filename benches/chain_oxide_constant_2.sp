@@ -5,9 +5,10 @@
 * constant 0 (constant = 0). Under a constant 1 each IN pulse charges X
 * a little further, under a constant 0 each INb pulse does the same to
 * Y, and from power-up they settle only after thousands of periods. So
-* the charged node starts from an .ic level (start), and the level is
-* bisected on the sign of its drift from period 2 to period 22. A last
-* run from the settled level writes constant.dat, from which
+* the charged node starts from an .ic level (start), and the settled
+* level, from which the node rises by at most 0.2 mV in 100 periods, is
+* bisected (benches/chain_constant.sp). Runs from 30 mV above and below
+* it check it, and a last run from it writes constant.dat, from which
 * lowtide.benches.chain prints the peak and the largest oxide voltage. Each
 * value is a run of its own, so that the bisections run side by side.
 * ------------------------------------------------------------------

@@ -7,8 +7,9 @@
 * N5 and hvt PMOS the output of the previous bit stayed near 1 V at ss after
 * PHI fell and won the next race, and one lvtn band over the NMOS row lets
 * any two CPAL cells abut (doc/datasheet.rst, section 9).
-* MC1 and MC2 hold about 2.8 fF on X and Y, so that the settled peak of X
-* under constant data stays within 1.95 V at tt (doc/datasheet.rst, section 9).
+* MC1 and MC2 hold about 2.8 fF on X and Y, which lowers the settled peak of
+* X under constant data; at tt N2 still sees 2.02 V, against 1.95 V
+* (doc/datasheet.rst, section 8).
 .subckt lowtide__cpal_buf_1 IN INb OUT OUTb PHI VGND VNB VPB VPWR
 MN1 X    IN   IN   VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 MN2 X    INb  IN   VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15

@@ -6,8 +6,8 @@
 * Every NMOS is nfet_01v8_lvt and P1 and P2 are pfet_01v8, as in buf_1.
 * MC1 and MC2 are 2.16 long against buf_1's 0.81: the gate of N5 on X is
 * twice buf_1's, and so is its bootstrap unless X has more capacitance.
-* At 1.08 and 1.62 the settled peak under constant 1 put 2.09 and 1.99 V
-* across N2 at tt, against 1.95 V (doc/datasheet.rst, section 9).
+* At 2.16 N2 still sees 2.07 V at tt under a constant 1, against 1.95 V
+* (doc/datasheet.rst, section 8).
 .subckt lowtide__cpal_buf_2 IN INb OUT OUTb PHI VGND VNB VPB VPWR
 MN1 X    IN   IN   VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 MN2 X    INb  IN   VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15

@@ -518,7 +518,13 @@ lowtide__cpal_buf_2, so that each drive is judged driving and driven by the
 other. benches/chain_oxide_constant.sp (buf_1) and chain_oxide_constant_2.sp
 (buf_2) find the settled levels of X and Y under constant data by bisection,
 with the drive under test between a buf_1 driver and a buf_1 load, in one
-ngspice run for each value and corner. The columns tt and ss below are from
+ngspice run for each value and corner. The settled level is the one from
+which the node rises by at most 0.2 mV in 100 periods, each level taken
+0.5 ns before PHI rises. Near it X of buf_1 climbs by under a millivolt in
+100 periods, and X of buf_2 rests within 0.1 mV over 200 periods anywhere
+from there to some 0.15 V above. A run from 30 mV below must rise by more
+than 0.4 mV in 200 periods and one from 30 mV above must not, or the run
+fails. The columns tt and ss below are from
 the signoff run in .ci/run at commit 5aa900f on the buffers of section 5, and
 the columns "buf_1" from the signoff run of main at commit 1811686, with buf_1
 on all four judged stages (variant H of section 9). An empty cell was not
@@ -543,9 +549,9 @@ printed by that run.
    +------------------------------------------+------------+--------+--------+----------+----------+
    | chain.oxide_max_v (V)                    | <= 1.95    | 1.86   | 1.65   | 1.88     | 1.68     |
    +------------------------------------------+------------+--------+--------+----------+----------+
-   | chain_oxide_constant.oxide_max_v (V)     | <= 1.95    | 1.90   | 1.64   | 1.90     | 1.65     |
+   | chain_oxide_constant.oxide_max_v (V)     | <= 1.95    | 2.02   | 1.77   |          |          |
    +------------------------------------------+------------+--------+--------+----------+----------+
-   | chain_oxide_constant_2.oxide_max_v (V)   | <= 1.95    | 1.92   | 1.66   |          |          |
+   | chain_oxide_constant_2.oxide_max_v (V)   | <= 1.95    | 2.07   | 1.83   |          |          |
    +------------------------------------------+------------+--------+--------+----------+----------+
    | chain.phase_delay_ps                     | reported   | 365    | 500    | 351      | 481      |
    +------------------------------------------+------------+--------+--------+----------+----------+
@@ -562,11 +568,18 @@ printed by that run.
 
 In the run of the tt and ss columns, the chain carries every bit at both
 corners and recovers within 3 periods, and within 4 at tt and 3 at ss with a
-stranded OUTb planted at power-up (chain_stranded_recovery). Under a constant 1, X
-of buf_1 settles at 1.28 V before PHI rises and peaks at 1.79 V at tt, and
-its N2 sees 1.90 V; X of buf_2 settles at 1.29 V and peaks at 1.78 V, and its
-N2 sees 1.92 V. Under a constant 0, Y settles at 1.27 V (buf_1) and 1.29 V
-(buf_2) at tt. chain.boost_mv is taken on the first judged stage, a buf_1.
+stranded OUTb planted at power-up (chain_stranded_recovery). The two
+chain_oxide_constant rows are from signoff sim of the constant-data benches
+on the cells of commit 132eecd, with the settled level above, and they fail
+at tt. Under a constant 1, X of buf_1 settles at 1.38 V before PHI rises and
+peaks at 1.92 V at tt, and its N2 sees 2.02 V from X to INb, which dips to
+-0.21 V; X of buf_2 settles at 1.42 V and peaks at 1.94 V, and its N2 sees
+2.07 V. Under a constant 0, Y settles at 1.37 V (buf_1) and 1.42 V (buf_2)
+at tt, and N3 sees 1.94 V in both. Both rows stand in signoff/pending.
+N1 and N3 as nfet_01v8 hold them (1.84 and 1.87 V) but lose 17 bits of the
+loaded chain at ss with 25 C (section 7), N1 to N4 as nfet_01v8 lose 6 bits
+of it at 100 C, and MC1 and MC2 cannot grow within buf_1's 29 sites (edits
+of the extracted netlists, 20 December 2026). chain.boost_mv is taken on the first judged stage, a buf_1.
 chain.energy_fj is the mean of the four judged stages, and
 chain.energy_buf_1_fj and chain.energy_buf_2_fj the mean of each drive's two.
 A buf_1 stage draws more than a buf_2 stage because it drives buf_2's larger
@@ -593,7 +606,9 @@ ngspice read the files of every section of the kit's library, 6 to 10 s a
 run on this machine against 0.4 s for one section (timed while commit 5aa900f
 was prepared), so the project's decks include the files of the corner's section only,
 as signoff's header does. The constant-data bisection, the longest serial job,
-runs as one ngspice run for each drive, value and corner, eight side by side.
+runs as one ngspice run for each drive, value and corner, eight side by side,
+which took 3 min 51 s on 8 cores (signoff sim of both benches at tt and ss
+on the cells of commit 132eecd).
 On a clean clone of commit 5aa900f, .ci/run took 522 s on 8 cores, with
 signoff's spec check at 157 s.
 
@@ -608,7 +623,11 @@ and ran through benches/chain.sp with the deck and models that signoff sim
 writes. The figures of the chosen buffer H come from the signoff run of main
 at commit 1811686, and those of the present chain, with buf_2 on stages 2 and
 4, from the signoff run in .ci/run at commit 5aa900f. The other rows come from runs of the same deck made outside the
-repository, whose scripts and waveforms are not committed.
+repository, whose scripts and waveforms are not committed. Every
+constant-data figure of this section (settled level, settled peak, "oxide
+const.") comes from the bisection of that time, which stopped about 0.1 V
+below the level at which X settles, so those figures read low, and the
+sizes chosen on them leave N2 at 2.02 and 2.07 V at tt (section 8).
 
 What failed at ss
 -----------------
@@ -764,7 +783,9 @@ signoff extract, and its constant-data figures come from the bench of
 section 8 with both drives: at 1.08 from a signoff run of the working tree,
 at 1.62 and 2.16 from signoff sim signoff/lowtide.toml chain_oxide_constant
 --corner tt in copies of the project outside the repository, all on
-20 December 2026 before commit 9ad5727.
+20 December 2026 before commit 9ad5727. That bench then bisected on the
+drift from period 2 to period 22, taken at phi1's edge (see the start of
+this section).
 
 .. table:: MC1 and MC2 of lowtide__cpal_buf_2, constant 1 at tt
 

@@ -85,10 +85,11 @@ test and present state.
      - Built for buf_1 and buf_2. The chain bench judges buf_1 on stages 1
        and 3 and buf_2 on stages 2 and 4, and benches/chain_oxide_constant.sp
        and chain_oxide_constant_2.sp settle each drive under a constant 1 and
-       a constant 0. chain.oxide_max_v is 1.86 V at tt and 1.65 V at ss, and
-       the constant-data rows read 1.90 V (buf_1) and 1.92 V (buf_2, N2 under
-       a constant 1) at tt and 1.64 and 1.66 V at ss, within their 1.95 V
-       (signoff run in .ci/run at commit 5aa900f). N1 to N4
+       a constant 0. chain.oxide_max_v is 1.86 V at tt and 1.65 V at ss
+       (signoff run in .ci/run at commit 5aa900f). The constant-data rows
+       read 2.02 V (buf_1) and 2.07 V (buf_2, N2 under a constant 1) at tt,
+       over their 1.95 V, and 1.77 and 1.83 V at ss (case S2 of section 7).
+       N1 to N4
        were not grown with N5 and N6: buf_2 keeps its bootstrap ratio with
        MC1 and MC2 2.16 long instead (datasheet, section 9). buf_4 is listed
        as release:cell:lowtide__cpal_buf_4.
@@ -155,8 +156,8 @@ test and present state.
      - Open. buf_1 is drawn at 29 sites (31.75 um2). At the planned sizes
        the extracted cell lost its evaluation at ss, and N5 and N6 were
        doubled to 1.68 um with the CPL pairs placed beside them to keep X and
-       Y short (datasheet, section 5). The capacitors MC1 and MC2 that hold
-       the settled peak of X within 1.95 V take six more sites (datasheet,
+       Y short (datasheet, section 5). The capacitors MC1 and MC2 that lower
+       the settled peak of X take six more sites (datasheet,
        section 9). Listed as lowtide:goals:lowtide__cpal_buf_1.area_um2.
        buf_2 is drawn at 43 sites (47.08 um2) against the planned 18, with
        N5 and N6 at 3.36 um and MC1 and MC2 2.16 long; the specification
@@ -258,10 +259,10 @@ will cover each.
        the benches chain_oxide_constant and chain_oxide_constant_2 judge.
        They find the settled level by bisection, for buf_1 and buf_2, under
        a constant 1 and a constant 0 at tt and ss. Under a constant 1 at tt,
-       X of buf_1 settles at 1.28 V before PHI rises and peaks at 1.79 V, and
-       N2 sees 1.90 V from gate to drain; X of buf_2 settles at 1.29 V and
-       peaks at 1.78 V, and its N2 sees 1.92 V (signoff run in .ci/run at
-       commit 5aa900f).
+       X of buf_1 settles at 1.38 V before PHI rises and peaks at 1.92 V, and
+       N2 sees 2.02 V from gate to drain; X of buf_2 settles at 1.42 V and
+       peaks at 1.94 V, and its N2 sees 2.07 V (signoff sim of the benches
+       on the cells of commit 132eecd; case S2 of section 7).
    * - 3
      - When the static input may change relative to PHI. With PHI high, D = 1
        and OUT high, D falls. The circuit holds the 1 for this slot (N8 keeps
@@ -336,7 +337,8 @@ six-cell chain. Each is listed below with what now covers it.
        (bench adiabatic, signoff run in .ci/run at commit 5aa900f). chain_low, which rises with the capacitance,
        stands in signoff/pending. For buf_2, MC1 and MC2 were tried 1.08,
        1.62 and 2.16 long: chain_oxide_constant read 2.09, 1.99 and 1.92 V
-       at tt in the runs that the datasheet's section 9 names, and at 2.16 the chain with buf_2 on stages 2 and 4 keeps every
+       at tt in the runs that the datasheet's section 9 names, with the
+       bisection of that time, which read about 0.1 V low (case S2), and at 2.16 the chain with buf_2 on stages 2 and 4 keeps every
        bit at ss with a swing of 97.6% (datasheet, section 9).
    * - F3
      - Routed neighbours that rise with one phase can lift the floating rails
@@ -626,3 +628,9 @@ listed below with the test that now covers it.
        chain loses 3 bits and swings 3.4%.
      - Rows chain_errors_loaded and chain_swing_loaded at 25 and 100 C;
        unmet, in signoff/pending.
+   * - S2
+     - The constant-data bisection stopped about 0.1 V below the level at
+       which X settles; at that level N2 sees 2.02 V (buf_1) and 2.07 V
+       (buf_2) at tt.
+     - Rows chain_oxide_constant and chain_oxide_constant_2 with the
+       settled-level check; unmet, in signoff/pending.

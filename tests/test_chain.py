@@ -621,9 +621,90 @@ def constant_columns(step=0.05e-9, x=2.1, y=0.3, charged="x", period=chain.PERIO
     return columns
 
 
+def check_columns(drift_mv, level=1.35, periods=205, step=0.5e-9):
+    """A check run: phi1 pulsing and the charged node drifting by drift_mv over the check window."""
+    run = chain.RUN
+    time = np.arange(0.0, periods * run.period + step / 2, step)
+    first, last = chain.CHECK_WINDOW
+    slope = 1e-3 * drift_mv / ((last - first) * run.period)
+    return {"time": time,
+            "v(phi1)": sum(pulse(time, n * run.period, 0.0, VDD, run.period) for n in range(periods)),
+            chain.CHARGED: level + slope * (time - first * run.period)}
+
+
+def write_checks(folder, above=-1.0, below=1.0, **options):
+    for name, drift in (("above", above), ("below", below)):
+        write_wrdata(Path(folder) / f"{name}.dat", check_columns(drift, **options), ["v(phi1)", chain.CHARGED])
+
+
 def constant_figures(path):
+    write_checks(path.parent)
     return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$",
                                                              "\n".join(chain.constant_report(path)))}
+
+
+def test_check_drift_is_the_change_over_the_window(tmp_path):
+    # a node that climbs 0.8 mV in 200 periods, taken 0.5 ns before phi1 rises
+    write_checks(tmp_path, above=-0.8, below=0.8)
+    assert chain.drift_mv(tmp_path / "below.dat") == pytest.approx(0.8, rel=1e-6)
+    assert chain.drift_mv(tmp_path / "above.dat") == pytest.approx(-0.8, rel=1e-6)
+
+
+def test_settled_check_prints_both_drifts(tmp_path):
+    write_checks(tmp_path, above=-0.5, below=2.0)
+    found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", "\n".join(chain.settled_check(tmp_path))))
+    assert float(found["drift_above_mv"]) == pytest.approx(-0.5, rel=1e-6)
+    assert float(found["drift_below_mv"]) == pytest.approx(2.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("above, below, name", [
+    (0.9, 1.0, "above"),     # the node still rises from above: the settled level lies higher
+    (-1.0, -0.5, "below"),   # it falls from below: the settled level lies lower
+    (-1.0, 0.399, "below"),  # a rise just under the margin from below
+    (0.401, 1.0, "above"),   # just past the margin from above
+])
+def test_settled_check_with_a_wrong_drift_fails(tmp_path, above, below, name):
+    write_checks(tmp_path, above=above, below=below)
+    with pytest.raises(ChainError, match=re.escape(f"{tmp_path / (name + '.dat')}: from 30 mV {name}")):
+        chain.settled_check(tmp_path)
+
+
+@pytest.mark.parametrize("above, below", [(0.399, 0.401), (-0.5, 0.401), (0.1, 2.0)])
+def test_settled_check_just_inside_the_margin_passes(tmp_path, above, below):
+    # a node at rest from above, as buf_2's X is, passes like one that falls back
+    write_checks(tmp_path, above=above, below=below)
+    assert len(chain.settled_check(tmp_path)) == 2
+
+
+def test_deck_bisects_on_the_margin_of_the_check():
+    deck = (ROOT / "benches" / "chain_constant.sp").read_text()
+    margin = re.findall(r"(?m)^\s*if last - first > (\S+)m$", deck)
+    assert [float(value) for value in margin] == [chain.RISE_MV * 100 / (chain.CHECK_WINDOW[1] - chain.CHECK_WINDOW[0])]
+    assert re.findall(r"at=(\S+)n", deck)[:2] == ["29.5", "1029.5"]
+    assert ["above.dat", "below.dat"] == re.findall(r"(?m)^wrdata (\w+\.dat) v\(phi1\) charged$", deck)
+
+
+def test_settled_check_needs_both_runs(tmp_path):
+    write_checks(tmp_path)
+    (tmp_path / "below.dat").unlink()
+    with pytest.raises(ChainError, match=re.escape(f"{tmp_path / 'below.dat'}: no waveform file")):
+        chain.settled_check(tmp_path)
+
+
+def test_settled_check_of_a_short_run_fails(tmp_path):
+    write_checks(tmp_path, periods=150)
+    with pytest.raises(ChainError, match="the run ends at"):
+        chain.settled_check(tmp_path)
+
+
+def test_settled_check_of_a_garbled_run_fails(tmp_path):
+    write_checks(tmp_path)
+    path = tmp_path / "above.dat"
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace(lines[40].split()[1], "1.2.3", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ChainError, match=re.escape(str(path))):
+        chain.settled_check(tmp_path)
 
 
 @pytest.mark.parametrize("x, y", [(2.1, 1.9), (1.9, 2.1)])
@@ -688,6 +769,7 @@ def test_report_without_a_waveform_folder_fails(monkeypatch, capsys):
 
 def test_report_reads_the_run_folder(tmp_path, monkeypatch, capsys):
     write_wrdata(tmp_path / "constant.dat", constant_columns(), chain.constant_columns())
+    write_checks(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert chain.main(["constant"]) == 0
     assert re.search(r"(?m)^oxide_max_v = 2\.1$", capsys.readouterr().out)

@@ -414,11 +414,55 @@ CONSTANT     = Stage(1, ("a", "ab"), ("b", "bb"), "phi1", "xdut")
 CHARGED      = "charged"
 SETTLED_FROM = 2          # periods into the final run at which the settled level is taken
 
+# The settled level is the one from which the charged node rises by at
+# most 0.2 mV in 100 periods. The deck checks it with a run from 30 mV
+# below, which must rise by more than 0.4 mV over its 200-period window,
+# and one from 30 mV above, which must not, each written to a file of its
+# own. Each level is taken 0.5 ns before phi1 rises, where the node is flat.
+CHECK_WINDOW = (3, 203)   # periods of the check runs between which the drift is taken
+CHECK_EARLY  = 0.05       # share of the period before phi1's rise at which a level is taken
+RISE_MV      = 0.4        # rise over the check window that separates below from above
+CHECKS       = ("above", "below")
+
 
 def constant_columns():
     names = ["v(phi1)"]
     names += [CONSTANT.column(role) for role in ROLES if CONSTANT.column(role) not in names]
     return names + [CHARGED]
+
+
+def drift_mv(path, run=RUN, window=CHECK_WINDOW):
+    """Drift of the charged node over the window of a check run, in mV."""
+    columns = read_waveforms(path, ["v(phi1)", CHARGED])
+    period = phase_period(columns)
+    if period != run.period:
+        raise ChainError(f"{path}: phi1 runs at a period of {period:.6g} s, but the constant-data "
+                         f"benches hold fixed times for {run.period:.6g} s")
+    first, last = ((periods - CHECK_EARLY) * run.period for periods in window)
+    covers(columns, last)
+    time, charged = columns["time"], columns[CHARGED]
+    return 1000 * float(np.interp(last, time, charged) - np.interp(first, time, charged))
+
+
+def settled_check(folder, run=RUN):
+    """Drift of the check run from above the settled level and of that from below.
+
+    From below the node must rise by more than RISE_MV over the window, and
+    from above by no more; otherwise the bisection did not find the level.
+    """
+    lines = []
+    for name in CHECKS:
+        path = Path(folder) / f"{name}.dat"
+        drift = drift_mv(path, run)
+        rises = drift > RISE_MV
+        if rises != (name == "below"):
+            wanted = "more" if name == "below" else "no more"
+            raise ChainError(f"{path}: from 30 mV {name} the settled level the charged node drifts by "
+                             f"{drift:+.3f} mV over periods {CHECK_WINDOW[0]} to {CHECK_WINDOW[1]}, where it "
+                             f"must rise by {wanted} than {RISE_MV} mV, so the bisection did not find the "
+                             f"settled level")
+        lines.append(f"drift_{name}_mv = {number(drift)}")
+    return lines
 
 
 def constant_report(path, run=RUN):
@@ -432,9 +476,11 @@ def constant_report(path, run=RUN):
     covers(columns, start + run.period)
     mask = window(columns, start, columns["time"][-1])
     volts, _, device, pair = oxide(columns, {"dut": CONSTANT}, start)
+    checks = settled_check(Path(path).parent, run)
     return [
         f"oxide_max_v = {number(volts)}",
         f"peak_v = {number(float(columns[CHARGED][mask].max()))}",
+        *checks,
         f"largest oxide voltage on {device}, {pair}",
     ]
 

@@ -20,7 +20,8 @@ between N5 and P2 at ss. Every NMOS is nfet_01v8_lvt and P1 and P2 are pfet_01v8
 the cell has one lvtn band over its NMOS row and no hvtp: at ss the hvt PMOS
 and standard N5 left the output of the previous bit near 1 V when PHI fell,
 and that output won the next race (doc/datasheet.rst, section 9). MC1 and
-MC2, under the risers of X and Y, hold the settled peak of X within 1.95 V.
+MC2, under the risers of X and Y, lower the settled peak of X (still over
+1.95 V at tt, doc/datasheet.rst, section 8).
 The devices are laygo2 templates on the placement grid, and the pin bars
 and met1 jumpers are routed on the routing grid and on a grid of the
 cell's own contact columns.
