@@ -10,7 +10,11 @@ routed with OpenROAD on the lowtide7t row. The static input din and its
 complement from lowtide__inv_1 enter the first stage on phi1, and the stages
 alternate between phi1 and phi2. Stages 1 to 14 are lowtide__cpal_buf_1, and
 stages 15 and 16 are lowtide__cpal_buf_2, whose outputs leave the block as
-dout and doutb. lowtide__tie_1 drives the ports one and zero. The flow adds
+dout and doutb. While din stays high, X of stage 1 peaks at 2.10 V at tt,
+above the 1.95 V limit, until the entry cell replaces the inverter
+(tests/cases/oxide_input_held_high.sp, a buf_1 with IN held high, run by
+tests/test_review_cases.py as an expected failure). lowtide__tie_1 drives
+the ports one and zero. The flow adds
 lowtide__tap_1 and lowtide__fill_1, so the block holds every row cell of the
 library. The netlist is block/lowtide_shift.v, and `make block` runs the flow
 (flow/run.py) into build/block.
@@ -22,7 +26,9 @@ The ports are listed below.
    +-------------+-----------+-------------------------------------------------+
    | Port        | Direction | Function                                        |
    +=============+===========+=================================================+
-   | din         | input     | static data, sampled while phi1 is low          |
+   | din         | input     | static data; it may change only while phi1 is   |
+   |             |           | low, and must be stable from before phi1 rises  |
+   |             |           | until phi1 has fallen                           |
    +-------------+-----------+-------------------------------------------------+
    | phi1, phi2  | input     | power-clocks, special nets on met2 spines       |
    +-------------+-----------+-------------------------------------------------+

@@ -448,15 +448,24 @@ each output it is 21.7 fJ per period for a buf_1 stage driving buf_2 and
 7 Operating conditions
 ======================
 
+The library is specified from 1.6 to 1.8 V and from 25 to 100 C. Below
+25 C the chain loses bits at the slow corner with 1.6 V: with 2 fF on each
+output at 100 MHz it loses 1 bit at 0 C, 7 at -20 C and 8 at -40 C, and
+keeps every bit at 10 MHz (signoff sim signoff/lowtide.toml chain --corner
+ss --at temp=-40,-20,0 --at load=2f --at couple=0, on the cells of commit
+132eecd).
+
 A CPAL buffer takes its state from the input pulse while PHI is low. Once PHI
-has risen, the cross-coupled P1, P2, N7 and N8 hold the outputs. An input that
-rises while PHI is high lifts OUT to 0.31 V at tt, which is 17% of VDD and
-outside the 10% band that counts as a clean low, while OUTb stays at 1.77 V
-(tests/cases/late_input.sp, run by tests/test_review_cases.py at commit
-6dc7e3e, where the case is an expected failure against its 0.2 V bound). It
-was 0.19 V in the same case before the NMOS became nfet_01v8_lvt (commit
-6ffc049), whose lower threshold lets the late charge on X
-lift OUT further. The
+has risen, the cross-coupled P1, P2, N7 and N8 hold the outputs. In
+tests/cases/late_input.sp, where IN rises in 1.25 ns while PHI is high, OUT
+lifts to 0.31 V at tt, which is 17% of VDD and outside the 10% band that
+counts as a clean low, while OUTb stays at 1.77 V (run by
+tests/test_review_cases.py at commit 6dc7e3e, where the case is an expected
+failure against its 0.2 V bound). It was 0.19 V in the same case before the
+NMOS became nfet_01v8_lvt (commit 6ffc049), whose lower threshold lets the
+late charge on X lift OUT further. An input must not move while PHI is high:
+the stage can then lose the following bit, which the Verilog model does not
+show. The
 Verilog and Liberty latch therefore has the enable (IN | INb) & !PHI, not the
 IN | INb of the plan, and no arc runs from IN or INb to an output.
 

@@ -275,7 +275,7 @@ will cover each.
      - not built yet
      - The CPAL buffer's own model now matches its circuit here: its latch
        takes the input only while PHI is low, so an input that moves while PHI
-       is high changes nothing in Verilog, Liberty or the extracted cell
+       is high changes nothing in Verilog or Liberty
        (tests/cases/late_input.sp, run by tests/test_review_cases.py). The
        datasheet will require D to be stable from before PHI rises until
        PHI has fallen. Setup to PHI rising and hold to PHI falling will be
