@@ -483,7 +483,7 @@ capacitor (signoff sim signoff/lowtide.toml chain --corner ss --at temp=25
 132eecd). At ss with 100 C, and at tt with 25 and 100 C, the chain keeps
 every bit with 6 fF and the capacitor, with the lowest active peak at 96.0%,
 98.8% and 98.8% (rows chain_errors_loaded and chain_swing_loaded, signoff run
-on the tree of the commit that adds them). At 1.6 V and 25 C, X of a 1 stands near 0.75 V once PHI
+in .ci/run at commit 52398d6). At 1.6 V and 25 C, X of a 1 stands near 0.75 V once PHI
 has fallen, so N5 and P1 leave OUT near 0.2 V, and that OUT wins the race of
 a following 0. P1 and P2 in two fingers remove the fault, but buf_1 then
 takes 32 sites and no longer fits the gaps that the block's taps leave (29
@@ -578,9 +578,8 @@ printed by that run.
 In the run of the tt and ss columns, the chain carries every bit at both
 corners and recovers within 3 periods, and within 4 at tt and 3 at ss with a
 stranded OUTb planted at power-up (chain_stranded_recovery). The two
-chain_oxide_constant rows are from signoff sim of the constant-data benches
-on the cells of commit 132eecd, with the settled level above, and they fail
-at tt. Under a constant 1, X of buf_1 settles at 1.38 V before PHI rises and
+chain_oxide_constant rows are from the signoff run in .ci/run at commit
+52398d6, with the settled level above, and they fail at tt. Under a constant 1, X of buf_1 settles at 1.38 V before PHI rises and
 peaks at 1.92 V at tt, and its N2 sees 2.02 V from X to INb, which dips to
 -0.21 V; X of buf_2 settles at 1.42 V and peaks at 1.94 V, and its N2 sees
 2.07 V. Under a constant 0, Y settles at 1.37 V (buf_1) and 1.42 V (buf_2)

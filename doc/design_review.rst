@@ -261,8 +261,8 @@ will cover each.
        a constant 1 and a constant 0 at tt and ss. Under a constant 1 at tt,
        X of buf_1 settles at 1.38 V before PHI rises and peaks at 1.92 V, and
        N2 sees 2.02 V from gate to drain; X of buf_2 settles at 1.42 V and
-       peaks at 1.94 V, and its N2 sees 2.07 V (signoff sim of the benches
-       on the cells of commit 132eecd; case S2 of section 7).
+       peaks at 1.94 V, and its N2 sees 2.07 V (signoff run in .ci/run at
+       commit 52398d6; case S2 of section 7).
    * - 3
      - When the static input may change relative to PHI. With PHI high, D = 1
        and OUT high, D falls. The circuit holds the 1 for this slot (N8 keeps
