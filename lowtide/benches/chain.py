@@ -431,13 +431,18 @@ def constant_columns():
     return names + [CHARGED]
 
 
-def drift_mv(path, run=RUN, window=CHECK_WINDOW):
-    """Drift of the charged node over the window of a check run, in mV."""
-    columns = read_waveforms(path, ["v(phi1)", CHARGED])
+def constant_period(columns, path, run=RUN):
+    """The constant-data decks hold fixed times, so they are judged at run's period only."""
     period = phase_period(columns)
     if period != run.period:
         raise ChainError(f"{path}: phi1 runs at a period of {period:.6g} s, but the constant-data "
                          f"benches hold fixed times for {run.period:.6g} s")
+
+
+def drift_mv(path, run=RUN, window=CHECK_WINDOW):
+    """Drift of the charged node over the window of a check run, in mV."""
+    columns = read_waveforms(path, ["v(phi1)", CHARGED])
+    constant_period(columns, path, run)
     first, last = ((periods - CHECK_EARLY) * run.period for periods in window)
     covers(columns, last)
     time, charged = columns["time"], columns[CHARGED]
@@ -467,11 +472,7 @@ def settled_check(folder, run=RUN):
 
 def constant_report(path, run=RUN):
     columns = read_waveforms(path, constant_columns())
-    # the constant-data decks hold fixed times, so they are judged at run's period only
-    period = phase_period(columns)
-    if period != run.period:
-        raise ChainError(f"{path}: phi1 runs at a period of {period:.6g} s, but the constant-data "
-                         f"benches hold fixed times for {run.period:.6g} s")
+    constant_period(columns, path, run)
     start = SETTLED_FROM * run.period
     covers(columns, start + run.period)
     mask = window(columns, start, columns["time"][-1])
