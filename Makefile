@@ -71,9 +71,12 @@ unit: lib block
 	$(PYTHON) -m pytest -q
 	@echo "make: unit done at $$(date +%T)"
 
-# the row-template check takes every cell of the registry from build/gds
+# the row-template check takes every cell of the registry from build/gds;
+# hvtp.3 and hvtp.4, which the kit deck that signoff runs leaves out, run on
+# the cells abutted in pairs and on the routed block
 signoff: lib block
 	$(PYTHON) -m lowtide.layout.check_template --gds build/gds
+	$(PYTHON) -m lowtide.layout.check_hvtp --gds build/gds --block build/block/lowtide_shift.gds
 	signoff run signoff/lowtide.toml
 	@echo "make: signoff done at $$(date +%T)"
 

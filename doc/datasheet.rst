@@ -71,7 +71,7 @@ cell-local, with the origin at the lower left corner of an unflipped cell.
    * - Implants (logic cells)
      - nsdm below y = 0.975 and psdm above y = 1.245, each reaching 0.19 into
        the mirrored row (in the CPAL buffer, nsdm below 0.78 and psdm above
-       1.60, which leaves room for gate contacts between them)
+       1.465, which leaves room for gate contacts between them)
    * - Implants (tap cell)
      - psdm from 0.19 to 0.865 and nsdm from 1.355 to 2.19
    * - Gate keep-out
@@ -79,12 +79,16 @@ cell-local, with the origin at the lower left corner of an unflipped cell.
    * - NMOS diffusion
      - y = 0.235 to 0.85, and at most to 0.81 under a gate contact
    * - PMOS diffusion
-     - y = 1.37 to 2.145, and at least from 1.405 under a gate contact
+     - y = 1.37 to 2.145, and at least from 1.405 under a gate contact. A
+       pfet outside hvtp (P1 and P2 of the CPAL buffer) ends at 2.01 and
+       keeps 0.18 from the cell sides: a static cell in the mirrored row
+       brings its hvtp to 0.19 past the upper edge, and such a gate keeps
+       0.18 from hvtp (hvtp.4)
    * - Gate contacts
      - y = 1.085 between the device rows of a static cell, at 0.93 to 1.80 in
        the CPAL buffer
    * - Largest finger
-     - NMOS 0.615, PMOS 0.775
+     - NMOS 0.615, PMOS 0.775 (0.64 outside hvtp)
    * - Cell met1
      - rails only, plus short jumpers on t2 to t4 listed as OBS
 
@@ -351,7 +355,9 @@ N5 beside P1 at x = 8.51, and the slack that puts it on a
 vertical track goes into the gap between X's riser and strip C.
 
 The drains of each output are joined by a poly jumper below the PHI
-columns, and the PHI sources by a met1 jumper on t2. IN crosses the cell on
+columns, and the PHI sources by a met1 jumper on t2. P1 and P2 stand from
+y = 1.59 to 2.01 (section 4), and a poly bar above the PMOS row joins the
+gate of P1 to that of N7, which rises past the row (P2 and N8 alike). IN crosses the cell on
 t3 and INb on t4, so the output pin bars sit at the two cell ends, clear of
 those jumpers, and each crosses t2, t3 and t4.
 

@@ -17,7 +17,12 @@ signoff's drc, abutment, lvs, pex, lef and original checks. The template check
 (lowtide/layout/check_template.py, tested by tests/test_check_template.py) takes every
 cell of the registry. It compares the pin bars, labels and met1 of each built
 GDS with the row template (lowtide/layout/template_rules.py) and checks the pin
-access of each generated layout (lowtide/layout/pin_access.py). The inverter and the CPAL buffer have Liberty at tt and ss from
+access of each generated layout (lowtide/layout/pin_access.py). signoff's
+drc, abutment and routed checks run the kit's deck sky130A_mr.drc, which has
+no rule between hvtp and a pfet gate; lowtide/layout/check_hvtp.py (tested by
+tests/test_check_hvtp.py) runs hvtp.3 and hvtp.4, written as the FEOL part of
+the kit's sky130A.lydrc writes them, on every pair of cells abutted in
+mirrored rows and side by side, and on the routed block, in make test. The inverter and the CPAL buffer have Liberty at tt and ss from
 lowtide.views.characterise, and Verilog specify blocks generated from it, which
 pass signoff's logic, liberty and rebuilt checks. The chain benches
 (benches/chain.sp, chain_oxide_constant.sp and chain_oxide_constant_2.sp) run
@@ -511,13 +516,23 @@ device bounds as built are given below, in um from the lower cell edge.
      - 1.37 (1.405 under a gate contact)
      - 2.145
      - 0.775
+   * - PMOS outside hvtp
+     - 1.37 (1.405 under a gate contact)
+     - 2.01, and 0.18 from the cell sides
+     - 0.64
 
 The largest NMOS finger falls from the planned 0.71 um to 0.615 um. N5 and N6
 of buf_1 already had two fingers in the plan, and at 1.68 um they now take
 four. P1 and P2 at 0.42 um fit one finger. Gate contacts of static cells sit at y = 1.085 um between the
 device rows.
 The bounds are held in lowtide/layout/template.py. signoff's drc check covers them in
-each drawn cell, and its abutment check in each pair and flip of cells.
+each drawn cell, and its abutment check in each pair and flip of cells, but
+for the bound of a pfet outside hvtp: a static cell in the mirrored row
+covers its n-well with hvtp to 0.19 past the shared edge, and hvtp.4 keeps a
+gate outside hvtp 0.18 from it, a rule that the deck signoff runs does not
+carry. The template check holds that bound in each cell
+(tests/cases/template/cases.py, cases pfet_*), and lowtide.layout.check_hvtp
+runs the rule on the abutted cells and the routed block (S3 below).
 
 6 Repairs after the first cells
 ===============================
@@ -634,3 +649,12 @@ listed below with the test that now covers it.
        (buf_2) at tt.
      - Rows chain_oxide_constant and chain_oxide_constant_2 with the
        settled-level check; unmet, in signoff/pending.
+   * - S3
+     - hvtp.4 of the kit's sky130A.lydrc failed where a static cell stood in
+       the mirrored row over P1 or P2 of either CPAL drive: its hvtp came
+       within 0.045 of their gates, in the abutment sample of signoff and
+       in three places of the routed block.
+     - P1 and P2 end at y = 2.01 (section 5). The template check's pfet_*
+       cases, and lowtide.layout.check_hvtp in make test with
+       tests/test_check_hvtp.py, whose array case fails at 2.015 and at the
+       former 2.145; met.

@@ -66,6 +66,7 @@ POLY_LICON_DIFF_SPACE = 190  # licon.14
 POLY_LICON_PDIFF_SPACE = 235 # licon.9 with psdm.5a
 NPC_ENCLOSURE = 100          # npc enclosure of a poly contact
 NPC_SPACE = 270              # npc.2
+LICON_NPC_SPACE = 90         # licon.4, diffusion contact to npc
 
 LI_WIDTH = 170               # li.1
 LI_SPACE = 170               # li.3

@@ -57,6 +57,12 @@ NMOS_BOTTOM = 235
 NMOS_TOP = 850                # difftap.9 to the n-well at 1.19
 PMOS_BOTTOM = 1370            # difftap.8, n-well enclosure of p-diffusion
 PMOS_TOP = 2145
+# A pfet outside hvtp (a CPAL cell's pfet_01v8) keeps hvtp.4's 0.18 from
+# the hvtp of a static cell in the mirrored row, which covers that cell's
+# n-well to 0.19 past the shared edge, and 0.18 from either side.
+HVTP_GATE_SPACE = 180         # hvtp.4
+STD_PMOS_TOP = ROW_HEIGHT - (NWELL_TOP - ROW_HEIGHT) - HVTP_GATE_SPACE    # 2010
+STD_PMOS_SIDE = HVTP_GATE_SPACE
 POLY_CONTACT_Y = 1085         # gate contacts between the device rows
 NMOS_TOP_CONTACTED = 810      # licon.14 below a gate contact
 PMOS_BOTTOM_CONTACTED = 1405  # licon.9 with psdm.5a above a gate contact

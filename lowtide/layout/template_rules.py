@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# template_rules.py : pin bars and phase keep-out on cell GDS
+# template_rules.py : pin bars, phase keep-out and pfet gates outside hvtp on cell GDS
 # ------------------------------------------------------------------
 
 import struct
@@ -31,6 +31,12 @@ PIN_LABELS  = {purposes["label"]: name for name, purposes in tech.LAYERS.items()
 PHASE_TRACKS = {row.PHI1_TRACK: "phi1", row.PHI2_TRACK: "phi2"}
 RAIL_BANDS   = ((-row.RAIL_HALF, row.RAIL_HALF),
                 (row.ROW_HEIGHT - row.RAIL_HALF, row.ROW_HEIGHT + row.RAIL_HALF))
+
+POLY     = tech.gds_number("poly")
+DIFF     = tech.gds_number("diff")
+PSDM     = tech.gds_number("psdm")
+HVTP     = tech.gds_number("hvtp")
+BOUNDARY = tech.gds_number("prBoundary")
 
 GDS_HEADER = b"\x00\x06\x00\x02"
 GDS_ENDLIB = 0x04
@@ -280,6 +286,57 @@ def check_keepout(shapes, problems):
 
 
 # ==================================================================
+# pfet gates outside hvtp
+# ==================================================================
+
+def cell_width(shapes):
+    """Right edge of the cell's boundary, or of its rails when it has none; None when it has neither."""
+    boundary = [shape.box[2] for shape in shapes if shape.layer == BOUNDARY]
+    if boundary:
+        return max(boundary)
+    rails = [shape.box[2] for shape in shapes if shape.layer in MET1_LAYERS and on_rail(shape.box)]
+    return max(rails) if rails else None
+
+
+def layer_polygons(shapes, layer):
+    return [shape.polygon() for shape in shapes if shape.layer == layer]
+
+
+def check_std_pmos(shapes, problems):
+    """A pfet gate outside hvtp keeps hvtp.4's 0.18 from any hvtp that a neighbour may bring.
+
+    A static cell in the mirrored row covers its n-well with hvtp to 0.19
+    past the shared edge, and one beside this cell up to its side; the
+    gate must also keep 0.18 from the cell's own hvtp.
+    """
+    gates = gdstk.boolean(gdstk.boolean(layer_polygons(shapes, POLY), layer_polygons(shapes, DIFF), "and"),
+                          layer_polygons(shapes, PSDM), "and")
+    if not gates:
+        return
+    width = cell_width(shapes)
+    if width is None:
+        problems.append("pfet gates but no cell boundary or rails to measure them from")
+        return
+    hvtp = layer_polygons(shapes, HVTP)
+    space = row.HVTP_GATE_SPACE
+    for gate in gates:
+        if hvtp and gdstk.boolean(gate, hvtp, "and"):
+            continue
+        (x0, y0), (x1, y1) = gate.bounding_box()
+        box = tuple(int(round(v)) for v in (x0, y0, x1, y1))
+        where = f"pfet gate outside hvtp {box_text(box)}"
+        if box[3] > row.STD_PMOS_TOP:
+            problems.append(f"{where} reaches {um(box[3] - row.STD_PMOS_TOP)} um above y = "
+                            f"{um(row.STD_PMOS_TOP)}, within {um(space)} um of a mirrored static cell's hvtp (hvtp.4)")
+        for side, distance in (("left", box[0]), ("right", width - box[2])):
+            if distance < row.STD_PMOS_SIDE:
+                problems.append(f"{where} is {um(distance)} um from the {side} side, within {um(space)} um "
+                                f"of a static neighbour's hvtp (hvtp.4)")
+        if hvtp and gdstk.boolean(gdstk.offset(gate, space, join="round", tolerance=0.5), hvtp, "and"):
+            problems.append(f"{where} is within {um(space)} um of the cell's own hvtp (hvtp.4)")
+
+
+# ==================================================================
 # Labels against the cell's model
 # ==================================================================
 
@@ -336,6 +393,9 @@ def inspect(path, signals):
 
     # met1 clear of the phase straps
     check_keepout(shapes, problems)
+
+    # pfet gates outside hvtp clear of the hvtp of static neighbours
+    check_std_pmos(shapes, problems)
     return report
 
 

@@ -22,6 +22,10 @@ and standard N5 left the output of the previous bit near 1 V when PHI fell,
 and that output won the next race (doc/datasheet.rst, section 9). MC1 and
 MC2, under the risers of X and Y, lower the settled peak of X (still over
 1.95 V at tt, doc/datasheet.rst, section 8).
+P1 and P2 stand 0.37 below the upper cell edge: a static cell in the
+mirrored row brings its hvtp 0.19 past that edge, and a gate outside hvtp
+keeps 0.18 from it (hvtp.4). A poly bar above them joins the gate of P1
+(P2) to the innermost gate of N7 (N8), which rises past the PMOS row.
 The devices are laygo2 templates on the placement grid, and the pin bars
 and met1 jumpers are routed on the routing grid and on a grid of the
 cell's own contact columns.
@@ -58,16 +62,24 @@ MODEL = CellModel(
 # ==================================================================
 
 N_Y0, N_W = 235, 420                  # NMOS diffusion, every finger 0.42
-P_Y0, P_W = 1725, 420                 # PMOS diffusion, one finger per device
+P_W = 420                             # PMOS diffusion, one finger per device,
+P_Y0 = row.STD_PMOS_TOP - P_W         # its gates 0.18 clear of a static neighbour's hvtp (hvtp.4)
 N_TOP = N_Y0 + N_W
 GATE_TOP_N = N_TOP + 130              # poly.8 end cap
 BRIDGE_LOW = (730, 880)               # poly joins just above the NMOS row
-BRIDGE_HIGH = (1500, 1650)            # poly joins just below the PMOS row
+BRIDGE_HIGH = (P_Y0 - 225, P_Y0 - 75)  # poly joins of N7's (N8's) fingers, just below the PMOS row
+TOP_BAR = (P_Y0 + P_W + 75, P_Y0 + P_W + 225)   # poly above the PMOS row: P1 (P2) gate to N7's (N8's)
 BOOT_LINE = (1395, 1545)              # X and Y from their contacts to the gaps
 JUMPER_LINE = (1090, 1240)            # OUT and OUTb poly jumpers
 LOW = 930                             # gate contacts just above the NMOS row
 BOOT = 1470                           # X and Y contacts over the CPL pairs
 JUMPER_HIGH, JUMPER_LOW = 1225, 1150  # jumper contacts over and beside the X and Y joins
+OUT_CONTACT = 1470                    # OUT gate contact beside the common VGND, one finger of P1 and P2
+# PMOS contacts keep licon.4 from the npc of that contact, which merges
+# with the npc of the jumper contact beside P1's drain: their span starts
+# licon.5c below that line
+P_CUT = (OUT_CONTACT + tech.CONTACT // 2 + tech.NPC_ENCLOSURE + tech.LICON_NPC_SPACE - tech.LICON_DIFF_END - P_Y0,
+         P_W)
 LVTN_SIDE_INSET = 190                 # lvtn above 0.81 from a cell side: 0.38 to a neighbour's lvtn or hvtp
 LOW_CUT = (N_Y0, 525)                 # VGND contact kept low, clear of a gate contact
 GROUND_CUT = (0, LOW_CUT[1] - N_Y0)   # the same from the diffusion's lower edge
@@ -104,7 +116,8 @@ CAPLESS_GAPS = (335, 510)
 # contact left of it, OUTb low from one right of it.
 PHI_DROP_SIDE = 340                   # PHI drop to the OUT and OUTb contacts beside it
 CROSS_REACH = 450                     # cross-over contact to the nearest gate of the other net
-OUT_CROSS = 1350                      # OUT cross-over contact, OUTb's at LOW
+OUT_CROSS = 1350                      # OUT cross-over line, OUTb's at BRIDGE_LOW
+OUT_CROSS_CONTACT = JUMPER_HIGH       # OUT cross-over contact, licon.9 with psdm.5a below the PMOS row
 
 
 # ==================================================================
@@ -461,13 +474,14 @@ def generate(name="lowtide__cpal_buf_1", sizes=None):
     # the axis, with their drains on the inner columns beside those gates.
     if sizes.p1_fingers == 2 and sizes.n7_fingers == 1:
         drawing.strip("P12", [c[-2], c[-1], plan.centre, d[-1], d[-2]], ["PHI", "OUT", "PHI", "OUTb", "PHI"],
-                      [(gx[-1], "OUTb"), (g7[-1], "OUTb"), (g8[0], "OUT"), (gy[-1], "OUT")], pmos=True)
+                      [(gx[-1], "OUTb"), (g7[-1], "OUTb"), (g8[0], "OUT"), (gy[-1], "OUT")], pmos=True,
+                      cuts=[P_CUT] * 5)
     else:
-        drawing.strip("P1", [c[-2], c[-1]], ["PHI", "OUT"], [(gx[-1], "OUTb")], pmos=True)
-        drawing.strip("P2", [d[-1], d[-2]], ["OUTb", "PHI"], [(gy[-1], "OUT")], pmos=True)
+        drawing.strip("P1", [c[-2], c[-1]], ["PHI", "OUT"], [(gx[-1], "OUTb")], pmos=True, cuts=[P_CUT] * 2)
+        drawing.strip("P2", [d[-1], d[-2]], ["OUTb", "PHI"], [(gy[-1], "OUT")], pmos=True, cuts=[P_CUT] * 2)
     if sizes.p1_fingers == 2 and sizes.n7_fingers > 1:
         drawing.strip("P12", [g7[-1] - PITCH // 2, plan.centre, g8[0] + PITCH // 2], ["OUT", "PHI", "OUTb"],
-                      [(g7[-1], "OUTb"), (g8[0], "OUT")], pmos=True)
+                      [(g7[-1], "OUTb"), (g8[0], "OUT")], pmos=True, cuts=[P_CUT] * 3)
 
     # ------------------------------------------------------------------
     # CPL pairs: each input gate contacted beside its own column or under its jumper
@@ -497,24 +511,31 @@ def generate(name="lowtide__cpal_buf_1", sizes=None):
     # ------------------------------------------------------------------
     # Latch gates: OUTb on N7 and P1, OUT on N8 and P2
     # ------------------------------------------------------------------
+    # The innermost gates of N7 and N8 rise past the PMOS row, where a poly
+    # bar above it joins each to the gate of P1 (P2); their other fingers
+    # join them just below the PMOS row.
+    top0, top1 = TOP_BAR
     for x in g7:
-        _poly(layout, x - 75, GATE_TOP_N - 10, x + 75, high1, "OUTb")
-    _poly(layout, gx[-1] - 75, high0, g7[-1] + 75, high1, "OUTb")
+        _poly(layout, x - 75, GATE_TOP_N - 10, x + 75, top1 if x == g7[-1] else high1, "OUTb")
     for x in g8:
-        _poly(layout, x - 75, GATE_TOP_N - 10, x + 75, high1, "OUT")
-    _poly(layout, g8[0] - 75, high0, gy[-1] + 75, high1, "OUT")
+        _poly(layout, x - 75, GATE_TOP_N - 10, x + 75, top1 if x == g8[0] else high1, "OUT")
+    if len(g7) > 1:
+        _poly(layout, g7[0] - 75, high0, g7[-1] + 75, high1, "OUTb")
+        _poly(layout, g8[0] - 75, high0, g8[-1] + 75, high1, "OUT")
+    _poly(layout, gx[-1] - 75, top0, g7[-1] + 75, top1, "OUTb")
+    _poly(layout, g8[0] - 75, top0, gy[-1] + 75, top1, "OUT")
     if sizes.p1_fingers == 1:
         # contacts in steps beside the common VGND: OUTb low, OUT high
         shift = OUTB_CONTACT_SHIFT[0 if sizes.n7_fingers == 1 else 1]
         outb_gate_contact = (g7[-1] + shift, LOW)
-        out_gate_contact = (g8[0] - 60, 1470)
+        out_gate_contact = (g8[0] - 60, OUT_CONTACT)
         poly_shape = "v"
     else:
         # cross-overs under the PHI drop on the axis
         outb_gate_contact = (plan.centre + PHI_DROP_SIDE, LOW)
-        out_gate_contact = (plan.centre - PHI_DROP_SIDE, OUT_CROSS)
+        out_gate_contact = (plan.centre - PHI_DROP_SIDE, OUT_CROSS_CONTACT)
         poly_shape = "h"
-        _poly(layout, g7[-1] - 75, LOW - 75, outb_gate_contact[0], LOW + 75, "OUTb")
+        _poly(layout, g7[-1] - 75, low0, outb_gate_contact[0], low1, "OUTb")
         _poly(layout, out_gate_contact[0], OUT_CROSS - 75, g8[0] + 75, OUT_CROSS + 75, "OUT")
     for net, (x, y) in (("OUTb", outb_gate_contact), ("OUT", out_gate_contact)):
         drawing.gate_contact(x, y, net, poly=poly_shape)

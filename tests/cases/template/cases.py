@@ -33,6 +33,17 @@ HOLES_WIDE_LEFT  = [(605, 765, 775, 1165), (605, 1215, 775, 1275), (605, 1165, 6
 HOLES_WIDE_RIGHT = [(1380 - x1, y0, 1380 - x0, y1) for x0, y0, x1, y1 in HOLES_WIDE_LEFT]
 
 MET1_T1_FAR  = ("rect", "met1", "drawing", (400, 720, 980, 860))     # 0.21 above t1
+
+
+def pfet(gate_x, top=2010, width=420):
+    """A pfet_01v8 with its gate from gate_x, 0.15 long, and its diffusion's top edge at top."""
+    return [("rect", "diff", "drawing", (gate_x - 270, top - width, gate_x + 420, top)),
+            ("rect", "poly", "drawing", (gate_x, top - width - 130, gate_x + 150, top + 130)),
+            ("rect", "psdm", "drawing", (0, 1250, 1380, 2570))]
+
+
+HVTP_WELL = ("rect", "hvtp", "drawing", (0, 1190, 1380, 2570))   # a static cell's hvtp over its n-well
+PSDM_WIDE = ("rect", "psdm", "drawing", (0, 1250, 2760, 2570))   # psdm over a 6-site cell
 MET1_T1_NEAR = ("rect", "met1", "drawing", (400, 715, 980, 855))     # 0.205 above t1
 
 # ==================================================================
@@ -149,6 +160,33 @@ CASES = {
                             "expect": [("0.715", "0.205 um", "t1")]},
     "rail_tab":            {"shapes": [("rect", "met1", "drawing", (400, 0, 540, 305))],
                             "expect": [("0.205 um", "t1")]},
+
+    # pfet gates outside hvtp: top at most 2.01, 0.18 from the sides and from
+    # the cell's own hvtp (hvtp.4); gate from x = 615 in a 3-site cell unless moved
+    "pfet_top_limit":      {"shapes": pfet(615), "expect": []},
+    "pfet_top_over":       {"shapes": pfet(615, top=2015),
+                            "expect": [("pfet gate outside hvtp (0.615, 1.595)-(0.765, 2.015)",
+                                        "0.005 um above y = 2.010", "hvtp.4")]},
+    "pfet_left_limit":     {"shapes": pfet(180), "expect": []},
+    "pfet_left_near":      {"shapes": pfet(175), "expect": [("0.175 um from the left side", "hvtp.4")]},
+    "pfet_right_limit":    {"shapes": pfet(1050), "expect": []},
+    "pfet_right_near":     {"shapes": pfet(1055), "expect": [("0.175 um from the right side", "hvtp.4")]},
+    "pfet_both_near":      {"sites": 1, "shapes": [("rect", "diff", "drawing", (0, 1590, 460, 2010)),
+                                                   ("rect", "poly", "drawing", (160, 1460, 310, 2140)),
+                                                   ("rect", "psdm", "drawing", (0, 1250, 460, 2570))],
+                            "expect": [("0.160 um from the left side",), ("0.150 um from the right side",)]},
+    "pfet_hvt_covered":    {"shapes": pfet(615, top=2145) + [HVTP_WELL], "expect": []},
+    "pfet_own_hvtp_limit": {"shapes": pfet(615) + [("rect", "hvtp", "drawing", (945, 1190, 1380, 2570))],
+                            "expect": []},
+    "pfet_own_hvtp_near":  {"shapes": pfet(615) + [("rect", "hvtp", "drawing", (940, 1190, 1380, 2570))],
+                            "expect": [("within 0.180 um of the cell's own hvtp", "hvtp.4")]},
+    "pfets_bad_first":     {"sites": 6, "shapes": pfet(615, top=2015) + pfet(2000)[:2] + [PSDM_WIDE],
+                            "expect": [("(0.615, 1.595)-(0.765, 2.015)", "0.005 um above")]},
+    "pfets_bad_last":      {"sites": 6, "shapes": pfet(615) + pfet(2000, top=2015)[:2] + [PSDM_WIDE],
+                            "expect": [("(2.000, 1.595)-(2.150, 2.015)", "0.005 um above")]},
+    "pfet_no_rails":       {"rails": False,
+                            "shapes": pfet(615) + [PIN_A],
+                            "expect": [("pfet gates but no cell boundary or rails",)]},
 
     # hierarchy, flattened before checking
     "child_met1_near":     {"shapes": [("child", (0, 715), [("rect", "met1", "drawing", (400, 0, 980, 140))])],

@@ -10,7 +10,8 @@ Two commands do everything on a fresh machine:
 make        # Python environment in .venv, GDS and LEF of every cell, extraction,
             # Liberty at tt and ss, Verilog with specify blocks, and the routed
             # block lowtide_shift, all in build/
-make test   # unit tests, the row-template check, then signoff run signoff/lowtide.toml
+make test   # unit tests, the row-template check, the hvtp check, then
+            # signoff run signoff/lowtide.toml
 ```
 
 `make test` fails when `signoff` fails. `.ci/run` installs what it needs, calls `make test` and prints `signoff/pending` and its own run time.
@@ -37,7 +38,7 @@ The Python package `lowtide` has four subpackages, one for each trade.
 
 | Path | Contents |
 |---|---|
-| `lowtide/layout/` | the row template in numbers (`template.py`), SKY130 layers and rules (`tech.py`), device primitives, laygo2 templates and grids and their plain stand-ins, the cell canvas, GDS and LEF writers, the build command (`python -m lowtide.layout.build`), the row-template rules and pin access of each generated layout (`python -m lowtide.layout.check_template`) |
+| `lowtide/layout/` | the row template in numbers (`template.py`), SKY130 layers and rules (`tech.py`), device primitives, laygo2 templates and grids and their plain stand-ins, the cell canvas, GDS and LEF writers, the build command (`python -m lowtide.layout.build`), the row-template rules and pin access of each generated layout (`python -m lowtide.layout.check_template`), and hvtp.3 and hvtp.4 on the cells abutted in pairs and on the routed block (`python -m lowtide.layout.check_hvtp`) |
 | `lowtide/layout/cells/` | one generator per cell, and the registry (`python -m lowtide.layout.cells`) |
 | `lowtide/views/` | every ngspice run of the project on one thread (`ngspice.py`), the SPICE reader, the cells' logic models, waveform measurements, characterisation (`python -m lowtide.views.characterise`), the Liberty writer and the Verilog specify blocks (`python -m lowtide.views.specify`) |
 | `lowtide/benches/` | the chain's flush and pattern, the chain figures (`python -m lowtide.benches.chain`), equations (1) to (3) of the reference (`python -m lowtide.benches.adiabatic`) and the kit chain's count (`python -m lowtide.benches.hdchain`), each the post step or command of a signoff bench, and the buffer's sizing study (`python -m lowtide.benches.study benches/study_variants.toml --out DIR`) |
