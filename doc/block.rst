@@ -143,7 +143,7 @@ KLayout's LEF/DEF reader.
 =========
 
 The figures below come from `make block` and `signoff run
-signoff/lowtide.toml` in .ci/run on a clean clone of commit 5aa900f, on
+signoff/lowtide.toml` in .ci/run on a clean clone of commit 11c18af, on
 8 cores.
 
 .. table:: lowtide_shift after routing
@@ -165,26 +165,26 @@ signoff/lowtide.toml` in .ci/run on a clean clone of commit 5aa900f, on
    +--------------------------------------+-----------------------------------+
    | devices in Magic's extraction        | 308, as LVS counts them           |
    +--------------------------------------+-----------------------------------+
-   | largest rail coupling to the other   | 1.89 fF (budget 0.83 fF), rail    |
+   | largest rail coupling to the other   | 1.90 fF (budget 0.83 fF), rail    |
    | phase, outside the cells             | q15b of phi1                      |
    +--------------------------------------+-----------------------------------+
    | of it to the phase net               | 1.88 fF                           |
    +--------------------------------------+-----------------------------------+
    | largest rail-to-rail coupling        | 0.22 fF, q2 and q3b               |
    +--------------------------------------+-----------------------------------+
-   | flow run time                        | 48 s, 36 s of it routing          |
+   | flow run time                        | 25 s, 17 s of it routing          |
    +--------------------------------------+-----------------------------------+
 
 The coupling is set by the straps. Each phi1 OUTb rail runs beside the phi2
-strap and takes 1.36 to 1.64 fF from the other phase on buf_1 (1.23 to 1.34 fF
-of it from the strap) and 1.89 fF on the buf_2 of stage 15. The phi2 rails
-take 0.57 to 1.16 fF and the phi1 OUT rails 0.32 to 0.88 fF. The row
+strap and takes 1.39 to 1.64 fF from the other phase on buf_1 (1.24 to 1.35 fF
+of it from the strap) and 1.90 fF on the buf_2 of stage 15. The phi2 rails
+take 0.57 to 1.16 fF and the phi1 OUT rails 0.32 to 0.89 fF. The row
 block_coupling fails and stands in signoff/pending. The limit stays, and the
 row template or the place of the straps must change. A flat extraction of the
-same GDS, less the couplings of the cells' own .ext files, gives the same
-1.894 fF on q15b, and every other rail agrees within 1e-5 fF (a script run
-once outside the repository on 20 December 2026, on the block as built for
-commit 5aa900f).
+block as built for commit 5aa900f, less the couplings of the cells' own .ext
+files, gave the 1.894 fF on q15b that the check gave on that block, and every
+other rail agreed within 1e-5 fF (a script run once outside the repository on
+20 December 2026).
 
 The flow writes a picture of one routed row to
 build/block/lowtide_shift_row.png with KLayout.

@@ -240,7 +240,7 @@ The cells drawn so far are listed below with their size. A site is 0.46 um
 wide and all cells are 2.38 um high. The areas are signoff's figures
 CELL.area_um2 from the run named in the table caption.
 
-.. table:: from the signoff run in .ci/run at commit 5aa900f
+.. table:: from the signoff run in .ci/run at commit 11c18af
 
    +---------------------+---------------------+-------+------------+------------+
    | Cell                | Function            | Sites | Width (um) | Area (um2) |
@@ -368,8 +368,8 @@ Both corners are characterised by lowtide.views.characterise on the netlists tha
 `signoff extract` writes, with the kit's libs.tech/combined models. Delays are
 taken at 50% and slews from 20% to 80%. The figures below are read from
 lib/lowtide__tt_025C_1v80.lib and lib/lowtide__ss_100C_1v60.lib as
-characterised by make lib at commit 5aa900f, which rebuilt them identical to
-the files committed at 4ffc6af.
+characterised by make lib in .ci/run at commit 11c18af, which rebuilt them identical to
+the files committed there.
 
 The inverter is characterised as the kit's cells are, over input slews of 0.01
 to 1.5 ns and loads of 0.5 to 181 fF. Its figures at an input slew of 0.122 ns
@@ -402,13 +402,13 @@ load of 3 fF are given below.
    | Corner | Rise (ps) | Fall (ps) | Rise slew | Fall slew |
    |        |           |           | (ps)      | (ps)      |
    +========+===========+===========+===========+===========+
-   | tt     | 286       | 272       | 867       | 701       |
+   | tt     | 287       | 273       | 868       | 701       |
    +--------+-----------+-----------+-----------+-----------+
-   | ss     | 420       | 448       | 688       | 845       |
+   | ss     | 421       | 449       | 687       | 844       |
    +--------+-----------+-----------+-----------+-----------+
 
-At this point OUTb rises 6% later than OUT at both corners (304 against
-286 ps at tt, 446 against 420 ps at ss), and its other figures are within 2%
+At this point OUTb rises 6% later than OUT at both corners (305 against
+287 ps at tt, 447 against 421 ps at ss), and its other figures are within 2%
 of OUT's. The input and phase
 capacitances and the leakage of the buffer are given below.
 
@@ -417,9 +417,9 @@ capacitances and the leakage of the buffer are given below.
    +--------+---------+----------+----------+----------------+
    | Corner | IN (fF) | INb (fF) | PHI (fF) | Leakage (nW)   |
    +========+=========+==========+==========+================+
-   | tt     | 4.51    | 4.18     | 8.66     | 0.013 to 0.025 |
+   | tt     | 4.51    | 4.18     | 8.72     | 0.013 to 0.025 |
    +--------+---------+----------+----------+----------------+
-   | ss     | 4.56    | 4.23     | 8.89     | 0.018 to 0.033 |
+   | ss     | 4.56    | 4.23     | 8.96     | 0.018 to 0.033 |
    +--------+---------+----------+----------+----------------+
 
 .. table:: lowtide__cpal_buf_2, PHI to OUT, PHI index 0.75 ns, load 3 fF, and pins
@@ -428,28 +428,29 @@ capacitances and the leakage of the buffer are given below.
    | Corner | Rise (ps) | Fall (ps) | Rise slew | Fall slew | IN (fF) | INb (fF) | PHI (fF) | Leakage (nW)   |
    |        |           |           | (ps)      | (ps)      |         |          |          |                |
    +========+===========+===========+===========+===========+=========+==========+==========+================+
-   | tt     | 287       | 264       | 897       | 667       | 5.91    | 5.30     | 12.91    | 0.013 to 0.025 |
+   | tt     | 288       | 264       | 898       | 667       | 5.91    | 5.30     | 12.98    | 0.013 to 0.025 |
    +--------+-----------+-----------+-----------+-----------+---------+----------+----------+----------------+
-   | ss     | 420       | 443       | 775       | 799       | 5.96    | 5.35     | 13.24    | 0.018 to 0.033 |
+   | ss     | 421       | 444       | 774       | 799       | 5.96    | 5.35     | 13.31    | 0.018 to 0.033 |
    +--------+-----------+-----------+-----------+-----------+---------+----------+----------+----------------+
 
 The figures of both buffers are read from the Liberty files committed at
-4ffc6af. buf_2's rising delay at the reference ramp is within 1 ps of
-buf_1's at 3 fF and 10 ps shorter at 12 fF (388 against 398 ps at tt):
+11c18af. buf_2's rising delay at the reference ramp is within 1 ps of
+buf_1's at 3 fF and 10 ps shorter at 12 fF (388 against 399 ps at tt):
 over the characterised loads the slope of the phase, not the pass device,
 sets the delay. Its PHI pin carries 1.5 times buf_1's capacitance.
 
 The internal energy in Liberty is the energy drawn from the supplies, as the
 kit defines it. A CPAL buffer draws its switching energy from PHI, not from
 VPWR, so its Liberty internal power is supply energy only. It is about
--5.3 fJ on the rising edge of PHI and +5.4 fJ on the falling edge at tt, and
+-5.9 fJ on the rising edge of PHI and +5.9 fJ on the falling edge at tt (buf_1
+at the reference ramp and 3 fF), and
 the two nearly cancel over a period. A power tool that reads this Liberty
 therefore reports almost nothing for the CPAL buffer. The energy drawn from
 the phases is not in Liberty at all, and Liberty-based power analysis does not
 cover the phase nets. That energy is a figure of the chain bench
-(benches/chain.sp, signoff run in .ci/run at commit 5aa900f). With 2 fF on
-each output it is 21.7 fJ per period for a buf_1 stage driving buf_2 and
-16.0 fJ for a buf_2 stage driving buf_1 at tt, and 22.7 and 19.5 fJ at ss.
+(benches/chain.sp, signoff run in .ci/run at commit 11c18af). With 2 fF on
+each output it is 21.8 fJ per period for a buf_1 stage driving buf_2 and
+16.1 fJ for a buf_2 stage driving buf_1 at tt, and 22.8 and 19.6 fJ at ss.
 
 7 Operating conditions
 ======================
@@ -489,7 +490,7 @@ capacitor (signoff sim signoff/lowtide.toml chain --corner ss --at temp=25
 132eecd). At ss with 100 C, and at tt with 25 and 100 C, the chain keeps
 every bit with 6 fF and the capacitor, with the lowest active peak at 96.0%,
 98.8% and 98.8% (rows chain_errors_loaded and chain_swing_loaded, signoff run
-in .ci/run at commit 52398d6). At 1.6 V and 25 C, X of a 1 stands near 0.75 V once PHI
+in .ci/run at commit 11c18af). At 1.6 V and 25 C, X of a 1 stands near 0.75 V once PHI
 has fallen, so N5 and P1 leave OUT near 0.2 V, and that OUT wins the race of
 a following 0. P1 and P2 in two fingers remove the fault, but buf_1 then
 takes 32 sites and no longer fits the gaps that the block's taps leave (29
@@ -499,11 +500,12 @@ Signoff's re-simulation of the arcs replays each PHI edge after input pulses
 with 83 ps edges and a vector step taken from Liberty, with the input high
 from power-up. The characteriser plays a period of the opposite value and then
 a trapezoidal input pulse with 1.25 ns ramps, released 1.25 ns before the PHI
-edge. Of the 84 items of the signoff run in .ci/run at commit 5aa900f, 71
+edge. Of the 84 items of the signoff run in .ci/run at commit 11c18af, 71
 agree. Thirteen stand in signoff/pending: four PHI delays and slews of buf_1,
 two at tt and two at ss, which differ by 5.2% to 9.6%, seven of buf_2, which
-differ by 5.0% to 8.4%, and buf_2's sum of rise and fall energy at each
-corner, about 0.17 fJ against some 6 fJ on either edge. The delay of the
+differ by 5.1% to 8.5%, and buf_2's sum of rise and fall energy at each
+corner, 0.18 fJ (tt) and 0.19 fJ (ss) from signoff's replay against some 5 to
+7 fJ on either edge. The delay of the
 buffer depends on how long its input was high before PHI rose. At ss, with
 12 fF on each output, PHI to OUT takes 340, 367, 412 and 482 ps after the
 input was high for 2.69, 1.5, 0.75 and 0.4 ns (tests/cases/ss_history.sp, run
@@ -540,7 +542,7 @@ which the node rises by at most 0.2 mV in 100 periods, each level taken
 from there to some 0.15 V above. A run from 30 mV below must rise by more
 than 0.4 mV in 200 periods and one from 30 mV above must not, or the run
 fails. The columns tt and ss below are from
-the signoff run in .ci/run at commit 5aa900f on the buffers of section 5, and
+the signoff run in .ci/run at commit 11c18af on the buffers of section 5, and
 the columns "buf_1" from the signoff run of main at commit 1811686, with buf_1
 on all four judged stages (variant H of section 9). An empty cell was not
 printed by that run.
@@ -550,13 +552,13 @@ printed by that run.
    +------------------------------------------+------------+--------+--------+----------+----------+
    | Figure                                   | Limit      | tt     | ss     | buf_1 tt | buf_1 ss |
    +==========================================+============+========+========+==========+==========+
-   | chain.swing_pct                          | >= 95      | 99.1   | 97.6   | 99.8     | 99.3     |
+   | chain.swing_pct                          | >= 95      | 99.1   | 97.5   | 99.8     | 99.3     |
    +------------------------------------------+------------+--------+--------+----------+----------+
    | chain.low_pct                            | <= 5       | 10.6   | 10.8   | 8.8      | 10.0     |
    +------------------------------------------+------------+--------+--------+----------+----------+
    | chain.lag_min_deg                        | >= 170     | 178.6  | 178.7  | 179.5    | 178.5    |
    +------------------------------------------+------------+--------+--------+----------+----------+
-   | chain.lag_max_deg                        | <= 190     | 181.5  | 181.3  | 180.4    | 180.5    |
+   | chain.lag_max_deg                        | <= 190     | 181.4  | 181.3  | 180.4    | 180.5    |
    +------------------------------------------+------------+--------+--------+----------+----------+
    | chain.errors                             | 0          | 0      | 0      | 0        | 0        |
    +------------------------------------------+------------+--------+--------+----------+----------+
@@ -564,19 +566,19 @@ printed by that run.
    +------------------------------------------+------------+--------+--------+----------+----------+
    | chain.oxide_max_v (V)                    | <= 1.95    | 1.86   | 1.65   | 1.88     | 1.68     |
    +------------------------------------------+------------+--------+--------+----------+----------+
-   | chain_oxide_constant.oxide_max_v (V)     | <= 1.95    | 2.02   | 1.77   |          |          |
+   | chain_oxide_constant.oxide_max_v (V)     | <= 1.95    | 2.02   | 1.76   |          |          |
    +------------------------------------------+------------+--------+--------+----------+----------+
    | chain_oxide_constant_2.oxide_max_v (V)   | <= 1.95    | 2.07   | 1.83   |          |          |
    +------------------------------------------+------------+--------+--------+----------+----------+
-   | chain.phase_delay_ps                     | reported   | 365    | 500    | 351      | 481      |
+   | chain.phase_delay_ps                     | reported   | 365    | 502    | 351      | 481      |
    +------------------------------------------+------------+--------+--------+----------+----------+
    | chain.boost_mv                           | reported   | 471    | 380    | 471      | 381      |
    +------------------------------------------+------------+--------+--------+----------+----------+
-   | chain.energy_fj                          | reported   | 18.9   | 21.1   | 14.8     | 17.3     |
+   | chain.energy_fj                          | reported   | 19.0   | 21.2   | 14.8     | 17.3     |
    +------------------------------------------+------------+--------+--------+----------+----------+
-   | chain.energy_buf_1_fj                    | reported   | 21.7   | 22.7   |          |          |
+   | chain.energy_buf_1_fj                    | reported   | 21.8   | 22.8   |          |          |
    +------------------------------------------+------------+--------+--------+----------+----------+
-   | chain.energy_buf_2_fj                    | reported   | 16.0   | 19.5   |          |          |
+   | chain.energy_buf_2_fj                    | reported   | 16.1   | 19.6   |          |          |
    +------------------------------------------+------------+--------+--------+----------+----------+
    | hdchain.energy_fj                        | reported   | 5.06   | 4.04   | 5.06     | 4.04     |
    +------------------------------------------+------------+--------+--------+----------+----------+
@@ -584,10 +586,9 @@ printed by that run.
 In the run of the tt and ss columns, the chain carries every bit at both
 corners and recovers within 3 periods, and within 4 at tt and 3 at ss with a
 stranded OUTb planted at power-up (chain_stranded_recovery). The two
-chain_oxide_constant rows are from the signoff run in .ci/run at commit
-52398d6, with the settled level above, and they fail at tt. Under a constant 1, X of buf_1 settles at 1.38 V before PHI rises and
-peaks at 1.92 V at tt, and its N2 sees 2.02 V from X to INb, which dips to
--0.21 V; X of buf_2 settles at 1.42 V and peaks at 1.94 V, and its N2 sees
+chain_oxide_constant rows, with the settled level above, fail at tt. Under a constant 1, X of buf_1 settles at 1.38 V before PHI rises and
+peaks at 1.92 V at tt, and its N2 sees 2.02 V from X to INb, which dipped to
+-0.21 V in the run at commit 52398d6; X of buf_2 settles at 1.42 V and peaks at 1.94 V, and its N2 sees
 2.07 V. Under a constant 0, Y settles at 1.37 V (buf_1) and 1.42 V (buf_2)
 at tt, and N3 sees 1.94 V in both. Both rows stand in signoff/pending.
 N1 and N3 as nfet_01v8 hold them (1.84 and 1.87 V) but lose 17 bits of the
@@ -636,7 +637,8 @@ lowtide.layout.build, passed signoff's DRC and LVS, was extracted by signoff ext
 and ran through benches/chain.sp with the deck and models that signoff sim
 writes. The figures of the chosen buffer H come from the signoff run of main
 at commit 1811686, and those of the present chain, with buf_2 on stages 2 and
-4, from the signoff run in .ci/run at commit 5aa900f. The other rows come from runs of the same deck made outside the
+4, from the signoff run in .ci/run at commit 5aa900f, before P1 and P2 moved
+below y = 2.01 (section 5). The other rows come from runs of the same deck made outside the
 repository, whose scripts and waveforms are not committed. Every
 constant-data figure of this section (settled level, settled peak, "oxide
 const.") comes from the bisection of that time, which stopped about 0.1 V
@@ -818,8 +820,8 @@ this section).
 The largest voltage is across N2 of buf_2, from its gate on INb, which dips
 to about -0.14 V, to X. At 2.16 the settled peak of buf_2 is that of buf_1
 within 0.01 V. The chain with buf_2 on stages 2 and 4 keeps every bit at both
-corners, with a swing of 97.6% at ss (signoff run in .ci/run at commit
-5aa900f) against 99.3% with buf_1 alone (commit 1811686), and chain_low rises
+corners, with a swing of 97.5% at ss (signoff run in .ci/run at commit
+11c18af) against 99.3% with buf_1 alone (commit 1811686), and chain_low rises
 from 10.0% to 10.8% at ss. The 1.08 run also gave
 the chain at 1.08: no wrong bits, swing 98.5% and low 10.5% at ss.
 
@@ -834,7 +836,10 @@ plain chain at tt and ss, and the loaded chain of section 7 at 25 and
 100 C at each (since the rows chain_errors_loaded and chain_swing_loaded,
 which the table below predates). buf_2 takes twice buf_1's N5 and N6 and the same
 clamps, and its MC1 and MC2 keep today's ratio to buf_1's. The table below
-is from that study at commit 4195b81 (40 variants, 15 minutes on 8 cores).
+is from that study at commit 4195b81 (40 variants, 15 minutes on 8 cores),
+before P1 and P2 moved below y = 2.01, which moved the present drives'
+chain_low, swing, oxide and energy by at most 0.1 in the units of the table
+(section 8; the spread was not measured again).
 Sizes are buf_1's, sites are buf_1's and buf_2's, chain_low and swing are in
 %, the chain's own oxide figure in V, the energy is the mean per judged
 stage and period in fJ, and the spread is the range of the judged outputs'
@@ -1012,10 +1017,10 @@ At 100 MHz with 2 fF on each output, H draws 14.8 fJ per stage and period at
 tt, against 5.06 fJ for a stage of sky130_fd_sc_hd__inv_1 on the same load
 (hdchain), 2.9 times as much, and 17.3 fJ against 4.04 fJ at ss (buf_1 on
 all four judged stages, signoff run at commit 1811686). With buf_2 on stages
-2 and 4 the mean of the four stages is 18.9 fJ at tt and 21.1 fJ at ss, 3.7
+2 and 4 the mean of the four stages is 19.0 fJ at tt and 21.2 fJ at ss, 3.7
 and 5.2 times the kit's inverter stage. The buf_1 stages, which drive buf_2,
-draw 21.7 and 22.7 fJ, and the buf_2 stages, which drive buf_1, 16.0 and
-19.5 fJ (signoff run in .ci/run at commit 5aa900f). buf_2 drives the same
+draw 21.8 and 22.8 fJ, and the buf_2 stages, which drive buf_1, 16.1 and
+19.6 fJ (signoff run in .ci/run at commit 11c18af). buf_2 drives the same
 2 fF as buf_1 in the chain, so its larger pass devices and capacitors only
 add charge there.
 
@@ -1023,21 +1028,21 @@ The chain and the kit's inverter chain also run at 10 MHz, where the rows
 chain_energy_10mhz, chain_energy_buf_1_10mhz, chain_energy_buf_2_10mhz,
 chain_low_10mhz and hd_chain_energy_10mhz set the period to 100 ns. The
 decks take the data table in periods and scale the time step with the
-period, 200 ps at 100 ns. The table below is from signoff sim of both benches
-at both periods on the tree committed as 9d3f74f.
+period, 200 ps at 100 ns. The table below is from the signoff run in .ci/run at commit 11c18af,
+which runs both benches at both periods.
 
 .. table:: The chain with buf_1 on stages 1 and 3 and buf_2 on 2 and 4, and the kit chain, at 100 and 10 MHz (fJ per stage and period)
 
    +-------------------------+------------+------------+-----------+-----------+
    | Figure                  | 100 MHz tt | 100 MHz ss | 10 MHz tt | 10 MHz ss |
    +=========================+============+============+===========+===========+
-   | chain.energy_fj         | 18.9       | 21.1       | 8.81      | 8.87      |
+   | chain.energy_fj         | 19.0       | 21.2       | 8.82      | 8.89      |
    +-------------------------+------------+------------+-----------+-----------+
-   | chain.energy_buf_1_fj   | 21.7       | 22.7       | 11.5      | 11.0      |
+   | chain.energy_buf_1_fj   | 21.8       | 22.8       | 11.5      | 11.0      |
    +-------------------------+------------+------------+-----------+-----------+
-   | chain.energy_buf_2_fj   | 16.0       | 19.5       | 6.10      | 6.77      |
+   | chain.energy_buf_2_fj   | 16.1       | 19.6       | 6.12      | 6.79      |
    +-------------------------+------------+------------+-----------+-----------+
-   | chain.low_pct (%)       | 10.6       | 10.8       | 4.79      | 7.16      |
+   | chain.low_pct (%)       | 10.6       | 10.8       | 4.77      | 7.15      |
    +-------------------------+------------+------------+-----------+-----------+
    | hdchain.energy_fj       | 5.06       | 4.04       | 5.10      | 4.01      |
    +-------------------------+------------+------------+-----------+-----------+
@@ -1047,6 +1052,6 @@ the kit's inverter stage at tt and 2.2 times at ss, against 3.7 and 5.2 times
 at 100 MHz, and a buf_2 stage, which drives buf_1, 1.2 and 1.7 times. With
 the maximum step forced to 20 ps the 10 MHz chain at tt drew 8.80 fJ against
 8.81 fJ, and chain_low read 4.87% against 4.79% (one ngspice run, outside signoff, of the deck
-that signoff sim wrote). An earlier probe outside the repository on 20
+that signoff sim wrote on the tree committed as 9d3f74f). An earlier probe outside the repository on 20
 December 2026, with buf_1 on all four stages (H), drew 6.06 fJ at tt and
 6.54 fJ at ss.

@@ -61,7 +61,7 @@ test and present state.
      - Rows chain_errors and chain_recovery of the chain bench at tt and ss.
      - Built. At tt and ss the chain has no error and recovers within 2 and 3
        periods, and within 4 and 3 with a stranded OUTb planted at power-up
-       (signoff run in .ci/run at commit 5aa900f). The planted fault fails
+       (signoff run in .ci/run at commit 11c18af). The planted fault fails
        chain_errors.
    * - R2
      - The ideal source has its 50% point on its phase, but a CPAL output
@@ -73,8 +73,8 @@ test and present state.
        four judged stages. The delay of an output behind its phase is
        reported as chain.phase_delay_ps.
      - Rows chain_lag_min and chain_lag_max at tt and ss.
-     - Built. The lag is 178.6 to 181.5 degrees at tt and 178.7 to 181.3
-       degrees at ss (signoff run in .ci/run at commit 5aa900f).
+     - Built. The lag is 178.6 to 181.4 degrees at tt and 178.7 to 181.3
+       degrees at ss (signoff run in .ci/run at commit 11c18af).
    * - R3
      - While IN and INb rest at 0 V, the bootstrapped X sits across N1 and N2.
        X reached 2.27 V in buf_4 at tt, which gives 2.12 V (buf_2) and 2.41 V
@@ -91,9 +91,9 @@ test and present state.
        and 3 and buf_2 on stages 2 and 4, and benches/chain_oxide_constant.sp
        and chain_oxide_constant_2.sp settle each drive under a constant 1 and
        a constant 0. chain.oxide_max_v is 1.86 V at tt and 1.65 V at ss
-       (signoff run in .ci/run at commit 5aa900f). The constant-data rows
+       (signoff run in .ci/run at commit 11c18af). The constant-data rows
        read 2.02 V (buf_1) and 2.07 V (buf_2, N2 under a constant 1) at tt,
-       over their 1.95 V, and 1.77 and 1.83 V at ss (case S2 of section 7).
+       over their 1.95 V, and 1.76 and 1.83 V at ss (case S2 of section 7).
        N1 to N4
        were not grown with N5 and N6: buf_2 keeps its bootstrap ratio with
        MC1 and MC2 2.16 long instead (datasheet, section 9). buf_4 is listed
@@ -111,8 +111,8 @@ test and present state.
        conversion.
      - Built. The ramp conversion is tested in tests/test_measure.py. signoff
        arcs passes 71 of 84 items in the signoff run in .ci/run at commit
-       5aa900f. Four PHI items of buf_1 differ by 5.2% to 9.6% and seven of
-       buf_2 by 5.0% to 8.4%, and two are buf_2's energy sums; all thirteen
+       11c18af. Four PHI items of buf_1 differ by 5.2% to 9.6% and seven of
+       buf_2 by 5.1% to 8.5%, and two are buf_2's energy sums; all thirteen
        stand in signoff/pending. The buffer's delay depends on how long its
        input was high before PHI rose, 340 to 482 ps at ss and 12 fF
        (tests/cases/ss_history.sp, datasheet section 7).
@@ -267,7 +267,7 @@ will cover each.
        X of buf_1 settles at 1.38 V before PHI rises and peaks at 1.92 V, and
        N2 sees 2.02 V from gate to drain; X of buf_2 settles at 1.42 V and
        peaks at 1.94 V, and its N2 sees 2.07 V (signoff run in .ci/run at
-       commit 52398d6; case S2 of section 7).
+       commit 11c18af; case S2 of section 7).
    * - 3
      - When the static input may change relative to PHI. With PHI high, D = 1
        and OUT high, D falls. The circuit holds the 1 for this slot (N8 keeps
@@ -339,12 +339,12 @@ six-cell chain. Each is listed below with what now covers it.
        (datasheet, section 9) shows a window for every row but chain_low
        with nfet_01v8_lvt N5 and N6, and none with nfet_01v8. MC1 and MC2,
        0.81 long in buf_1, give X 2.83 fF of gate with the other gates on it
-       (bench adiabatic, signoff run in .ci/run at commit 5aa900f). chain_low, which rises with the capacitance,
+       (bench adiabatic, signoff run in .ci/run at commit 11c18af). chain_low, which rises with the capacitance,
        stands in signoff/pending. For buf_2, MC1 and MC2 were tried 1.08,
        1.62 and 2.16 long: chain_oxide_constant read 2.09, 1.99 and 1.92 V
        at tt in the runs that the datasheet's section 9 names, with the
        bisection of that time, which read about 0.1 V low (case S2), and at 2.16 the chain with buf_2 on stages 2 and 4 keeps every
-       bit at ss with a swing of 97.6% (datasheet, section 9).
+       bit at ss with a swing of 97.5% (datasheet, section 9).
    * - F3
      - Routed neighbours that rise with one phase can lift the floating rails
        of the other phase's stages.
@@ -357,7 +357,7 @@ six-cell chain. Each is listed below with what now covers it.
        6 fF (signoff sim of the chain at ss on the tree committed as
        5aa900f). Half of 1.66 fF, 0.83 fF, is the budget of the row
        block_coupling (finding G3). Magic's extraction of the routed block
-       gives 1.89 fF outside the cells on q15b, 1.88 fF of it to the phi2
+       gives 1.90 fF outside the cells on q15b, 1.88 fF of it to the phi2
        strap, and every phi1 OUTb rail is above the budget (doc/block.rst,
        section 6). The row stands in signoff/pending.
    * - F4
@@ -454,7 +454,7 @@ and stand in signoff/pending.
      - The row block_coupling (0.83 fF) and tests/test_coupling.py: an
        extraction with no rail-to-rail coupling, a wrong device count and an
        in-cell IN-to-OUT coupling just past 20% fail, and a rail just past
-       the budget reads over it. Built, and the row fails at 1.89 fF
+       the budget reads over it. Built, and the row fails at 1.90 fF
        (finding F3).
    * - G4
      - A test that reads signoff's report finds none in CI, because pytest

@@ -103,7 +103,7 @@ the flush's last 0 the pattern charges X eight times and Y eight times in 32
 periods. Equation (3) is counted once a period for the output that is active.
 adiabatic.energy_eq2_buf_1_fj and energy_eq2_buf_2_fj are their sum per stage and period. The figures for the
 two drives are given below, from the bench adiabatic, which signoff runs
-once a corner (signoff run in .ci/run at commit 5aa900f). Each drive is taken
+once a corner (signoff run in .ci/run at commit 11c18af). Each drive is taken
 in a chain of its own kind, so C_L holds the drive's own input net.
 
 .. table:: Equations (1) to (3) for lowtide__cpal_buf_1 and lowtide__cpal_buf_2
@@ -129,20 +129,20 @@ in a chain of its own kind, so C_L holds the drive's own input net.
    +-------------------------+---------+---------+---------+---------+
    | E_X, equation (2) (fJ)  | 10.9    | 8.18    | 22.5    | 16.9    |
    +-------------------------+---------+---------+---------+---------+
-   | C_L of OUT (fF)         | 13.2    | 13.4    | 16.4    | 16.7    |
+   | C_L of OUT (fF)         | 13.2    | 13.5    | 16.5    | 16.8    |
    +-------------------------+---------+---------+---------+---------+
-   | R of OUT (kohm)         | 13.6    | 24.3    | 11.8    | 20.4    |
+   | R of OUT (kohm)         | 13.6    | 24.2    | 11.7    | 20.3    |
    +-------------------------+---------+---------+---------+---------+
-   | E_output, equation (3)  | 12.2    | 17.8    | 16.4    | 23.3    |
+   | E_output, equation (3)  | 12.3    | 18.0    | 16.5    | 23.4    |
    | for OUT (fJ)            |         |         |         |         |
    +-------------------------+---------+---------+---------+---------+
-   | energy_eq2 per period   | 17.4    | 21.5    | 27.1    | 31.0    |
+   | energy_eq2 per period   | 17.5    | 21.7    | 27.2    | 31.2    |
    | (fJ)                    |         |         |         |         |
    +-------------------------+---------+---------+---------+---------+
 
 The gates of MC1 and of the next stage's devices on X count with C_W in
 equation (1), and C_X includes them. At the ramp current the drop across the
-OUT gate of buf_1 reaches 0.66 V at tt and 0.89 V at ss (drop_max_buf_1_v of
+OUT gate of buf_1 reaches 0.67 V at tt and 0.90 V at ss (drop_max_buf_1_v of
 the same run). On the buffer before
 the re-design (variant A of the datasheet's section 9, commit 05118f8) it
 reached 1.04 V at tt and 1.34 V at ss near the foot of the falling ramp, and
@@ -161,7 +161,9 @@ C_W and N5's overlap. The sum leaves out the gate of MC1, which the AC
 analysis sees in part, and the test allows 25%. One input pulse leaves X
 0.664 V below VDD, 6% less than V_TN, because X goes on charging in weak
 inversion during the 2.5 ns pulse. These figures are from the tests' decks
-run at commit 5aa900f.
+run at commit 5aa900f, on the cells before P1 and P2 moved below y = 2.01
+(datasheet, section 5); the tests pass on the present cells (.ci/run at
+commit 11c18af).
 
 3 Equations beside the chain
 ============================
@@ -169,7 +171,7 @@ run at commit 5aa900f.
 The chain bench prints the energy drawn by each drive's judged stages, and
 the bench adiabatic prints each drive's equations. The table below sets them
 side by side, with 2 fF on each output at 100 MHz, from the signoff run in
-.ci/run at commit 5aa900f. In the chain buf_1 drives buf_2 and buf_2 drives
+.ci/run at commit 11c18af. In the chain buf_1 drives buf_2 and buf_2 drives
 buf_1, while the equations take each drive in a chain of its own kind.
 
 .. table:: Measured and calculated figures per stage and period
@@ -181,15 +183,15 @@ buf_1, while the equations take each drive in a chain of its own kind.
    +-------------------------------------+---------+---------+
    | adiabatic.boost_eq1_buf_1_mv        | 549     | 485     |
    +-------------------------------------+---------+---------+
-   | chain.energy_buf_1_fj (measured)    | 21.7    | 22.7    |
+   | chain.energy_buf_1_fj (measured)    | 21.8    | 22.8    |
    +-------------------------------------+---------+---------+
-   | adiabatic.energy_eq2_buf_1_fj       | 17.4    | 21.5    |
+   | adiabatic.energy_eq2_buf_1_fj       | 17.5    | 21.7    |
    +-------------------------------------+---------+---------+
-   | chain.energy_buf_2_fj (measured)    | 16.0    | 19.5    |
+   | chain.energy_buf_2_fj (measured)    | 16.1    | 19.6    |
    +-------------------------------------+---------+---------+
-   | adiabatic.energy_eq2_buf_2_fj       | 27.1    | 31.0    |
+   | adiabatic.energy_eq2_buf_2_fj       | 27.2    | 31.2    |
    +-------------------------------------+---------+---------+
-   | chain.energy_fj (mean of four)      | 18.9    | 21.1    |
+   | chain.energy_fj (mean of four)      | 19.0    | 21.2    |
    +-------------------------------------+---------+---------+
    | hdchain.energy_fj                   | 5.06    | 4.04    |
    +-------------------------------------+---------+---------+
@@ -197,7 +199,7 @@ buf_1, while the equations take each drive in a chain of its own kind.
 A buf_1 stage draws more than a buf_2 stage in the chain, because it drives
 buf_2's larger input. The equations give 20% less than the bench for buf_1 at
 tt and 5% less at ss, because they take buf_1's own input as the load, and
-70% and 59% more for buf_2, whose load in the chain is buf_1. Equation (1)
+69% and 59% more for buf_2, whose load in the chain is buf_1. Equation (1)
 gives 17% more than the measured boost at tt and 28% more at ss, and it
 leaves out X's wiring towards PHI and OUT. The chain's mean is 3.7 times the
 kit inverter chain at tt and 5.2 times at ss. The locked rows chain_boost_eq1
