@@ -9,7 +9,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from lowtide.layout import build, cells, gds, tech
+from lowtide.layout import gds, tech
 from lowtide.layout import check_hvtp as check
 from lowtide.layout import template as row
 from lowtide.layout.check_hvtp import CheckError
@@ -150,13 +150,6 @@ def test_report_with_an_unknown_rule_fails(tmp_path):
 # ==================================================================
 # The array of abutted cells
 # ==================================================================
-
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("built")
-    build.build(list(cells.NAMES), out)
-    return out / "gds"
-
 
 def test_library_passes(built, tmp_path):
     result = check.check_library(built, tmp_path)

@@ -12,7 +12,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from lowtide.layout import build, cells, gds, pin_access, tech, technology
+from lowtide.layout import cells, gds, pin_access, tech, technology
 from lowtide.layout import check_template as check
 from lowtide.layout import template as row
 from lowtide.layout import template_rules as rules
@@ -156,13 +156,6 @@ def access_signals(case):
 @pytest.fixture
 def inverter(tmp_path):
     return gds.write(cells.generate("lowtide__inv_1"), tmp_path / "gds" / "lowtide__inv_1.gds")
-
-
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("built")
-    build.build(list(cells.NAMES), out)
-    return out / "gds"
 
 
 @pytest.fixture

@@ -106,13 +106,12 @@ def load_cells(paths):
     return loaded
 
 
-def _place(cell, x, y, flip, mirrored):
-    """A reference with its boundary's lower left corner at (x, y) in um.
+def _place(cell, width, x, y, flip, mirrored):
+    """A reference of a cell width um wide with its boundary's lower left corner at (x, y) in um.
 
     flip mirrors the cell about its vertical centre line, mirrored about
     its lower edge as the row above a shared VPWR rail stands.
     """
-    width = _width(cell)
     if mirrored and flip:
         return gdstk.Reference(cell, (x + width, y), rotation=math.pi)
     if mirrored:
@@ -120,11 +119,6 @@ def _place(cell, x, y, flip, mirrored):
     if flip:
         return gdstk.Reference(cell, (x + width, y), rotation=math.pi, x_reflection=True)
     return gdstk.Reference(cell, (x, y))
-
-
-def _width(cell):
-    return max(polygon.bounding_box()[1][0]
-               for polygon in cell.get_polygons(layer=BOUNDARY[0], datatype=BOUNDARY[1]))
 
 
 def array(paths, out):
@@ -146,12 +140,12 @@ def array(paths, out):
         span = (2 * wb + wa + SPACER_SITES) * site
         for flip_a, flip_b in itertools.product((False, True), repeat=2):
             for offset in range(-wb, wa + 1):
-                top.add(_place(a, x + wb * site, 0, flip_a, False))
-                top.add(_place(b, x + (wb + offset) * site, 2 * height, flip_b, True))
+                top.add(_place(a, wa * site, x + wb * site, 0, flip_a, False))
+                top.add(_place(b, wb * site, x + (wb + offset) * site, 2 * height, flip_b, True))
                 x += span
                 pairs += 1
-            top.add(_place(a, x, 0, flip_a, False))
-            top.add(_place(b, x + wa * site, 0, flip_b, False))
+            top.add(_place(a, wa * site, x, 0, flip_a, False))
+            top.add(_place(b, wb * site, x + wa * site, 0, flip_b, False))
             x += (wa + wb + SPACER_SITES) * site
             pairs += 1
     out = Path(out)

@@ -24,7 +24,7 @@ make test   # unit tests, the row-template check, the hvtp check, then
 |---|---|
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, models, benches and goals. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item stands in `signoff/pending` |
 | sky130A under `$PDK_ROOT` | layers, device models and rule decks |
-| Magic, Netgen, KLayout, ngspice | called by `signoff`; KLayout also streams the routed block, Magic extracts it for the coupling check, and the project's own simulations run in ngspice |
+| Magic, Netgen, KLayout, ngspice | called by `signoff`; KLayout also streams the routed block and runs the hvtp check (`lowtide.layout.check_hvtp`), Magic extracts the block for the coupling check, and the project's own simulations run in ngspice |
 | OpenROAD, with `$FLOW_HOME` holding the ORFS platform files | places and routes lowtide_shift (`make block`), which reads the sky130hd track file and OpenRCX rules from `$FLOW_HOME/platforms/sky130hd` |
 | Python 3.11 with venv | generators and tests |
 | OpenSTA (`sta`), Yosys | read the Liberty in the unit tests |
