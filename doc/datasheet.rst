@@ -482,13 +482,15 @@ chain fails at 100 MHz at the slow process with 1.6 V and 25 C. With 6 fF on
 each output besides the next stage's input (11.9 fF in all on a buf_1 that
 drives buf_2) and 0.83 fF from the third judged stage's INb to phi1, the
 fourth stage loses 3 bits and the lowest active peak is 3.4% of the phase.
-Without that capacitor the chain keeps every bit with 2 and 4 fF and loses
-1, 3 and 1 bits with 3, 5 and 6 fF. With it, it keeps every bit only with
-2 fF. At 10 MHz it keeps every bit with 2 to 6 fF, with and without the
-capacitor (signoff sim signoff/lowtide.toml chain --corner ss --at temp=25
---at load=2f,3f,4f,5f,6f --at couple=0,0.83f, on the cells of commit
-132eecd). At ss with 100 C, and at tt with 25 and 100 C, the chain keeps
-every bit with 6 fF and the capacitor, with the lowest active peak at 96.0%,
+Without that capacitor the chain keeps every bit only with 2 fF and loses
+bits with 3 to 6 fF. With it, it keeps every bit only with 2 fF. At 10 MHz
+it keeps every bit with 2 to 6 fF, with and without the capacitor (signoff
+sim signoff/lowtide.toml chain --corner ss --at temp=25 --at
+load=2f,3f,4f,5f,6f --at couple=0,0.83f, on the cells of commit 132eecd,
+before P1 and P2 moved below y = 2.01; the case of 4 fF without the
+capacitor, which loses 3 bits, is that deck on the cells of commit e88b389).
+At ss with 100 C, and at tt with 25 and 100 C, the chain keeps every bit
+with 6 fF and the capacitor, with the lowest active peak at 96.0%,
 98.8% and 98.8% (rows chain_errors_loaded and chain_swing_loaded, signoff run
 in .ci/run at commit 11c18af). At 1.6 V and 25 C, X of a 1 stands near 0.75 V once PHI
 has fallen, so N5 and P1 leave OUT near 0.2 V, and that OUT wins the race of
