@@ -194,6 +194,19 @@ def test_array_cell_without_boundary_fails(tmp_path):
         check.array([path], tmp_path / "array.gds")
 
 
+@pytest.mark.parametrize("box", [(230, 0, 1610, 2380), (0, -5, 1380, 2375)])
+def test_array_cell_boundary_off_the_origin_fails(tmp_path, box):
+    path = write_cell(tmp_path / "moved.gds", "moved", [("prBoundary", box)])
+    with pytest.raises(CheckError, match=r"moved\.gds: cell moved has a boundary that is not one shape from \(0, 0\)"):
+        check.array([path], tmp_path / "array.gds")
+
+
+def test_array_cell_with_two_boundaries_fails(tmp_path):
+    path = write_cell(tmp_path / "two.gds", "two", [("prBoundary", (0, 0, 460, 2380))], sites=3)
+    with pytest.raises(CheckError, match="not one shape from"):
+        check.array([path], tmp_path / "array.gds")
+
+
 def test_array_cell_off_the_sites_fails(tmp_path):
     path = write_cell(tmp_path / "odd.gds", "odd", [("prBoundary", (0, 0, 700, row.ROW_HEIGHT))])
     with pytest.raises(CheckError, match="700 nm wide, not a whole number of sites"):

@@ -99,7 +99,11 @@ def load_cells(paths):
         boundary = top.get_polygons(layer=BOUNDARY[0], datatype=BOUNDARY[1])
         if not boundary:
             raise CheckError(f"{path}: cell {top.name} has no boundary ({BOUNDARY[0]}/{BOUNDARY[1]})")
-        width = round(max(polygon.bounding_box()[1][0] for polygon in boundary) * 1000)
+        (x0, y0), _ = boundary[0].bounding_box()
+        if any(round(v * 1000) for v in (x0, y0)) or len(boundary) > 1:
+            raise CheckError(f"{path}: cell {top.name} has a boundary that is not one shape from (0, 0), "
+                             f"which the array places from")
+        width = round(boundary[0].bounding_box()[1][0] * 1000)
         if width % row.SITE_WIDTH:
             raise CheckError(f"{path}: cell {top.name} is {width} nm wide, not a whole number of sites")
         loaded.append((top, width // row.SITE_WIDTH))
